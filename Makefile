@@ -1,0 +1,52 @@
+PYTHON ?= python3
+KIT := $(PDK_ROOT)/ihp-sg13g2
+XSCHEMRC := $(KIT)/libs.tech/xschem/xschemrc
+CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
+NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(CELLS)))
+CORNER ?= typical
+
+.PHONY: all netlists deps lane driver clocks blocks spiral channel test clean
+
+all: netlists
+
+netlists: $(NETLISTS)
+
+# xschem needs its own folder in HOME, and fails on simultaneous starts without an undo in memory
+build/xschem/%.spice: cells/%.sch
+	@mkdir -p build/xschem $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory; append XSCHEM_LIBRARY_PATH :$(CURDIR)/cells' -o build/xschem $< >build/xschem/$*.log 2>&1
+	@test -s $@ || { cat build/xschem/$*.log; echo "xschem wrote no netlist for $*"; exit 1; }
+	@grep -qi '^\.subckt $* ' $@ || { echo "$@ has no .subckt $*"; exit 1; }
+
+deps:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+
+lane: deps netlists
+	signoff sim signoff/lane.toml lane --corner $(CORNER)
+
+driver: deps netlists
+	signoff sim signoff/lane.toml driver --corner $(CORNER)
+
+clocks: netlists
+	$(PYTHON) tools/blockrun.py benches/blocks/clock_tree_tb.sp --corner $(CORNER)
+
+BLOCK_BENCHES := $(basename $(notdir $(wildcard benches/blocks/*_tb.sp)))
+blocks: netlists
+	@for bench in $(BLOCK_BENCHES); do for corner in typical slow fast; do \
+	  echo "== $$bench $$corner"; $(PYTHON) tools/blockrun.py benches/blocks/$$bench.sp --corner $$corner || exit 1; done; done
+
+spiral:
+	$(PYTHON) -m minpex.spiral
+
+channel:
+	$(PYTHON) -m minpex.channel
+	$(PYTHON) -m minpex.channel --plot doc/channel_loss.png
+
+block: netlists
+	$(PYTHON) tools/blockrun.py benches/blocks/$(BENCH).sp --corner $(CORNER)
+
+test: deps netlists
+	$(PYTHON) -m pytest -q tests
+
+clean:
+	rm -rf build

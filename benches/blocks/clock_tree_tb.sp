@@ -1,0 +1,81 @@
+* clock path released from rst_n at two phases of the 5 GHz clock
+.include corner.spice
+.include cells/bias.spice
+.include cells/ck_dcc.spice
+.include cells/ck_buf.spice
+.include cells/div2_cml.spice
+.include cells/ck_cml2cmos.spice
+.include cells/div2_tspc.spice
+.include cells/rst_sync.spice
+.include spice/clock_tree.sp
+
+vvcc vcc 0 {vcc}
+vvdd vdd 0 {vdd}
+iref vdd iref 100u
+xbias iref 0 nb_clk nb_dat vcc vdd 0 bias
+
+* the same 45/55 clock into each tree, 50 ohm a side
+vcka1 cka1 0 pulse(1.2 1.8 0 20p 20p 70p 200p)
+vcka2 cka2 0 pulse(1.8 1.2 0 20p 20p 70p 200p)
+rcka1 cka1 inap 50
+rcka2 cka2 inan 50
+vckb1 ckb1 0 pulse(1.2 1.8 0 20p 20p 70p 200p)
+vckb2 ckb2 0 pulse(1.8 1.2 0 20p 20p 70p 200p)
+rckb1 ckb1 inbp 50
+rckb2 ckb2 inbn 50
+
+* releases 73 ps apart
+vrsta rsa 0 pwl(0 0 1.000n 0 1.050n {vdd})
+vrstb rsb 0 pwl(0 0 1.073n 0 1.123n {vdd})
+rrsta rsa rsta 100
+rrstb rsb rstb 100
+
+xa inap inan 0 0 0 0 0 0 rsta cklpa cklna ckmpa ckmna ck2apa ck2ana ck2bpa ck2bna ck1apa ck1ana ck1bpa ck1bna
++ ck625a ck312a geara worda nb_clk vcc vdd 0 clock_tree
+xb inbp inbn 0 0 0 0 0 0 rstb cklpb cklnb ckmpb ckmnb ck2apb ck2anb ck2bpb ck2bnb ck1apb ck1anb ck1bpb ck1bnb
++ ck625b ck312b gearb wordb nb_clk vcc vdd 0 clock_tree
+
+* lumped loads of the serialiser and flip-flops on each clock
+cla1 cklpa 0 250f
+cla2 cklna 0 250f
+cma1 ckmpa 0 120f
+cma2 ckmna 0 120f
+c2a1 ck2apa 0 200f
+c2a2 ck2ana 0 200f
+c2a3 ck2bpa 0 200f
+c2a4 ck2bna 0 200f
+c1a1 ck1apa 0 250f
+c1a2 ck1ana 0 250f
+c1a3 ck1bpa 0 250f
+c1a4 ck1bna 0 250f
+c6a ck625a 0 100f
+c3a ck312a 0 200f
+cga geara 0 300f
+cwa worda 0 50f
+clb1 cklpb 0 250f
+clb2 cklnb 0 250f
+cmb1 ckmpb 0 120f
+cmb2 ckmnb 0 120f
+c2b1 ck2apb 0 200f
+c2b2 ck2anb 0 200f
+c2b3 ck2bpb 0 200f
+c2b4 ck2bnb 0 200f
+c1b1 ck1apb 0 250f
+c1b2 ck1anb 0 250f
+c1b3 ck1bpb 0 250f
+c1b4 ck1bnb 0 250f
+c6b ck625b 0 100f
+c3b ck312b 0 200f
+cgb gearb 0 300f
+cwb wordb 0 50f
+
+.tran 1p 16n
+.meas tran word_a when v(worda)={vdd/2} rise=1
+.meas tran word_b when v(wordb)={vdd/2} rise=1
+.meas tran gear_a when v(geara)={vdd/2} rise=1
+.meas tran gear_b when v(gearb)={vdd/2} rise=1
+.meas tran word_shift_ps param='(word_b-word_a)*1e12'
+.meas tran gear_shift_ps param='(gear_b-gear_a)*1e12'
+.meas tran gear_to_word_a_ps param='(word_a-gear_a)*1e12'
+.meas tran gear_to_word_b_ps param='(word_b-gear_b)*1e12'
+.end

@@ -1,0 +1,306 @@
+#!/usr/bin/env python3
+"""Lane bench: PRBS7 from kit flip-flops through the transistor lane, pads and channel to a bench receiver."""
+
+import argparse
+import os
+import re
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from minpex import measure, netlist, prbs, rawfile  # noqa: E402
+
+# register values used until the logic trains the lane
+REGISTERS = {"pre": 0, "post": 4, "duty": 0}
+
+UI = 100e-12
+CLOCK_PERIOD = 2 * UI
+WORD_PERIOD = 32 * UI
+RESET_RELEASE = 1.0e-9
+COMPARED = 127
+SETTLE_UI = 100
+STOP = 42e-9
+STEP = 1e-12
+
+# first rising edge of clk_gear at the typical corner; data words change half a word period away from it
+FIRST_GEAR_EDGE = 4.0e-9
+
+LEVELS = ["spice/clock_tree.sp", "spice/serializer.sp", "spice/lane.sp"]
+SUPPLIES = {"vcc_clk": "vcc", "vcc_ser": "vcc", "vcc_ffe": "vcc", "vcc_drv": "vcc", "vdd_clk": "vdd", "vdd_ser": "vdd"}
+
+
+class BenchError(Exception):
+    pass
+
+
+def environment():
+    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"]
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise BenchError(f"{', '.join(missing)} not set; run through signoff")
+    header, cells, folder = (Path(os.environ[name]) for name in names)
+    for path in (header, cells):
+        if not path.is_file():
+            raise BenchError(f"missing {path}")
+    return header, cells, folder
+
+
+def corner_volts(header):
+    text = header.read_text()
+    values = {}
+    for name in ("vdd", "vcc"):
+        found = re.findall(rf"(?im)^\.param\s+{name}\s*=\s*([\d.eE+-]+)", text)
+        if not found:
+            raise BenchError(f"the header sets no {name}")
+        values[name] = float(found[-1])
+    return values
+
+
+def code_nets(registers):
+    pre = ["vdd" if bit < registers["pre"] else "vss" for bit in range(7)]
+    post = ["vdd" if bit < registers["post"] else "vss" for bit in range(15)]
+    duty = registers["duty"] & 0x3F
+    dc = ["vdd" if duty >> bit & 1 else "vss" for bit in range(6)]
+    return pre, post, dc
+
+
+def word_sources(bits, vdd):
+    """PWL data for the 32 flip-flops, one word a word period, through 200 ohm."""
+    words = len(bits) // 32
+    first_change = FIRST_GEAR_EDGE - WORD_PERIOD / 2
+    edge = 50e-12
+    lines = []
+    for lane_bit in range(32):
+        points = [(0.0, bits[lane_bit] * vdd)]
+        for word in range(1, words):
+            level = bits[32 * word + lane_bit] * vdd
+            if level != points[-1][1]:
+                change = first_change + word * WORD_PERIOD
+                points += [(change, points[-1][1]), (change + edge, level)]
+        text = " ".join(f"{t:.4e} {v:g}" for t, v in points)
+        lines.append(f"vd{lane_bit} ds{lane_bit} 0 pwl({text})")
+        lines.append(f"rd{lane_bit} ds{lane_bit} d{lane_bit} 200")
+        lines.append(f"xff{lane_bit} ser{lane_bit} serb{lane_bit} gear d{lane_bit} rstb vdd vss sg13g2_dfrbp_1")
+    return lines
+
+
+def lane_instance(registers):
+    pre, post, dc = code_nets(registers)
+    ser = " ".join(f"ser{bit}" for bit in range(32))
+    return (f"xlane ckp ckn rstb iref pd {ser} {' '.join(pre)} {' '.join(post)} {' '.join(dc)} gear word txp txn "
+            "vcc_clk vcc_ser vcc_ffe vcc_drv vdd_clk vdd_ser vss lane")
+
+
+def bench_lines(volts, pd_level):
+    high = 90e-12
+    edge = 20e-12
+    return [
+        "* supplies, one ammeter a block group",
+        f"vvcc vcc 0 {volts['vcc']}",
+        f"vvdd vdd 0 {volts['vdd']}",
+        "vvss vss 0 0",
+        *(f"v{net} {source} {net} 0" for net, source in SUPPLIES.items()),
+        "vrx vrx 0 {vcc}",
+        "",
+        "* 5 GHz clock, 45/55, 50 ohm a side, 1.2 Vppd open circuit around 1.5 V",
+        f"vckp cksp 0 pulse(1.2 1.8 0 {edge} {edge} {high - edge} {CLOCK_PERIOD})",
+        f"vckn cksn 0 pulse(1.8 1.2 0 {edge} {edge} {high - edge} {CLOCK_PERIOD})",
+        "rckp cksp ckp 50",
+        "rckn cksn ckn 50",
+        "",
+        "* reset, reference current, idle",
+        f"vrst rsts 0 pwl(0 0 {RESET_RELEASE} 0 {RESET_RELEASE + 50e-12} {volts['vdd']})",
+        "rrst rsts rstb 100",
+        "iref vdd iref 100u",
+        f"vpd pds 0 {pd_level}",
+        "rpd pds pd 1k",
+        "",
+        "* channel, far-end pads and the bench receiver's termination",
+        "xch txp txn fp fn channel",
+        "xfpp fp vrx vss pad_esd",
+        "xfpn fn vrx vss pad_esd",
+        "rterm fp fn 100",
+    ]
+
+
+def devices_to_watch(cells_text, level_text, top_line):
+    """Devices of every cell on a VCC net; the purely 1.2 V cells can't reach their rating."""
+    found = netlist.flatten(cells_text + "\n" + level_text, [top_line])
+    return [device for device in found if device.kind != "other"]
+
+
+def write_deck(path, body, saves, analysis):
+    lines = [f"* {path.stem}", *body, ".options method=gear reltol=1e-3 vntol=1e-5 abstol=1e-10",
+             ".save " + " ".join(saves), analysis, ".end"]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def run_ngspice(folder, deck, raw):
+    log = folder / (deck.stem + ".log")
+    env = dict(os.environ, SPICE_USERINIT_DIR=str(folder))
+    started = time.process_time()
+    done = subprocess.run(["ngspice", "-b", "-r", raw.name, "-o", log.name, deck.name], cwd=folder, env=env,
+                          capture_output=True, text=True)
+    spent = time.process_time() - started
+    text = log.read_text() if log.exists() else ""
+    if done.returncode or re.search(r"(?im)^(error|fatal)|timestep too small|simulation\(s\) aborted", text):
+        raise BenchError(f"ngspice failed on {deck.name}; see {log}")
+    if not raw.is_file():
+        raise BenchError(f"ngspice wrote no {raw.name}")
+    return spent
+
+
+def spiceinit(folder):
+    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/osdi"
+    lines = ["set num_threads=1", "set ng_nomodcheck", *(f"osdi '{path}'" for path in sorted(kit.glob("*.osdi")))]
+    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
+
+
+def receive(time_axis, far, sent):
+    """Bench receiver: sampler at the eye centre over the last COMPARED UIs before the end of the run."""
+    crossings, _ = measure.edges(time_axis, far, 0.0)
+    if len(crossings) < 20:
+        raise BenchError("the far end shows no data")
+    first_activity = crossings[0]
+    stop = time_axis[-1] - UI
+    window_start = stop - COMPARED * UI
+    if window_start < first_activity + SETTLE_UI * UI:
+        raise BenchError(f"fewer bits than asked: data reached the far end at {first_activity * 1e9:.2f} ns, "
+                         f"so {COMPARED} bits after {SETTLE_UI} settling UIs don't fit before {stop * 1e9:.2f} ns")
+    late = crossings[crossings >= window_start]
+    phases = np.angle(np.mean(np.exp(2j * np.pi * (late % UI) / UI)))
+    crossing = (phases / (2 * np.pi) % 1) * UI
+    centre = crossing + UI / 2
+    first_sample = window_start + ((centre - window_start) % UI)
+    samples = measure.sample(time_axis, far, first_sample, UI, COMPARED)
+    received = (samples > 0).astype(int)
+    shift, errors, runner_up = measure.align(sent, received)
+    bits = np.asarray(sent[shift:shift + COMPARED])
+    eye = measure.eye(time_axis, far, bits, first_sample - UI / 2, UI)
+    return dict(errors=errors, runner_up=runner_up, start=first_sample - UI / 2, bits=bits, eye=eye,
+                first_activity=first_activity)
+
+
+def gear_check(time_axis, gear, vdd):
+    """Every capture edge of the source flip-flops must sit at least a quarter word period from a data change."""
+    crossings, signs = measure.edges(time_axis, gear, vdd / 2)
+    rising = crossings[signs > 0]
+    if not len(rising):
+        raise BenchError("clk_gear never rose: the dividers did not start")
+    first_change = FIRST_GEAR_EDGE - WORD_PERIOD / 2
+    for edge in rising:
+        offset = (edge - first_change) % WORD_PERIOD
+        if not WORD_PERIOD / 4 <= offset <= 3 * WORD_PERIOD / 4:
+            raise BenchError(f"clk_gear edge at {edge * 1e9:.3f} ns is {offset * 1e12:.0f} ps into a data word")
+    return rising
+
+
+def eye_plot(path, time_axis, far, start, title):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    keep = time_axis >= start
+    phase = ((time_axis[keep] - start) % (2 * UI)) / UI
+    values = far[keep] * 1e3
+    figure, axis = plt.subplots(figsize=(6, 4), dpi=100)
+    breaks = np.flatnonzero(np.diff(phase) < 0) + 1
+    for piece_t, piece_v in zip(np.split(phase, breaks), np.split(values, breaks)):
+        axis.plot(piece_t, piece_v, color="tab:blue", linewidth=0.6, alpha=0.5)
+    axis.set_xlabel("time (UI)")
+    axis.set_ylabel("far-end differential (mV)")
+    axis.set_title(title)
+    axis.grid(True, alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(path)
+    plt.close(figure)
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--plot", help="also write the eye PNG here")
+    args = parser.parse_args()
+
+    header, cells, folder = environment()
+    volts = corner_volts(header)
+    corner = os.environ.get("SIGNOFF_CORNER", "unknown")
+    spiceinit(folder)
+
+    level_text = "\n".join((ROOT / path).read_text() for path in LEVELS)
+    includes = [f'.include "{header}"', f'.include "{cells}"', *(f'.include "{ROOT / path}"' for path in LEVELS),
+                f'.include "{ROOT / "models/channel.spice"}"']
+    top_line = lane_instance(REGISTERS)
+
+    words = int(STOP / WORD_PERIOD) + 2
+    sent = prbs.prbs7(32 * words)
+    devices = devices_to_watch(cells.read_text(), level_text, top_line)
+    nodes = sorted(netlist.stress_nodes(devices) - {"0"})
+    probes = ["v(fp)", "v(fn)", "v(gear)", "v(word)", "v(xlane.txp)", "v(xlane.txn)",
+              "i(vvcc)", "i(vvdd)", *(f"i(v{net})" for net in SUPPLIES)]
+    saves = probes + [f"v({node})" for node in nodes]
+
+    body = [*includes, *word_sources(sent, volts["vdd"]), top_line, *bench_lines(volts, 0)]
+    run_deck = folder / "lane_prbs.sp"
+    write_deck(run_deck, body, saves, f".tran {STEP} {STOP}\n.options interp")
+    cpu = run_ngspice(folder, run_deck, folder / "lane_prbs.raw")
+
+    idle_body = [*includes, *word_sources(sent[:64], volts["vdd"]), top_line, *bench_lines(volts, volts["vdd"])]
+    idle_deck = folder / "lane_idle.sp"
+    write_deck(idle_deck, idle_body, [f"v({node})" for node in nodes], ".op")
+    run_ngspice(folder, idle_deck, folder / "lane_idle.raw")
+
+    wave = rawfile.read(folder / "lane_prbs.raw")
+    time_axis = wave["time"]
+    far = wave["v(fp)"] - wave["v(fn)"]
+    rising = gear_check(time_axis, wave["v(gear)"], volts["vdd"])
+    result = receive(time_axis, far, sent)
+
+    start, stop = result["start"], result["start"] + COMPARED * UI
+    # a source that delivers power shows a negative current
+    supplies = [(-wave["i(vvcc)"], volts["vcc"]), (-wave["i(vvdd)"], volts["vdd"])]
+    energy = measure.energy_per_bit(time_axis, supplies, start, stop, COMPARED).total
+    window = (time_axis >= start) & (time_axis <= stop)
+    groups = {net: -float(np.mean(wave[f"i(v{net})"][window])) for net in SUPPLIES}
+
+    stress_run = measure.stress(time_axis, wave, devices)
+    idle = rawfile.read(folder / "lane_idle.raw")
+    stress_idle = measure.stress(np.zeros(1), idle, devices)
+
+    eye = result["eye"]
+    bits_sent = 32 * len(rising)
+    print(f"bits_sent = {bits_sent}")
+    print(f"window_start_ns = {start * 1e9:.3f}")
+    print(f"first_data_ns = {result['first_activity'] * 1e9:.3f}")
+    print(f"bits_checked = {COMPARED}")
+    print(f"bit_errors = {result['errors']}")
+    print(f"next_alignment_errors = {result['runner_up']}")
+    print(f"eye_height_mv = {eye.height * 1e3:.2f}")
+    print(f"eye_phase_ui = {eye.phase:.3f}")
+    print(f"eye_width_ui = {eye.width:.3f}")
+    print(f"energy_pj_bit = {energy:.3f}")
+    for net, current in groups.items():
+        print(f"current_{net}_ma = {current * 1e3:.3f}")
+    print(f"stress_ratio = {max(stress_run.ratio, stress_idle.ratio):.3f}")
+    print(f"stress_run_ratio = {stress_run.ratio:.3f}")
+    print(f"stress_idle_ratio = {stress_idle.ratio:.3f}")
+    print(f"cpu_s_per_bit = {cpu / (STOP / UI):.3f}")
+    for label, found in (("run", stress_run), ("idle", stress_idle)):
+        print(f"# worst stress, {label}: {found.device} {found.pair} {found.volts:.3f} V at {found.time * 1e9:.3f} ns")
+
+    eye_plot(folder / "eye.png", time_axis, far, start, f"far-end eye, schematic lane, {corner} corner, {COMPARED} bits")
+    if args.plot:
+        eye_plot(Path(args.plot), time_axis, far, start, f"far-end eye, schematic lane, {corner} corner, {COMPARED} bits")
+    for raw in folder.glob("*.raw"):
+        raw.unlink()
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, FileNotFoundError, ValueError) as error:
+        sys.exit(f"lane bench: {error}")

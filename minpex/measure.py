@@ -1,0 +1,234 @@
+from collections import namedtuple
+
+import numpy as np
+
+Alignment = namedtuple("Alignment", "shift errors runner_up")
+Eye = namedtuple("Eye", "height phase width")
+Energy = namedtuple("Energy", "total supplies")
+Overstress = namedtuple("Overstress", "ratio device pair time volts")
+Stress = namedtuple("Stress", "ratio device pair time volts top")
+
+# npn13G2: BVCEO and BVEBO minimum, SG13G2 Process Specification, section 3.1 (npn13g2).
+# sg13_lv: the project's limit for thin-oxide MOS on every terminal pair.
+# sg13_hv: 3.3 V, SG13G2 Process Specification, sections 2.4 (HV-NMOS) and 2.5 (HV-PMOS).
+NPN_VCE = 1.4
+NPN_VEB = 1.0
+RATINGS = {"sg13_lv_nmos": 1.5, "sg13_lv_pmos": 1.5, "sg13_hv_nmos": 3.3, "sg13_hv_pmos": 3.3}
+MOS_PAIRS = ("dg", "ds", "db", "gs", "gb", "sb")
+
+
+def edges(time, wave, level=0.0):
+    """Crossing times of `level` by linear interpolation, and their signs (+1 rising, -1 falling)."""
+    time, wave = _trace(time, wave)
+    above = wave > level
+    index = np.flatnonzero(above[1:] != above[:-1])
+    before, after = wave[index], wave[index + 1]
+    crossing = time[index] + (level - before) / (after - before) * (time[index + 1] - time[index])
+    return crossing, np.where(above[index + 1], 1, -1)
+
+
+def sample(time, wave, start, ui, count):
+    """Values at start + k*ui for k = 0 .. count-1, by linear interpolation."""
+    time, wave = _trace(time, wave)
+    if not ui > 0:
+        raise ValueError(f"unit interval must be positive, got {ui}")
+    if not isinstance(count, (int, np.integer)) or count < 1:
+        raise ValueError(f"sample count must be a positive integer, got {count!r}")
+    instants = start + np.arange(count) * ui
+    slack = 1e-9 * ui
+    if instants[0] < time[0] - slack or instants[-1] > time[-1] + slack:
+        raise ValueError(f"samples from {instants[0]:.6g} to {instants[-1]:.6g} s fall outside "
+                         f"the waveform ({time[0]:.6g} to {time[-1]:.6g} s)")
+    return np.interp(instants, time, wave)
+
+
+def align(sent, received):
+    """Find the received bits in the sent ones.
+
+    Returns the shift into `sent` with the fewest errors (the earliest of equals),
+    its error count, and the fewest errors of any shift whose sent bits differ from
+    the best one's. A periodic pattern repeats its best match one period on, and
+    that repeat is not a rival. runner_up is None when no other pattern fits.
+    """
+    sent, received = _bits(sent, "sent"), _bits(received, "received")
+    if len(received) < 16:
+        raise ValueError(f"{len(received)} received bits are too few to align (16 at least)")
+    if len(received) > len(sent):
+        raise ValueError(f"{len(received)} received bits are more than the {len(sent)} sent")
+
+    windows = np.lib.stride_tricks.sliding_window_view(sent, len(received))
+    errors = (windows != received).sum(axis=1)
+    shift = int(np.argmin(errors))
+    rivals = (windows != windows[shift]).any(axis=1)
+    runner_up = int(errors[rivals].min()) if rivals.any() else None
+    return Alignment(shift, int(errors[shift]), runner_up)
+
+
+def eye(time, wave, bits, start, ui, steps=200):
+    """Inner eye of a differential waveform whose k-th UI from `start` carries bits[k].
+
+    height is the best, over sampling phases, of the lowest one minus the highest
+    zero, negative when the eye is closed. phase (in UI from the start of each UI)
+    is where it occurs. width is the longest span of phases, in UI, at which every
+    bit is on its own side of 0 V.
+    """
+    time, wave = _trace(time, wave)
+    bits = _bits(bits, "bits")
+    if not ui > 0:
+        raise ValueError(f"unit interval must be positive, got {ui}")
+    if not isinstance(steps, (int, np.integer)) or steps < 200:
+        raise ValueError("the phase grid needs at least 200 steps a UI")
+    if bits.all() or not bits.any():
+        raise ValueError("an eye needs both ones and zeros")
+    count = len(bits)
+    if start < time[0] or start + (count - 1 / steps) * ui > time[-1]:
+        raise ValueError("the compared bits lie partly outside the waveform")
+
+    # phases run a UI beyond each edge of the UI, so the width window can wrap
+    phases = np.arange(-steps, 2 * steps) / steps
+    instants = start + (np.arange(count)[None, :] + phases[:, None]) * ui
+    values = np.interp(instants, time, wave)
+    one = bits == 1
+    lowest_one = np.where(one, values, np.inf).min(axis=1)
+    highest_zero = np.where(one, -np.inf, values).max(axis=1)
+    height = lowest_one - highest_zero
+    correct = (lowest_one > 0) & (highest_zero < 0)
+
+    # a flat top (a synthetic eye) is centred on the whole of its run, wrapped or not
+    peak = steps + int(np.argmax(height[steps: 2 * steps]))
+    first = last = peak
+    while first > 0 and height[first - 1] == height[peak]:
+        first -= 1
+    while last < len(height) - 1 and height[last + 1] == height[peak]:
+        last += 1
+    middle = (first + last) // 2
+    window = correct[max(middle - steps // 2, 0):][:steps]
+    return Eye(float(height[peak]), (middle - steps) / steps % 1.0, _longest_run(window) / steps)
+
+
+def energy_per_bit(time, currents_and_volts, start, stop, bits):
+    """Energy drawn from the supplies over [start, stop], in pJ a bit.
+
+    Each supply is a pair (current into the circuit, supply volts), the volts a
+    number or a waveform. An ngspice voltage source's current is positive into its
+    + terminal, so a supply that delivers power is passed as -i(vsupply).
+    Returns the total and the figure of each supply.
+    """
+    time = _time(time)
+    if not currents_and_volts:
+        raise ValueError("no supply given")
+    if not stop > start:
+        raise ValueError(f"empty energy window [{start}, {stop}]")
+    if start < time[0] or stop > time[-1]:
+        raise ValueError(f"energy window [{start:.6g}, {stop:.6g}] s lies outside the waveform "
+                         f"({time[0]:.6g} to {time[-1]:.6g} s)")
+    if not isinstance(bits, (int, np.integer)) or bits < 1:
+        raise ValueError(f"bit count must be a positive integer, got {bits!r}")
+
+    keep = (time > start) & (time < stop)
+    grid = np.concatenate(([start], time[keep], [stop]))
+    supplies = []
+    for current, volts in currents_and_volts:
+        current = _samples(current, time, "supply current")
+        volts = _samples(volts, time, "supply volts") if np.ndim(volts) else np.full(len(time), float(volts))
+        power = np.interp(grid, time, current * volts)
+        joules = np.sum((power[1:] + power[:-1]) / 2 * np.diff(grid))
+        supplies.append(joules / bits * 1e12)
+    return Energy(sum(supplies), supplies)
+
+
+def stress(time, voltages, devices, top=5):
+    """Largest device voltage over its rating, over all devices, terminal pairs and times.
+
+    voltages maps node names to waveforms, either bare ("xlane.net5") or as ngspice
+    writes them ("v(xlane.net5)"). Node 0 is ground. devices come from
+    netlist.flatten, and devices of kind "other" are skipped. Returns the worst
+    ratio with its device, pair, time and volts, and the `top` devices, worst first,
+    each at its own worst pair.
+    """
+    time = _time(time)
+    waves = {}
+    worst = []
+    for device in devices:
+        if device.kind == "other":
+            continue
+        if device.kind != "npn13G2" and device.kind not in RATINGS:
+            raise ValueError(f"{device.name}: unknown device kind {device.kind!r}")
+        if len(device.nodes) < (3 if device.kind == "npn13G2" else 4):
+            raise ValueError(f"{device.name}: too few nodes for a {device.kind}")
+        if device.kind == "npn13G2":
+            collector, base, emitter = (_node(voltages, waves, name, time, device.name)
+                                        for name in device.nodes[:3])
+            pairs = {"ce": (collector - emitter, NPN_VCE, True),
+                     "eb": (emitter - base, NPN_VEB, True)}
+        else:
+            terminals = {terminal: _node(voltages, waves, name, time, device.name)
+                         for terminal, name in zip("dgsb", device.nodes)}
+            pairs = {pair: (terminals[pair[0]] - terminals[pair[1]], RATINGS[device.kind], False)
+                     for pair in MOS_PAIRS}
+
+        found = None
+        for pair, (volts, rating, forward_only) in pairs.items():
+            ratio = (np.maximum(volts, 0.0) if forward_only else np.abs(volts)) / rating
+            index = int(np.argmax(ratio))
+            if found is None or ratio[index] > found.ratio:
+                found = Overstress(float(ratio[index]), device.name, pair, float(time[index]),
+                                   float(volts[index]))
+        worst.append(found)
+
+    if not worst:
+        raise ValueError("no device to check for stress")
+    worst.sort(key=lambda entry: -entry.ratio)
+    return Stress(*worst[0], worst[:top])
+
+
+def _node(voltages, waves, name, time, device):
+    if name not in waves:
+        if name == "0":
+            waves[name] = np.zeros(len(time))
+        else:
+            key = name if name in voltages else f"v({name})"
+            if key not in voltages:
+                raise ValueError(f"{device}: no waveform for node {name}")
+            waves[name] = _samples(voltages[key], time, f"v({name})")
+    return waves[name]
+
+
+def _trace(time, wave):
+    time = _time(time)
+    return time, _samples(wave, time, "waveform")
+
+
+def _time(time):
+    time = np.asarray(time, dtype=float)
+    if time.ndim != 1 or len(time) < 2:
+        raise ValueError("time must be a one-dimensional array of two points or more")
+    if not np.isfinite(time).all() or np.any(np.diff(time) < 0) or time[-1] <= time[0]:
+        raise ValueError("time must be finite and increasing")
+    return time
+
+
+def _samples(values, time, label):
+    values = np.asarray(values, dtype=float)
+    if values.shape != time.shape:
+        raise ValueError(f"{label} has {values.size} points against {len(time)} time points")
+    if not np.isfinite(values).all():
+        raise ValueError(f"{label} holds values that are not finite")
+    return values
+
+
+def _bits(bits, label):
+    bits = np.asarray(bits)
+    if bits.ndim != 1 or not bits.size:
+        raise ValueError(f"{label} must be a non-empty one-dimensional array")
+    if not np.isin(bits, (0, 1)).all():
+        raise ValueError(f"{label} must be 0 or 1")
+    return bits.astype(np.uint8)
+
+
+def _longest_run(flags):
+    best = run = 0
+    for flag in flags:
+        run = run + 1 if flag else 0
+        best = max(best, run)
+    return best

@@ -1,0 +1,84 @@
+#!/usr/bin/env python3
+"""Run one block testbench at one corner, in a folder of its own under build/blocks."""
+
+import argparse
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
+MODELS = KIT / "libs.tech/ngspice/models"
+
+# same three corners as signoff/lane.limits.toml, plus the crossings used for corner closure
+CORNERS = {
+    "typical": dict(mos="tt", passive="typ", dio="tt", vdd=1.2, vcc=2.5, temp=27),
+    "slow": dict(mos="ss", passive="wcs", dio="ss", vdd=1.14, vcc=2.375, temp=100),
+    "fast": dict(mos="ff", passive="bcs", dio="ff", vdd=1.26, vcc=2.625, temp=0),
+    "slow_cold": dict(mos="ss", passive="wcs", dio="ss", vdd=1.14, vcc=2.375, temp=0),
+    "fast_hot_low": dict(mos="ff", passive="bcs", dio="ff", vdd=1.14, vcc=2.375, temp=100),
+    "slow_fastpassive": dict(mos="ss", passive="bcs", dio="ss", vdd=1.14, vcc=2.375, temp=100),
+    "fast_slowpassive": dict(mos="ff", passive="wcs", dio="ff", vdd=1.26, vcc=2.625, temp=0),
+}
+
+
+def corner_text(name):
+    corner = CORNERS[name]
+    hbt = {"typ": "hbt_typ", "wcs": "hbt_wcs", "bcs": "hbt_bcs"}[corner["passive"]]
+    lines = [
+        f".lib {MODELS}/cornerMOSlv.lib mos_{corner['mos']}",
+        f".lib {MODELS}/cornerMOShv.lib mos_{corner['mos']}",
+        f".lib {MODELS}/cornerHBT.lib {hbt}",
+        f".lib {MODELS}/cornerRES.lib res_{corner['passive']}",
+        f".lib {MODELS}/cornerCAP.lib cap_{corner['passive']}",
+        f".lib {MODELS}/cornerDIO.lib dio_{corner['dio']}",
+        f".include {KIT}/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice",
+        f".temp {corner['temp']}",
+        f".param vdd={corner['vdd']} vcc={corner['vcc']}",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def spiceinit():
+    osdi = sorted((KIT / "libs.tech/ngspice/osdi").glob("*.osdi"))
+    return "\n".join(["set num_threads=1", "set ng_nomodcheck", *(f"osdi '{path}'" for path in osdi)]) + "\n"
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("deck", help="benches/blocks/NAME.sp")
+    parser.add_argument("--corner", default="typical", choices=sorted(CORNERS))
+    parser.add_argument("--tag", default="", help="extra folder name, for runs side by side")
+    args = parser.parse_args()
+
+    deck = (ROOT / args.deck).resolve()
+    if not deck.is_file():
+        sys.exit(f"blockrun: no deck {args.deck}")
+    folder = ROOT / "build/blocks" / (deck.stem + (f"_{args.tag}" if args.tag else "")) / args.corner
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    (folder / ".spiceinit").write_text(spiceinit())
+    (folder / "corner.spice").write_text(corner_text(args.corner))
+    (folder / "cells").symlink_to(ROOT / "build/xschem")
+    (folder / "models").symlink_to(ROOT / "models")
+    (folder / "spice").symlink_to(ROOT / "spice")
+    shutil.copy(deck, folder / deck.name)
+
+    environment = dict(os.environ, PDK="ihp-sg13g2", SPICE_USERINIT_DIR=str(folder), OMP_NUM_THREADS="1")
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=environment, capture_output=True, text=True)
+    (folder / "ngspice.log").write_text(done.stdout + done.stderr)
+    bad = [line for line in (done.stdout + done.stderr).splitlines()
+           if line.lower().startswith(("error", "fatal")) or "timestep too small" in line.lower() or "failed" in line.lower()]
+    for line in done.stdout.splitlines():
+        if "=" in line and not line.startswith(("*", " ")):
+            print(line)
+    if done.returncode or bad:
+        print("\n".join(bad[:10]), file=sys.stderr)
+        sys.exit(f"blockrun: {deck.name} failed at {args.corner}, see {folder}/ngspice.log")
+
+
+if __name__ == "__main__":
+    main()
