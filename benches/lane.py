@@ -4,9 +4,9 @@
 import argparse
 import os
 import re
+import resource
 import subprocess
 import sys
-import time
 from pathlib import Path
 
 import numpy as np
@@ -26,7 +26,7 @@ RESET_RELEASE = 1.0e-9
 COMPARED = 127
 SETTLE_UI = 100
 STOP = 42e-9
-STEP = 1e-12
+STEP = 5e-12
 
 # first rising edge of clk_gear at the typical corner; data words change half a word period away from it
 FIRST_GEAR_EDGE = 4.0e-9
@@ -55,7 +55,7 @@ def corner_volts(header):
     text = header.read_text()
     values = {}
     for name in ("vdd", "vcc"):
-        found = re.findall(rf"(?im)^\.param\s+{name}\s*=\s*([\d.eE+-]+)", text)
+        found = re.findall(rf"(?im)^\.param\b.*?\b{name}\s*=\s*([\d.eE+-]+)", text)
         if not found:
             raise BenchError(f"the header sets no {name}")
         values[name] = float(found[-1])
@@ -117,7 +117,8 @@ def bench_lines(volts, pd_level):
         "* reset, reference current, idle",
         f"vrst rsts 0 pwl(0 0 {RESET_RELEASE} 0 {RESET_RELEASE + 50e-12} {volts['vdd']})",
         "rrst rsts rstb 100",
-        "iref vdd iref 100u",
+        "* a dc current source reads zero after optran, so the reference is a flat pwl",
+        "iref vdd iref pwl(0 100u 1 100u)",
         f"vpd pds 0 {pd_level}",
         "rpd pds pd 1k",
         "",
@@ -135,21 +136,27 @@ def devices_to_watch(cells_text, level_text, top_line):
     return [device for device in found if device.kind != "other"]
 
 
-def write_deck(path, body, saves, analysis):
-    lines = [f"* {path.stem}", *body, ".options method=gear reltol=1e-3 vntol=1e-5 abstol=1e-10",
-             ".save " + " ".join(saves), analysis, ".end"]
+def write_deck(path, body, saves, analysis, raw):
+    """A deck whose control section finds the operating point by a supply ramp, then runs and writes the raw file.
+
+    The self-heating HBT model drives ngspice's gmin and source stepping into NaN on the whole lane, so the
+    operating point comes from optran's ramped transient alone.
+    """
+    lines = [f"* {path.stem}", *body, ".options method=trap reltol=2e-3", ".control", "optran 1 0 0 100p 60n 10n"]
+    lines += ["save " + " ".join(saves[index:index + 50]) for index in range(0, len(saves), 50)]
+    lines += [analysis, f"write {raw.name}", "quit", ".endc", ".end"]
     path.write_text("\n".join(lines) + "\n")
 
 
 def run_ngspice(folder, deck, raw):
     log = folder / (deck.stem + ".log")
     env = dict(os.environ, SPICE_USERINIT_DIR=str(folder))
-    started = time.process_time()
-    done = subprocess.run(["ngspice", "-b", "-r", raw.name, "-o", log.name, deck.name], cwd=folder, env=env,
-                          capture_output=True, text=True)
-    spent = time.process_time() - started
-    text = log.read_text() if log.exists() else ""
-    if done.returncode or re.search(r"(?im)^(error|fatal)|timestep too small|simulation\(s\) aborted", text):
+    started = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    with open(log, "w") as output:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=env, stdout=output, stderr=subprocess.STDOUT)
+    spent = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - started
+    text = log.read_text()
+    if done.returncode or re.search(r"(?im)^(error|fatal)|timestep too small|simulation\(s\) aborted|op failed", text):
         raise BenchError(f"ngspice failed on {deck.name}; see {log}")
     if not raw.is_file():
         raise BenchError(f"ngspice wrote no {raw.name}")
@@ -246,12 +253,12 @@ def main():
 
     body = [*includes, *word_sources(sent, volts["vdd"]), top_line, *bench_lines(volts, 0)]
     run_deck = folder / "lane_prbs.sp"
-    write_deck(run_deck, body, saves, f".tran {STEP} {STOP}\n.options interp")
+    write_deck(run_deck, body, saves, f"tran {STEP} {STOP}", folder / "lane_prbs.raw")
     cpu = run_ngspice(folder, run_deck, folder / "lane_prbs.raw")
 
     idle_body = [*includes, *word_sources(sent[:64], volts["vdd"]), top_line, *bench_lines(volts, volts["vdd"])]
     idle_deck = folder / "lane_idle.sp"
-    write_deck(idle_deck, idle_body, [f"v({node})" for node in nodes], ".op")
+    write_deck(idle_deck, idle_body, [f"v({node})" for node in nodes], "op", folder / "lane_idle.raw")
     run_ngspice(folder, idle_deck, folder / "lane_idle.raw")
 
     wave = rawfile.read(folder / "lane_prbs.raw")

@@ -31,7 +31,8 @@ xs2m3 s1q6 s1q7 ck625 s2q3 vdd vss mux2_tspc
 xs2m4 s1q8 s1q9 ck625 s2q4 vdd vss mux2_tspc
 xs2m5 s1q10 s1q11 ck625 s2q5 vdd vss mux2_tspc
 xs2m6 s1q12 s1q13 ck625 s2q6 vdd vss mux2_tspc
-xs2m7 s1q14 s1q15 ck625 s2q7 vdd vss mux2_tspc.ends ser_cmos
+xs2m7 s1q14 s1q15 ck625 s2q7 vdd vss mux2_tspc
+.ends ser_cmos
 
 * cml 2:1 stage, d0 goes out first
 * both inputs are taken by a flip-flop on the rising clock, so they may change anywhere outside its setup and hold

@@ -11,7 +11,7 @@
 
 vvcc vcc 0 {vcc}
 vvdd vdd 0 {vdd}
-iref vdd iref 100u
+iref vdd iref pwl(0 100u 1 100u)
 xbias iref 0 nb_clk nb_dat vcc vdd 0 bias
 
 * the same 45/55 clock into each tree, 50 ohm a side
@@ -69,13 +69,19 @@ c3b ck312b 0 200f
 cgb gearb 0 300f
 cwb wordb 0 50f
 
-.tran 1p 16n
-.meas tran word_a when v(worda)={vdd/2} rise=1
-.meas tran word_b when v(wordb)={vdd/2} rise=1
-.meas tran gear_a when v(geara)={vdd/2} rise=1
-.meas tran gear_b when v(gearb)={vdd/2} rise=1
-.meas tran word_shift_ps param='(word_b-word_a)*1e12'
-.meas tran gear_shift_ps param='(gear_b-gear_a)*1e12'
-.meas tran gear_to_word_a_ps param='(word_a-gear_a)*1e12'
-.meas tran gear_to_word_b_ps param='(word_b-gear_b)*1e12'
+.options method=trap reltol=2e-3
+.control
+optran 1 0 0 100p 60n 10n
+tran 2p 16n
+meas tran word_a when v(worda)=0.6 rise=1
+meas tran word_b when v(wordb)=0.6 rise=1
+meas tran gear_a when v(geara)=0.6 rise=1
+meas tran gear_b when v(gearb)=0.6 rise=1
+let word_shift_ps = (word_b-word_a)*1e12
+let gear_shift_ps = (gear_b-gear_a)*1e12
+let gear_to_word_a_ps = (word_a-gear_a)*1e12
+let gear_to_word_b_ps = (word_b-gear_b)*1e12
+print word_shift_ps gear_shift_ps gear_to_word_a_ps gear_to_word_b_ps
+quit
+.endc
 .end

@@ -1,0 +1,191 @@
+ffe_drv block testbench: three taps from predriver-like sources, pads and a 100 ohm line termination
+.include corner.spice
+.include cells/ffe_drv.spice
+.include cells/pad_esd.spice
+
+* supplies and bias
+vvcc vcc 0 {vcc}
+vvdd vdd 0 {vdd}
+vmeas vcc vcc_dut 0
+iref vcc nb 100u
+xmb nb nb 0 0 sg13_lv_nmos w=4u l=0.5u ng=1 m=2
+
+* taps one UI apart at the predriver levels (high VCC - 0.5 V, 0.4 V swing), behind the predriver's 128 ohm load;
+* they start balanced, which the HBT operating point needs
+vtprep bprep 0 {vcc-0.9}
+vtpren bpren 0 {vcc-0.9}
+vtmainp bmainp 0 {vcc-0.9}
+vtmainn bmainn 0 {vcc-0.9}
+vtpostp bpostp 0 {vcc-0.9}
+vtpostn bpostn 0 {vcc-0.9}
+vdpre_p sprep bprep pwl(0.0p 0.2 40.0p 0.2 60.0p 0.0 1187.5p 0.0 1212.5p 0.4 1987.5p 0.4 2012.5p 0.0 2787.5p 0.0 2812.5p 0.4 2887.5p 0.4 2912.5p 0.0 2987.5p 0.0 3012.5p 0.4 3087.5p 0.4 3112.5p 0.0 3187.5p 0.0 3212.5p 0.4 3287.5p 0.4 3312.5p 0.0 3387.5p 0.0 3412.5p 0.4 3487.5p 0.4 3512.5p 0.0 3587.5p 0.0 3612.5p 0.4 3687.5p 0.4 3712.5p 0.0 3787.5p 0.0 3812.5p 0.4 3887.5p 0.4 3912.5p 0.0 3987.5p 0.0 4012.5p 0.4 4087.5p 0.4 4112.5p 0.0 4187.5p 0.0 4212.5p 0.4 4287.5p 0.4 4312.5p 0.0 4387.5p 0.0 4412.5p 0.4 4587.5p 0.4 4612.5p 0.0 4787.5p 0.0 4812.5p 0.4 4987.5p 0.4 5012.5p 0.0 5187.5p 0.0 5212.5p 0.4 5387.5p 0.4 5412.5p 0.0 5587.5p 0.0 5612.5p 0.4 5787.5p 0.4 5812.5p 0.0 5987.5p 0.0 6012.5p 0.4 6787.5p 0.4 6812.5p 0.0)
+vdpre_n spren bpren pwl(0.0p 0.2 40.0p 0.2 60.0p 0.4 1187.5p 0.4 1212.5p 0.0 1987.5p 0.0 2012.5p 0.4 2787.5p 0.4 2812.5p 0.0 2887.5p 0.0 2912.5p 0.4 2987.5p 0.4 3012.5p 0.0 3087.5p 0.0 3112.5p 0.4 3187.5p 0.4 3212.5p 0.0 3287.5p 0.0 3312.5p 0.4 3387.5p 0.4 3412.5p 0.0 3487.5p 0.0 3512.5p 0.4 3587.5p 0.4 3612.5p 0.0 3687.5p 0.0 3712.5p 0.4 3787.5p 0.4 3812.5p 0.0 3887.5p 0.0 3912.5p 0.4 3987.5p 0.4 4012.5p 0.0 4087.5p 0.0 4112.5p 0.4 4187.5p 0.4 4212.5p 0.0 4287.5p 0.0 4312.5p 0.4 4387.5p 0.4 4412.5p 0.0 4587.5p 0.0 4612.5p 0.4 4787.5p 0.4 4812.5p 0.0 4987.5p 0.0 5012.5p 0.4 5187.5p 0.4 5212.5p 0.0 5387.5p 0.0 5412.5p 0.4 5587.5p 0.4 5612.5p 0.0 5787.5p 0.0 5812.5p 0.4 5987.5p 0.4 6012.5p 0.0 6787.5p 0.0 6812.5p 0.4)
+vdmain_p smainp bmainp pwl(0.0p 0.2 40.0p 0.2 60.0p 0.0 1287.5p 0.0 1312.5p 0.4 2087.5p 0.4 2112.5p 0.0 2887.5p 0.0 2912.5p 0.4 2987.5p 0.4 3012.5p 0.0 3087.5p 0.0 3112.5p 0.4 3187.5p 0.4 3212.5p 0.0 3287.5p 0.0 3312.5p 0.4 3387.5p 0.4 3412.5p 0.0 3487.5p 0.0 3512.5p 0.4 3587.5p 0.4 3612.5p 0.0 3687.5p 0.0 3712.5p 0.4 3787.5p 0.4 3812.5p 0.0 3887.5p 0.0 3912.5p 0.4 3987.5p 0.4 4012.5p 0.0 4087.5p 0.0 4112.5p 0.4 4187.5p 0.4 4212.5p 0.0 4287.5p 0.0 4312.5p 0.4 4387.5p 0.4 4412.5p 0.0 4487.5p 0.0 4512.5p 0.4 4687.5p 0.4 4712.5p 0.0 4887.5p 0.0 4912.5p 0.4 5087.5p 0.4 5112.5p 0.0 5287.5p 0.0 5312.5p 0.4 5487.5p 0.4 5512.5p 0.0 5687.5p 0.0 5712.5p 0.4 5887.5p 0.4 5912.5p 0.0 6087.5p 0.0 6112.5p 0.4 6887.5p 0.4 6912.5p 0.0)
+vdmain_n smainn bmainn pwl(0.0p 0.2 40.0p 0.2 60.0p 0.4 1287.5p 0.4 1312.5p 0.0 2087.5p 0.0 2112.5p 0.4 2887.5p 0.4 2912.5p 0.0 2987.5p 0.0 3012.5p 0.4 3087.5p 0.4 3112.5p 0.0 3187.5p 0.0 3212.5p 0.4 3287.5p 0.4 3312.5p 0.0 3387.5p 0.0 3412.5p 0.4 3487.5p 0.4 3512.5p 0.0 3587.5p 0.0 3612.5p 0.4 3687.5p 0.4 3712.5p 0.0 3787.5p 0.0 3812.5p 0.4 3887.5p 0.4 3912.5p 0.0 3987.5p 0.0 4012.5p 0.4 4087.5p 0.4 4112.5p 0.0 4187.5p 0.0 4212.5p 0.4 4287.5p 0.4 4312.5p 0.0 4387.5p 0.0 4412.5p 0.4 4487.5p 0.4 4512.5p 0.0 4687.5p 0.0 4712.5p 0.4 4887.5p 0.4 4912.5p 0.0 5087.5p 0.0 5112.5p 0.4 5287.5p 0.4 5312.5p 0.0 5487.5p 0.0 5512.5p 0.4 5687.5p 0.4 5712.5p 0.0 5887.5p 0.0 5912.5p 0.4 6087.5p 0.4 6112.5p 0.0 6887.5p 0.0 6912.5p 0.4)
+vdpost_p spostp bpostp pwl(0.0p 0.2 40.0p 0.2 60.0p 0.0 1387.5p 0.0 1412.5p 0.4 2187.5p 0.4 2212.5p 0.0 2987.5p 0.0 3012.5p 0.4 3087.5p 0.4 3112.5p 0.0 3187.5p 0.0 3212.5p 0.4 3287.5p 0.4 3312.5p 0.0 3387.5p 0.0 3412.5p 0.4 3487.5p 0.4 3512.5p 0.0 3587.5p 0.0 3612.5p 0.4 3687.5p 0.4 3712.5p 0.0 3787.5p 0.0 3812.5p 0.4 3887.5p 0.4 3912.5p 0.0 3987.5p 0.0 4012.5p 0.4 4087.5p 0.4 4112.5p 0.0 4187.5p 0.0 4212.5p 0.4 4287.5p 0.4 4312.5p 0.0 4387.5p 0.0 4412.5p 0.4 4487.5p 0.4 4512.5p 0.0 4587.5p 0.0 4612.5p 0.4 4787.5p 0.4 4812.5p 0.0 4987.5p 0.0 5012.5p 0.4 5187.5p 0.4 5212.5p 0.0 5387.5p 0.0 5412.5p 0.4 5587.5p 0.4 5612.5p 0.0 5787.5p 0.0 5812.5p 0.4 5987.5p 0.4 6012.5p 0.0 6187.5p 0.0 6212.5p 0.4 6987.5p 0.4 7012.5p 0.0)
+vdpost_n spostn bpostn pwl(0.0p 0.2 40.0p 0.2 60.0p 0.4 1387.5p 0.4 1412.5p 0.0 2187.5p 0.0 2212.5p 0.4 2987.5p 0.4 3012.5p 0.0 3087.5p 0.0 3112.5p 0.4 3187.5p 0.4 3212.5p 0.0 3287.5p 0.0 3312.5p 0.4 3387.5p 0.4 3412.5p 0.0 3487.5p 0.0 3512.5p 0.4 3587.5p 0.4 3612.5p 0.0 3687.5p 0.0 3712.5p 0.4 3787.5p 0.4 3812.5p 0.0 3887.5p 0.0 3912.5p 0.4 3987.5p 0.4 4012.5p 0.0 4087.5p 0.0 4112.5p 0.4 4187.5p 0.4 4212.5p 0.0 4287.5p 0.0 4312.5p 0.4 4387.5p 0.4 4412.5p 0.0 4487.5p 0.0 4512.5p 0.4 4587.5p 0.4 4612.5p 0.0 4787.5p 0.0 4812.5p 0.4 4987.5p 0.4 5012.5p 0.0 5187.5p 0.0 5212.5p 0.4 5387.5p 0.4 5412.5p 0.0 5587.5p 0.0 5612.5p 0.4 5787.5p 0.4 5812.5p 0.0 5987.5p 0.0 6012.5p 0.4 6187.5p 0.4 6212.5p 0.0 6987.5p 0.0 7012.5p 0.4)
+rprep sprep prep 128
+rpren spren pren 128
+rmainp smainp mainp 128
+rmainn smainn mainn 128
+rpostp spostp postp 128
+rpostn spostn postn 128
+
+* tap codes, set between runs
+vpre0 pre0 0 0
+vpre1 pre1 0 0
+vpre2 pre2 0 0
+vpre3 pre3 0 0
+vpre4 pre4 0 0
+vpre5 pre5 0 0
+vpre6 pre6 0 0
+vpost0 post0 0 0
+vpost1 post1 0 0
+vpost2 post2 0 0
+vpost3 post3 0 0
+vpost4 post4 0 0
+vpost5 post5 0 0
+vpost6 post6 0 0
+vpost7 post7 0 0
+vpost8 post8 0 0
+vpost9 post9 0 0
+vpost10 post10 0 0
+vpost11 post11 0 0
+vpost12 post12 0 0
+vpost13 post13 0 0
+vpost14 post14 0 0
+
+xdut prep pren mainp mainn postp postn txp txn
++ pre0 pre1 pre2 pre3 pre4 pre5 pre6
++ post0 post1 post2 post3 post4 post5 post6 post7 post8 post9 post10 post11 post12 post13 post14
++ nb vcc_dut vdd 0 ffe_drv
+xpadp txp vcc 0 pad_esd
+xpadn txn vcc 0 pad_esd
+rline txp txn 100
+
+.control
+set num_threads=1
+
+* every unit on main
+tran 2p 7.7n
+let vtx = v(txp) - v(txn)
+meas tran idd_off avg i(vmeas) from=1n to=7.7n
+let idd_ma = 1000 * idd_off
+echo "idd_ma = $&idd_ma"
+meas tran tx_hi_off avg vtx from=1.75n to=2.05n
+meas tran tx_lo_off avg vtx from=2.55n to=2.85n
+let swing = 1000 * (tx_hi_off - tx_lo_off)
+echo "swing_mvppd = $&swing"
+meas tran tcross_off when vtx=0 rise=1 from=1.2n
+let t_first_off = tcross_off + 50p
+let t_last_off = tcross_off + 750p
+meas tran v_first_off find vtx at=t_first_off
+meas tran v_last_off find vtx at=t_last_off
+let deemph = 20 * log10(v_first_off / v_last_off)
+echo "deemph_off_db = $&deemph"
+let vce_main_p = v(txp) - v(xdut.em)
+let vce_main_n = v(txn) - v(xdut.em)
+meas tran vce_a_off min vce_main_p from=1n to=7.7n
+meas tran vce_b_off min vce_main_n from=1n to=7.7n
+meas tran vce_c_off max vce_main_p from=1n to=7.7n
+meas tran vce_d_off max vce_main_n from=1n to=7.7n
+let vce_min = min(vce_a_off, vce_b_off)
+let vce_max = max(vce_c_off, vce_d_off)
+echo "vce_min_main_off = $&vce_min"
+echo "vce_max_main_off = $&vce_max"
+meas tran vunit min v(xdut.u0) from=1n to=7.7n
+echo "unit_drain_min_v = $&vunit"
+let vdd_now = v(vdd)[0]
+let vcc_less = v(vcc)[0] - 0.2
+set vdd_now = "$&vdd_now"
+set vcc_less = "$&vcc_less"
+
+* post 14 units, pre 0: largest de-emphasis
+alter vpost0 dc = $vdd_now
+alter vpost1 dc = $vdd_now
+alter vpost2 dc = $vdd_now
+alter vpost3 dc = $vdd_now
+alter vpost4 dc = $vdd_now
+alter vpost5 dc = $vdd_now
+alter vpost6 dc = $vdd_now
+alter vpost7 dc = $vdd_now
+alter vpost8 dc = $vdd_now
+alter vpost9 dc = $vdd_now
+alter vpost10 dc = $vdd_now
+alter vpost11 dc = $vdd_now
+alter vpost12 dc = $vdd_now
+alter vpost13 dc = $vdd_now
+tran 2p 7.7n
+let vtx = v(txp) - v(txn)
+meas tran tcross_post14 when vtx=0 rise=1 from=1.2n
+let t_first_post14 = tcross_post14 + 50p
+let t_last_post14 = tcross_post14 + 750p
+meas tran v_first_post14 find vtx at=t_first_post14
+meas tran v_last_post14 find vtx at=t_last_post14
+let deemph = 20 * log10(v_first_post14 / v_last_post14)
+echo "deemph_post14_db = $&deemph"
+let vce_post_p = v(txp) - v(xdut.eo)
+let vce_post_n = v(txn) - v(xdut.eo)
+meas tran vce_a_post14 max vce_post_p from=1n to=7.7n
+meas tran vce_b_post14 max vce_post_n from=1n to=7.7n
+let vce_max = max(vce_a_post14, vce_b_post14)
+echo "vce_max_post_post14 = $&vce_max"
+let vce_main_p = v(txp) - v(xdut.em)
+let vce_main_n = v(txn) - v(xdut.em)
+meas tran vce_a_post14 min vce_main_p from=1n to=7.7n
+meas tran vce_b_post14 min vce_main_n from=1n to=7.7n
+let vce_min = min(vce_a_post14, vce_b_post14)
+echo "vce_min_main_post14 = $&vce_min"
+
+* pre 7, post 7: every pre unit steered
+alter vpre0 dc = $vdd_now
+alter vpre1 dc = $vdd_now
+alter vpre2 dc = $vdd_now
+alter vpre3 dc = $vdd_now
+alter vpre4 dc = $vdd_now
+alter vpre5 dc = $vdd_now
+alter vpre6 dc = $vdd_now
+alter vpost7 dc = 0
+alter vpost8 dc = 0
+alter vpost9 dc = 0
+alter vpost10 dc = 0
+alter vpost11 dc = 0
+alter vpost12 dc = 0
+alter vpost13 dc = 0
+tran 2p 7.7n
+let vtx = v(txp) - v(txn)
+meas tran tx_hi_pre7 avg vtx from=1.7n to=1.95n
+meas tran tx_lo_pre7 avg vtx from=2.5n to=2.75n
+let long_run = 1000 * (tx_hi_pre7 - tx_lo_pre7)
+echo "long_run_pre7_post7_mvppd = $&long_run"
+let vce_pre_p = v(txp) - v(xdut.ep)
+let vce_pre_n = v(txn) - v(xdut.ep)
+meas tran vce_a_pre7 max vce_pre_p from=1n to=7.7n
+meas tran vce_b_pre7 max vce_pre_n from=1n to=7.7n
+let vce_max = max(vce_a_pre7, vce_b_pre7)
+echo "vce_max_pre_pre7 = $&vce_max"
+
+* idle: no reference current, so nb falls to 0 V, and every base pulled to VCC by its predriver load
+alter iref dc = 0
+alter vtprep dc = $vcc_less
+alter vtmainp dc = $vcc_less
+alter vtpostp dc = $vcc_less
+alter vtpren dc = $vcc_less
+alter vtmainn dc = $vcc_less
+alter vtpostn dc = $vcc_less
+op
+let k = 0
+let worst = v(xdut.uf)
+repeat 22
+  let worst = max(worst, v(xdut.u$&k))
+  let k = k + 1
+end
+let worst_lv = worst - v(nb)
+echo "idle_nb_v = $&v(nb)"
+echo "idle_lv_max_v = $&worst_lv"
+let vce_idle = v(txp) - v(xdut.em)
+echo "idle_vce_main_v = $&vce_idle"
+let idle_ma = 1000 * i(vmeas)
+echo "idle_idd_ma = $&idle_ma"
+.endc
+.end
