@@ -17,7 +17,7 @@ sys.path.insert(0, str(ROOT))
 from minpex import measure, netlist, prbs, rawfile  # noqa: E402
 
 # register values used until the logic trains the lane
-REGISTERS = {"pre": 0, "post": 4, "duty": 0}
+REGISTERS = {"pre": 0, "post": 10, "duty": 0}
 
 UI = 100e-12
 CLOCK_PERIOD = 2 * UI
@@ -29,7 +29,7 @@ STOP = 42e-9
 STEP = 5e-12
 
 # first rising edge of clk_gear at the typical corner; data words change half a word period away from it
-FIRST_GEAR_EDGE = 4.0e-9
+FIRST_GEAR_EDGE = 3.68e-9
 
 LEVELS = ["spice/clock_tree.sp", "spice/serializer.sp", "spice/lane.sp"]
 SUPPLIES = {"vcc_clk": "vcc", "vcc_ser": "vcc", "vcc_ffe": "vcc", "vcc_drv": "vcc", "vdd_clk": "vdd", "vdd_ser": "vdd"}
@@ -131,8 +131,9 @@ def bench_lines(volts, pd_level):
 
 
 def devices_to_watch(cells_text, level_text, top_line):
-    """Devices of every cell on a VCC net; the purely 1.2 V cells can't reach their rating."""
-    found = netlist.flatten(cells_text + "\n" + level_text, [top_line])
+    """Every kit device of the lane. The kit's standard cells come first, so the cells' own text wins."""
+    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+    found = netlist.flatten("\n".join([kit.read_text(), cells_text, level_text]), [top_line])
     return [device for device in found if device.kind != "other"]
 
 
@@ -174,24 +175,29 @@ def receive(time_axis, far, sent):
     crossings, _ = measure.edges(time_axis, far, 0.0)
     if len(crossings) < 20:
         raise BenchError("the far end shows no data")
-    first_activity = crossings[0]
     stop = time_axis[-1] - UI
     window_start = stop - COMPARED * UI
-    if window_start < first_activity + SETTLE_UI * UI:
-        raise BenchError(f"fewer bits than asked: data reached the far end at {first_activity * 1e9:.2f} ns, "
-                         f"so {COMPARED} bits after {SETTLE_UI} settling UIs don't fit before {stop * 1e9:.2f} ns")
     late = crossings[crossings >= window_start]
     phases = np.angle(np.mean(np.exp(2j * np.pi * (late % UI) / UI)))
-    crossing = (phases / (2 * np.pi) % 1) * UI
-    centre = crossing + UI / 2
+    centre = (phases / (2 * np.pi) % 1) * UI + UI / 2
     first_sample = window_start + ((centre - window_start) % UI)
     samples = measure.sample(time_axis, far, first_sample, UI, COMPARED)
     received = (samples > 0).astype(int)
     shift, errors, runner_up = measure.align(sent, received)
     bits = np.asarray(sent[shift:shift + COMPARED])
     eye = measure.eye(time_axis, far, bits, first_sample - UI / 2, UI)
+
+    # walk back from the window while the far end still carries the sent sequence
+    earlier = int((first_sample - time_axis[0]) / UI) - 1
+    back = measure.sample(time_axis, far, first_sample - earlier * UI, UI, earlier)[::-1] > 0
+    expected = [sent[shift - 1 - k] if shift - 1 - k >= 0 else None for k in range(earlier)]
+    matching = next((k for k, (got, want) in enumerate(zip(back, expected)) if want is None or got != want), earlier)
+    first_data = first_sample - UI / 2 - matching * UI
+    if errors == 0 and matching < SETTLE_UI:
+        raise BenchError(f"fewer bits than asked: the sent sequence reaches the far end at {first_data * 1e9:.2f} ns, "
+                         f"so {COMPARED} bits after {SETTLE_UI} settling UIs don't fit before {stop * 1e9:.2f} ns")
     return dict(errors=errors, runner_up=runner_up, start=first_sample - UI / 2, bits=bits, eye=eye,
-                first_activity=first_activity)
+                first_data=first_data)
 
 
 def gear_check(time_axis, gear, vdd):
@@ -247,7 +253,7 @@ def main():
     sent = prbs.prbs7(32 * words)
     devices = devices_to_watch(cells.read_text(), level_text, top_line)
     nodes = sorted(netlist.stress_nodes(devices) - {"0"})
-    probes = ["v(fp)", "v(fn)", "v(gear)", "v(word)", "v(xlane.txp)", "v(xlane.txn)",
+    probes = ["v(fp)", "v(fn)", "v(gear)", "v(word)", "v(txp)", "v(txn)",
               "i(vvcc)", "i(vvdd)", *(f"i(v{net})" for net in SUPPLIES)]
     saves = probes + [f"v({node})" for node in nodes]
 
@@ -282,7 +288,7 @@ def main():
     bits_sent = 32 * len(rising)
     print(f"bits_sent = {bits_sent}")
     print(f"window_start_ns = {start * 1e9:.3f}")
-    print(f"first_data_ns = {result['first_activity'] * 1e9:.3f}")
+    print(f"first_data_ns = {result['first_data'] * 1e9:.3f}")
     print(f"bits_checked = {COMPARED}")
     print(f"bit_errors = {result['errors']}")
     print(f"next_alignment_errors = {result['runner_up']}")

@@ -20,11 +20,11 @@ T {750 ohm, 0.3 V at 0.4 mA} 445 -320 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 700 -300 0 0 {name=R2 w=1u l=2.631u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 700 -330 3 0 {name=l12 sig_type=std_logic lab=vcc}
 C {lab_pin.sym} 700 -270 1 0 {name=l13 sig_type=std_logic lab=qp}
-C {capa.sym} 1000 -200 0 0 {name=Cw1 m=1 value=3f footprint=1206 device="ceramic capacitor"}
+C {capa.sym} 1000 -200 0 0 {name=Cw1 m=1 value=3f}
 C {lab_pin.sym} 1000 -230 3 0 {name=l14 sig_type=std_logic lab=qp}
 C {lab_pin.sym} 1000 -170 1 0 {name=l15 sig_type=std_logic lab=vss}
 T {30 um to the next stage} 1045 -220 0 0 0.2 0.2 {}
-C {capa.sym} 1150 -200 0 0 {name=Cw2 m=1 value=3f footprint=1206 device="ceramic capacitor"}
+C {capa.sym} 1150 -200 0 0 {name=Cw2 m=1 value=3f}
 C {lab_pin.sym} 1150 -230 3 0 {name=l16 sig_type=std_logic lab=qn}
 C {lab_pin.sym} 1150 -170 1 0 {name=l17 sig_type=std_logic lab=vss}
 T {30 um to the next stage} 1195 -220 0 0 0.2 0.2 {}
@@ -66,3 +66,15 @@ C {lab_pin.sym} 580 150 0 0 {name=l43 sig_type=std_logic lab=nb}
 C {lab_pin.sym} 620 180 2 0 {name=l44 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 620 150 2 0 {name=l45 sig_type=std_logic lab=vss}
 T {m=8 units, 0.4 mA} 645 130 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 850 150 0 0 {name=Q7 model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
+C {lab_pin.sym} 870 120 2 0 {name=l46 sig_type=std_logic lab=tail}
+C {lab_pin.sym} 830 150 0 0 {name=l47 sig_type=std_logic lab=tail}
+C {lab_pin.sym} 870 180 2 0 {name=l48 sig_type=std_logic lab=clamp}
+C {lab_pin.sym} 870 150 2 0 {name=l49 sig_type=std_logic lab=vss}
+T {idle clamp: two Vbe hold the tail near 2/3 of the clock high with nb at 0 V, pA in operation} 895 130 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 850 250 0 0 {name=Q8 model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
+C {lab_pin.sym} 870 220 2 0 {name=l50 sig_type=std_logic lab=clamp}
+C {lab_pin.sym} 830 250 0 0 {name=l51 sig_type=std_logic lab=clamp}
+C {lab_pin.sym} 870 280 2 0 {name=l52 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 870 250 2 0 {name=l53 sig_type=std_logic lab=vss}
+T {selft=0 on every npn: with self-heating the operating point of multi-latch decks fails; 2 to 3 K at these currents} -100 -480 0 0 0.2 0.2 {}

@@ -137,10 +137,12 @@ meas tran clk_disturbance_pct max clk_error from=100n to=2u
 meas tran unit_idle_clk avg i(vclk06m1) from=80n to=100n
 meas tran unit_idle_dat avg i(vdat06m1) from=80n to=100n
 meas tran nb_dat_idle avg v(nb_dat) from=80n to=100n
-let q1_vce = v(xbias.mir) - v(xbias.casc)
-meas tran q1_vce_idle avg q1_vce from=80n to=100n
-meas tran q1_vce_awake avg q1_vce from=1.9u to=2u
-meas tran q1_vce_max max q1_vce from=0 to=2u
+* the hv cascode of the copy, and the lv copy drain below it
+let cascode_vds = v(xbias.mir) - v(xbias.casc)
+meas tran cascode_vds_idle avg cascode_vds from=80n to=100n
+meas tran cascode_vds_awake avg cascode_vds from=1.9u to=2u
+meas tran cascode_vds_max max cascode_vds from=0 to=2u
+meas tran copy_drain_max max v(xbias.casc) from=0 to=2u
 meas tran icc_idle avg i(vcc) from=80n to=100n
 meas tran icc_awake avg i(vcc) from=1.9u to=2u
 meas tran nb_clk_v avg v(nb_clk) from=1.9u to=2u

@@ -23,16 +23,11 @@ cw1 mxp vss 3f
 cw2 mxn vss 3f
 .ends mux_pairs
 
-* a gmin of 0.1 nS gives the floating emitter nodes of the idle latches a defined level, so that
-* the operating point converges without gmin stepping; it moves the idle tail voltage by a few mV
-.option gmin=1e-10
-
 vcc vcc 0 {vcc}
 vdd vdd 0 {vdd}
 iref vcc iref 100u
 
-* The deck starts idle and wakes at 1 ns, because ngspice finds the operating point of this many
-* running latches only by gmin stepping. The bias settles within 120 ns, where the tests start.
+* idle (pd high, tails off) until 1 ns, then awake; the bias settles before the tests start at 120 ns
 vpd pd 0 pwl(0 {vdd} 1n {vdd} 1.2n 0)
 xbias iref pd nb_clk nb vcc vdd 0 bias
 
@@ -103,6 +98,9 @@ xmt tsp tsn hs ls ckp ckn nb vcc 0 mux_pairs
 
 .control
 set num_threads=1
+* operating point by a 50 ns transient with the sources held: Newton iteration and gmin stepping
+* fail on these latches at some corners
+optran 0 0 0 10p 50n 0
 tran 2p 132000p 0 2p
 
 * idle: tails off, clock on; the tail node sits on the drain of the lv tail device with its gate at 0 V

@@ -3,10 +3,6 @@ latch_cml block testbench
 .include cells/latch_cml.spice
 .include cells/bias.spice
 
-* a gmin of 0.1 nS gives the floating emitter nodes of the idle latches a defined level, so that
-* the operating point converges without gmin stepping; it moves the idle tail voltage by a few mV
-.option gmin=1e-10
-
 vcc vcc 0 {vcc}
 vdd vdd 0 {vdd}
 iref vcc iref 100u
@@ -58,6 +54,9 @@ xl qp qn ckp ckn lp ln nb vcc 0 latch_cml
 
 .control
 set num_threads=1
+* operating point by a 50 ns transient with the sources held: Newton iteration and gmin stepping
+* fail on these latches at some corners
+optran 0 0 0 10p 50n 0
 tran 2p 136400p 0 2p
 
 * idle: tails off, clock on; the tail node sits on the drain of the lv tail device with its gate at 0 V

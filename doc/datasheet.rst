@@ -1,0 +1,153 @@
+Minpex transmitter lane datasheet
+=================================
+
+Minpex is a 10 Gb/s NRZ transmitter lane on IHP SG13G2. It serialises 32 bits
+at 312.5 MHz through a CMOS TSPC tree to eight streams at 1.25 Gb/s, crosses into
+npn13G2 current-mode logic, and finishes in CML at half rate from a 5 GHz clock.
+Three final 2:1 muxes, one UI apart, drive a three-tap FFE whose 32 unit currents
+of 0.5 mA are steered between the pre, main and post pairs, with rppd 50 Ω
+back-terminations to VCC. The 5 GHz retiming latches, the final muxes and the
+predrivers carry a stacked spiral in series with each load resistor.
+
+Every figure below is from the schematic lane (no block is drawn yet), run by
+``signoff`` through the bench named in the table.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Typical
+     - Slow
+     - Fast
+   * - Process (MOS, HBT, resistors, capacitors)
+     - tt, typ
+     - ss, wcs
+     - ff, bcs
+   * - VCC (CML)
+     - 2.5 V
+     - 2.375 V
+     - 2.625 V
+   * - VDD (CMOS)
+     - 1.2 V
+     - 1.14 V
+     - 1.26 V
+   * - Temperature
+     - 27 °C
+     - 100 °C
+     - 0 °C
+   * - Bench clock
+     - 5 GHz, 45/55, 20 ps edges, 50 Ω a side
+     -
+     -
+   * - Reference current
+     - 100 µA from the bench
+     -
+     -
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Domain
+     - Function
+   * - ``ckinp``, ``ckinn``
+     - in
+     - CML
+     - 5 GHz clock, terminated by 100 Ω differential in ``ck_dcc``
+   * - ``rst_n``
+     - in
+     - VDD
+     - asynchronous reset, holds every divider; released on the 5 GHz clock
+   * - ``iref``
+     - in
+     - VDD
+     - 100 µA reference current
+   * - ``pd``
+     - in
+     - VDD
+     - idle: turns off the data path and driver, keeps the clock path
+   * - ``ser0`` … ``ser31``
+     - in
+     - VDD
+     - parallel data, captured on the rising ``clk_gear``; ``ser0`` is the first bit on the line
+   * - ``pre0`` … ``pre6``
+     - in
+     - VDD
+     - thermometer code of the units assigned to the pre tap
+   * - ``post0`` … ``post14``
+     - in
+     - VDD
+     - thermometer code of the units assigned to the post tap
+   * - ``dc0`` … ``dc5``
+     - in
+     - VDD
+     - two's-complement duty code of the first clock buffer
+   * - ``clk_gear``, ``clk_word``
+     - out
+     - VDD
+     - 312.5 and 156.25 MHz from the lane's dividers
+   * - ``txp``, ``txn``
+     - out
+     - VCC
+     - line outputs, rppd 50 Ω to VCC, pad and ESD
+   * - ``vcc_clk``, ``vcc_ser``, ``vcc_ffe``, ``vcc_drv``
+     - supply
+     - VCC
+     - clock path and bias, CML serialiser, 5 GHz retiming and final muxes, driver
+   * - ``vdd_clk``, ``vdd_ser``
+     - supply
+     - VDD
+     - clock path and bias, CMOS serialiser
+
+Results
+-------
+
+RESULTS_DATASHEET
+
+Register values
+---------------
+
+Until the logic trains the lane, the lane bench drives fixed codes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Register
+     - Value
+     - Effect
+   * - pre
+     - 0 units
+     - no pre-cursor tap
+   * - post
+     - 4 units
+     - 2.5 dB of de-emphasis, −20 log10(24/32)
+   * - duty
+     - 0
+     - no duty offset
+
+Stacked spiral
+--------------
+
+The spiral is 15.5 µm square with 2.25 turns a layer on Metal2 to Metal5 in
+series, lines 2.56 µm wide and 0.24 µm apart. A Grover segment calculation
+(``python3 -m minpex.spiral``) gives 0.50 nH and 11.1 Ω at 27 °C. Its
+capacitance (9.1 fF at the Metal2 end, 3.3 fF at the Metal5 end) is an estimate
+until the cell is drawn and extracted. The self-resonance is above 70 GHz.
+
+Channel
+-------
+
+The channel is a coupled differential trace of 30 cm (odd-mode impedance 50 Ω,
+dielectric constant 4.2, loss tangent 0.022, skin resistance growing as √f). It
+loses 14.0 dB at 5 GHz between 100 Ω terminations, and 14.2 dB with the 200 fF
+pads at both ends. ngspice simulates it as a vector fit of each mode with the
+delay taken out and a lossless line behind it (``python3 -m minpex.channel``).
+
+.. image:: channel_loss.png
