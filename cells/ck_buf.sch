@@ -18,13 +18,13 @@ T {150 ohm, 0.30 V swing} 30 -465 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 300 -420 0 0 {name=R2 w=2e-6 l=0.887e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 300 -450 2 0 {name=l10 lab=vcc}
 C {lab_pin.sym} 300 -390 0 0 {name=l11 lab=cp}
-C {sg13g2_pr/npn13G2.sym} -20 -300 0 0 {name=Q3 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} -20 -300 0 0 {name=Q3 model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
 C {lab_pin.sym} 0 -330 2 0 {name=l12 lab=cn}
 C {lab_pin.sym} -40 -300 0 0 {name=l13 lab=vcc}
 C {lab_pin.sym} 0 -270 2 0 {name=l14 lab=xn}
 C {lab_pin.sym} 0 -300 2 0 {name=l15 lab=vss}
 T {cascode, base on vcc, holds the pair near 0.9 V Vce} 10 -345 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 280 -300 0 0 {name=Q4 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 280 -300 0 0 {name=Q4 model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
 C {lab_pin.sym} 300 -330 2 0 {name=l16 lab=cp}
 C {lab_pin.sym} 260 -300 0 0 {name=l17 lab=vcc}
 C {lab_pin.sym} 300 -270 2 0 {name=l18 lab=xp}
@@ -33,13 +33,13 @@ C {sg13g2_pr/rppd.sym} 130 -220 0 0 {name=R3 w=0.5e-6 l=19.189e-6 model=rppd bod
 C {lab_pin.sym} 130 -250 2 0 {name=l20 lab=xn}
 C {lab_pin.sym} 130 -190 0 0 {name=l21 lab=xp}
 T {keeps the off cascode conducting a few uA} 160 -265 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} -20 -140 0 0 {name=Q1 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} -20 -140 0 0 {name=Q1 model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
 C {lab_pin.sym} 0 -170 2 0 {name=l22 lab=xn}
 C {lab_pin.sym} -40 -140 0 0 {name=l23 lab=inp}
 C {lab_pin.sym} 0 -110 2 0 {name=l24 lab=tail}
 C {lab_pin.sym} 0 -140 2 0 {name=l25 lab=vss}
 T {2.0 mA switched} 10 -185 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 280 -140 0 0 {name=Q2 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 280 -140 0 0 {name=Q2 model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
 C {lab_pin.sym} 300 -170 2 0 {name=l26 lab=xp}
 C {lab_pin.sym} 260 -140 0 0 {name=l27 lab=inn}
 C {lab_pin.sym} 300 -110 2 0 {name=l28 lab=tail}
@@ -50,13 +50,13 @@ C {lab_pin.sym} 100 -20 0 0 {name=l31 lab=nb}
 C {lab_pin.sym} 140 10 2 0 {name=l32 lab=vss}
 C {lab_pin.sym} 140 -20 2 0 {name=l33 lab=vss}
 T {40 units, 2.0 mA} 150 -65 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 700 -420 0 0 {name=Q5 model=npn13G2 spiceprefix=X Nx=4}
+C {sg13g2_pr/npn13G2.sym} 700 -420 0 0 {name=Q5 model=npn13G2 spiceprefix=X Nx=4 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
 C {lab_pin.sym} 720 -450 2 0 {name=l34 lab=vcc}
 C {lab_pin.sym} 680 -420 0 0 {name=l35 lab=cp}
 C {lab_pin.sym} 720 -390 2 0 {name=l36 lab=outp}
 C {lab_pin.sym} 720 -420 2 0 {name=l37 lab=vss}
 T {follower, 4 emitters for the 250 fF load} 730 -465 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 1100 -420 0 0 {name=Q6 model=npn13G2 spiceprefix=X Nx=4}
+C {sg13g2_pr/npn13G2.sym} 1100 -420 0 0 {name=Q6 model=npn13G2 spiceprefix=X Nx=4 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
 C {lab_pin.sym} 1120 -450 2 0 {name=l38 lab=vcc}
 C {lab_pin.sym} 1080 -420 0 0 {name=l39 lab=cn}
 C {lab_pin.sym} 1120 -390 2 0 {name=l40 lab=outn}
@@ -81,12 +81,12 @@ C {lab_pin.sym} 1120 -170 2 0 {name=l52 lab=vss}
 C {lab_pin.sym} 1120 -200 2 0 {name=l53 lab=vss}
 T {pull-down: the rising opposite output charges C1 or C2 through Q7 or Q8,} 1500 -560 0 0 0.25 0.25 {}
 T {which takes several mA out of the falling output for the length of its edge} 1500 -530 0 0 0.25 0.25 {}
-C {sg13g2_pr/npn13G2.sym} 1600 -420 0 0 {name=Q7 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 1600 -420 0 0 {name=Q7 model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
 C {lab_pin.sym} 1620 -450 2 0 {name=l54 lab=outp}
 C {lab_pin.sym} 1580 -420 0 0 {name=l55 lab=outn}
 C {lab_pin.sym} 1620 -390 2 0 {name=l56 lab=ep}
 C {lab_pin.sym} 1620 -420 2 0 {name=l57 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 2000 -420 0 0 {name=Q8 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 2000 -420 0 0 {name=Q8 model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
 C {lab_pin.sym} 2020 -450 2 0 {name=l58 lab=outn}
 C {lab_pin.sym} 1980 -420 0 0 {name=l59 lab=outp}
 C {lab_pin.sym} 2020 -390 2 0 {name=l60 lab=en}
