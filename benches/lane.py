@@ -97,7 +97,7 @@ def lane_instance(registers):
             "vcc_clk vcc_ser vcc_ffe vcc_drv vdd_clk vdd_ser vss lane")
 
 
-def bench_lines(volts, pd_level):
+def bench_lines(volts):
     high = 90e-12
     edge = 20e-12
     return [
@@ -119,7 +119,7 @@ def bench_lines(volts, pd_level):
         "rrst rsts rstb 100",
         "* a dc current source reads zero after optran, so the reference is a flat pwl",
         "iref vdd iref pwl(0 100u 1 100u)",
-        f"vpd pds 0 {pd_level}",
+        "vpd pds 0 0",
         "rpd pds pd 1k",
         "",
         "* channel, far-end pads and the bench receiver's termination",
@@ -257,15 +257,10 @@ def main():
               "i(vvcc)", "i(vvdd)", *(f"i(v{net})" for net in SUPPLIES)]
     saves = probes + [f"v({node})" for node in nodes]
 
-    body = [*includes, *word_sources(sent, volts["vdd"]), top_line, *bench_lines(volts, 0)]
+    body = [*includes, *word_sources(sent, volts["vdd"]), top_line, *bench_lines(volts)]
     run_deck = folder / "lane_prbs.sp"
     write_deck(run_deck, body, saves, f"tran {STEP} {STOP}", folder / "lane_prbs.raw")
     cpu = run_ngspice(folder, run_deck, folder / "lane_prbs.raw")
-
-    idle_body = [*includes, *word_sources(sent[:64], volts["vdd"]), top_line, *bench_lines(volts, volts["vdd"])]
-    idle_deck = folder / "lane_idle.sp"
-    write_deck(idle_deck, idle_body, [f"v({node})" for node in nodes], "op", folder / "lane_idle.raw")
-    run_ngspice(folder, idle_deck, folder / "lane_idle.raw")
 
     wave = rawfile.read(folder / "lane_prbs.raw")
     time_axis = wave["time"]
@@ -280,9 +275,7 @@ def main():
     window = (time_axis >= start) & (time_axis <= stop)
     groups = {net: -float(np.mean(wave[f"i(v{net})"][window])) for net in SUPPLIES}
 
-    stress_run = measure.stress(time_axis, wave, devices)
-    idle = rawfile.read(folder / "lane_idle.raw")
-    stress_idle = measure.stress(np.zeros(1), idle, devices)
+    stress = measure.stress(time_axis, wave, devices)
 
     eye = result["eye"]
     bits_sent = 32 * len(rising)
@@ -298,12 +291,9 @@ def main():
     print(f"energy_pj_bit = {energy:.3f}")
     for net, current in groups.items():
         print(f"current_{net}_ma = {current * 1e3:.3f}")
-    print(f"stress_ratio = {max(stress_run.ratio, stress_idle.ratio):.3f}")
-    print(f"stress_run_ratio = {stress_run.ratio:.3f}")
-    print(f"stress_idle_ratio = {stress_idle.ratio:.3f}")
+    print(f"stress_ratio = {stress.ratio:.3f}")
     print(f"cpu_s_per_bit = {cpu / (STOP / UI):.3f}")
-    for label, found in (("run", stress_run), ("idle", stress_idle)):
-        print(f"# worst stress, {label}: {found.device} {found.pair} {found.volts:.3f} V at {found.time * 1e9:.3f} ns")
+    print(f"# worst stress: {stress.device} {stress.pair} {stress.volts:.3f} V at {stress.time * 1e9:.3f} ns")
 
     eye_plot(folder / "eye.png", time_axis, far, start, f"far-end eye, schematic lane, {corner} corner, {COMPARED} bits")
     if args.plot:

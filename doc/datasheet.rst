@@ -109,7 +109,31 @@ Pins
 Results
 -------
 
-RESULTS_DATASHEET
+The lane and driver figures, with the run that made each, are in the table of
+``README.md``. The lane's current by block group over the window that the typical
+run reached is below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Supply group
+     - Current
+   * - VCC, clock path and bias
+     - 33.6 mA
+   * - VCC, CML serialiser and level converters
+     - 8.9 mA
+   * - VCC, 5 GHz retiming and final muxes
+     - 12.5 mA
+   * - VCC, driver
+     - 6.9 mA
+   * - VDD, clock path
+     - 1.3 mA
+   * - VDD, CMOS serialiser
+     - 0.6 mA
+
+The driver's share is low because the data bias net sags to 0.39 V in the lane,
+so its units carry about 7 mA in all instead of 16 mA. The clock path draws more than its budget,
+mostly in six ``ck_buf`` cells of about 4.9 mA each.
 
 Register values
 ---------------

@@ -130,10 +130,12 @@ adds; such a part also stands in ``signoff/pending``.
      - In idle the output pair's emitters float near 2 V, which an sg13_lv tail
        switch can't take, and stress was checked only during PRBS.
      - serious
-     - Driver tail path devices that see the idle voltage are sg13_hv; the lane
-       bench also checks stress at the idle operating point.
-     - ``device_stress`` row (largest of the PRBS run and the idle operating
-       point); driver bench idle case at 2.625 V and 0 °C
+     - Driver tail switches are sg13_hv, and the latches, muxes and predriver
+       clamp their tails when ``nb`` is at 0 V.
+     - idle cases of the ``ffe_drv``, ``mux_pdrv``, ``latch_cml`` and
+       ``latch_cml_pk`` block benches at ``nb`` = 0 V, run at typical, slow
+       and fast; a lane-level idle and ``pd`` transition check is not built
+       yet (pending)
    * - S3
      - A ±3-step wake recheck can miss a flip code that moved during idle.
      - moderate

@@ -88,8 +88,8 @@ xm4 c4p c4n hs ls ckp ckn nb vcc 0 mux_pairs
 * small current steps into both outputs of the first latch, open and settled low and high: the time
 * constant over the resistance gives the capacitance at the output, and with the spiral's inductance
 * the peaking ratio
-iprobe_p 0 c1p pwl(0 0 131000p 0 131001p 20u)
-iprobe_n 0 c1n pwl(0 0 131500p 0 131501p 20u)
+iprobe_p 0 c1p pwl(0 0 131450p 0 131451p 20u)
+iprobe_n 0 c1n pwl(0 0 131750p 0 131751p 20u)
 
 * divide by two
 xtm tsn tsp ckp ckn tmp tmn nb vcc 0 latch_cml_pk
@@ -101,7 +101,7 @@ set num_threads=1
 * operating point by a 50 ns transient with the sources held: Newton iteration and gmin stepping
 * fail on these latches at some corners
 optran 0 0 0 10p 50n 0
-tran 2p 132000p 0 2p
+tran 2p 132200p 0 2p
 
 * idle: tails off, clock on; the tail node sits on the drain of the lv tail device with its gate at 0 V
 meas tran idle_tail_c2 find v(xc2.tail) at=0.5n
@@ -770,13 +770,13 @@ echo "vce_min_quiescent = $&vce_quiet"
 echo "vce_min_switching = $&vce_on"
 echo "vce_max = $&vce_max"
 meas tran tail_min min v(xc2.tail) from=121000p to=128800p
-meas tran tail_max max v(xc2.tail) from=0 to=132000p
+meas tran tail_max max v(xc2.tail) from=0 to=132200p
 meas tran clock_high max v(ckp) from=121000p to=128800p
 
 * output capacitance, mean of the low and the high output, and the peaking ratio that the spiral's
 * 0.4997 nH gives with the 232 ohm load
 let c_sum = 0
-let t_step = 131000p
+let t_step = 131450p
 let t_before = t_step - 5p
 let t_after = t_step + 300p
 meas tran v0_p find v(c1p) at=$&t_before
@@ -784,7 +784,7 @@ meas tran v1_p find v(c1p) at=$&t_after
 let v63 = v0_p + 0.632 * (v1_p - v0_p)
 meas tran t63_p when v(c1p)=$&v63 rise=1 td=$&t_step
 let c_sum = c_sum + (t63_p - t_step) / ((v1_p - v0_p) / 20u)
-let t_step = 131500p
+let t_step = 131750p
 let t_before = t_step - 5p
 let t_after = t_step + 300p
 meas tran v0_n find v(c1n) at=$&t_before

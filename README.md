@@ -19,7 +19,49 @@ Metal5) sits in series with each load resistor.
 
 ## Results
 
-RESULTS_TABLE
+All figures come from the schematic lane (no block is drawn yet) or from the
+schematic driver, run by `signoff run signoff/lane.toml` in CI through the benches
+named below. A row that misses stands in `signoff/pending` with its reason.
+
+| Row | Bench | Limit | Typical | Slow | Fast |
+| --- | --- | --- | --- | --- | --- |
+| PRBS7 bit errors, far end, typical | `lane` | 0 | stops at 30.5 ns (pending) | | |
+| PRBS7 bits compared | `lane` | ≥ 127 | stops at 30.5 ns (pending) | 127 | see below |
+| PRBS7 bit errors, far end, every corner | `lane` | 0 | 3 in 127 reached (pending) | 23 of 127 (pending) | see below |
+| Far-end eye height | `lane` | ≥ 50 mV | −10 mV (pending) | −43 mV (pending) | see below |
+| Far-end eye width | `lane` | ≥ 0.40 UI | 0 UI (pending) | 0 UI (pending) | see below |
+| Energy, both supplies | `lane` | ≤ 25 pJ/bit | 15.8 pJ/bit over the window reached (pending) | | |
+| Device stress | `lane` | ≤ 1.0 | 0.99 | 0.94 | 1.03 (pending) |
+| Swing, FFE off | `driver` | ≥ 600 mVppd | 846 | 825 | 859 |
+| De-emphasis, largest (post 14) | `driver` | ≥ 9 dB | 15.3 | 15.8 | 14.6 |
+| De-emphasis, FFE off | `driver` | −0.5 to 0.5 dB | 0.30 | 0.45 | 0.17 |
+| Return loss, 10 MHz to 5 GHz | `driver` | ≥ 8 dB | 12.3 | 11.1 | 13.1 |
+
+The lane figures come from two CI runs of the lane bench on the schematic
+netlist. At the typical corner ngspice stops at 30.5 ns with a NaN inside an
+npn13G2 model, so the bench fails there and the typical figures above are read
+from the waveforms it wrote up to that point; they are no sign-off figures. The
+slow corner's figures come from the first of the two runs, before self-heating
+was turned off in the clock path, and the fast corner's stress from its waveforms
+up to 22 ns. The fast corner's far end carried its first 39 bits without error,
+with an eye 87 mV high and 0.70 UI wide. The channel's loss is in
+`doc/channel_loss.png`.
+
+No block is drawn yet, so no figure comes from an extracted layout, and the
+statistical model, the duty detector and the logic are not built yet.
+
+The lane bench sends PRBS7 from 32 kit flip-flops (`sg13g2_dfrbp_1`) clocked by
+the lane's own 312.5 MHz, through the whole transistor lane, its pads, the
+channel and the far-end pads, into a 100 Ω termination. A sampler at the eye
+centre reads the last 127 bits of the run. Over 42 ns of transient about 380 bits
+enter the lane and 127 are compared, so the run proves no low error rate.
+The tap and duty codes are fixed until the logic trains the lane: pre 0, post 10
+(8.5 dB of de-emphasis) and duty code 0.
+
+A lane run costs about 5 CPU seconds a bit: 42 ns of transient, 420 UI, took
+about 36 minutes of one core at the slow corner, with the operating point (a
+supply-ramped transient) included. CI runs the three corners side by side, so
+`signoff run` takes about 45 minutes.
 
 ## Set-up
 
