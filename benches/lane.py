@@ -24,6 +24,7 @@ CLOCK_PERIOD = 2 * UI
 WORD_PERIOD = 32 * UI
 RESET_RELEASE = 1.0e-9
 COMPARED = 127
+PRBS7_PERIOD = 127
 SETTLE_UI = 100
 STOP = 42e-9
 STEP = 5e-12
@@ -187,11 +188,11 @@ def receive(time_axis, far, sent):
     bits = np.asarray(sent[shift:shift + COMPARED])
     eye = measure.eye(time_axis, far, bits, first_sample - UI / 2, UI)
 
-    # walk back from the window while the far end still carries the sent sequence
+    # walk back from the window while the far end still carries the sent sequence, which repeats every 127 bits
     earlier = int((first_sample - time_axis[0]) / UI) - 1
     back = measure.sample(time_axis, far, first_sample - earlier * UI, UI, earlier)[::-1] > 0
-    expected = [sent[shift - 1 - k] if shift - 1 - k >= 0 else None for k in range(earlier)]
-    matching = next((k for k, (got, want) in enumerate(zip(back, expected)) if want is None or got != want), earlier)
+    expected = [sent[(shift - 1 - k) % PRBS7_PERIOD] for k in range(earlier)]
+    matching = next((k for k, (got, want) in enumerate(zip(back, expected)) if got != want), earlier)
     first_data = first_sample - UI / 2 - matching * UI
     if errors == 0 and matching < SETTLE_UI:
         raise BenchError(f"fewer bits than asked: the sent sequence reaches the far end at {first_data * 1e9:.2f} ns, "
