@@ -41,9 +41,8 @@ The lane figures come from two CI runs of the lane bench on the schematic
 netlist. At the typical corner ngspice stops at 30.5 ns with a NaN inside an
 npn13G2 model, so the bench fails there and the typical figures above are read
 from the waveforms it wrote up to that point; they are no sign-off figures. The
-slow corner's figures come from the first of the two runs, before self-heating
-was turned off in the clock path, and the fast corner's stress from its waveforms
-up to 22 ns. The fast corner's far end carried its first 39 bits without error,
+slow corner's figures are the same in both runs, and the fast corner's stress
+comes from the first run's waveforms up to 22 ns, where that run stopped. The fast corner's far end carried its first 39 bits without error,
 with an eye 87 mV high and 0.70 UI wide. The channel's loss is in
 `doc/channel_loss.png`.
 
