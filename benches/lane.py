@@ -296,9 +296,9 @@ def main():
     print(f"cpu_s_per_bit = {cpu / (STOP / UI):.3f}")
     print(f"# worst stress: {stress.device} {stress.pair} {stress.volts:.3f} V at {stress.time * 1e9:.3f} ns")
 
-    eye_plot(folder / "eye.png", time_axis, far, start, f"far-end eye, schematic lane, {corner} corner, {COMPARED} bits")
-    if args.plot:
-        eye_plot(Path(args.plot), time_axis, far, start, f"far-end eye, schematic lane, {corner} corner, {COMPARED} bits")
+    title = f"far-end eye, schematic lane, {corner} corner, {COMPARED} bits"
+    for path in [folder / "eye.png"] + ([Path(args.plot)] if args.plot else []):
+        eye_plot(path, time_axis, far, start, title)
     for raw in folder.glob("*.raw"):
         raw.unlink()
 
