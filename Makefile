@@ -28,6 +28,7 @@ driver: deps netlists
 	signoff sim signoff/lane.toml driver --corner $(CORNER)
 
 clocks: netlists
+	$(PYTHON) tools/clocks.py
 	$(PYTHON) tools/blockrun.py benches/blocks/clock_tree_tb.sp --corner $(CORNER)
 
 BLOCK_BENCHES := $(basename $(notdir $(wildcard benches/blocks/*_tb.sp)))

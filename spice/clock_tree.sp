@@ -14,13 +14,13 @@ xrst rst_n ckmp ckmn ck1g25 rsp rsn rtspc_n nb vcc vdd vss rst_sync
 
 * 2.5 GHz
 xd1 ckmp ckmn rsp rsn d1p d1n nb vcc vss div2_cml
-xb2a d1p d1n ck2ap ck2an nb vcc vss ck_buf
-xb2b d1p d1n ck2bp ck2bn nb vcc vss ck_buf
+xb2a d1p d1n ck2ap ck2an nb vcc vss ck_buf_lo
+xb2b d1p d1n ck2bp ck2bn nb vcc vss ck_buf_lo
 
 * 1.25 GHz, taken from the buffered 2.5 GHz so the 8:4 and 4:2 stages share one edge
 xd2 ck2ap ck2an rsp rsn d2p d2n nb vcc vss div2_cml
-xb1a d2p d2n ck1ap ck1an nb vcc vss ck_buf
-xb1b d2p d2n ck1bp ck1bn nb vcc vss ck_buf
+xb1a d2p d2n ck1ap ck1an nb vcc vss ck_buf_lo
+xb1b d2p d2n ck1bp ck1bn nb vcc vss ck_buf_lo
 xcv d2p d2n ck1g25 nb vcc vdd vss ck_cml2cmos
 
 * tspc dividers, 625, 312.5 and 156.25 MHz

@@ -16,7 +16,7 @@ Vss vss 0 0
 * bias cell, pd low
 Iref vcc iref 100u
 Rpd pd vss 1k
-Xbias iref pd nb_clk nb_dat vcc vdd vss bias
+Xbias iref pd nb_clk nb_drv nb_mux nb_rt nb_ser vcc vdd vss bias
 
 * clock level through 200 ohm rppd on each side
 Vinp inp_src 0 PULSE({vlo} {vhi} {t0} {tedge} {tedge} {per/2-tedge} {per})

@@ -81,8 +81,8 @@ let vceall[7] = vecmax(v(vccd) - v(ckp))
 let vceall[8] = vecmax(v(vccd) - v(ckn))
 let vce_max = vecmax(vceall)
 let vbrall = vector(9)
-let vbrall[0] = vecmax(v(xdut.xn) - v(vccd))
-let vbrall[1] = vecmax(v(xdut.xp) - v(vccd))
+let vbrall[0] = vecmax(v(xdut.xn) - v(xdut.vcb))
+let vbrall[1] = vecmax(v(xdut.xp) - v(xdut.vcb))
 let vbrall[2] = vecmax(v(xdut.ta) - v(ckinp))
 let vbrall[3] = vecmax(v(xdut.ta) - v(ckinn))
 let vbrall[4] = vecmax(v(xdut.g1) - v(vccd))
@@ -138,7 +138,14 @@ let vmosall[42] = vecmax(mag(v(xdut.fp) - 0))
 let vmosall[43] = vecmax(mag(v(xdut.fn) - v(nb)))
 let vmosall[44] = vecmax(mag(v(xdut.fn) - 0))
 let vmos_max = vecmax(vmosall)
+let vbcall = vector(4)
+let vbcall[0] = vecmax(v(xdut.vcb) - v(xdut.an))
+let vbcall[1] = vecmax(v(xdut.vcb) - v(xdut.ap))
+let vbcall[2] = vecmax(v(ckinp) - v(xdut.xn))
+let vbcall[3] = vecmax(v(ckinn) - v(xdut.xp))
+let vbc_max = vecmax(vbcall)
 set vcec = "$&vce_max"
+set vbcc = "$&vbc_max"
 set vbrc = "$&vbr_max"
 set vmosc = "$&vmos_max"
 
@@ -238,8 +245,8 @@ let vceall[7] = vecmax(v(vccd) - v(ckp))
 let vceall[8] = vecmax(v(vccd) - v(ckn))
 let vce_max = vecmax(vceall)
 let vbrall = vector(9)
-let vbrall[0] = vecmax(v(xdut.xn) - v(vccd))
-let vbrall[1] = vecmax(v(xdut.xp) - v(vccd))
+let vbrall[0] = vecmax(v(xdut.xn) - v(xdut.vcb))
+let vbrall[1] = vecmax(v(xdut.xp) - v(xdut.vcb))
 let vbrall[2] = vecmax(v(xdut.ta) - v(ckinp))
 let vbrall[3] = vecmax(v(xdut.ta) - v(ckinn))
 let vbrall[4] = vecmax(v(xdut.g1) - v(vccd))
@@ -296,7 +303,14 @@ let vmosall[43] = vecmax(mag(v(xdut.fn) - v(nb)))
 let vmosall[44] = vecmax(mag(v(xdut.fn) - 0))
 let vmos_max = vecmax(vmosall)
 
+let vbcall = vector(4)
+let vbcall[0] = vecmax(v(xdut.vcb) - v(xdut.an))
+let vbcall[1] = vecmax(v(xdut.vcb) - v(xdut.ap))
+let vbcall[2] = vecmax(v(ckinp) - v(xdut.xn))
+let vbcall[3] = vecmax(v(ckinn) - v(xdut.xp))
+let vbc_max = vecmax(vbcall)
 let vce_max = 0.5 * (vce_max + $vcec + mag(vce_max - $vcec))
+let vbc_max = 0.5 * (vbc_max + $vbcc + mag(vbc_max - $vbcc))
 let vbr_max = 0.5 * (vbr_max + $vbrc + mag(vbr_max - $vbrc))
 let vmos_max = 0.5 * (vmos_max + $vmosc + mag(vmos_max - $vmosc))
 
@@ -311,6 +325,7 @@ echo "ck_dcc.swing_v = $&swing"
 echo "ck_dcc.vcc_ma = $&icc"
 echo "ck_dcc.vce_max_v = $&vce_max"
 echo "ck_dcc.vbe_reverse_max_v = $&vbr_max"
+echo "ck_dcc.vbc_forward_max_v = $&vbc_max"
 echo "ck_dcc.mos_max_v = $&vmos_max"
 .endc
 .end

@@ -1,7 +1,7 @@
 div2_cml testbench, reset released in the high and the low clock phase, and a 2.5 GHz run
 .include corner.spice
 .include cells/div2_cml.spice
-.include cells/ck_buf.spice
+.include cells/ck_buf_lo.spice
 
 .param vhi={vcc-0.86} vlo={vcc-1.16} tedge=25p
 .param t0=100p per5=200p per25=400p
@@ -28,9 +28,10 @@ xrp sp rstp vss rppd w=0.5e-6 l=1.187e-6 m=1 b=0
 xrn sn rstn vss rppd w=0.5e-6 l=1.187e-6 m=1 b=0
 .ends
 
-* the next stage, a ck_buf with a light load
+* the next stage, two ck_buf_lo with a light load
 .subckt nextbuf inp inn nb vcc vss
-xb inp inn outp outn nb vcc vss ck_buf
+xb inp inn outp outn nb vcc vss ck_buf_lo
+xc inp inn outq outr nb vcc vss ck_buf_lo
 c1 outp 0 100f
 c2 outn 0 100f
 .ends
