@@ -30,10 +30,11 @@ within 5%, from 0 to 100 °C. Two CML levels are used.
 
 A CML tail is a row of unit sinks, ``sg13_lv_nmos`` with w = 4 µm, l = 0.5 µm,
 whose gates are on the bias net ``nb``. One unit carries 50 µA with at least
-0.3 V across it, so a tail of 0.4 mA is m = 8. The bias cell makes two such nets
-from the 100 µA reference current that the bench supplies: ``nb_clk`` for the
-clock path, which stays on in idle, and ``nb_dat`` for the data path and driver,
-which ``pd`` pulls to ground.
+0.3 V across it, so a tail of 0.4 mA is m = 8. The bias cell sends a current from
+the 100 µA reference that the bench supplies to one diode and capacitor for each
+block group: ``nb_clk`` for the clock path, which stays on in idle, and ``nb_drv``,
+``nb_mux``, ``nb_rt`` and ``nb_ser`` for the driver, final muxes, 5 GHz latches and
+serialiser, which ``pd`` pulls to ground.
 
 No sg13_lv device may see more than 1.5 V across any pair of its terminals, in
 operation or in idle (``pd`` high, data-path tails off). No npn13G2 may see Vce
@@ -56,9 +57,11 @@ Cells
      - Ports, in order
      - Function
    * - ``bias``
-     - iref pd nb_clk nb_dat vcc vdd vss
-     - 100 µA into ``iref``; unit sinks on ``nb_clk`` and ``nb_dat`` carry 50 µA;
-       ``pd`` high turns ``nb_dat`` off
+     - iref pd nb_clk nb_drv nb_mux nb_rt nb_ser vcc vdd vss
+     - 100 µA into ``iref``; a mirror sends a current to one diode and capacitor
+       for each group (clock path, driver, final muxes, 5 GHz latches, serialiser),
+       and unit sinks on each output carry about 50 µA; ``pd`` high turns every
+       output but ``nb_clk`` off
    * - ``latch_cml``
      - dp dn ckp ckn qp qn nb vcc vss
      - transparent while ckp > ckn; 0.4 mA; 1.25 and 2.5 GHz stages
@@ -79,6 +82,11 @@ Cells
        when ``pre<k>`` is high, units 7 to 21 go to post when ``post<k−7>`` is high,
        every other unit to main; pre and post outputs crossed; rppd 50 Ω
        terminations to VCC, 12 µm wide
+   * - ``ffe_unit``
+     - code main tap nb vg vss
+     - one steered unit of ``ffe_drv``, 0.5 mA from ``nb``; to ``main`` while
+       ``code`` is low, to ``tap`` while it is high; hv inverters on the ``vg``
+       rail drive the two switch gates
    * - ``pad_esd``
      - pad vcc vss
      - pad metal and the kit's ESD diodes, 200 fF in all
@@ -89,7 +97,11 @@ Cells
        step, ±20 ps in all; clock-level output
    * - ``ck_buf``
      - inp inn outp outn nb vcc vss
-     - 5 GHz clock buffer, clock level in and out
+     - 5 GHz clock buffer, clock level in and out; 1.3 mA tail, 0.7 mA followers
+   * - ``ck_buf_lo``
+     - inp inn outp outn nb vcc vss
+     - 2.5 and 1.25 GHz clock buffer, clock level in and out; 0.35 mA tail,
+       0.25 mA followers
    * - ``div2_cml``
      - ckp ckn rstp rstn qp qn nb vcc vss
      - divide by two; held while rstp > rstn (data level); first toggle on the

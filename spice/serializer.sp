@@ -72,23 +72,23 @@ x42m1 f2p f2n f3p f3n ck2bp ck2bn op on nb vcc vss ser2_cml
 
 * 5 GHz retiming chains and the pre, main and post muxes
 * each latch delays its stream by one UI; a latch transparent while ck is low holds while it is high, and feeds a mux's a input
-.subckt retime_ffe ep en op on cklp ckln ckmp ckmn prep pren mainp mainn postp postn nb vcc vss
+.subckt retime_ffe ep en op on cklp ckln ckmp ckmn prep pren mainp mainn postp postn nb_rt nb_mux vcc vcc_mux vss
 
 * even chain
-xe1 ep en ckln cklp e1p e1n nb vcc vss latch_cml_pk
-xe2 e1p e1n cklp ckln e2p e2n nb vcc vss latch_cml_pk
-xe3 e2p e2n ckln cklp e3p e3n nb vcc vss latch_cml_pk
-xe4 e3p e3n cklp ckln e4p e4n nb vcc vss latch_cml_pk
+xe1 ep en ckln cklp e1p e1n nb_rt vcc vss latch_cml_pk
+xe2 e1p e1n cklp ckln e2p e2n nb_rt vcc vss latch_cml_pk
+xe3 e2p e2n ckln cklp e3p e3n nb_rt vcc vss latch_cml_pk
+xe4 e3p e3n cklp ckln e4p e4n nb_rt vcc vss latch_cml_pk
 
 * odd chain, one latch longer for the post tap
-xo1 op on ckln cklp o1p o1n nb vcc vss latch_cml_pk
-xo2 o1p o1n cklp ckln o2p o2n nb vcc vss latch_cml_pk
-xo3 o2p o2n ckln cklp o3p o3n nb vcc vss latch_cml_pk
-xo4 o3p o3n cklp ckln o4p o4n nb vcc vss latch_cml_pk
-xo5 o4p o4n ckln cklp o5p o5n nb vcc vss latch_cml_pk
+xo1 op on ckln cklp o1p o1n nb_rt vcc vss latch_cml_pk
+xo2 o1p o1n cklp ckln o2p o2n nb_rt vcc vss latch_cml_pk
+xo3 o2p o2n ckln cklp o3p o3n nb_rt vcc vss latch_cml_pk
+xo4 o3p o3n cklp ckln o4p o4n nb_rt vcc vss latch_cml_pk
+xo5 o4p o4n ckln cklp o5p o5n nb_rt vcc vss latch_cml_pk
 
 * taps: pre leads main by one UI, post trails it by one
-xpre o3p o3n e2p e2n ckmp ckmn prep pren nb vcc vss mux_pdrv
-xmain e3p e3n o4p o4n ckmp ckmn mainp mainn nb vcc vss mux_pdrv
-xpost o5p o5n e4p e4n ckmp ckmn postp postn nb vcc vss mux_pdrv
+xpre o3p o3n e2p e2n ckmp ckmn prep pren nb_mux vcc_mux vss mux_pdrv
+xmain e3p e3n o4p o4n ckmp ckmn mainp mainn nb_mux vcc_mux vss mux_pdrv
+xpost o5p o5n e4p e4n ckmp ckmn postp postn nb_mux vcc_mux vss mux_pdrv
 .ends retime_ffe
