@@ -45,11 +45,12 @@ C {lab_pin.sym} 480 0 0 0 {name=l28 lab=rst}
 C {lab_pin.sym} 520 -30 2 0 {name=l29 lab=vdd}
 C {lab_pin.sym} 520 0 2 0 {name=l30 lab=vdd}
 T {cuts the precharge in reset} 535 -55 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 150 0 0 {name=MP4 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 150 0 0 {name=MP4 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 520 180 2 0 {name=l31 lab=y}
 C {lab_pin.sym} 480 150 0 0 {name=l32 lab=ck}
 C {lab_pin.sym} 520 120 2 0 {name=l33 lab=n2}
 C {lab_pin.sym} 520 150 2 0 {name=l34 lab=vdd}
+T {0.8 um: y has the whole low phase to precharge, and a narrower device lifts a floating y less at the rising ck} 535 195 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 300 0 0 {name=MN2 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 270 2 0 {name=l35 lab=y}
 C {lab_pin.sym} 480 300 0 0 {name=l36 lab=x}
@@ -111,3 +112,24 @@ C {capa.sym} 1700 0 0 0 {name=Cw1 m=1 value=5f footprint=1206 device="wire load"
 C {lab_pin.sym} 1700 -30 0 0 {name=l75 lab=q}
 C {lab_pin.sym} 1700 30 0 0 {name=l76 lab=vss}
 T {50 um of wire} 1735 -55 0 0 0.2 0.2 {}
+T {feedthrough caps: the floating nodes are held within about 0.15 V of the rails against the ck and s edges, which pushed x to -0.30 V and n3 to -0.24 V at the fast corner} 0 560 0 0 0.3 0.3 {}
+C {sg13g2_pr/cap_cmim.sym} 0 660 0 0 {name=C1 model=cap_cmim w=1.6e-6 l=1.6e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 0 630 0 0 {name=l80 lab=x}
+C {lab_pin.sym} 0 690 0 0 {name=l81 lab=vss}
+T {4 fF: x floats low while ck is high and s falls, then ck falling pulls it further} 20 710 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 250 660 0 0 {name=C2 model=cap_cmim w=1.6e-6 l=1.6e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 250 630 0 0 {name=l82 lab=n1}
+C {lab_pin.sym} 250 690 0 0 {name=l83 lab=vss}
+T {4 fF: n1 floats high when s rises with ck high} 270 710 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 500 660 0 0 {name=C3 model=cap_cmim w=1.6e-6 l=1.6e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 500 630 0 0 {name=l84 lab=n3}
+C {lab_pin.sym} 500 690 0 0 {name=l85 lab=vss}
+T {4 fF: n3 floats low when ck falls with x low} 520 710 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 750 660 0 0 {name=C4 model=cap_cmim w=1.6e-6 l=1.6e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 750 630 0 0 {name=l86 lab=n4}
+C {lab_pin.sym} 750 690 0 0 {name=l87 lab=vss}
+T {4 fF: n4 floats low when ck falls with y low} 770 710 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1250 660 0 0 {name=C6 model=cap_cmim w=1.14e-6 l=1.14e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1250 630 0 0 {name=l90 lab=s}
+C {lab_pin.sym} 1250 690 0 0 {name=l91 lab=vss}
+T {2 fF: s floats while ck is low; small, since s is on the ck to q path} 1270 710 0 0 0.2 0.2 {}

@@ -28,32 +28,32 @@ C {sg13g2_pr/rppd.sym} 200 -700 0 0 {name=R2 w=1.5e-6 l=1.404e-6 model=rppd body
 C {lab_pin.sym} 200 -730 0 0 {name=l18 lab=mxlb}
 C {lab_pin.sym} 200 -670 0 0 {name=l19 lab=mxp}
 T {300 ohm with the spiral, 0.3 V at 1.00 mA} 260 -760 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} -100 -500 0 0 {name=Q1 model=npn13G2 spiceprefix=X Nx=2}
+C {sg13g2_pr/npn13G2.sym} -100 -500 0 0 {name=Q1 model=npn13G2 spiceprefix=X Nx=2 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0 dtemp=1"}
 C {lab_pin.sym} -80 -530 2 0 {name=l20 lab=mxn}
 C {lab_pin.sym} -120 -500 0 0 {name=l21 lab=ap}
 C {lab_pin.sym} -80 -470 2 0 {name=l22 lab=ea}
 C {lab_pin.sym} -80 -500 2 0 {name=l23 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 100 -500 0 0 {name=Q2 model=npn13G2 spiceprefix=X Nx=2}
+C {sg13g2_pr/npn13G2.sym} 100 -500 0 0 {name=Q2 model=npn13G2 spiceprefix=X Nx=2 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0 dtemp=1"}
 C {lab_pin.sym} 120 -530 2 0 {name=l24 lab=mxp}
 C {lab_pin.sym} 80 -500 0 0 {name=l25 lab=an}
 C {lab_pin.sym} 120 -470 2 0 {name=l26 lab=ea}
 C {lab_pin.sym} 120 -500 2 0 {name=l27 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 300 -500 0 0 {name=Q3 model=npn13G2 spiceprefix=X Nx=2}
+C {sg13g2_pr/npn13G2.sym} 300 -500 0 0 {name=Q3 model=npn13G2 spiceprefix=X Nx=2 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0 dtemp=1"}
 C {lab_pin.sym} 320 -530 2 0 {name=l28 lab=mxn}
 C {lab_pin.sym} 280 -500 0 0 {name=l29 lab=bp}
 C {lab_pin.sym} 320 -470 2 0 {name=l30 lab=eb}
 C {lab_pin.sym} 320 -500 2 0 {name=l31 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 500 -500 0 0 {name=Q4 model=npn13G2 spiceprefix=X Nx=2}
+C {sg13g2_pr/npn13G2.sym} 500 -500 0 0 {name=Q4 model=npn13G2 spiceprefix=X Nx=2 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0 dtemp=1"}
 C {lab_pin.sym} 520 -530 2 0 {name=l32 lab=mxp}
 C {lab_pin.sym} 480 -500 0 0 {name=l33 lab=bn}
 C {lab_pin.sym} 520 -470 2 0 {name=l34 lab=eb}
 C {lab_pin.sym} 520 -500 2 0 {name=l35 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 0 -350 0 0 {name=Q5 model=npn13G2 spiceprefix=X Nx=2}
+C {sg13g2_pr/npn13G2.sym} 0 -350 0 0 {name=Q5 model=npn13G2 spiceprefix=X Nx=2 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0 dtemp=3"}
 C {lab_pin.sym} 20 -380 2 0 {name=l36 lab=ea}
 C {lab_pin.sym} -20 -350 0 0 {name=l37 lab=ckp}
 C {lab_pin.sym} 20 -320 2 0 {name=l38 lab=tm}
 C {lab_pin.sym} 20 -350 2 0 {name=l39 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 400 -350 0 0 {name=Q6 model=npn13G2 spiceprefix=X Nx=2}
+C {sg13g2_pr/npn13G2.sym} 400 -350 0 0 {name=Q6 model=npn13G2 spiceprefix=X Nx=2 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0 dtemp=3"}
 C {lab_pin.sym} 420 -380 2 0 {name=l40 lab=eb}
 C {lab_pin.sym} 380 -350 0 0 {name=l41 lab=ckn}
 C {lab_pin.sym} 420 -320 2 0 {name=l42 lab=tm}
@@ -64,22 +64,22 @@ C {lab_pin.sym} 180 -200 0 0 {name=l45 lab=nb}
 C {lab_pin.sym} 220 -170 2 0 {name=l46 lab=vss}
 C {lab_pin.sym} 220 -200 2 0 {name=l47 lab=vss}
 T {2 emitters, 0.5 mA each} 540 -520 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 150 -120 0 0 {name=Q11 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 150 -120 0 0 {name=Q11 model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0 dtemp=0"}
 C {lab_pin.sym} 170 -150 2 0 {name=l48 lab=tm}
 C {lab_pin.sym} 130 -120 0 0 {name=l49 lab=tm}
 C {lab_pin.sym} 170 -90 2 0 {name=l50 lab=tmd}
 C {lab_pin.sym} 170 -120 2 0 {name=l51 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 150 -50 0 0 {name=Q12 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 150 -50 0 0 {name=Q12 model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0 dtemp=0"}
 C {lab_pin.sym} 170 -80 2 0 {name=l52 lab=tmd}
 C {lab_pin.sym} 130 -50 0 0 {name=l53 lab=tmd}
 C {lab_pin.sym} 170 -20 2 0 {name=l54 lab=vss}
 C {lab_pin.sym} 170 -50 2 0 {name=l55 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 1450 -120 0 0 {name=Q13 model=npn13G2 spiceprefix=X Nx=4}
+C {sg13g2_pr/npn13G2.sym} 1450 -120 0 0 {name=Q13 model=npn13G2 spiceprefix=X Nx=4 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0 dtemp=0"}
 C {lab_pin.sym} 1470 -150 2 0 {name=l56 lab=tp}
 C {lab_pin.sym} 1430 -120 0 0 {name=l57 lab=tp}
 C {lab_pin.sym} 1470 -90 2 0 {name=l58 lab=tpd}
 C {lab_pin.sym} 1470 -120 2 0 {name=l59 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 1450 -50 0 0 {name=Q14 model=npn13G2 spiceprefix=X Nx=4}
+C {sg13g2_pr/npn13G2.sym} 1450 -50 0 0 {name=Q14 model=npn13G2 spiceprefix=X Nx=4 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0 dtemp=0"}
 C {lab_pin.sym} 1470 -80 2 0 {name=l60 lab=tpd}
 C {lab_pin.sym} 1430 -50 0 0 {name=l61 lab=tpd}
 C {lab_pin.sym} 1470 -20 2 0 {name=l62 lab=vss}
@@ -94,12 +94,12 @@ C {capa.sym} -300 -700 0 0 {name=Cw2 m=1 value=3e-15}
 C {lab_pin.sym} -300 -730 0 0 {name=l66 lab=mxn}
 C {lab_pin.sym} -300 -670 0 0 {name=l67 lab=vss}
 T {30 um to the followers} -360 -760 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 800 -600 0 0 {name=Q7 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 800 -600 0 0 {name=Q7 model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0 dtemp=7"}
 C {lab_pin.sym} 820 -630 2 0 {name=l68 lab=vcc}
 C {lab_pin.sym} 780 -600 0 0 {name=l69 lab=mxp}
 C {lab_pin.sym} 820 -570 2 0 {name=l70 lab=fp}
 C {lab_pin.sym} 820 -600 2 0 {name=l71 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 1100 -600 0 0 {name=Q8 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 1100 -600 0 0 {name=Q8 model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0 dtemp=7"}
 C {lab_pin.sym} 1120 -630 2 0 {name=l72 lab=vcc}
 C {lab_pin.sym} 1080 -600 0 0 {name=l73 lab=mxn}
 C {lab_pin.sym} 1120 -570 2 0 {name=l74 lab=fn}
@@ -114,23 +114,23 @@ C {lab_pin.sym} 1120 -480 2 0 {name=l80 lab=fn}
 C {lab_pin.sym} 1080 -450 0 0 {name=l81 lab=vcas}
 C {lab_pin.sym} 1120 -420 2 0 {name=l82 lab=sn}
 C {lab_pin.sym} 1120 -450 2 0 {name=l83 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 -300 0 0 {name=M4 l=0.5u w=4u ng=1 m=20 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 -300 0 0 {name=M4 l=0.5u w=4u ng=1 m=14 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 -330 2 0 {name=l84 lab=sp}
 C {lab_pin.sym} 780 -300 0 0 {name=l85 lab=nb}
 C {lab_pin.sym} 820 -270 2 0 {name=l86 lab=vss}
 C {lab_pin.sym} 820 -300 2 0 {name=l87 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 -300 0 0 {name=M5 l=0.5u w=4u ng=1 m=20 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 -300 0 0 {name=M5 l=0.5u w=4u ng=1 m=14 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1120 -330 2 0 {name=l88 lab=sn}
 C {lab_pin.sym} 1080 -300 0 0 {name=l89 lab=nb}
 C {lab_pin.sym} 1120 -270 2 0 {name=l90 lab=vss}
 C {lab_pin.sym} 1120 -300 2 0 {name=l91 lab=vss}
-T {1.00 mA a side, about half of it lent to the predriver tail} 1160 -320 0 0 0.2 0.2 {}
+T {0.70 mA a side; a lower current keeps the followers' Vbe, and the predriver's Vce, down} 1160 -320 0 0 0.2 0.2 {}
 T {1 emitter each} 1160 -620 0 0 0.2 0.2 {}
 T {40 um: about 0.9 V Vgs at 0.5 mA, so the units keep 0.4 V} 1160 -470 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1500 -900 0 0 {name=R3 w=4.0e-6 l=2.165e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1500 -930 0 0 {name=l92 lab=vcc}
 C {lab_pin.sym} 1500 -870 0 0 {name=l93 lab=cm}
-T {158 ohm, sets the high level about 0.5 V below VCC} 1540 -920 0 0 0.2 0.2 {}
+T {158 ohm: the pair's 2.1 mA and R6's 0.95 mA set the high level about 0.54 V below VCC} 1540 -920 0 0 0.2 0.2 {}
 C {spiral.sym} 1400 -800 0 0 {name=L3 spiceprefix=X}
 C {lab_pin.sym} 1400 -830 0 0 {name=l94 lab=cm}
 C {lab_pin.sym} 1400 -770 0 0 {name=l95 lab=pla}
@@ -144,23 +144,23 @@ C {sg13g2_pr/rppd.sym} 1600 -700 0 0 {name=R5 w=4.0e-6 l=1.533e-6 model=rppd bod
 C {lab_pin.sym} 1600 -730 0 0 {name=l100 lab=plb}
 C {lab_pin.sym} 1600 -670 0 0 {name=l101 lab=outp}
 T {128 ohm with the spiral} 1660 -760 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 1400 -500 0 0 {name=Q9 model=npn13G2 spiceprefix=X Nx=4}
+C {sg13g2_pr/npn13G2.sym} 1400 -500 0 0 {name=Q9 model=npn13G2 spiceprefix=X Nx=4 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0 dtemp=3"}
 C {lab_pin.sym} 1420 -530 2 0 {name=l102 lab=outn}
 C {lab_pin.sym} 1380 -500 0 0 {name=l103 lab=fp}
 C {lab_pin.sym} 1420 -470 2 0 {name=l104 lab=tp}
 C {lab_pin.sym} 1420 -500 2 0 {name=l105 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 1600 -500 0 0 {name=Q10 model=npn13G2 spiceprefix=X Nx=4}
+C {sg13g2_pr/npn13G2.sym} 1600 -500 0 0 {name=Q10 model=npn13G2 spiceprefix=X Nx=4 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0 dtemp=3"}
 C {lab_pin.sym} 1620 -530 2 0 {name=l106 lab=outp}
 C {lab_pin.sym} 1580 -500 0 0 {name=l107 lab=fn}
 C {lab_pin.sym} 1620 -470 2 0 {name=l108 lab=tp}
 C {lab_pin.sym} 1620 -500 2 0 {name=l109 lab=vss}
-T {4 emitters, about 0.7 mA each} 1640 -520 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 -300 0 0 {name=M6 l=0.5u w=4u ng=1 m=36 model=sg13_lv_nmos spiceprefix=X}
+T {4 emitters, about 0.55 mA each} 1640 -520 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 -300 0 0 {name=M6 l=0.5u w=4u ng=1 m=42 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 -330 2 0 {name=l110 lab=tp}
 C {lab_pin.sym} 1480 -300 0 0 {name=l111 lab=nb}
 C {lab_pin.sym} 1520 -270 2 0 {name=l112 lab=vss}
 C {lab_pin.sym} 1520 -300 2 0 {name=l113 lab=vss}
-T {36 units of 50 uA} 1540 -320 0 0 0.2 0.2 {}
+T {42 units of 50 uA: 0.30 V across the 128 ohm loads, which switches the driver and keeps the dip of its emitters small} 1540 -320 0 0 0.2 0.2 {}
 C {capa.sym} 1800 -700 0 0 {name=Cw3 m=1 value=5e-15}
 C {lab_pin.sym} 1800 -730 0 0 {name=l114 lab=outp}
 C {lab_pin.sym} 1800 -670 0 0 {name=l115 lab=vss}
@@ -168,13 +168,10 @@ C {capa.sym} 1900 -700 0 0 {name=Cw4 m=1 value=5e-15}
 C {lab_pin.sym} 1900 -730 0 0 {name=l116 lab=outn}
 C {lab_pin.sym} 1900 -670 0 0 {name=l117 lab=vss}
 T {50 um to the output pair} 1860 -760 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1300 -200 0 0 {name=R6 w=1.0e-6 l=2.175e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1300 -230 0 0 {name=l118 lab=tp}
-C {lab_pin.sym} 1300 -170 0 0 {name=l119 lab=sp}
-C {sg13g2_pr/rppd.sym} 1700 -200 0 0 {name=R7 w=1.0e-6 l=2.175e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1700 -230 0 0 {name=l120 lab=tp}
-C {lab_pin.sym} 1700 -170 0 0 {name=l121 lab=sn}
-T {632 ohm, 4 x R3: the tail sits two Vbe below VCC, so the current lent through R3, and the shift, rise as Vbe falls} 1340 -160 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1300 -200 0 0 {name=R6 w=1.5e-6 l=10.12e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1300 -230 0 0 {name=l118 lab=cm}
+C {lab_pin.sym} 1300 -170 0 0 {name=l119 lab=vss}
+T {1.8 kohm, 1.5 um for 1 mA: 0.95 mA through R3 that the pair does not switch, so the shift rises without the swing; a current that tracked the tail's two Vbe fell at the cold corners, where the pair's Vce is largest} 1340 -160 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 2100 -500 0 0 {name=R8 w=0.5e-6 l=38.651e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2100 -530 0 0 {name=l122 lab=vcc}
 C {lab_pin.sym} 2100 -470 0 0 {name=l123 lab=vcas}
@@ -185,3 +182,7 @@ C {sg13g2_pr/cap_cmim.sym} 2250 -400 0 0 {name=C1 model=cap_cmim w=10e-6 l=10e-6
 C {lab_pin.sym} 2250 -430 0 0 {name=l126 lab=vcas}
 C {lab_pin.sym} 2250 -370 0 0 {name=l127 lab=vss}
 T {0.58 VCC; keeps the cascodes biased with nb at 0 V, so the units see under 1 V in idle} 2140 -560 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2400 -900 0 0 {name=C2 model=cap_cmim w=18e-6 l=18e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 2400 -930 0 0 {name=l128 lab=vcc}
+C {lab_pin.sym} 2400 -870 0 0 {name=l129 lab=cm}
+T {0.5 pF: holds cm through each crossing, where the pair's current dips; without it cm rose 60 mV and added to the off device's Vce} 2440 -920 0 0 0.2 0.2 {}

@@ -40,6 +40,15 @@ set num_threads=1
 let recovered = 1
 let missed = 0
 let phase = 0
+
+* largest terminal voltage of any MOS over its 1.5 V rating, every terminal pair
+define pairmax(one, two) vecmax(abs(one - two))
+define mosratio(dr, ga, so, bu, rating) max(max(max(pairmax(dr, ga), pairmax(dr, so)), max(pairmax(dr, bu), pairmax(ga, so))), max(pairmax(ga, bu), pairmax(so, bu))) / rating
+set clocks = ( ck1 q1 q2 )
+set outputs = ( q1 q2 q3 )
+set stress = 0
+set stress_device = none
+
 while phase < 8
   let start = 6.2n + phase*100p
   alterparam release = $&start
@@ -73,8 +82,33 @@ while phase < 8
       let recovered = release_to_edge
     end
   end
+
+  * device stress of the three dividers in this run; $d[1] ends the variable name before the dot
+  foreach inst 1 2 3
+    set d = xd$inst
+    set ck = $clocks[$inst]
+    set q = $outputs[$inst]
+    set qb = qb$inst
+    set mos = ( mp0 mn0 mp1 mp2 mn1 mp3 mp4 mn2 mn3 mn4 mp5 mn5 mn6 mp6 mn7 mp7 mn8 )
+    set mos_d = ( $d[1].rst $d[1].rst $d[1].n1 $d[1].x $d[1].x $d[1].n2 $d[1].y $d[1].y $d[1].n3 $d[1].y $d[1].s $d[1].s $d[1].n4 $q $q $qb $qb )
+    set mos_g = ( rstn rstn $d[1].s $ck $d[1].s $d[1].rst $ck $d[1].x $ck $d[1].rst $d[1].y $ck $d[1].y $d[1].s $d[1].s $q $q )
+    set mos_s = ( vdd vss vdd $d[1].n1 vss vdd $d[1].n2 $d[1].n3 vss vss vdd $d[1].n4 vss vdd vss vdd vss )
+    set mos_b = ( vdd vss vdd vdd vss vdd vdd vss vss vss vdd vss vss vdd vss vdd vss )
+    let k = 1
+    while k <= 17
+      let r = mosratio(v($mos_d[$&k]), v($mos_g[$&k]), v($mos_s[$&k]), v($mos_b[$&k]), 1.5)
+      if r > $stress
+        set stress = "$&r"
+        set stress_device = "$d[1].x$mos[$&k] in phase $&phase"
+      end
+      let k = k + 1
+    end
+  end
   let phase = phase + 1
 end
+echo stress_ratio = $stress
+echo stress_device = $stress_device
+
 * release recovery, between the farthest release that missed the next edge and the closest that made it
 echo release_recovered = $&recovered
 echo release_missed = $&missed

@@ -1,6 +1,7 @@
 mux_pdrv block testbench: 10 Gb/s out of a 5 GHz clock, loaded by the driver's main pair
 .include corner.spice
 .include cells/mux_pdrv.spice
+.include cells/ffe_unit.spice
 .include cells/ffe_drv.spice
 .include cells/pad_esd.spice
 .include models/spiral.spice
@@ -29,7 +30,8 @@ vck_n sckn 0 pwl(0p {vcc-1.03} 40p {vcc-1.03} 60p {vcc-0.88} 490p {vcc-0.88} 510
 rckp sckp ckp 100
 rckn sckn ckn 100
 
-xdut ap an bp bn ckp ckn outp outn nb vcc_dut 0 mux_pdrv
+vvss vss 0 0
+xdut ap an bp bn ckp ckn outp outn nb vcc_dut vss mux_pdrv
 
 * next stage: the driver with every unit on main, pads and a 100 ohm line termination
 vpre_p prep 0 {vcc-0.5}
@@ -43,8 +45,8 @@ rline txp txn 100
 
 * small-signal probes during the final 2.4 ns of ones, everything static: 2 GHz into the predriver outputs, 3 GHz into
 * the mux outputs, 2 GHz into a lone spiral; a reference rppd (2627 ohm drawn) scales the drawn loads to the corner
-ipd outn outp sin(0 0.2m 2g 8n)
-imx xdut.mxn xdut.mxp sin(0 0.1m 3g 8n)
+ipd outn outp sin(0 0.05m 2g 8n)
+imx xdut.mxn xdut.mxp sin(0 0.05m 3g 8n)
 isp 0 spa sin(0 1m 2g 8n)
 xsp spa 0 spiral
 vrref rref 0 1
@@ -53,6 +55,7 @@ xrref rref 0 0 rppd w=2e-6 l=20e-6
 .control
 set num_threads=1
 tran 1p 10.1n
+set running = $curplot
 let vd = v(outp) - v(outn)
 let vmux = v(xdut.mxp) - v(xdut.mxn)
 let vtx = v(txp) - v(txn)
@@ -91,6 +94,10 @@ meas tran vce_pd_p_min min vce_pd_p from=1n to=7.7n
 meas tran vce_pd_n_min min vce_pd_n from=1n to=7.7n
 let vce_pd_min = min(vce_pd_p_min, vce_pd_n_min)
 echo "vce_pd_min = $&vce_pd_min"
+meas tran vce_pd_p_max max vce_pd_p from=1n to=7.7n
+meas tran vce_pd_n_max max vce_pd_n from=1n to=7.7n
+let vce_pd_max = max(vce_pd_p_max, vce_pd_n_max)
+echo "vce_pd_max = $&vce_pd_max"
 meas tran vtail_mux min v(xdut.tm) from=1n to=7.7n
 meas tran vtail_pd min v(xdut.tp) from=1n to=7.7n
 meas tran vsink_ef min v(xdut.sp) from=1n to=7.7n
@@ -123,7 +130,7 @@ let x_c = vd * cos(w2 * time)
 let x_s = vd * sin(w2 * time)
 meas tran pd_c integ x_c from=8.1n to=10.1n
 meas tran pd_s integ x_s from=8.1n to=10.1n
-let z = (pd_c - j(pd_s)) / 1n / (2 * (-j(0.2m)))
+let z = (pd_c - j(pd_s)) / 1n / (2 * (-j(0.05m)))
 let rload = 117 * scale + rsp
 let cnode = imag(1 / z - 1 / (rload + j(w2 * lsp))) / w2
 let m = lsp / (rload * rload * cnode)
@@ -138,7 +145,7 @@ let x_c = vmux * cos(w3 * time)
 let x_s = vmux * sin(w3 * time)
 meas tran mx_c integ x_c from=8.1n to=10.1n
 meas tran mx_s integ x_s from=8.1n to=10.1n
-let z = (mx_c - j(mx_s)) / 1n / (2 * (-j(0.1m)))
+let z = (mx_c - j(mx_s)) / 1n / (2 * (-j(0.05m)))
 let rload = 289 * scale + rsp
 let cnode = imag(1 / z - 1 / (rload + j(w3 * lsp))) / w3
 let m = lsp / (rload * rload * cnode)
@@ -162,5 +169,53 @@ let vce_ef_p = v(vcc_dut) - v(xdut.fp)
 let vce_idle = max(vce_pd_p, max(vce_pd_n, vce_ef_p))
 meas tran idle_vce_max max vce_idle from=0.2n to=1n
 echo "idle_vce_max_v = $&idle_vce_max"
+
+* device stress: largest terminal voltage over its rating, npn Vce and reverse Vbe, every terminal pair of a MOS;
+* the running run is read from 1 ns, after the step out of the balanced start, and the idle run whole
+define pairmax(one, two, w) vecmax(abs(one - two) * w)
+define mosratio(dr, ga, so, bu, rating, w) max(max(max(pairmax(dr, ga, w), pairmax(dr, so, w)), max(pairmax(dr, bu, w), pairmax(ga, so, w))), max(pairmax(ga, bu, w), pairmax(so, bu, w))) / rating
+set npn = ( xq1 xq2 xq3 xq4 xq5 xq6 xq7 xq8 xq9 xq10 xq11 xq12 xq13 xq14 )
+set npn_c = ( xdut.mxn xdut.mxp xdut.mxn xdut.mxp xdut.ea xdut.eb vcc_dut vcc_dut outn outp xdut.tm xdut.tmd xdut.tp xdut.tpd )
+set npn_b = ( ap an bp bn ckp ckn xdut.mxp xdut.mxn xdut.fp xdut.fn xdut.tm xdut.tmd xdut.tp xdut.tpd )
+set npn_e = ( xdut.ea xdut.ea xdut.eb xdut.eb xdut.tm xdut.tm xdut.fp xdut.fn xdut.tp xdut.tp xdut.tmd vss xdut.tpd vss )
+set mos = ( xm1 xm2 xm3 xm4 xm5 xm6 )
+set mos_d = ( xdut.tm xdut.fp xdut.fn xdut.sp xdut.sn xdut.tp )
+set mos_g = ( nb xdut.vcas xdut.vcas nb nb nb )
+set mos_s = ( vss xdut.sp xdut.sn vss vss vss )
+set mos_r = ( 1.5 3.3 3.3 1.5 1.5 1.5 )
+set stress = 0
+set stress_device = none
+set runs = ( $running $curplot )
+set starts = ( 1n 0 )
+set names = ( running idle )
+foreach n 1 2
+  setplot $runs[$n]
+  let w = time ge $starts[$n]
+  let k = 1
+  while k <= 14
+    let r = vecmax((v($npn_c[$&k]) - v($npn_e[$&k])) * w) / 1.4
+    if r > $stress
+      set stress = "$&r"
+      set stress_device = "xdut.$npn[$&k] ce, $names[$n]"
+    end
+    let r = vecmax((v($npn_e[$&k]) - v($npn_b[$&k])) * w) / 1.0
+    if r > $stress
+      set stress = "$&r"
+      set stress_device = "xdut.$npn[$&k] eb, $names[$n]"
+    end
+    let k = k + 1
+  end
+  let k = 1
+  while k <= 6
+    let r = mosratio(v($mos_d[$&k]), v($mos_g[$&k]), v($mos_s[$&k]), v(vss), $mos_r[$&k], w)
+    if r > $stress
+      set stress = "$&r"
+      set stress_device = "xdut.$mos[$&k], $names[$n]"
+    end
+    let k = k + 1
+  end
+end
+echo "stress_ratio = $stress"
+echo "stress_device = $stress_device"
 .endc
 .end

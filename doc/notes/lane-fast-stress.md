@@ -1,9 +1,17 @@
 # Device stress at the fast corner
 
 At the fast corner (VCC 2.625 V, VDD 1.26 V, 0 °C) the lane's largest device voltage came to
-1.03 times its rating. The predriver transistors of `mux_pdrv` (Q9 and Q10) reach Vce 1.45 V
-against 1.4 V, and a pmos of the first `div2_tspc` swings its drain 1.53 V from its bulk,
-because its dynamic node is pushed past the rail by the clock. The driver bench reports only
-the output pairs, which stay at 1.29 V, so it did not show the predriver's peak. The cause in
-each cell is not found yet. Both cells need another pass at that corner, and the row stands in
-`signoff/pending`.
+1.03 times its rating. The predriver transistors of `mux_pdrv` (Q9 and Q10) reached Vce 1.45 V
+against 1.4 V, and a pmos of the first `div2_tspc` swung its drain 1.53 V from its bulk. The
+driver bench then reported only the output pairs, which stayed at 1.29 V, so it did not show the
+predriver's peak.
+
+Both causes are found, and each is written up in its cell's notes. In `mux_pdrv` the predriver's
+shift below VCC fell at 0 °C, where its Vce is largest, and the lane's sagging data bias took
+more of it away. In `div2_tspc` the ck and s edges pushed the floating dynamic nodes up to
+0.3 V past the rails. The `mux_pdrv` and `div2_tspc` benches now print the largest stress ratio
+and its device, and both stay under 1.0 at the typical, slow, fast, slow-cold and fast-hot-low
+corners. The driver bench, which now reports the stress of every device, puts the driver's main pair
+highest (1.35 V at the fast corner, 0.96), and the pre tap's predriver, whose light load lets its
+output overshoot, at 1.32 V. The lane itself has not been rerun since these changes, so its row
+stays in `signoff/pending`.
