@@ -8,6 +8,11 @@ from pathlib import Path
 
 import numpy as np
 
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from minpex import measure, netlist, rawfile  # noqa: E402
+
 UI = 100e-12
 EDGE = 20e-12
 START = 500e-12
@@ -33,118 +38,18 @@ class BenchError(Exception):
     pass
 
 
-# waveform measurements
-
-def _check_waveform(time, values):
-    time = np.asarray(time, dtype=float)
-    values = np.asarray(values, dtype=float)
-    if time.ndim != 1 or time.shape != values.shape or time.size < 3:
-        raise BenchError("waveform is empty or its columns differ in length")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(values))):
-        raise BenchError("waveform holds a value that is not a number")
-    if np.any(np.diff(time) <= 0):
-        raise BenchError("waveform time does not increase")
-    return time, values
-
-
-def crossings(time, values):
-    """Times where the waveform changes sign, by linear interpolation."""
-    time, values = _check_waveform(time, values)
-    sign = np.signbit(values)
-    index = np.nonzero(sign[1:] != sign[:-1])[0]
-    fraction = values[index] / (values[index] - values[index + 1])
-    return time[index] + fraction * (time[index + 1] - time[index])
-
-
-def long_runs(time, values, ui=UI, shortest=LONG_RUN):
-    """(first-bit level, last-bit level) of every run of at least `shortest` bits between two crossings.
-
-    Levels are read at bit centres, half a UI after the crossing that starts the run and half a UI
-    before the crossing that ends it.
-    """
-    time, values = _check_waveform(time, values)
-    edges = crossings(time, values)
-    runs = []
-    for start, stop in zip(edges[:-1], edges[1:]):
-        if round((stop - start) / ui) >= shortest:
-            runs.append((np.interp(start + ui / 2, time, values), np.interp(stop - ui / 2, time, values)))
-    if not runs:
-        raise BenchError(f"no run of {shortest} bits or more in the waveform")
-    return runs
-
-
-def deemphasis_db(time, values, ui=UI, shortest=LONG_RUN):
-    """Mean ratio of transition to long-run amplitude, in dB, over every long run of either sign."""
-    ratios = []
-    for first, last in long_runs(time, values, ui, shortest):
-        if first * last <= 0:
-            raise BenchError("a long run changes sign before its end")
-        ratios.append(20 * np.log10(first / last))
-    return float(np.mean(ratios))
-
-
-def peak_to_peak(time, values, start, stop):
-    time, values = _check_waveform(time, values)
-    window = (time >= start) & (time <= stop)
-    if window.sum() < 3:
-        raise BenchError("the swing window holds no samples")
-    return float(values[window].max() - values[window].min())
-
-
-def return_loss_db(frequency, impedance, low=10e6, high=5e9, reference=100.0):
-    """Worst return loss in dB of a differential impedance against `reference`, over [low, high]."""
-    frequency = np.asarray(frequency, dtype=float)
-    impedance = np.asarray(impedance, dtype=complex)
-    if frequency.ndim != 1 or frequency.shape != impedance.shape or frequency.size < 2:
-        raise BenchError("impedance sweep is empty or its columns differ in length")
-    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(impedance))):
-        raise BenchError("impedance sweep holds a value that is not a number")
-    if frequency.min() > low * 1.001 or frequency.max() < high * 0.999:
-        raise BenchError("impedance sweep does not cover the band")
-    band = (frequency >= low * 0.999) & (frequency <= high * 1.001)
-    reflection = np.abs((impedance[band] - reference) / (impedance[band] + reference))
-    with np.errstate(divide="ignore"):
-        return float(np.min(-20 * np.log10(reflection)))
-
-
-def read_last_point(path):
-    """Node voltages at the last point of an ascii raw file, skipping the simulators' own device nodes."""
-    path = Path(path)
-    if not path.is_file() or path.stat().st_size == 0:
-        raise BenchError(f"no sweep in {path}")
-    lines = path.read_text().splitlines()
-    try:
-        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
-        names = [line.split()[1] for line in lines[lines.index("Variables:") + 1:][:count]]
-        values = [line.split()[-1] for line in lines[lines.index("Values:") + 1:] if line.strip()]
-        last = [float(value) for value in values[-count:]]
-    except (StopIteration, ValueError, IndexError):
-        raise BenchError(f"{path} is not a complete ascii raw file") from None
-    if len(last) != count or not all(np.isfinite(last)):
-        raise BenchError(f"{path} is not a complete ascii raw file")
-    return {name[2:-1]: value for name, value in zip(names, last)
-            if name.startswith("v(") and "#" not in name and not name.startswith("v(n.") and name != "v(v-sweep)"}
+def settled_nodes(path):
+    """Circuit node voltages at the last point of a sweep, without the simulator's own device nodes."""
+    voltages = {name[2:-1]: float(values[-1]) for name, values in rawfile.read(path).items()
+                if name.startswith("v(") and "#" not in name and not name.startswith("v(n.") and name != "v(v-sweep)"}
+    if not voltages or not np.isfinite(list(voltages.values())).all():
+        raise BenchError(f"{path} holds no finite node voltages")
+    return voltages
 
 
 def nodeset_lines(voltages):
     pairs = [f"v({node})={value:.6g}" for node, value in voltages.items()]
     return [".nodeset " + " ".join(pairs[:6])] + ["+ " + " ".join(pairs[k:k + 6]) for k in range(6, len(pairs), 6)]
-
-
-def read_columns(path):
-    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
-    path = Path(path)
-    if not path.is_file() or path.stat().st_size == 0:
-        raise BenchError(f"no waveform in {path}")
-    lines = path.read_text().splitlines()
-    names = lines[0].split()
-    try:
-        table = np.array([[float(field) for field in line.split()] for line in lines[1:] if line.strip()])
-    except ValueError as error:
-        raise BenchError(f"{path} holds a value that is not a number: {error}") from None
-    if table.ndim != 2 or table.shape[0] < 3 or table.shape[1] != len(names):
-        raise BenchError(f"{path} has no complete table")
-    return {name: table[:, column] for column, name in enumerate(names)}
 
 
 # decks
@@ -198,18 +103,19 @@ def static_sources(name):
     return lines
 
 
-def deck(header, netlist, codes, analysis, static=False):
+def deck(header, cells, codes, analysis, static=False):
     """One bench deck with `codes` (pre units, post units) and the given analysis lines."""
     stop = START + len(PATTERN) * UI
     lines = [
         "driver bench: three taps, ffe_drv, pads",
         f".include {header}",
-        f".include {netlist}",
+        f".include {cells}",
         "",
         "vvcc vcc 0 {vcc}",
+        "vvcc_drv vcc vcc_drv 0",
         "vvdd vdd 0 {vdd}",
         "iref vcc iref 100u",
-        "xbias iref 0 nb_clk nb vcc vdd 0 bias",
+        "xbias iref 0 nb_clk nb nb_mux nb_rt nb_ser vcc vdd 0 bias",
         "",
     ]
     if static:
@@ -219,7 +125,7 @@ def deck(header, netlist, codes, analysis, static=False):
     lines += ["rckp sckp ckp 100", "rckn sckn ckn 100"]
     for name, offset in TAPS.items():
         lines += static_sources(name) if static else tap_sources(name, offset, PATTERN)
-        lines.append(f"x{name} {name}_ap {name}_an {name}_bp {name}_bn ckp ckn {name}_p {name}_n nb vcc 0 mux_pdrv")
+        lines.append(f"x{name} {name}_ap {name}_an {name}_bp {name}_bn ckp ckn {name}_p {name}_n nb_mux vcc 0 mux_pdrv")
     pre_units, post_units = codes
     codes = ["vdd" if unit < pre_units else "0" for unit in range(7)]
     codes += ["vdd" if unit < post_units else "0" for unit in range(15)]
@@ -227,27 +133,29 @@ def deck(header, netlist, codes, analysis, static=False):
         "",
         "xdrv pre_p pre_n main_p main_n post_p post_n txp txn",
         "+ " + " ".join(codes),
-        "+ nb vcc vdd 0 ffe_drv",
-        "xpadp txp vcc 0 pad_esd",
-        "xpadn txn vcc 0 pad_esd",
+        "+ nb vcc_drv vdd 0 ffe_drv",
+        "xpadp txp vcc_drv 0 pad_esd",
+        "xpadn txn vcc_drv 0 pad_esd",
         *analysis,
         ".end",
     ]
     return "\n".join(lines) + "\n"
 
 
-def transient(data_file):
+def transient(name, watched):
+    """Transient writing the stress nodes at every time point, then the figures' nodes on a 1 ps grid."""
     nodes = ["txp", "txn"] + [f"{tap}_{side}" for tap in TAPS for side in "pn"] + [pair[2] for pair in PAIRS.values()]
+    saves = ["i(vvcc_drv)"] + [f"v({node})" for node in sorted(set(nodes) | set(watched))]
     stop = START + len(PATTERN) * UI
     return [
         "rline txp txn 100",
         ".control",
         "set num_threads=1",
+        *("save " + " ".join(saves[index:index + 50]) for index in range(0, len(saves), 50)),
         f"tran 1p {stop * 1e9:.2f}n",
-        "linearize " + " ".join(f"v({node})" for node in nodes),
-        "set wr_singlescale",
-        "set wr_vecnames",
-        f"wrdata {data_file} " + " ".join(f"v({node})" for node in nodes),
+        f"write {name}.raw",
+        "linearize i(vvcc_drv) " + " ".join(f"v({node})" for node in nodes),
+        f"write {name}_linear.raw",
         ".endc",
     ]
 
@@ -264,7 +172,7 @@ def settle(raw_file):
     ]
 
 
-def impedance(data_file, nodeset):
+def impedance(raw_file, nodeset):
     # unit differential current into txp and out of txn; no line termination, so v(txp) - v(txn) is Zdiff
     return [
         "vctl ctl 0 1",
@@ -273,11 +181,7 @@ def impedance(data_file, nodeset):
         ".control",
         "set num_threads=1",
         "ac dec 40 10meg 5g",
-        "let zr = real(v(txp) - v(txn))",
-        "let zi = imag(v(txp) - v(txn))",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        f"wrdata {data_file} zr zi",
+        f"write {raw_file} v(txp) v(txn)",
         ".endc",
     ]
 
@@ -294,11 +198,11 @@ def spiceinit(folder):
     (folder / ".spiceinit").write_text("\n".join(["set num_threads=1", *osdi]) + "\n")
 
 
-def run(folder, name, text, data_file, reader=None):
+def run(folder, name, text, outputs):
     deck_path = folder / f"{name}.sp"
     deck_path.write_text(text)
-    data = folder / data_file
-    data.unlink(missing_ok=True)
+    for output in outputs:
+        (folder / output).unlink(missing_ok=True)
     environment = dict(os.environ, PDK=KIT, SPICE_USERINIT_DIR=str(folder), OMP_NUM_THREADS="1")
     done = subprocess.run(["ngspice", "-b", deck_path.name], cwd=folder, env=environment, capture_output=True, text=True)
     log = folder / f"{name}.log"
@@ -307,7 +211,13 @@ def run(folder, name, text, data_file, reader=None):
              if line.lower().startswith(("error", "fatal")) or "timestep too small" in line.lower()]
     if done.returncode or fatal:
         raise BenchError(f"ngspice failed on {deck_path}, see {log}")
-    return (reader or read_columns)(data)
+    return [folder / output for output in outputs]
+
+
+def watched_devices(cells, text):
+    """Every kit device below the deck's instances that the stress check rates."""
+    found = netlist.flatten(cells.read_text(), text)
+    return [device for device in found if device.kind != "other"]
 
 
 def vce_extremes(wave):
@@ -320,45 +230,64 @@ def vce_extremes(wave):
     return figures
 
 
-def measure(folder, header, netlist):
-    figures = {}
-    stress = {}
+def transient_run(folder, header, cells, name, codes, devices):
+    """Figures' waveforms of one transient on the 1 ps grid, and the stress of every watched device."""
+    text = deck(header, cells, codes, transient(name, netlist.stress_nodes(devices)))
+    raw, linear = run(folder, name, text, [f"{name}.raw", f"{name}_linear.raw"])
+    wave = rawfile.read(raw)
 
-    wave = run(folder, "ffe_off", deck(header, netlist, (0, 0), transient("ffe_off.txt")), "ffe_off.txt")
+    # Stress counts from START. Before it every input leaves its balanced start at the same instant,
+    # which the lane never does, and that step alone lifts the predriver's Vce past its rating.
+    keep = wave["time"] >= START
+    found = measure.stress(wave["time"][keep], {node: values[keep] for node, values in wave.items()}, devices)
+    raw.unlink()
+    return rawfile.read(linear), found
+
+
+def bench_figures(folder, header, cells):
+    figures = {}
+    ranges = {}
+    overstress = {}
+    devices = watched_devices(cells, deck(header, cells, (0, 0), []))
+
+    wave, overstress["ffe_off"] = transient_run(folder, header, cells, "ffe_off", (0, 0), devices)
     time, diff = wave["time"], wave["v(txp)"] - wave["v(txn)"]
     start, stop = (START + bit * UI for bit in SWING_BITS)
-    figures["swing_mvppd"] = 1000 * peak_to_peak(time, diff, start + 2 * UI, stop)
-    runs = long_runs(time, diff)
+    figures["swing_mvppd"] = 1000 * measure.peak_to_peak(time, diff, start + 2 * UI, stop)
+    figures["driver_current_ma"] = 1000 * measure.time_average(time, wave["i(vvcc_drv)"], start, stop)
+    runs = measure.long_runs(time, diff, UI, LONG_RUN)
     figures["swing_settled_mvppd"] = 1000 * (np.mean([last for _, last in runs if last > 0])
                                              - np.mean([last for _, last in runs if last < 0]))
-    figures["deemph_min_db"] = deemphasis_db(time, diff)
-    stress["off"] = vce_extremes(wave)
+    figures["deemph_min_db"] = measure.deemphasis_db(time, diff, UI, LONG_RUN)
+    ranges["off"] = vce_extremes(wave)
 
-    wave = run(folder, "post14", deck(header, netlist, (0, 14), transient("post14.txt")), "post14.txt")
-    time, diff = wave["time"], wave["v(txp)"] - wave["v(txn)"]
-    figures["deemph_max_db"] = deemphasis_db(time, diff)
-    stress["post14"] = vce_extremes(wave)
+    wave, overstress["post14"] = transient_run(folder, header, cells, "post14", (0, 14), devices)
+    figures["deemph_max_db"] = measure.deemphasis_db(wave["time"], wave["v(txp)"] - wave["v(txn)"], UI, LONG_RUN)
+    ranges["post14"] = vce_extremes(wave)
 
     # every pre unit steered, for the pre pair's stress figures
-    wave = run(folder, "pre7_post7", deck(header, netlist, (7, 7), transient("pre7_post7.txt")), "pre7_post7.txt")
-    stress["pre7_post7"] = vce_extremes(wave)
+    wave, overstress["pre7_post7"] = transient_run(folder, header, cells, "pre7_post7", (7, 7), devices)
+    ranges["pre7_post7"] = vce_extremes(wave)
 
     # The operating point for the impedance is the driver sending a static one. A direct solution of
     # that state fails in the HBT self-heating, so a DC sweep carries it there from balanced inputs
     # and its last point seeds the solution.
-    voltages = run(folder, "settle", deck(header, netlist, (0, 0), settle("settle.raw"), static=True), "settle.raw",
-                   read_last_point)
-    text = deck(header, netlist, (0, 0), impedance("return_loss.txt", nodeset_lines(voltages)), static=True)
-    sweep = run(folder, "return_loss", text, "return_loss.txt")
-    figures["return_loss_db"] = return_loss_db(sweep["frequency"], sweep["zr"] + 1j * sweep["zi"])
+    settled, = run(folder, "settle", deck(header, cells, (0, 0), settle("settle.raw"), static=True), ["settle.raw"])
+    text = deck(header, cells, (0, 0), impedance("return_loss.raw", nodeset_lines(settled_nodes(settled))), static=True)
+    sweep = rawfile.read(run(folder, "return_loss", text, ["return_loss.raw"])[0])
+    figures["return_loss_db"] = measure.return_loss_db(sweep["frequency"], sweep["v(txp)"] - sweep["v(txn)"], 10e6, 5e9)
 
     # a pair with no unit steered to it has a floating emitter, so its minimum Vce says nothing
-    active = {"main": stress, "pre": ["pre7_post7"], "post": ["post14", "pre7_post7"]}
+    active = {"main": ranges, "pre": ["pre7_post7"], "post": ["post14", "pre7_post7"]}
     for pair in PAIRS:
-        figures[f"vce_min_{pair}"] = min(stress[run_name][pair][0] for run_name in active[pair])
-        figures[f"vce_max_{pair}"] = max(stress[run_name][pair][1] for run_name in stress)
-        figures[f"vbe_reverse_max_{pair}"] = max(stress[run_name][pair][2] for run_name in stress)
-    return figures
+        figures[f"vce_min_{pair}"] = min(ranges[run_name][pair][0] for run_name in active[pair])
+        figures[f"vce_max_{pair}"] = max(ranges[run_name][pair][1] for run_name in ranges)
+        figures[f"vbe_reverse_max_{pair}"] = max(ranges[run_name][pair][2] for run_name in ranges)
+
+    # every device of the deck over the three transients
+    worst = max(overstress, key=lambda name: overstress[name].ratio)
+    figures["stress_ratio"] = overstress[worst].ratio
+    return figures, (worst, overstress[worst])
 
 
 def main():
@@ -367,18 +296,19 @@ def main():
         for key, value in paths.items():
             if not value:
                 raise BenchError(f"{key} is not set")
-        header, netlist = (Path(paths[key]).resolve() for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"))
-        for path in (header, netlist):
+        header, cells = (Path(paths[key]).resolve() for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"))
+        for path in (header, cells):
             if not path.is_file():
                 raise BenchError(f"no file {path}")
         folder = Path(paths["SIGNOFF_DIR"]).resolve()
         folder.mkdir(parents=True, exist_ok=True)
         spiceinit(folder)
-        figures = measure(folder, header, netlist)
-    except BenchError as error:
+        figures, (run_name, worst) = bench_figures(folder, header, cells)
+    except (BenchError, ValueError, FileNotFoundError) as error:
         sys.exit(f"driver bench at {os.environ.get('SIGNOFF_CORNER', 'unknown corner')}: {error}")
     for name, value in figures.items():
         print(f"{name} = {value:.4g}")
+    print(f"# worst stress: {worst.device} {worst.pair} {worst.volts:.3f} V at {worst.time * 1e9:.3f} ns in {run_name}")
 
 
 if __name__ == "__main__":

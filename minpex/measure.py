@@ -42,6 +42,60 @@ def sample(time, wave, start, ui, count):
     return np.interp(instants, time, wave)
 
 
+def peak_to_peak(time, wave, start, stop):
+    """Largest minus smallest sample in [start, stop]."""
+    time, wave = _trace(time, wave)
+    window = (time >= start) & (time <= stop)
+    if window.sum() < 3:
+        raise ValueError(f"the window [{start:.6g}, {stop:.6g}] s holds fewer than three samples")
+    return float(wave[window].max() - wave[window].min())
+
+
+def long_runs(time, wave, ui, shortest):
+    """(first-bit level, last-bit level) of every run of `shortest` bits or more between two 0 V crossings.
+
+    Levels are read at bit centres, half a UI after the crossing that starts the run
+    and half a UI before the crossing that ends it.
+    """
+    time, wave = _trace(time, wave)
+    if not ui > 0:
+        raise ValueError(f"unit interval must be positive, got {ui}")
+    crossings, _ = edges(time, wave)
+    starts, stops = crossings[:-1], crossings[1:]
+    long = np.round((stops - starts) / ui) >= shortest
+    if not long.any():
+        raise ValueError(f"no run of {shortest} bits or more in the waveform")
+    first = np.interp(starts[long] + ui / 2, time, wave)
+    last = np.interp(stops[long] - ui / 2, time, wave)
+    return list(zip(first.tolist(), last.tolist()))
+
+
+def deemphasis_db(time, wave, ui, shortest):
+    """Mean ratio of transition to long-run amplitude in dB, over every long run of either sign."""
+    ratios = []
+    for first, last in long_runs(time, wave, ui, shortest):
+        if first * last <= 0:
+            raise ValueError("a long run changes sign before its end")
+        ratios.append(20 * np.log10(first / last))
+    return float(np.mean(ratios))
+
+
+def return_loss_db(frequency, impedance, low, high, reference=100.0):
+    """Worst return loss in dB of an impedance against `reference` over [low, high]."""
+    frequency = np.asarray(frequency, dtype=float)
+    impedance = np.asarray(impedance, dtype=complex)
+    if frequency.ndim != 1 or frequency.shape != impedance.shape or frequency.size < 2:
+        raise ValueError("impedance sweep is empty or its columns differ in length")
+    if not (np.isfinite(frequency).all() and np.isfinite(impedance).all()):
+        raise ValueError("impedance sweep holds values that are not finite")
+    if frequency.min() > low * 1.001 or frequency.max() < high * 0.999:
+        raise ValueError(f"impedance sweep does not cover {low:.6g} to {high:.6g} Hz")
+    band = (frequency >= low * 0.999) & (frequency <= high * 1.001)
+    reflection = np.abs((impedance[band] - reference) / (impedance[band] + reference))
+    with np.errstate(divide="ignore"):
+        return float(np.min(-20 * np.log10(reflection)))
+
+
 def align(sent, received):
     """Find the received bits in the sent ones.
 
@@ -125,16 +179,27 @@ def energy_per_bit(time, currents_and_volts, start, stop, bits):
     if not isinstance(bits, (int, np.integer)) or bits < 1:
         raise ValueError(f"bit count must be a positive integer, got {bits!r}")
 
-    keep = (time > start) & (time < stop)
-    grid = np.concatenate(([start], time[keep], [stop]))
     supplies = []
     for current, volts in currents_and_volts:
         current = _samples(current, time, "supply current")
         volts = _samples(volts, time, "supply volts") if np.ndim(volts) else np.full(len(time), float(volts))
-        power = np.interp(grid, time, current * volts)
-        joules = np.sum((power[1:] + power[:-1]) / 2 * np.diff(grid))
+        joules = time_average(time, current * volts, start, stop) * (stop - start)
         supplies.append(joules / bits * 1e12)
     return Energy(sum(supplies), supplies)
+
+
+def time_average(time, wave, start, stop):
+    """Mean of a waveform over [start, stop] by the trapezoid rule, whatever its time steps."""
+    time, wave = _trace(time, wave)
+    if not stop > start:
+        raise ValueError(f"empty window [{start}, {stop}]")
+    if start < time[0] or stop > time[-1]:
+        raise ValueError(f"window [{start:.6g}, {stop:.6g}] s lies outside the waveform "
+                         f"({time[0]:.6g} to {time[-1]:.6g} s)")
+    keep = (time > start) & (time < stop)
+    grid = np.concatenate(([start], time[keep], [stop]))
+    values = np.interp(grid, time, wave)
+    return float(np.sum((values[1:] + values[:-1]) / 2 * np.diff(grid)) / (stop - start))
 
 
 def stress(time, voltages, devices, top=5):
@@ -232,3 +297,25 @@ def _longest_run(flags):
         run = run + 1 if flag else 0
         best = max(best, run)
     return best
+
+
+def crossing_split(time, wave, ui, start, stop):
+    """Spacing of the two groups of zero crossings that alternate UIs of unequal width give.
+
+    Crossings in [start, stop] are placed on the UI grid that fits them best, and the
+    mean offset of those on odd grid lines is taken from that of those on even ones.
+    A 1010 pattern whose UIs alternate between ui + d and ui - d gives d.
+    """
+    crossings, _ = edges(time, wave, 0.0)
+    if not ui > 0 or not stop > start:
+        raise ValueError("crossing split needs a positive unit interval and stop after start")
+    crossings = crossings[(crossings >= start) & (crossings <= stop)]
+    if len(crossings) < 8:
+        raise ValueError(f"{len(crossings)} crossings are too few to split into two groups")
+    centre = np.angle(np.mean(np.exp(2j * np.pi * crossings / ui))) / (2 * np.pi) * ui
+    lines = np.round((crossings - centre) / ui).astype(int)
+    offsets = crossings - centre - lines * ui
+    odd = lines % 2 == 1
+    if odd.sum() < 4 or (~odd).sum() < 4:
+        raise ValueError(f"{len(crossings)} crossings are too few to split into two groups")
+    return float(abs(offsets[odd].mean() - offsets[~odd].mean()))

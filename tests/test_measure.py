@@ -4,7 +4,8 @@ import numpy as np
 import pytest
 
 from minpex import rawfile
-from minpex.measure import align, edges, energy_per_bit, eye, sample, stress
+from minpex.measure import (align, crossing_split, deemphasis_db, edges, energy_per_bit, eye, long_runs, peak_to_peak,
+                            return_loss_db, sample, stress, time_average)
 from minpex.netlist import Device
 from minpex.prbs import prbs7
 
@@ -80,6 +81,161 @@ def test_sample_outside_or_bad(start, ui, count):
     time = np.linspace(0, 1e-9, 7)
     with pytest.raises(ValueError):
         sample(time, time, start, ui, count)
+
+
+# swing and de-emphasis
+
+def ffe_waveform(bits, post_units, edge=25e-12, step=1e-12):
+    """Differential output of an ideal two-tap driver of 32 units, `post_units` of them on the post tap."""
+    symbols = np.where(np.array(bits) > 0, 1.0, -1.0)
+    levels = (32 - post_units) / 32 * symbols
+    levels[1:] -= post_units / 32 * symbols[:-1]
+    time = np.arange(0, len(bits) * UI, step)
+    slot = np.minimum((time // UI).astype(int), len(bits) - 1)
+    values = levels[slot].copy()
+    for k in range(1, len(bits)):
+        ramp = np.abs(time - k * UI) < edge / 2
+        fraction = (time[ramp] - (k * UI - edge / 2)) / edge
+        values[ramp] = levels[k - 1] + fraction * (levels[k] - levels[k - 1])
+    return time, values
+
+
+FFE_BITS = [1, 0, 1, 1, 0, 0] + [1] * 8 + [0] * 8 + [1] * 8 + [0, 1, 0]
+
+
+@pytest.mark.parametrize("post_units", [0, 5, 10, 14])
+def test_deemphasis_matches_the_tap_weights(post_units):
+    time, values = ffe_waveform(FFE_BITS, post_units)
+    expected = -20 * np.log10((32 - 2 * post_units) / 32)
+    assert deemphasis_db(time, values, UI, 6) == pytest.approx(expected, abs=0.02)
+
+
+def test_deemphasis_sign_and_scale():
+    # a long run at twice the transition amplitude is -6.02 dB, not +6.02 or -12.04
+    time = np.arange(0, 12 * UI, 1e-12)
+    values = np.where(time < UI, -1.0, np.where(time < 2 * UI, 1.0, 2.0))
+    values[time >= 10 * UI] = -1.0
+    assert deemphasis_db(time, values, UI, 6) == pytest.approx(-6.02, abs=0.02)
+
+
+def test_long_runs_levels_and_length():
+    # runs of 7 and 8 bits start at 0.5 V and settle at 0.4 V, and runs of 3 and 5 bits are too short
+    levels = [-0.4] * 2 + [0.5] + [0.4] * 6 + [-0.5] + [-0.4] * 7 + [0.5] + [0.4] * 2 + [-0.5] + [-0.4] * 4 + [0.4] * 2
+    time, wave, start = nrz(np.array(levels))
+    runs = long_runs(time, wave, UI, 6)
+    np.testing.assert_allclose(runs, [(0.5, 0.4), (-0.5, -0.4)], atol=1e-12)
+    assert len(long_runs(time, wave, UI, 5)) == 3
+    with pytest.raises(ValueError):
+        long_runs(time, wave, UI, 9)
+
+
+def test_deemphasis_rejects_a_run_that_ends_at_zero():
+    # a negative run that rises to 0 V in its last bit has no crossing there, and no ratio
+    time, wave, start = nrz(np.array([0.4] * 2 + [-0.4] * 7 + [0.0] + [0.4] * 2))
+    assert long_runs(time, wave, UI, 6)[0][1] == 0.0
+    with pytest.raises(ValueError):
+        deemphasis_db(time, wave, UI, 6)
+
+
+@pytest.mark.parametrize("garble", ["flat", "nan", "short", "ragged", "backwards", "ui"])
+def test_deemphasis_rejects_garbled_waveforms(garble):
+    time, values = ffe_waveform(FFE_BITS, 10)
+    ui = UI
+    if garble == "flat":
+        values = np.full_like(values, 0.3)
+    elif garble == "nan":
+        values[len(values) // 2] = np.nan
+    elif garble == "short":
+        time, values = time[:2], values[:2]
+    elif garble == "ragged":
+        values = values[:-5]
+    elif garble == "backwards":
+        time = time[::-1]
+    elif garble == "ui":
+        ui = 0.0
+    with pytest.raises(ValueError):
+        deemphasis_db(time, values, ui, 6)
+
+
+def test_no_long_run_is_an_error():
+    time, values = ffe_waveform([1, 0] * 20, 10)
+    with pytest.raises(ValueError):
+        deemphasis_db(time, values, UI, 6)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_peak_to_peak_window(order):
+    time = np.arange(101) * 1e-12
+    wave = order * np.sin(2 * np.pi * time / 40e-12) * 0.3
+    wave[5] = 2.0
+    wave[95] = -2.0
+    # the spikes lie outside the window, and the peak comes before or after the trough
+    assert peak_to_peak(time, wave, 10e-12, 90e-12) == pytest.approx(0.6, abs=1e-9)
+    assert peak_to_peak(time, wave, 0, 100e-12) == pytest.approx(4.0)
+    assert peak_to_peak(time, wave, 0, 50e-12) == pytest.approx(2.3, abs=1e-9)
+
+
+@pytest.mark.parametrize("start, stop, wave", [
+    (10e-12, 11e-12, None),
+    (50e-12, 40e-12, None),
+    (0, 100e-12, np.full(100, 0.1)),
+    (0, 100e-12, np.where(np.arange(101) == 50, np.nan, 0.1)),
+])
+def test_peak_to_peak_bad(start, stop, wave):
+    time = np.arange(101) * 1e-12
+    with pytest.raises(ValueError):
+        peak_to_peak(time, np.zeros(101) if wave is None else wave, start, stop)
+
+
+# return loss
+
+BAND = (10e6, 5e9)
+
+
+def test_return_loss_of_known_impedances():
+    frequency = np.logspace(7, np.log10(5e9), 50)
+    # 50 and 200 ohm both reflect a third of 100 ohm: 9.54 dB
+    for ohms in (50.0, 200.0):
+        assert return_loss_db(frequency, np.full(50, ohms, complex), *BAND) == pytest.approx(9.542, abs=0.01)
+    # 100 ohm in parallel with 150 fF is worst at the top of the band
+    omega = 2 * np.pi * frequency
+    impedance = 100 / (1 + 1j * omega * 100 * 150e-15)
+    x = 2 * np.pi * 5e9 * 100 * 150e-15
+    expected = -20 * np.log10(x / abs(2 + 1j * x))
+    assert return_loss_db(frequency, impedance, *BAND) == pytest.approx(expected, abs=0.01)
+    # 150 ohm reflects half of a 50 ohm reference, a fifth of 100 ohm
+    assert return_loss_db(frequency, np.full(50, 150.0, complex), *BAND, reference=50.0) == pytest.approx(6.021, abs=0.01)
+
+
+@pytest.mark.parametrize("worst", [0, -1])
+def test_return_loss_takes_the_worst_point(worst):
+    frequency = np.logspace(7, np.log10(5e9), 20)
+    impedance = np.full(20, 110.0, complex)
+    impedance[worst] = 150.0
+    impedance[worst // 2 + 10] = 120.0
+    assert return_loss_db(frequency, impedance, *BAND) == pytest.approx(-20 * np.log10(0.2), abs=1e-9)
+
+
+def test_return_loss_uses_only_the_band():
+    frequency = np.array([1e6, 10e6, 1e9, 5e9, 20e9])
+    impedance = np.array([10, 100, 100, 100, 10], complex) + 1e-3
+    assert return_loss_db(frequency, impedance, *BAND) > 60
+
+
+@pytest.mark.parametrize("garble", ["nan", "ragged", "narrow", "empty"])
+def test_return_loss_rejects_garbled_sweeps(garble):
+    frequency = np.logspace(7, np.log10(5e9), 20)
+    impedance = np.full(20, 90.0, complex)
+    if garble == "nan":
+        impedance[3] = np.nan
+    elif garble == "ragged":
+        impedance = impedance[:-1]
+    elif garble == "narrow":
+        frequency = frequency / 2
+    elif garble == "empty":
+        frequency, impedance = frequency[:0], impedance[:0]
+    with pytest.raises(ValueError):
+        return_loss_db(frequency, impedance, *BAND)
 
 
 # align
@@ -374,3 +530,71 @@ def test_stress_top_count():
 def test_stress_bad(voltages, devices):
     with pytest.raises(ValueError):
         stress(TIME, voltages, devices)
+
+
+def alternating_wave(first_width, ui=100e-12, count=120, step=0.5e-12, offset=7e-12):
+    """A 1010 pattern whose UIs alternate between first_width and 2 ui - first_width."""
+    widths = np.where(np.arange(count) % 2 == 0, first_width, 2 * ui - first_width)
+    boundaries = offset + np.concatenate([[0.0], np.cumsum(widths)])
+    time = np.arange(0.0, boundaries[-1], step)
+    slot = np.searchsorted(boundaries, time, side="right")
+    return time, np.where(slot % 2 == 0, 0.3, -0.3)
+
+
+@pytest.mark.parametrize("first_width, split", [(110e-12, 10e-12), (90e-12, 10e-12), (120e-12, 20e-12),
+                                                (100e-12, 0.0)])
+def test_crossing_split_of_alternating_uis(first_width, split):
+    time, wave = alternating_wave(first_width)
+    assert crossing_split(time, wave, 100e-12, 1e-9, 10e-9) == pytest.approx(split, abs=0.3e-12)
+
+
+def test_crossing_split_ignores_the_sign_of_the_wave():
+    time, wave = alternating_wave(115e-12)
+    assert crossing_split(time, -wave, 100e-12, 1e-9, 10e-9) == pytest.approx(15e-12, abs=0.3e-12)
+
+
+def test_crossing_split_of_prbs_data():
+    ui = 100e-12
+    bits = prbs7(254)
+    time = np.arange(0.0, 254 * ui, 0.5e-12)
+    index = np.minimum((time // ui).astype(int), 253)
+    # odd boundaries late by 12 ps
+    late = (time // ui).astype(int) % 2 == 1
+    shifted = np.where(late & ((time % ui) < 12e-12), np.maximum(index - 1, 0), index)
+    wave = np.where(bits[shifted] > 0, 0.2, -0.2)
+    assert crossing_split(time, wave, ui, 1e-9, 24e-9) == pytest.approx(12e-12, abs=0.5e-12)
+
+
+def test_crossing_split_needs_crossings_in_the_window():
+    time, wave = alternating_wave(110e-12)
+    with pytest.raises(ValueError):
+        crossing_split(time, wave, 100e-12, 20e-9, 30e-9)
+    with pytest.raises(ValueError):
+        crossing_split(time, np.full_like(time, 0.3), 100e-12, 1e-9, 10e-9)
+    with pytest.raises(ValueError):
+        crossing_split(time, wave, 100e-12, 10e-9, 1e-9)
+
+
+def test_time_average_weights_uneven_steps():
+    # 1 mA for the first 3 ns on a fine grid, 3 mA for the last 1 ns on a coarse one
+    time = np.concatenate([np.linspace(0, 3e-9, 301), [3.0001e-9, 4e-9]])
+    wave = np.where(time <= 3e-9, 1e-3, 3e-3)
+    assert time_average(time, wave, 0.0, 4e-9) == pytest.approx(1.5e-3, rel=1e-3)
+    assert time_average(time, -wave, 0.0, 4e-9) == pytest.approx(-1.5e-3, rel=1e-3)
+
+
+def test_time_average_of_a_ramp_inside_its_window():
+    time = np.linspace(0, 10e-9, 11)
+    wave = time / 10e-9
+    assert time_average(time, wave, 2.5e-9, 7.5e-9) == pytest.approx(0.5, rel=1e-9)
+    assert time_average(time, wave, 0.0, 2e-9) == pytest.approx(0.1, rel=1e-9)
+
+
+def test_time_average_rejects_a_window_outside_or_empty():
+    time = np.linspace(0, 10e-9, 11)
+    with pytest.raises(ValueError):
+        time_average(time, time, 5e-9, 11e-9)
+    with pytest.raises(ValueError):
+        time_average(time, time, 5e-9, 5e-9)
+    with pytest.raises(ValueError):
+        time_average(time, time[:-1], 0.0, 5e-9)
