@@ -1,5 +1,6 @@
 ffe_drv block testbench: three taps from predriver-like sources, pads and a 100 ohm line termination
 .include corner.spice
+.include cells/ffe_unit.spice
 .include cells/ffe_drv.spice
 .include cells/pad_esd.spice
 
@@ -12,18 +13,21 @@ xmb nb nb 0 0 sg13_lv_nmos w=4u l=0.5u ng=1 m=2
 
 * taps one UI apart at the predriver levels (high VCC - 0.5 V, 0.4 V swing), behind the predriver's 128 ohm load;
 * they start balanced, which the HBT operating point needs
-vtprep bprep 0 {vcc-0.9}
-vtpren bpren 0 {vcc-0.9}
-vtmainp bmainp 0 {vcc-0.9}
-vtmainn bmainn 0 {vcc-0.9}
-vtpostp bpostp 0 {vcc-0.9}
-vtpostn bpostn 0 {vcc-0.9}
-vdpre_p sprep bprep pwl(0.0p 0.2 40.0p 0.2 60.0p 0.0 1187.5p 0.0 1212.5p 0.4 1987.5p 0.4 2012.5p 0.0 2787.5p 0.0 2812.5p 0.4 2887.5p 0.4 2912.5p 0.0 2987.5p 0.0 3012.5p 0.4 3087.5p 0.4 3112.5p 0.0 3187.5p 0.0 3212.5p 0.4 3287.5p 0.4 3312.5p 0.0 3387.5p 0.0 3412.5p 0.4 3487.5p 0.4 3512.5p 0.0 3587.5p 0.0 3612.5p 0.4 3687.5p 0.4 3712.5p 0.0 3787.5p 0.0 3812.5p 0.4 3887.5p 0.4 3912.5p 0.0 3987.5p 0.0 4012.5p 0.4 4087.5p 0.4 4112.5p 0.0 4187.5p 0.0 4212.5p 0.4 4287.5p 0.4 4312.5p 0.0 4387.5p 0.0 4412.5p 0.4 4587.5p 0.4 4612.5p 0.0 4787.5p 0.0 4812.5p 0.4 4987.5p 0.4 5012.5p 0.0 5187.5p 0.0 5212.5p 0.4 5387.5p 0.4 5412.5p 0.0 5587.5p 0.0 5612.5p 0.4 5787.5p 0.4 5812.5p 0.0 5987.5p 0.0 6012.5p 0.4 6787.5p 0.4 6812.5p 0.0)
-vdpre_n spren bpren pwl(0.0p 0.2 40.0p 0.2 60.0p 0.4 1187.5p 0.4 1212.5p 0.0 1987.5p 0.0 2012.5p 0.4 2787.5p 0.4 2812.5p 0.0 2887.5p 0.0 2912.5p 0.4 2987.5p 0.4 3012.5p 0.0 3087.5p 0.0 3112.5p 0.4 3187.5p 0.4 3212.5p 0.0 3287.5p 0.0 3312.5p 0.4 3387.5p 0.4 3412.5p 0.0 3487.5p 0.0 3512.5p 0.4 3587.5p 0.4 3612.5p 0.0 3687.5p 0.0 3712.5p 0.4 3787.5p 0.4 3812.5p 0.0 3887.5p 0.0 3912.5p 0.4 3987.5p 0.4 4012.5p 0.0 4087.5p 0.0 4112.5p 0.4 4187.5p 0.4 4212.5p 0.0 4287.5p 0.0 4312.5p 0.4 4387.5p 0.4 4412.5p 0.0 4587.5p 0.0 4612.5p 0.4 4787.5p 0.4 4812.5p 0.0 4987.5p 0.0 5012.5p 0.4 5187.5p 0.4 5212.5p 0.0 5387.5p 0.0 5412.5p 0.4 5587.5p 0.4 5612.5p 0.0 5787.5p 0.0 5812.5p 0.4 5987.5p 0.4 6012.5p 0.0 6787.5p 0.0 6812.5p 0.4)
-vdmain_p smainp bmainp pwl(0.0p 0.2 40.0p 0.2 60.0p 0.0 1287.5p 0.0 1312.5p 0.4 2087.5p 0.4 2112.5p 0.0 2887.5p 0.0 2912.5p 0.4 2987.5p 0.4 3012.5p 0.0 3087.5p 0.0 3112.5p 0.4 3187.5p 0.4 3212.5p 0.0 3287.5p 0.0 3312.5p 0.4 3387.5p 0.4 3412.5p 0.0 3487.5p 0.0 3512.5p 0.4 3587.5p 0.4 3612.5p 0.0 3687.5p 0.0 3712.5p 0.4 3787.5p 0.4 3812.5p 0.0 3887.5p 0.0 3912.5p 0.4 3987.5p 0.4 4012.5p 0.0 4087.5p 0.0 4112.5p 0.4 4187.5p 0.4 4212.5p 0.0 4287.5p 0.0 4312.5p 0.4 4387.5p 0.4 4412.5p 0.0 4487.5p 0.0 4512.5p 0.4 4687.5p 0.4 4712.5p 0.0 4887.5p 0.0 4912.5p 0.4 5087.5p 0.4 5112.5p 0.0 5287.5p 0.0 5312.5p 0.4 5487.5p 0.4 5512.5p 0.0 5687.5p 0.0 5712.5p 0.4 5887.5p 0.4 5912.5p 0.0 6087.5p 0.0 6112.5p 0.4 6887.5p 0.4 6912.5p 0.0)
-vdmain_n smainn bmainn pwl(0.0p 0.2 40.0p 0.2 60.0p 0.4 1287.5p 0.4 1312.5p 0.0 2087.5p 0.0 2112.5p 0.4 2887.5p 0.4 2912.5p 0.0 2987.5p 0.0 3012.5p 0.4 3087.5p 0.4 3112.5p 0.0 3187.5p 0.0 3212.5p 0.4 3287.5p 0.4 3312.5p 0.0 3387.5p 0.0 3412.5p 0.4 3487.5p 0.4 3512.5p 0.0 3587.5p 0.0 3612.5p 0.4 3687.5p 0.4 3712.5p 0.0 3787.5p 0.0 3812.5p 0.4 3887.5p 0.4 3912.5p 0.0 3987.5p 0.0 4012.5p 0.4 4087.5p 0.4 4112.5p 0.0 4187.5p 0.0 4212.5p 0.4 4287.5p 0.4 4312.5p 0.0 4387.5p 0.0 4412.5p 0.4 4487.5p 0.4 4512.5p 0.0 4687.5p 0.0 4712.5p 0.4 4887.5p 0.4 4912.5p 0.0 5087.5p 0.0 5112.5p 0.4 5287.5p 0.4 5312.5p 0.0 5487.5p 0.0 5512.5p 0.4 5687.5p 0.4 5712.5p 0.0 5887.5p 0.0 5912.5p 0.4 6087.5p 0.4 6112.5p 0.0 6887.5p 0.0 6912.5p 0.4)
-vdpost_p spostp bpostp pwl(0.0p 0.2 40.0p 0.2 60.0p 0.0 1387.5p 0.0 1412.5p 0.4 2187.5p 0.4 2212.5p 0.0 2987.5p 0.0 3012.5p 0.4 3087.5p 0.4 3112.5p 0.0 3187.5p 0.0 3212.5p 0.4 3287.5p 0.4 3312.5p 0.0 3387.5p 0.0 3412.5p 0.4 3487.5p 0.4 3512.5p 0.0 3587.5p 0.0 3612.5p 0.4 3687.5p 0.4 3712.5p 0.0 3787.5p 0.0 3812.5p 0.4 3887.5p 0.4 3912.5p 0.0 3987.5p 0.0 4012.5p 0.4 4087.5p 0.4 4112.5p 0.0 4187.5p 0.0 4212.5p 0.4 4287.5p 0.4 4312.5p 0.0 4387.5p 0.0 4412.5p 0.4 4487.5p 0.4 4512.5p 0.0 4587.5p 0.0 4612.5p 0.4 4787.5p 0.4 4812.5p 0.0 4987.5p 0.0 5012.5p 0.4 5187.5p 0.4 5212.5p 0.0 5387.5p 0.0 5412.5p 0.4 5587.5p 0.4 5612.5p 0.0 5787.5p 0.0 5812.5p 0.4 5987.5p 0.4 6012.5p 0.0 6187.5p 0.0 6212.5p 0.4 6987.5p 0.4 7012.5p 0.0)
-vdpost_n spostn bpostn pwl(0.0p 0.2 40.0p 0.2 60.0p 0.4 1387.5p 0.4 1412.5p 0.0 2187.5p 0.0 2212.5p 0.4 2987.5p 0.4 3012.5p 0.0 3087.5p 0.0 3112.5p 0.4 3187.5p 0.4 3212.5p 0.0 3287.5p 0.0 3312.5p 0.4 3387.5p 0.4 3412.5p 0.0 3487.5p 0.0 3512.5p 0.4 3587.5p 0.4 3612.5p 0.0 3687.5p 0.0 3712.5p 0.4 3787.5p 0.4 3812.5p 0.0 3887.5p 0.0 3912.5p 0.4 3987.5p 0.4 4012.5p 0.0 4087.5p 0.0 4112.5p 0.4 4187.5p 0.4 4212.5p 0.0 4287.5p 0.0 4312.5p 0.4 4387.5p 0.4 4412.5p 0.0 4487.5p 0.0 4512.5p 0.4 4587.5p 0.4 4612.5p 0.0 4787.5p 0.0 4812.5p 0.4 4987.5p 0.4 5012.5p 0.0 5187.5p 0.0 5212.5p 0.4 5387.5p 0.4 5412.5p 0.0 5587.5p 0.0 5612.5p 0.4 5787.5p 0.4 5812.5p 0.0 5987.5p 0.0 6012.5p 0.4 6187.5p 0.4 6212.5p 0.0 6987.5p 0.0 7012.5p 0.4)
+.subckt tap p n base delay=0
+* balanced start, then 12 bits low, 8 high, 8 low, 16 of 1010, 16 of 1100, 8 high and low to the end at
+* 100 ps a bit, 25 ps edges
+vstart s1 base pwl(0 0.2 40p 0.2 60p 0)
+vlong s2 s1 pulse(0 0.4 {1187.5p+delay} 25p 25p 775p 1n 1)
+vfast s3 s2 pulse(0 0.4 {2787.5p+delay} 25p 25p 75p 200p 8)
+vhalf s4 s3 pulse(0 0.4 {4387.5p+delay} 25p 25p 175p 400p 4)
+vlast p s4 pulse(0 0.4 {5987.5p+delay} 25p 25p 775p 1n 1)
+vtop top base 0.4
+en n top p base -1
+.ends tap
+vbase base 0 {vcc-0.9}
+xpre sprep spren base tap delay=0
+xmain smainp smainn base tap delay=100p
+xpost spostp spostn base tap delay=200p
 rprep sprep prep 128
 rpren spren pren 128
 rmainp smainp mainp 128
@@ -93,7 +97,7 @@ let vce_min = min(vce_a_off, vce_b_off)
 let vce_max = max(vce_c_off, vce_d_off)
 echo "vce_min_main_off = $&vce_min"
 echo "vce_max_main_off = $&vce_max"
-meas tran vunit min v(xdut.u0) from=1n to=7.7n
+meas tran vunit min v(xdut.xunit0.u) from=1n to=7.7n
 echo "unit_drain_min_v = $&vunit"
 let vdd_now = v(vdd)[0]
 let vcc_less = v(vcc)[0] - 0.2
@@ -101,20 +105,9 @@ set vdd_now = "$&vdd_now"
 set vcc_less = "$&vcc_less"
 
 * post 14 units, pre 0: largest de-emphasis
-alter vpost0 dc = $vdd_now
-alter vpost1 dc = $vdd_now
-alter vpost2 dc = $vdd_now
-alter vpost3 dc = $vdd_now
-alter vpost4 dc = $vdd_now
-alter vpost5 dc = $vdd_now
-alter vpost6 dc = $vdd_now
-alter vpost7 dc = $vdd_now
-alter vpost8 dc = $vdd_now
-alter vpost9 dc = $vdd_now
-alter vpost10 dc = $vdd_now
-alter vpost11 dc = $vdd_now
-alter vpost12 dc = $vdd_now
-alter vpost13 dc = $vdd_now
+foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13
+  alter vpost$k dc = $vdd_now
+end
 tran 2p 7.7n
 let vtx = v(txp) - v(txn)
 meas tran tcross_post14 when vtx=0 rise=1 from=1.2n
@@ -138,20 +131,12 @@ let vce_min = min(vce_a_post14, vce_b_post14)
 echo "vce_min_main_post14 = $&vce_min"
 
 * pre 7, post 7: every pre unit steered
-alter vpre0 dc = $vdd_now
-alter vpre1 dc = $vdd_now
-alter vpre2 dc = $vdd_now
-alter vpre3 dc = $vdd_now
-alter vpre4 dc = $vdd_now
-alter vpre5 dc = $vdd_now
-alter vpre6 dc = $vdd_now
-alter vpost7 dc = 0
-alter vpost8 dc = 0
-alter vpost9 dc = 0
-alter vpost10 dc = 0
-alter vpost11 dc = 0
-alter vpost12 dc = 0
-alter vpost13 dc = 0
+foreach k 0 1 2 3 4 5 6
+  alter vpre$k dc = $vdd_now
+end
+foreach k 7 8 9 10 11 12 13
+  alter vpost$k dc = 0
+end
 tran 2p 7.7n
 let vtx = v(txp) - v(txn)
 meas tran tx_hi_pre7 avg vtx from=1.7n to=1.95n
@@ -167,17 +152,12 @@ echo "vce_max_pre_pre7 = $&vce_max"
 
 * idle: no reference current, so nb falls to 0 V, and every base pulled to VCC by its predriver load
 alter iref dc = 0
-alter vtprep dc = $vcc_less
-alter vtmainp dc = $vcc_less
-alter vtpostp dc = $vcc_less
-alter vtpren dc = $vcc_less
-alter vtmainn dc = $vcc_less
-alter vtpostn dc = $vcc_less
+alter vbase dc = $vcc_less
 op
 let k = 0
 let worst = v(xdut.uf)
 repeat 22
-  let worst = max(worst, v(xdut.u$&k))
+  let worst = max(worst, v(xdut.xunit{$&k}.u))
   let k = k + 1
 end
 let worst_lv = worst - v(nb)

@@ -9,7 +9,7 @@ iref vcc iref 100u
 
 * idle (pd high, tails off) until 1 ns, then awake; the bias settles before the test starts at 120 ns
 vpd pd 0 pwl(0 {vdd} 1n {vdd} 1.2n 0)
-xbias iref pd nb_clk nb vcc vdd 0 bias
+xbias iref pd nb_clk nb_drv nb_mux nb_rt nb vcc vdd 0 bias
 
 * 2.5 GHz clock at the data level, brought to the clock level by an emitter follower
 vckp ckps vcc pulse(-0.3 0 120080p 40p 40p 160p 400p)
@@ -25,7 +25,8 @@ xrfn ckn 0 0 rppd w=1u l=16u
 ion vcc von 40u
 xqon von von 0 0 npn13G2 Nx=1 selft=0
 
-* 2.5 Gb/s PRBS5 from a 750 ohm data-level source, edges 40 ps
+* 2.5 Gb/s PRBS5 from a 750 ohm data-level source, edges 40 ps: the bits of the check below, one
+* each 400 ps from 120.1 ns; dns is the complement of dps
 vdp dps vcc pwl(
 + 0p 0 120480p 0 120520p -0.3 122080p -0.3 122120p 0 122480p 0
 + 122520p -0.3 123280p -0.3 123320p 0 123680p 0 123720p -0.3 124080p -0.3
@@ -35,15 +36,8 @@ vdp dps vcc pwl(
 + 132120p -0.3 132480p -0.3 132520p 0 132880p 0 132920p -0.3 134480p -0.3
 + 134520p 0 134880p 0 134920p -0.3 135680p -0.3 135720p 0
 + )
-vdn dns vcc pwl(
-+ 0p -0.3 120480p -0.3 120520p 0 122080p 0 122120p -0.3 122480p -0.3
-+ 122520p 0 123280p 0 123320p -0.3 123680p -0.3 123720p 0 124080p 0
-+ 124120p -0.3 124880p -0.3 124920p 0 125680p 0 125720p -0.3 127680p -0.3
-+ 127720p 0 128880p 0 128920p -0.3 129680p -0.3 129720p 0 130080p 0
-+ 130120p -0.3 131280p -0.3 131320p 0 131680p 0 131720p -0.3 132080p -0.3
-+ 132120p 0 132480p 0 132520p -0.3 132880p -0.3 132920p 0 134480p 0
-+ 134520p -0.3 134880p -0.3 134920p 0 135680p 0 135720p -0.3
-+ )
+vdref dref vcc -0.3
+edn dns dref dps vcc -1
 xrdp dps dp 0 rppd w=1u l=2.63u
 xrdn dns dn 0 rppd w=1u l=2.63u
 
@@ -114,180 +108,33 @@ let cq_max_ps = cq_max * 1e12
 echo "clk_to_q_min_ps = $&cq_min_ps"
 echo "clk_to_q_max_ps = $&cq_max_ps"
 
-* every npn of master and slave: lowest Vce while conducting in the last 40 ps before each clock edge and at any time, highest Vce at any time
+* every npn of master and slave: lowest Vce while conducting in the last 40 ps before each clock edge
+* and at any time, highest Vce at any time
 let late = time lt 122000p
 let phase = time - 200p * floor(time / 200p)
 let loud = 1 - (phase gt 40p) * (phase lt 80p)
 let vce_on = 9
 let vce_quiet = 9
 let vce_max = 0
-let vce = v(mn) - v(xm.ed)
-let off = (v(dp) - v(xm.ed)) lt v(von)
-let vce_m1 = vecmin(vce + 9 * off + 9 * late)
-let vce_m1_quiet = vecmin(vce + 9 * off + 9 * late + 9 * loud)
-let vce_m1_max = vecmax(vce)
-if vce_m1_quiet < vce_quiet
-  let vce_quiet = vce_m1_quiet
-end
-if vce_m1 < vce_on
-  let vce_on = vce_m1
-end
-if vce_m1_max > vce_max
-  let vce_max = vce_m1_max
-end
-let vce = v(mp) - v(xm.ed)
-let off = (v(dn) - v(xm.ed)) lt v(von)
-let vce_m2 = vecmin(vce + 9 * off + 9 * late)
-let vce_m2_quiet = vecmin(vce + 9 * off + 9 * late + 9 * loud)
-let vce_m2_max = vecmax(vce)
-if vce_m2_quiet < vce_quiet
-  let vce_quiet = vce_m2_quiet
-end
-if vce_m2 < vce_on
-  let vce_on = vce_m2
-end
-if vce_m2_max > vce_max
-  let vce_max = vce_m2_max
-end
-let vce = v(mn) - v(xm.eh)
-let off = (v(mp) - v(xm.eh)) lt v(von)
-let vce_m3 = vecmin(vce + 9 * off + 9 * late)
-let vce_m3_quiet = vecmin(vce + 9 * off + 9 * late + 9 * loud)
-let vce_m3_max = vecmax(vce)
-if vce_m3_quiet < vce_quiet
-  let vce_quiet = vce_m3_quiet
-end
-if vce_m3 < vce_on
-  let vce_on = vce_m3
-end
-if vce_m3_max > vce_max
-  let vce_max = vce_m3_max
-end
-let vce = v(mp) - v(xm.eh)
-let off = (v(mn) - v(xm.eh)) lt v(von)
-let vce_m4 = vecmin(vce + 9 * off + 9 * late)
-let vce_m4_quiet = vecmin(vce + 9 * off + 9 * late + 9 * loud)
-let vce_m4_max = vecmax(vce)
-if vce_m4_quiet < vce_quiet
-  let vce_quiet = vce_m4_quiet
-end
-if vce_m4 < vce_on
-  let vce_on = vce_m4
-end
-if vce_m4_max > vce_max
-  let vce_max = vce_m4_max
-end
-let vce = v(xm.ed) - v(xm.tail)
-let off = (v(ckp) - v(xm.tail)) lt v(von)
-let vce_m5 = vecmin(vce + 9 * off + 9 * late)
-let vce_m5_quiet = vecmin(vce + 9 * off + 9 * late + 9 * loud)
-let vce_m5_max = vecmax(vce)
-if vce_m5_quiet < vce_quiet
-  let vce_quiet = vce_m5_quiet
-end
-if vce_m5 < vce_on
-  let vce_on = vce_m5
-end
-if vce_m5_max > vce_max
-  let vce_max = vce_m5_max
-end
-let vce = v(xm.eh) - v(xm.tail)
-let off = (v(ckn) - v(xm.tail)) lt v(von)
-let vce_m6 = vecmin(vce + 9 * off + 9 * late)
-let vce_m6_quiet = vecmin(vce + 9 * off + 9 * late + 9 * loud)
-let vce_m6_max = vecmax(vce)
-if vce_m6_quiet < vce_quiet
-  let vce_quiet = vce_m6_quiet
-end
-if vce_m6 < vce_on
-  let vce_on = vce_m6
-end
-if vce_m6_max > vce_max
-  let vce_max = vce_m6_max
-end
-let vce = v(qn) - v(xs.ed)
-let off = (v(mp) - v(xs.ed)) lt v(von)
-let vce_s1 = vecmin(vce + 9 * off + 9 * late)
-let vce_s1_quiet = vecmin(vce + 9 * off + 9 * late + 9 * loud)
-let vce_s1_max = vecmax(vce)
-if vce_s1_quiet < vce_quiet
-  let vce_quiet = vce_s1_quiet
-end
-if vce_s1 < vce_on
-  let vce_on = vce_s1
-end
-if vce_s1_max > vce_max
-  let vce_max = vce_s1_max
-end
-let vce = v(qp) - v(xs.ed)
-let off = (v(mn) - v(xs.ed)) lt v(von)
-let vce_s2 = vecmin(vce + 9 * off + 9 * late)
-let vce_s2_quiet = vecmin(vce + 9 * off + 9 * late + 9 * loud)
-let vce_s2_max = vecmax(vce)
-if vce_s2_quiet < vce_quiet
-  let vce_quiet = vce_s2_quiet
-end
-if vce_s2 < vce_on
-  let vce_on = vce_s2
-end
-if vce_s2_max > vce_max
-  let vce_max = vce_s2_max
-end
-let vce = v(qn) - v(xs.eh)
-let off = (v(qp) - v(xs.eh)) lt v(von)
-let vce_s3 = vecmin(vce + 9 * off + 9 * late)
-let vce_s3_quiet = vecmin(vce + 9 * off + 9 * late + 9 * loud)
-let vce_s3_max = vecmax(vce)
-if vce_s3_quiet < vce_quiet
-  let vce_quiet = vce_s3_quiet
-end
-if vce_s3 < vce_on
-  let vce_on = vce_s3
-end
-if vce_s3_max > vce_max
-  let vce_max = vce_s3_max
-end
-let vce = v(qp) - v(xs.eh)
-let off = (v(qn) - v(xs.eh)) lt v(von)
-let vce_s4 = vecmin(vce + 9 * off + 9 * late)
-let vce_s4_quiet = vecmin(vce + 9 * off + 9 * late + 9 * loud)
-let vce_s4_max = vecmax(vce)
-if vce_s4_quiet < vce_quiet
-  let vce_quiet = vce_s4_quiet
-end
-if vce_s4 < vce_on
-  let vce_on = vce_s4
-end
-if vce_s4_max > vce_max
-  let vce_max = vce_s4_max
-end
-let vce = v(xs.ed) - v(xs.tail)
-let off = (v(ckn) - v(xs.tail)) lt v(von)
-let vce_s5 = vecmin(vce + 9 * off + 9 * late)
-let vce_s5_quiet = vecmin(vce + 9 * off + 9 * late + 9 * loud)
-let vce_s5_max = vecmax(vce)
-if vce_s5_quiet < vce_quiet
-  let vce_quiet = vce_s5_quiet
-end
-if vce_s5 < vce_on
-  let vce_on = vce_s5
-end
-if vce_s5_max > vce_max
-  let vce_max = vce_s5_max
-end
-let vce = v(xs.eh) - v(xs.tail)
-let off = (v(ckp) - v(xs.tail)) lt v(von)
-let vce_s6 = vecmin(vce + 9 * off + 9 * late)
-let vce_s6_quiet = vecmin(vce + 9 * off + 9 * late + 9 * loud)
-let vce_s6_max = vecmax(vce)
-if vce_s6_quiet < vce_quiet
-  let vce_quiet = vce_s6_quiet
-end
-if vce_s6 < vce_on
-  let vce_on = vce_s6
-end
-if vce_s6_max > vce_max
-  let vce_max = vce_s6_max
+set latches = ( xm xs )
+set inp = ( dp mp )
+set inn = ( dn mn )
+set ckopen = ( ckp ckn )
+set ckhold = ( ckn ckp )
+set outp = ( mp qp )
+set outn = ( mn qn )
+foreach n 1 2
+  set x = $latches[$n]
+  set col = ( $outn[$n] $outp[$n] $outn[$n] $outp[$n] {$x}.ed {$x}.eh )
+  set emi = ( {$x}.ed {$x}.ed {$x}.eh {$x}.eh {$x}.tail {$x}.tail )
+  set base = ( $inp[$n] $inn[$n] $outp[$n] $outn[$n] $ckopen[$n] $ckhold[$n] )
+  foreach d 1 2 3 4 5 6
+    let vce = v($col[$d]) - v($emi[$d])
+    let off = (v($base[$d]) - v($emi[$d])) lt v(von)
+    let vce_on = min(vce_on, vecmin(vce + 9 * off + 9 * late))
+    let vce_quiet = min(vce_quiet, vecmin(vce + 9 * off + 9 * late + 9 * loud))
+    let vce_max = max(vce_max, vecmax(vce))
+  end
 end
 echo "vce_min_quiescent = $&vce_quiet"
 echo "vce_min_switching = $&vce_on"

@@ -14,7 +14,7 @@ Vss vss 0 0
 Iref vcc iref 100u
 Vpd pd_src 0 PWL(0 0 26n 0 26.2n {vdd})
 Rpd pd_src pd 1k
-Xbias iref pd nb_clk nb_dat vcc vdd vss bias
+Xbias iref pd nb_clk nb_drv nb_mux nb_rt nb_dat vcc vdd vss bias
 
 * 1.25 Gb/s data through a kit buffer
 Vin in_src 0 PWL(0 0 2800p 0 2860p {vdd} 3600p {vdd} 3660p 0 5200p 0 5260p {vdd} 6800p {vdd} 6860p 0

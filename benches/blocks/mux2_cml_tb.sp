@@ -10,7 +10,7 @@ iref vcc iref 100u
 
 * idle (pd high, tails off) until 1 ns, then awake; the bias settles before the test starts at 120 ns
 vpd pd 0 pwl(0 {vdd} 1n {vdd} 1.2n 0)
-xbias iref pd nb_clk nb vcc vdd 0 bias
+xbias iref pd nb_clk nb_drv nb_mux nb_rt nb vcc vdd 0 bias
 
 * 2.5 GHz clock at the data level, brought to the clock level by an emitter follower
 vckp ckps vcc pulse(-0.3 0 120080p 40p 40p 160p 400p)
@@ -26,7 +26,10 @@ xrfn ckn 0 0 rppd w=1u l=16u
 ion vcc von 40u
 xqon von von 0 0 npn13G2 Nx=1 selft=0
 
-* two 2.5 Gb/s PRBS5 streams from 750 ohm data-level sources, each changing while the other is passed
+* two 2.5 Gb/s PRBS5 streams from 750 ohm data-level sources, each changing while the other is passed:
+* the bits of the check below, one each 400 ps from 120.0 ns (a) and 120.2 ns (b), each n side the
+* complement of its p side
+vdref dref vcc -0.3
 vap aps vcc pwl(
 + 0p 0 120380p 0 120420p -0.3 121980p -0.3 122020p 0 122380p 0
 + 122420p -0.3 123180p -0.3 123220p 0 123580p 0 123620p -0.3 123980p -0.3
@@ -36,15 +39,7 @@ vap aps vcc pwl(
 + 132020p -0.3 132380p -0.3 132420p 0 132780p 0 132820p -0.3 134380p -0.3
 + 134420p 0 134780p 0 134820p -0.3 135580p -0.3 135620p 0
 + )
-van ans vcc pwl(
-+ 0p -0.3 120380p -0.3 120420p 0 121980p 0 122020p -0.3 122380p -0.3
-+ 122420p 0 123180p 0 123220p -0.3 123580p -0.3 123620p 0 123980p 0
-+ 124020p -0.3 124780p -0.3 124820p 0 125580p 0 125620p -0.3 127580p -0.3
-+ 127620p 0 128780p 0 128820p -0.3 129580p -0.3 129620p 0 129980p 0
-+ 130020p -0.3 131180p -0.3 131220p 0 131580p 0 131620p -0.3 131980p -0.3
-+ 132020p 0 132380p 0 132420p -0.3 132780p -0.3 132820p 0 134380p 0
-+ 134420p -0.3 134780p -0.3 134820p 0 135580p 0 135620p -0.3
-+ )
+ean ans dref aps vcc -1
 xrap aps ap 0 rppd w=1u l=2.63u
 xran ans an 0 rppd w=1u l=2.63u
 vbp bps vcc pwl(
@@ -57,16 +52,7 @@ vbp bps vcc pwl(
 + 133420p -0.3 133780p -0.3 133820p 0 134180p 0 134220p -0.3 135780p -0.3
 + 135820p 0
 + )
-vbn bns vcc pwl(
-+ 0p 0 120580p 0 120620p -0.3 120980p -0.3 121020p 0 121380p 0
-+ 121420p -0.3 121780p -0.3 121820p 0 123380p 0 123420p -0.3 123780p -0.3
-+ 123820p 0 124580p 0 124620p -0.3 124980p -0.3 125020p 0 125380p 0
-+ 125420p -0.3 126180p -0.3 126220p 0 126980p 0 127020p -0.3 128980p -0.3
-+ 129020p 0 130180p 0 130220p -0.3 130980p -0.3 131020p 0 131380p 0
-+ 131420p -0.3 132580p -0.3 132620p 0 132980p 0 133020p -0.3 133380p -0.3
-+ 133420p 0 133780p 0 133820p -0.3 134180p -0.3 134220p 0 135780p 0
-+ 135820p -0.3
-+ )
+ebn bns dref bps vcc -1
 xrbp bps bp 0 rppd w=1u l=2.63u
 xrbn bns bn 0 rppd w=1u l=2.63u
 
@@ -161,96 +147,23 @@ let cq_max_ps = cq_max * 1e12
 echo "clk_to_q_min_ps = $&cq_min_ps"
 echo "clk_to_q_max_ps = $&cq_max_ps"
 
-* every npn: lowest Vce while conducting in the last 40 ps before each clock edge and at any time, highest Vce at any time
+* every npn: lowest Vce while conducting in the last 40 ps before each clock edge and at any time,
+* highest Vce at any time
 let late = time lt 122000p
 let phase = time - 200p * floor(time / 200p)
 let loud = 1 - (phase gt 40p) * (phase lt 80p)
 let vce_on = 9
 let vce_quiet = 9
 let vce_max = 0
-let vce = v(qn) - v(xm.ea)
-let off = (v(ap) - v(xm.ea)) lt v(von)
-let vce_q1 = vecmin(vce + 9 * off + 9 * late)
-let vce_q1_quiet = vecmin(vce + 9 * off + 9 * late + 9 * loud)
-let vce_q1_max = vecmax(vce)
-if vce_q1_quiet < vce_quiet
-  let vce_quiet = vce_q1_quiet
-end
-if vce_q1 < vce_on
-  let vce_on = vce_q1
-end
-if vce_q1_max > vce_max
-  let vce_max = vce_q1_max
-end
-let vce = v(qp) - v(xm.ea)
-let off = (v(an) - v(xm.ea)) lt v(von)
-let vce_q2 = vecmin(vce + 9 * off + 9 * late)
-let vce_q2_quiet = vecmin(vce + 9 * off + 9 * late + 9 * loud)
-let vce_q2_max = vecmax(vce)
-if vce_q2_quiet < vce_quiet
-  let vce_quiet = vce_q2_quiet
-end
-if vce_q2 < vce_on
-  let vce_on = vce_q2
-end
-if vce_q2_max > vce_max
-  let vce_max = vce_q2_max
-end
-let vce = v(qn) - v(xm.eb)
-let off = (v(bp) - v(xm.eb)) lt v(von)
-let vce_q3 = vecmin(vce + 9 * off + 9 * late)
-let vce_q3_quiet = vecmin(vce + 9 * off + 9 * late + 9 * loud)
-let vce_q3_max = vecmax(vce)
-if vce_q3_quiet < vce_quiet
-  let vce_quiet = vce_q3_quiet
-end
-if vce_q3 < vce_on
-  let vce_on = vce_q3
-end
-if vce_q3_max > vce_max
-  let vce_max = vce_q3_max
-end
-let vce = v(qp) - v(xm.eb)
-let off = (v(bn) - v(xm.eb)) lt v(von)
-let vce_q4 = vecmin(vce + 9 * off + 9 * late)
-let vce_q4_quiet = vecmin(vce + 9 * off + 9 * late + 9 * loud)
-let vce_q4_max = vecmax(vce)
-if vce_q4_quiet < vce_quiet
-  let vce_quiet = vce_q4_quiet
-end
-if vce_q4 < vce_on
-  let vce_on = vce_q4
-end
-if vce_q4_max > vce_max
-  let vce_max = vce_q4_max
-end
-let vce = v(xm.ea) - v(xm.tail)
-let off = (v(ckp) - v(xm.tail)) lt v(von)
-let vce_q5 = vecmin(vce + 9 * off + 9 * late)
-let vce_q5_quiet = vecmin(vce + 9 * off + 9 * late + 9 * loud)
-let vce_q5_max = vecmax(vce)
-if vce_q5_quiet < vce_quiet
-  let vce_quiet = vce_q5_quiet
-end
-if vce_q5 < vce_on
-  let vce_on = vce_q5
-end
-if vce_q5_max > vce_max
-  let vce_max = vce_q5_max
-end
-let vce = v(xm.eb) - v(xm.tail)
-let off = (v(ckn) - v(xm.tail)) lt v(von)
-let vce_q6 = vecmin(vce + 9 * off + 9 * late)
-let vce_q6_quiet = vecmin(vce + 9 * off + 9 * late + 9 * loud)
-let vce_q6_max = vecmax(vce)
-if vce_q6_quiet < vce_quiet
-  let vce_quiet = vce_q6_quiet
-end
-if vce_q6 < vce_on
-  let vce_on = vce_q6
-end
-if vce_q6_max > vce_max
-  let vce_max = vce_q6_max
+set col = ( qn qp qn qp xm.ea xm.eb )
+set emi = ( xm.ea xm.ea xm.eb xm.eb xm.tail xm.tail )
+set base = ( ap an bp bn ckp ckn )
+foreach d 1 2 3 4 5 6
+  let vce = v($col[$d]) - v($emi[$d])
+  let off = (v($base[$d]) - v($emi[$d])) lt v(von)
+  let vce_on = min(vce_on, vecmin(vce + 9 * off + 9 * late))
+  let vce_quiet = min(vce_quiet, vecmin(vce + 9 * off + 9 * late + 9 * loud))
+  let vce_max = max(vce_max, vecmax(vce))
 end
 echo "vce_min_quiescent = $&vce_quiet"
 echo "vce_min_switching = $&vce_on"

@@ -120,19 +120,7 @@ Xload outp outn ckp ckn lqp lqn nb vcc vss latch_cml
 * d0 flop timing: a probe mux whose data toggles 10 ps later each cycle
 Xbp cprobe ck1 vdd vss sg13g2_buf_2
 Cw22 cprobe 0 20f
-Vpd pd_src 0 PWL(0 0 3250p 0 3290p {vdd} 4060p {vdd} 4100p 0 4870p 0 4910p {vdd} 5680p {vdd} 5720p 0
-+ 6490p 0 6530p {vdd} 7300p {vdd} 7340p 0 8110p 0 8150p {vdd} 8920p {vdd} 8960p 0
-+ 9730p 0 9770p {vdd} 10540p {vdd} 10580p 0 11350p 0 11390p {vdd} 12160p {vdd} 12200p 0
-+ 12970p 0 13010p {vdd} 13780p {vdd} 13820p 0 14590p 0 14630p {vdd} 15400p {vdd} 15440p 0
-+ 16210p 0 16250p {vdd} 17020p {vdd} 17060p 0 17830p 0 17870p {vdd} 18640p {vdd} 18680p 0
-+ 19450p 0 19490p {vdd} 20260p {vdd} 20300p 0 21070p 0 21110p {vdd} 21880p {vdd} 21920p 0
-+ 22690p 0 22730p {vdd} 23500p {vdd} 23540p 0 24310p 0 24350p {vdd} 25120p {vdd} 25160p 0
-+ 25930p 0 25970p {vdd} 26740p {vdd} 26780p 0 27550p 0 27590p {vdd} 28360p {vdd} 28400p 0
-+ 29170p 0 29210p {vdd} 29980p {vdd} 30020p 0 30790p 0 30830p {vdd} 31600p {vdd} 31640p 0
-+ 32410p 0 32450p {vdd} 33220p {vdd} 33260p 0 34030p 0 34070p {vdd} 34840p {vdd} 34880p 0
-+ 35650p 0 35690p {vdd} 36460p {vdd} 36500p 0 37270p 0 37310p {vdd} 38080p {vdd} 38120p 0
-+ 38890p 0 38930p {vdd} 39700p {vdd} 39740p 0 40510p 0 40550p {vdd} 41320p {vdd} 41360p 0
-+ 42130p 0 42170p {vdd} 42940p {vdd} 42980p 0)
+Vpd pd_src 0 PULSE(0 {vdd} 3250p 40p 40p 770p 1620p 25)
 Rpd pd_src pd_a 1k
 Xpd pd pd_a vdd vss sg13g2_buf_2
 XmP pd vss cprobe qp vdd vss mux2_tspc
