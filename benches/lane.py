@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Lane bench: PRBS7 from kit flip-flops through the transistor lane, pads and channel to a bench receiver."""
+"""Lane bench: PRBS7 through the transistor lane, pads and channel to a bench receiver."""
 
 import argparse
 import os
@@ -16,8 +16,10 @@ sys.path.insert(0, str(ROOT))
 
 from minpex import measure, netlist, prbs, rawfile  # noqa: E402
 
-# register values used until the logic trains the lane
-REGISTERS = {"pre": 0, "post": 10, "duty": 0}
+# register values used until the logic trains the lane; the duty code of each corner centres the
+# final muxes' clock in the clock-path sweep of `make clocks`
+TAPS = {"pre": 0, "post": 10}
+DUTY_CODES = {"typical": 12, "slow": 10, "fast": 14}
 
 UI = 100e-12
 CLOCK_PERIOD = 2 * UI
@@ -26,14 +28,16 @@ RESET_RELEASE = 1.0e-9
 COMPARED = 127
 PRBS7_PERIOD = 127
 SETTLE_UI = 100
-STOP = 42e-9
+STOP = 35e-9
 STEP = 5e-12
+DATA_EDGE = 50e-12
 
-# first rising edge of clk_gear at the typical corner; data words change half a word period away from it
-FIRST_GEAR_EDGE = 3.68e-9
+# first rising edge of ck312 at the typical corner; data words change half a word period away from it
+FIRST_CAPTURE_EDGE = 3.68e-9
 
 LEVELS = ["spice/clock_tree.sp", "spice/serializer.sp", "spice/lane.sp"]
-SUPPLIES = {"vcc_clk": "vcc", "vcc_ser": "vcc", "vcc_ffe": "vcc", "vcc_drv": "vcc", "vdd_clk": "vdd", "vdd_ser": "vdd"}
+SUPPLIES = {"vcc_clk": "vcc", "vcc_ser": "vcc", "vcc_rt": "vcc", "vcc_mux": "vcc", "vcc_drv": "vcc",
+            "vdd_clk": "vdd", "vdd_ser": "vdd"}
 
 
 class BenchError(Exception):
@@ -72,22 +76,23 @@ def code_nets(registers):
 
 
 def word_sources(bits, vdd):
-    """PWL data for the 32 flip-flops, one word a word period, through 200 ohm."""
+    """PWL data on the 32 serialiser inputs, one word a word period, through 200 ohm.
+
+    Every input is low until the first word, as from a logic held in reset.
+    """
     words = len(bits) // 32
-    first_change = FIRST_GEAR_EDGE - WORD_PERIOD / 2
-    edge = 50e-12
+    first_change = FIRST_CAPTURE_EDGE - WORD_PERIOD / 2
     lines = []
     for lane_bit in range(32):
-        points = [(0.0, bits[lane_bit] * vdd)]
-        for word in range(1, words):
+        points = [(0.0, 0.0)]
+        for word in range(words):
             level = bits[32 * word + lane_bit] * vdd
             if level != points[-1][1]:
                 change = first_change + word * WORD_PERIOD
-                points += [(change, points[-1][1]), (change + edge, level)]
+                points += [(change, points[-1][1]), (change + DATA_EDGE, level)]
         text = " ".join(f"{t:.4e} {v:g}" for t, v in points)
         lines.append(f"vd{lane_bit} ds{lane_bit} 0 pwl({text})")
-        lines.append(f"rd{lane_bit} ds{lane_bit} d{lane_bit} 200")
-        lines.append(f"xff{lane_bit} ser{lane_bit} serb{lane_bit} gear d{lane_bit} rstb vdd vss sg13g2_dfrbp_1")
+        lines.append(f"rd{lane_bit} ds{lane_bit} ser{lane_bit} 200")
     return lines
 
 
@@ -95,7 +100,7 @@ def lane_instance(registers):
     pre, post, dc = code_nets(registers)
     ser = " ".join(f"ser{bit}" for bit in range(32))
     return (f"xlane ckp ckn rstb iref pd {ser} {' '.join(pre)} {' '.join(post)} {' '.join(dc)} gear word txp txn "
-            "vcc_clk vcc_ser vcc_ffe vcc_drv vdd_clk vdd_ser vss lane")
+            "vcc_clk vcc_ser vcc_rt vcc_mux vcc_drv vdd_clk vdd_ser vss lane")
 
 
 def bench_lines(volts):
@@ -201,17 +206,17 @@ def receive(time_axis, far, sent):
                 first_data=first_data)
 
 
-def gear_check(time_axis, gear, vdd):
-    """Every capture edge of the source flip-flops must sit at least a quarter word period from a data change."""
-    crossings, signs = measure.edges(time_axis, gear, vdd / 2)
+def capture_check(time_axis, capture, vdd):
+    """Every capture edge of the first TSPC stage must sit at least a quarter word period from a data change."""
+    crossings, signs = measure.edges(time_axis, capture, vdd / 2)
     rising = crossings[signs > 0]
     if not len(rising):
-        raise BenchError("clk_gear never rose: the dividers did not start")
-    first_change = FIRST_GEAR_EDGE - WORD_PERIOD / 2
+        raise BenchError("ck312 never rose: the dividers did not start")
+    first_change = FIRST_CAPTURE_EDGE - WORD_PERIOD / 2
     for edge in rising:
         offset = (edge - first_change) % WORD_PERIOD
         if not WORD_PERIOD / 4 <= offset <= 3 * WORD_PERIOD / 4:
-            raise BenchError(f"clk_gear edge at {edge * 1e9:.3f} ns is {offset * 1e12:.0f} ps into a data word")
+            raise BenchError(f"ck312 edge at {edge * 1e9:.3f} ns is {offset * 1e12:.0f} ps into a data word")
     return rising
 
 
@@ -231,7 +236,10 @@ def eye_plot(path, time_axis, far, start, title):
     axis.set_title(title)
     axis.grid(True, alpha=0.3)
     figure.tight_layout()
-    figure.savefig(path)
+    figure.canvas.draw()
+    # a palette of 64 colours keeps the plot small enough to commit
+    from PIL import Image
+    Image.fromarray(np.asarray(figure.canvas.buffer_rgba())).convert("RGB").quantize(64).save(path, optimize=True)
     plt.close(figure)
 
 
@@ -248,13 +256,16 @@ def main():
     level_text = "\n".join((ROOT / path).read_text() for path in LEVELS)
     includes = [f'.include "{header}"', f'.include "{cells}"', *(f'.include "{ROOT / path}"' for path in LEVELS),
                 f'.include "{ROOT / "models/channel.spice"}"']
-    top_line = lane_instance(REGISTERS)
+    if corner not in DUTY_CODES:
+        raise BenchError(f"no duty code for corner {corner}")
+    registers = dict(TAPS, duty=DUTY_CODES[corner])
+    top_line = lane_instance(registers)
 
     words = int(STOP / WORD_PERIOD) + 2
     sent = prbs.prbs7(32 * words)
     devices = devices_to_watch(cells.read_text(), level_text, top_line)
     nodes = sorted(netlist.stress_nodes(devices) - {"0"})
-    probes = ["v(fp)", "v(fn)", "v(gear)", "v(word)", "v(txp)", "v(txn)",
+    probes = ["v(fp)", "v(fn)", "v(xlane.ck312)", "v(word)", "v(txp)", "v(txn)",
               "i(vvcc)", "i(vvdd)", *(f"i(v{net})" for net in SUPPLIES)]
     saves = probes + [f"v({node})" for node in nodes]
 
@@ -266,17 +277,19 @@ def main():
     wave = rawfile.read(folder / "lane_prbs.raw")
     time_axis = wave["time"]
     far = wave["v(fp)"] - wave["v(fn)"]
-    rising = gear_check(time_axis, wave["v(gear)"], volts["vdd"])
+    rising = capture_check(time_axis, wave["v(xlane.ck312)"], volts["vdd"])
     result = receive(time_axis, far, sent)
 
     start, stop = result["start"], result["start"] + COMPARED * UI
     # a source that delivers power shows a negative current
     supplies = [(-wave["i(vvcc)"], volts["vcc"]), (-wave["i(vvdd)"], volts["vdd"])]
     energy = measure.energy_per_bit(time_axis, supplies, start, stop, COMPARED).total
-    window = (time_axis >= start) & (time_axis <= stop)
-    groups = {net: -float(np.mean(wave[f"i(v{net})"][window])) for net in SUPPLIES}
+    # each group's ammeter runs from its supply into the group, so its current is positive
+    groups = {net: measure.time_average(time_axis, wave[f"i(v{net})"], start, stop) for net in SUPPLIES}
 
     stress = measure.stress(time_axis, wave, devices)
+    near = wave["v(txp)"] - wave["v(txn)"]
+    split = measure.crossing_split(time_axis, near, UI, start, stop)
 
     eye = result["eye"]
     bits_sent = 32 * len(rising)
@@ -289,9 +302,12 @@ def main():
     print(f"eye_height_mv = {eye.height * 1e3:.2f}")
     print(f"eye_phase_ui = {eye.phase:.3f}")
     print(f"eye_width_ui = {eye.width:.3f}")
+    print(f"duty_code = {registers['duty']}")
+    print(f"crossing_split_ps = {split * 1e12:.2f}")
     print(f"energy_pj_bit = {energy:.3f}")
     for net, current in groups.items():
         print(f"current_{net}_ma = {current * 1e3:.3f}")
+    print(f"driver_current_ma = {groups['vcc_drv'] * 1e3:.3f}")
     print(f"stress_ratio = {stress.ratio:.3f}")
     print(f"cpu_s_per_bit = {cpu / (STOP / UI):.3f}")
     print(f"# worst stress: {stress.device} {stress.pair} {stress.volts:.3f} V at {stress.time * 1e9:.3f} ns")

@@ -97,10 +97,11 @@ Pins
      - out
      - VCC
      - line outputs, rppd 50 Ω to VCC, pad and ESD
-   * - ``vcc_clk``, ``vcc_ser``, ``vcc_ffe``, ``vcc_drv``
+   * - ``vcc_clk``, ``vcc_ser``, ``vcc_rt``, ``vcc_mux``, ``vcc_drv``
      - supply
      - VCC
-     - clock path and bias, CML serialiser, 5 GHz retiming and final muxes, driver
+     - clock path and bias, CML serialiser, 5 GHz retiming latches, final muxes
+       and predrivers, driver and pads
    * - ``vdd_clk``, ``vdd_ser``
      - supply
      - VDD
@@ -110,30 +111,57 @@ Results
 -------
 
 The lane and driver figures, with the run that made each, are in the table of
-``README.md``. The lane's current by block group over the window that the typical
-run reached is below.
+``README.md``. The lane's current by block group over its compared window is
+below, from the same runs of the lane bench on the schematic, with the driver's
+supply current in the driver bench beside it.
 
 .. list-table::
    :header-rows: 1
 
    * - Supply group
-     - Current
+     - Typical
+     - Slow
+     - Fast
    * - VCC, clock path and bias
-     - 33.6 mA
+     - 19.3 mA
+     - 18.5 mA
+     - 20.6 mA
    * - VCC, CML serialiser and level converters
-     - 8.9 mA
-   * - VCC, 5 GHz retiming and final muxes
-     - 12.5 mA
-   * - VCC, driver
-     - 6.9 mA
+     - 18.0 mA
+     - 17.4 mA
+     - 19.2 mA
+   * - VCC, 5 GHz retiming latches
+     - 11.2 mA
+     - 10.8 mA
+     - 11.9 mA
+   * - VCC, final muxes and predrivers
+     - 17.2 mA
+     - 16.1 mA
+     - 18.7 mA
+   * - VCC, driver and pads
+     - 16.1 mA
+     - 14.9 mA
+     - 17.4 mA
    * - VDD, clock path
-     - 1.3 mA
+     - 1.2 mA
+     - 1.0 mA
+     - 1.4 mA
    * - VDD, CMOS serialiser
      - 0.6 mA
+     - 0.6 mA
+     - 0.7 mA
+   * - Driver and pads, driver bench
+     - 16.2 mA
+     - 14.9 mA
+     - 17.5 mA
+   * - Energy, both supplies
+     - 20.7 pJ/bit
+     - 18.6 pJ/bit
+     - 23.3 pJ/bit
 
-The driver's share is low because the data bias net sags to 0.39 V in the lane,
-so its units carry about 7 mA in all instead of 16 mA. The clock path draws more than its budget,
-mostly in six ``ck_buf`` cells of about 4.9 mA each.
+Each group has its own bias diode, so the driver carries the same current in the
+lane as in the driver bench, within 0.5%. The driver's current follows the corner
+because its tail nodes follow the ``vg`` divider from VCC.
 
 Register values
 ---------------
@@ -150,11 +178,11 @@ Until the logic trains the lane, the lane bench drives fixed codes.
      - 0 units
      - no pre-cursor tap
    * - post
-     - 4 units
-     - 2.5 dB of de-emphasis, −20 log10(24/32)
+     - 10 units
+     - 8.5 dB of de-emphasis, −20 log10(12/32)
    * - duty
-     - 0
-     - no duty offset
+     - 12 typical, 10 slow, 14 fast
+     - centres the final muxes' clock, from the sweep of ``make clocks``
 
 Stacked spiral
 --------------

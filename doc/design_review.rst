@@ -66,8 +66,9 @@ adds; such a part also stands in ``signoff/pending``.
      - moderate
      - Capture on the next rising edge, 3.2 ns; ``ser_data`` constrained against
        it.
-     - flow setup and hold slack rows (not built yet); the lane bench's source
-       flip-flops launch on the same edge
+     - flow setup and hold slack rows (not built yet); the lane bench centres
+       each data word on the first TSPC stage's capture edge and fails when an
+       edge falls within a quarter word of a data change
    * - R8
      - The detector's level-shift divider sat outside the chopper.
      - moderate
@@ -142,3 +143,115 @@ adds; such a part also stands in ``signoff/pending``.
      - Each polarity is rechecked by a binary search over the whole range,
        12 decisions or 1.8 µs.
      - not built yet: logic wake case with shifted flip codes
+
+Review of the first lane
+------------------------
+
+The first transistor lane was reviewed against its own runs, and three cases of
+the review of the changed plan (C1, C2, C5) were repaired with it. Each row names
+the run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Repair
+     - Covered by
+   * - L1
+     - The typical lane run stopped at 30.5 ns with a NaN inside an npn13G2 of
+       ``ck_dcc``, and with self-heating off everywhere at 33.9 ns with a time
+       step too small in the first ``ck_buf``.
+     - serious
+     - ``ck_buf`` rebuilt as a cascoded pair with resistive loads and emitter
+       followers, without the cross-coupled pull-downs. The cascode bases of
+       ``ck_buf`` and ``ck_dcc`` sit 0.2 V below VCC, so no base-collector
+       junction is forward by more than 0.41 V. Every npn13G2 with self-heating
+       off carries ``dtemp`` for its own dissipation, the driver, final muxes
+       and predrivers included, whose self-heating printed a NaN on the first
+       iteration and cost the slow corner its operating point. The lane keeps a
+       largest step of 5 ps, since 10 ps made the trapezoidal rule ring.
+     - lane bench at typical, slow and fast, each run to its end at 35 ns;
+       clock-path run of 45 ns at each corner
+       (``benches/blocks/clock_duty_tb.sp``)
+   * - L2
+     - The single data bias net sat at 0.39 V in the lane against 0.46 V in the
+       driver bench, so the driver carried about 7 of its 16 mA. One diode fed
+       22 pF of gates and had not settled by the end of the ramped operating
+       point.
+     - serious
+     - ``bias`` sends a current to one diode and capacitor for each group
+       (clock path, driver, final muxes, 5 GHz latches, serialiser).
+     - ``bias_tb`` group currents at each corner; lane bench
+       ``driver_current_ma`` against the driver bench, and each group's supply
+       current
+   * - L3
+     - Duty code 0 passed the bench's 45/55 clock to the line, and the pads'
+       crossings split into two groups 30 to 60 ps apart.
+     - serious
+     - The lane bench uses the code that centres the final muxes' clock in the
+       clock-path sweep of ``make clocks`` at its corner (12 typical, 10 slow,
+       14 fast).
+     - lane bench ``crossing_split_ps`` at each corner (0.98, 1.07 and
+       1.22 ps); ``make clocks``
+   * - L4
+     - A lane run cost 4 to 5 CPU seconds a bit, and the 32 source flip-flops
+       were 1088 of the deck's 2483 MOS devices.
+     - serious
+     - PWL data through 200 Ω with 50 ps edges, centred on the first TSPC
+       stage's capture edges and checked against each of them; 350 UI run.
+     - lane bench ``cpu_s_per_bit``, 5.1 to 6.8 against 2.5 and pending; the
+       README's table of CPU minutes
+   * - L5
+     - Device stress was 1.03 at the fast corner, from the predriver's Vce of
+       1.45 V and a ``div2_tspc`` node pushed past the rail.
+     - moderate
+     - The predriver's shift below VCC no longer falls with temperature; the
+       TSPC dynamic nodes carry small capacitors.
+     - ``device_stress`` row at each corner, still 1.01 at fast from a node of
+       ``mux2_tspc`` and pending; ``mux_pdrv`` and ``div2_tspc`` benches at
+       five corners
+   * - L6
+     - The driver bench reported only the output pairs' Vce.
+     - moderate
+     - The driver bench reports the stress of every device of its deck with
+       ``minpex.measure.stress``.
+     - driver bench ``stress_ratio`` at each corner
+   * - L7
+     - Block benches carried hand-typed PWL of hundreds of points; the driver
+       bench kept its own measurement code; ``ffe_drv`` drew its unit 32 times.
+     - moderate
+     - Pulse sources and repeated PWL in the benches; one measurement module
+       with its tests; ``ffe_unit`` placed as an instance array.
+     - ``make test``; block benches before and after at typical
+   * - L8
+     - ``ck_dcc`` held rppd 0.116 µm long, under the 0.50 µm minimum, and
+       ``ck_buf`` a negative resistance at its outputs.
+     - moderate
+     - R5 and R6 of ``ck_dcc`` are 3 µm by 0.885 µm. The pull-down pair of
+       ``ck_buf`` is gone, and its bench keeps the real part of the output
+       impedance up to 50 GHz (at least 20.8 Ω).
+     - ``ck_buf_tb`` and ``ck_dcc_tb`` at each corner
+   * - C1
+     - CI would not finish in 30 minutes once the duty row and its fault run.
+     - serious
+     - Lane run without source flip-flops, and the table of CPU minutes by bench
+       in the README.
+     - that table, and CI's own time (about 40 minutes, above the 30 aimed at)
+   * - C2
+     - Restoring bias restores more than the driver's current, and the energy
+       may pass 22 pJ/bit.
+     - serious
+     - The lane bench prints each group's supply current; the clock path comes
+       down from 33.7 mA to about 17 mA.
+     - ``energy`` row (20.7 pJ/bit at typical) and the group currents at each
+       corner
+   * - C5
+     - The duty code might run out of range at the slow corner, or one code
+       might move the pads by 3 to 5 ps.
+     - moderate
+     - ``make clocks`` reports the centring code and the movement a code at each
+       corner.
+     - clock-path sweep: codes 12, 10 and 14, at most 1.43 ps a code

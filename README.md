@@ -19,48 +19,66 @@ Metal5) sits in series with each load resistor.
 
 ## Results
 
-All figures come from the schematic lane (no block is drawn yet) or from the
-schematic driver, run by `signoff run signoff/lane.toml` in CI through the benches
-named below. A row that misses stands in `signoff/pending` with its reason.
+Every figure below comes from the schematic lane or the schematic driver (no
+block is drawn yet), run by `signoff sim signoff/lane.toml lane` and
+`signoff sim signoff/lane.toml driver` at each corner on the commit that adds
+this table. CI runs the same benches through `signoff run signoff/lane.toml`. A
+row that misses stands in `signoff/pending` with its reason.
 
 | Row | Bench | Limit | Typical | Slow | Fast |
 | --- | --- | --- | --- | --- | --- |
-| PRBS7 bit errors, far end, typical | `lane` | 0 | stops at 30.5 ns (pending) | | |
-| PRBS7 bits compared | `lane` | ≥ 127 | stops at 30.5 ns (pending) | 127 | see below |
-| PRBS7 bit errors, far end, every corner | `lane` | 0 | 3 in 127 reached (pending) | 23 of 127 (pending) | see below |
-| Far-end eye height | `lane` | ≥ 50 mV | −10 mV (pending) | −43 mV (pending) | see below |
-| Far-end eye width | `lane` | ≥ 0.40 UI | 0 UI (pending) | 0 UI (pending) | see below |
-| Energy, both supplies | `lane` | ≤ 25 pJ/bit | 15.8 pJ/bit over the window reached (pending) | | |
-| Device stress | `lane` | ≤ 1.0 | 0.99 | 0.94 | 1.03 (pending) |
-| Swing, FFE off | `driver` | ≥ 600 mVppd | 846 | 825 | 859 |
-| De-emphasis, largest (post 14) | `driver` | ≥ 9 dB | 15.3 | 15.8 | 14.6 |
-| De-emphasis, FFE off | `driver` | −0.5 to 0.5 dB | 0.30 | 0.45 | 0.17 |
-| Return loss, 10 MHz to 5 GHz | `driver` | ≥ 8 dB | 12.3 | 11.1 | 13.1 |
+| PRBS7 bit errors, far end | `lane` | 0 | 0 | 0 | 0 |
+| PRBS7 bits compared | `lane` | ≥ 127 | 127 | 127 | 127 |
+| Far-end eye height | `lane` | ≥ 50 mV | 188 | 179 | 196 |
+| Far-end eye width | `lane` | ≥ 0.40 UI (0.50 stretch) | 0.87 | 0.86 | 0.87 |
+| Energy, both supplies | `lane` | ≤ 25 pJ/bit at typical | 20.7 | 18.6 | 23.3 |
+| Device stress | `lane` | ≤ 1.0 | 0.98 | 0.93 | 1.01 (pending) |
+| Crossing split at the near-end pads | `lane` | under 5 ps | 0.98 ps | 1.07 ps | 1.22 ps |
+| Swing, FFE off | `driver` | ≥ 600 mVppd | 838 | 808 | 868 |
+| De-emphasis, largest (post 14) | `driver` | ≥ 9 dB | 14.9 | 15.3 | 14.1 |
+| De-emphasis, FFE off | `driver` | −0.5 to 0.5 dB | 0.23 | 0.33 | 0.12 |
+| Return loss, 10 MHz to 5 GHz | `driver` | ≥ 8 dB | 12.5 | 11.3 | 13.2 |
+| Device stress | `driver` | ≤ 1.0 | 0.94 | 0.90 | 0.95 |
 
-The lane figures come from two CI runs of the lane bench on the schematic
-netlist. At the typical corner ngspice stops at 30.5 ns with a NaN inside an
-npn13G2 model, so the bench fails there and the typical figures above are read
-from the waveforms it wrote up to that point; they are no sign-off figures. The
-slow corner's figures are the same in both runs, and the fast corner's stress
-comes from the first run's waveforms up to 22 ns, where that run stopped. The fast corner's far end carried its first 39 bits without error,
-with an eye 87 mV high and 0.70 UI wide. The channel's loss is in
-`doc/channel_loss.png`.
+The lane bench sends PRBS7 as 32-bit words from PWL sources through 200 Ω with
+50 ps edges, each word centred on the first TSPC stage's capture edge, through
+the whole transistor lane, its pads, the channel and the far-end pads, into a
+100 Ω termination. A sampler at the eye centre reads the last 127 bits of a
+35 ns run (350 UI, 320 bits sent). The sent sequence reaches the far end about
+11.3 ns (typical) to 12.1 ns (slow) into the run, and the bench fails unless
+100 UIs of it precede the compared window. A run of this length proves no low
+error rate. The eye of the slow corner is `doc/eye_slow.png`, and the channel's
+loss is `doc/channel_loss.png`.
 
-No block is drawn yet, so no figure comes from an extracted layout, and the
-statistical model, the duty detector and the logic are not built yet.
-
-The lane bench sends PRBS7 from 32 kit flip-flops (`sg13g2_dfrbp_1`) clocked by
-the lane's own 312.5 MHz, through the whole transistor lane, its pads, the
-channel and the far-end pads, into a 100 Ω termination. A sampler at the eye
-centre reads the last 127 bits of the run. Over 42 ns of transient about 380 bits
-enter the lane and 127 are compared, so the run proves no low error rate.
 The tap and duty codes are fixed until the logic trains the lane: pre 0, post 10
-(8.5 dB of de-emphasis) and duty code 0.
+(8.5 dB of de-emphasis), and the duty code that centres the final muxes' clock in
+the clock-path sweep of `make clocks` at each corner.
 
-A lane run costs about 5 CPU seconds a bit: 42 ns of transient, 420 UI, took
-about 36 minutes of one core at the slow corner, with the operating point (a
-supply-ramped transient) included. CI runs the three corners side by side, so
-`signoff run` takes about 45 minutes.
+| Corner | Duty code | Final muxes' clock high time | One code moves it by |
+| --- | --- | --- | --- |
+| typical | 12 | 99.75 ps | 0.86 ps |
+| slow | 10 | 100.44 ps | 1.13 to 1.43 ps |
+| fast | 14 | 99.71 ps | 0.79 ps |
+
+The lane's current by block group is in the datasheet (`doc/datasheet.rst`).
+
+## CPU time
+
+Each bench runs one corner on one core. A lane run costs 5.1 to 5.4 CPU seconds
+a bit, against a target of 2.5, and stands in `signoff/pending` for that. About
+2.5 CPU minutes of each run go to the supply-ramped operating point, and the rest
+to 350 UI at about 0.14 CPU seconds a time point (`doc/notes/lane-timestep.md`).
+
+| Bench | Corners | CPU minutes a corner | In CI |
+| --- | --- | --- | --- |
+| `lane` | typical, slow, fast | 30 to 40 | yes |
+| `driver` | typical, slow, fast | 5 to 6 | yes |
+| `make test` (netlists and pytest) | none | under 1 | yes |
+| `make clocks` (duty sweep, 16 runs, and the reset-release bench) | three, and typical | about 45 | no |
+| `make blocks` (every block bench) | three | about 60 | no |
+
+CI runs the six bench and corner pairs side by side, so `signoff run` takes about
+as long as the slowest lane run, about 40 minutes on this machine.
 
 ## Set-up
 

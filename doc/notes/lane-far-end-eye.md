@@ -16,6 +16,9 @@ lane against 0.46 V on `nb_clk`, so the driver's 32 units carry about 7 mA in al
 has few units on its bias net, does not show this. The bias cell's data branch must hold its
 level under the lane's load of some 560 unit gates and the leakage of the idle switch.
 
-The fix for the clock is the duty loop. The `ck_dcc` bench finds 50/50 near code 14 at the typical corner,
-and the logic will find each corner's code with the duty detector. Until those exist the
-lane bench keeps code 0, and the rows that miss stand in `signoff/pending`.
+Both are repaired. The bias cell now feeds each block group its own diode (`bias-distribution.md`),
+and the lane bench uses, at each corner, the duty code that centres the final muxes' clock in the
+sweep of `make clocks` (12 typical, 10 slow, 14 fast) until the logic finds it. The near-end
+crossings then lie within 1.0 to 1.2 ps of each other, and the far end carries the 127 compared
+bits without error at all three corners with an eye of 179 to 196 mV and 0.86 to 0.87 UI (lane
+bench on the schematic, 35 ns runs).
