@@ -171,11 +171,6 @@ def energy_per_bit(time, currents_and_volts, start, stop, bits):
     time = _time(time)
     if not currents_and_volts:
         raise ValueError("no supply given")
-    if not stop > start:
-        raise ValueError(f"empty energy window [{start}, {stop}]")
-    if start < time[0] or stop > time[-1]:
-        raise ValueError(f"energy window [{start:.6g}, {stop:.6g}] s lies outside the waveform "
-                         f"({time[0]:.6g} to {time[-1]:.6g} s)")
     if not isinstance(bits, (int, np.integer)) or bits < 1:
         raise ValueError(f"bit count must be a positive integer, got {bits!r}")
 
