@@ -3,36 +3,46 @@
 .include cells/bias.spice
 .include cells/ck_dcc.spice
 .include cells/ck_buf.spice
+.include cells/ck_buf_lo.spice
 .include cells/div2_cml.spice
 .include cells/ck_cml2cmos.spice
 .include cells/div2_tspc.spice
 .include cells/rst_sync.spice
 .include spice/clock_tree.sp
 
-vvcc vcc 0 {vcc}
-vvdd vdd 0 {vdd}
-iref vdd iref pwl(0 100u 1 100u)
-xbias iref 0 nb_clk nb_dat vcc vdd 0 bias
+* supplies and reference rise from zero over 10 ns and settle until the clocks start at t0
+.param t0=60n
+vvcc vcc 0 pwl(0 0 10n {vcc})
+vvdd vdd 0 pwl(0 0 10n {vdd})
+iref vdd iref pwl(0 0 10n 100u)
+xbias iref 0 nb_clk nb_drv nb_mux nb_rt nb_ser vcc vdd 0 bias
 
-* the same 45/55 clock into each tree, 50 ohm a side
-vcka1 cka1 0 pulse(1.2 1.8 0 20p 20p 70p 200p)
-vcka2 cka2 0 pulse(1.8 1.2 0 20p 20p 70p 200p)
+* the same 45/55 clock into each tree, 50 ohm a side, at its first levels until t0
+vcklo cklo 0 pwl(0 0 10n 1.2)
+vckhi ckhi 0 pwl(0 0 10n 1.8)
+vcka1 cka1 cklo pulse(0 0.6 {t0} 20p 20p 70p 200p)
+vcka2 cka2 ckhi pulse(0 -0.6 {t0} 20p 20p 70p 200p)
 rcka1 cka1 inap 50
 rcka2 cka2 inan 50
-vckb1 ckb1 0 pulse(1.2 1.8 0 20p 20p 70p 200p)
-vckb2 ckb2 0 pulse(1.8 1.2 0 20p 20p 70p 200p)
+vckb1 ckb1 cklo pulse(0 0.6 {t0} 20p 20p 70p 200p)
+vckb2 ckb2 ckhi pulse(0 -0.6 {t0} 20p 20p 70p 200p)
 rckb1 ckb1 inbp 50
 rckb2 ckb2 inbn 50
 
+* duty code 0 from 1.2 V logic, 1 kohm a tree
+vdc dcs 0 0
+rdca dcs dca 1k
+rdcb dcs dcb 1k
+
 * releases 73 ps apart
-vrsta rsa 0 pwl(0 0 1.000n 0 1.050n {vdd})
-vrstb rsb 0 pwl(0 0 1.073n 0 1.123n {vdd})
+vrsta rsa 0 pwl(0 0 {t0+1.000n} 0 {t0+1.050n} {vdd})
+vrstb rsb 0 pwl(0 0 {t0+1.073n} 0 {t0+1.123n} {vdd})
 rrsta rsa rsta 100
 rrstb rsb rstb 100
 
-xa inap inan 0 0 0 0 0 0 rsta cklpa cklna ckmpa ckmna ck2apa ck2ana ck2bpa ck2bna ck1apa ck1ana ck1bpa ck1bna
+xa inap inan dca dca dca dca dca dca rsta cklpa cklna ckmpa ckmna ck2apa ck2ana ck2bpa ck2bna ck1apa ck1ana ck1bpa ck1bna
 + ck625a ck312a geara worda nb_clk vcc vdd 0 clock_tree
-xb inbp inbn 0 0 0 0 0 0 rstb cklpb cklnb ckmpb ckmnb ck2apb ck2anb ck2bpb ck2bnb ck1apb ck1anb ck1bpb ck1bnb
+xb inbp inbn dcb dcb dcb dcb dcb dcb rstb cklpb cklnb ckmpb ckmnb ck2apb ck2anb ck2bpb ck2bnb ck1apb ck1anb ck1bpb ck1bnb
 + ck625b ck312b gearb wordb nb_clk vcc vdd 0 clock_tree
 
 * lumped loads of the serialiser and flip-flops on each clock
@@ -71,8 +81,16 @@ cwb wordb 0 50f
 
 .options method=trap reltol=2e-3
 .control
-optran 1 0 0 100p 60n 10n
-tran 2p 16n
+* ngspice's optran ramps no voltage source, so the supplies would step from zero. The ramp runs here
+* instead, without the 2 ps step limit until t0, where the output starts. Source stepping gives the
+* all-zero start, since it scales the cells' nodesets to zero too.
+optran 0 0 1 1p 50p 0
+set nostepsizelimit
+stop when time > 59.99n
+tran 2p 76n 60n
+unset nostepsizelimit
+delete all
+resume
 meas tran word_a when v(worda)=0.6 rise=1
 meas tran word_b when v(wordb)=0.6 rise=1
 meas tran gear_a when v(geara)=0.6 rise=1
