@@ -144,10 +144,10 @@ def devices_to_watch(cells_text, level_text, top_line):
 
 
 def write_deck(path, body, saves, analysis, raw):
-    """A deck whose control section finds the operating point by a supply ramp, then runs and writes the raw file.
+    """A deck whose control section finds the operating point by optran's transient, then runs and writes the raw file.
 
-    The self-heating HBT model drives ngspice's gmin and source stepping into NaN on the whole lane, so the
-    operating point comes from optran's ramped transient alone.
+    ngspice's gmin and source stepping did not converge on the whole lane. Note that optran's ramp scales DC
+    current sources only, so the supplies step from zero at its start (doc/notes/ck_dcc-ramp.md).
     """
     lines = [f"* {path.stem}", *body, ".options method=trap reltol=2e-3", ".control", "optran 1 0 0 100p 60n 10n"]
     lines += ["save " + " ".join(saves[index:index + 50]) for index in range(0, len(saves), 50)]

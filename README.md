@@ -66,7 +66,7 @@ The lane's current by block group is in the datasheet (`doc/datasheet.rst`).
 
 Each bench runs one corner on one core. A lane run costs 5.1 to 5.4 CPU seconds
 a bit, against a target of 2.5, and stands in `signoff/pending` for that. About
-2.5 CPU minutes of each run go to the supply-ramped operating point, and the rest
+2.5 CPU minutes of each run go to the operating point (a 60 ns `optran` transient), and the rest
 to 350 UI at about 0.14 CPU seconds a time point (`doc/notes/lane-timestep.md`).
 
 | Bench | Corners | CPU minutes a corner | In CI |
