@@ -239,7 +239,7 @@ the run that covers it.
      - serious
      - Lane run without source flip-flops, and the table of CPU minutes by bench
        in the README.
-     - that table, and CI's own time (about 40 minutes, above the 30 aimed at)
+     - that table, and CI's own time (37 minutes, above the 30 aimed at)
    * - C2
      - Restoring bias restores more than the driver's current, and the energy
        may pass 22 pJ/bit.

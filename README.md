@@ -78,7 +78,8 @@ to 350 UI at about 0.14 CPU seconds a time point (`doc/notes/lane-timestep.md`).
 | `make blocks` (every block bench) | three | about 60 | no |
 
 CI runs the six bench and corner pairs side by side, so `signoff run` takes about
-as long as the slowest lane run, about 40 minutes on this machine.
+as long as the slowest lane run. A whole `.ci/run` in a clean clone took 37 minutes
+on this machine (8 cores), above the 30 it aims at.
 
 ## Set-up
 
