@@ -13,5 +13,11 @@ more of it away. In `div2_tspc` the ck and s edges pushed the floating dynamic n
 and its device, and both stay under 1.0 at the typical, slow, fast, slow-cold and fast-hot-low
 corners. The driver bench, which now reports the stress of every device, puts the driver's main pair
 highest (1.35 V at the fast corner, 0.96), and the pre tap's predriver, whose light load lets its
-output overshoot, at 1.32 V. The lane itself has not been rerun since these changes, so its row
-stays in `signoff/pending`.
+output overshoot, at 1.32 V.
+
+The lane, rerun with these cells, comes to 0.975 at typical, 0.926 at slow and 1.01 at fast, and
+the worst device has moved to the TSPC mux tree. At the fast corner an nmos of the second stage
+(`xs2m4`, MNf12) sees 1.515 V from drain to gate, and at typical an nmos of the first stage
+(`xs1m1`, MNs1) sees 1.46 V from drain to source. Its dynamic nodes are pushed past the rails by
+the clock, the cause already found in `div2_tspc`. The same repair, small capacitors on the
+dynamic nodes, is not applied to `mux2_tspc` yet, so the row stays in `signoff/pending`.
