@@ -19,7 +19,7 @@ from minpex import measure, netlist, prbs, rawfile  # noqa: E402
 # register values used until the logic trains the lane; the duty code of each corner centres the
 # final muxes' clock in the clock-path sweep of `make clocks`
 TAPS = {"pre": 0, "post": 10}
-DUTY_CODES = {"typical": 12, "slow": 10, "fast": 14}
+DUTY_CODES = {"typical": 14, "slow": 13, "fast": 14}
 
 UI = 100e-12
 CLOCK_PERIOD = 2 * UI
@@ -31,6 +31,7 @@ SETTLE_UI = 100
 STOP = 35e-9
 STEP = 5e-12
 DATA_EDGE = 50e-12
+CLOCK_DUTY = 0.45
 
 # first rising edge of ck312 at the typical corner; data words change half a word period away from it
 FIRST_CAPTURE_EDGE = 3.68e-9
@@ -99,13 +100,29 @@ def word_sources(bits, vdd):
 def lane_instance(registers):
     pre, post, dc = code_nets(registers)
     ser = " ".join(f"ser{bit}" for bit in range(32))
-    return (f"xlane ckp ckn rstb iref pd {ser} {' '.join(pre)} {' '.join(post)} {' '.join(dc)} gear word txp txn "
+    return (f"xlane ckp ckn rstb iref pd {ser} {' '.join(pre)} {' '.join(post)} {' '.join(dc)} vss vss dec gear word txp txn "
             "vcc_clk vcc_ser vcc_rt vcc_mux vcc_drv vdd_clk vdd_ser vss lane")
 
 
+def clock_harmonics(duty, swing=0.6):
+    """First and third harmonic amplitudes of a square wave of swing volts peak to peak a side, and the offset
+    a side that gives the differential clock its duty cycle (high fraction of ckp - ckn)."""
+    first = 2 * swing / np.pi
+    third = first / 3
+    phase = np.linspace(0, 2 * np.pi, 20001)[:-1]
+    wave = first * np.sin(phase) + third * np.sin(3 * phase)
+    low, high = -first, first
+    for _ in range(60):
+        offset = (low + high) / 2
+        if np.mean(wave - offset > 0) > duty:
+            low = offset
+        else:
+            high = offset
+    return (low + high) / 2, first, third
+
+
 def bench_lines(volts):
-    high = 90e-12
-    edge = 20e-12
+    offset, first, third = clock_harmonics(CLOCK_DUTY)
     return [
         "* supplies, one ammeter a block group",
         f"vvcc vcc 0 {volts['vcc']}",
@@ -115,8 +132,12 @@ def bench_lines(volts):
         "vrx vrx 0 {vcc}",
         "",
         "* 5 GHz clock, 45/55, 50 ohm a side, 1.2 Vppd open circuit around 1.5 V",
-        f"vckp cksp 0 pulse(1.2 1.8 0 {edge} {edge} {high - edge} {CLOCK_PERIOD})",
-        f"vckn cksn 0 pulse(1.8 1.2 0 {edge} {edge} {high - edge} {CLOCK_PERIOD})",
+        "* as a square wave's first and third harmonics, whose edges set no breakpoints; the clock starts low,",
+        "* a quarter period before its first rise, so the operating point sees a clear differential input",
+        f"vckp cksp ckp3 sin({1.5 - offset:.5f} {first:.5f} {1 / CLOCK_PERIOD:g} 0 0 -90)",
+        f"vckp3 ckp3 0 sin(0 {third:.5f} {3 / CLOCK_PERIOD:g} 0 0 -270)",
+        f"vckn cksn ckn3 sin({1.5 + offset:.5f} {-first:.5f} {1 / CLOCK_PERIOD:g} 0 0 -90)",
+        f"vckn3 ckn3 0 sin(0 {-third:.5f} {3 / CLOCK_PERIOD:g} 0 0 -270)",
         "rckp cksp ckp 50",
         "rckn cksn ckn 50",
         "",

@@ -131,7 +131,7 @@ C {lab_pin.sym} 20 1130 2 0 {name=l80 sig_type=std_logic lab=iclk}
 C {lab_pin.sym} -20 1100 0 0 {name=l81 sig_type=std_logic lab=pclk}
 C {lab_pin.sym} 20 1070 2 0 {name=l82 sig_type=std_logic lab=vcc}
 C {lab_pin.sym} 20 1100 2 0 {name=l83 sig_type=std_logic lab=vcc}
-T {8 p units, 400 uA, 1:45 of the group's 362 unit gates} 45 1080 0 0 0.2 0.2 {}
+T {8 p units, 400 uA, 1:46 of the group's 369 unit gates} 45 1080 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 1100 0 0 {name=Mclka l=0.5u w=4u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 1070 2 0 {name=l84 sig_type=std_logic lab=iclk}
 C {lab_pin.sym} 980 1100 0 0 {name=l85 sig_type=std_logic lab=nb_clk}

@@ -27,11 +27,12 @@ C {lab_pin.sym} 20 270 2 0 {name=l15 lab=f0x}
 C {lab_pin.sym} -20 300 0 0 {name=l16 lab=d0}
 C {lab_pin.sym} 20 330 2 0 {name=l17 lab=vss}
 C {lab_pin.sym} 20 300 2 0 {name=l18 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 250 0 0 0 {name=MPf03 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 250 0 0 0 {name=MPf03 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 270 30 2 0 {name=l19 lab=f0y}
 C {lab_pin.sym} 230 0 0 0 {name=l20 lab=ck}
 C {lab_pin.sym} 270 -30 2 0 {name=l21 lab=vdd}
 C {lab_pin.sym} 270 0 2 0 {name=l22 lab=vdd}
+T {0.8 um: f0y has the whole low phase to precharge, and a narrower device pushes it less below vss at the falling ck} 285 -55 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 250 150 0 0 {name=MNf02 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 270 120 2 0 {name=l23 lab=f0y}
 C {lab_pin.sym} 230 150 0 0 {name=l24 lab=f0x}
@@ -74,11 +75,12 @@ C {lab_pin.sym} 20 870 2 0 {name=l51 lab=f1x}
 C {lab_pin.sym} -20 900 0 0 {name=l52 lab=d1}
 C {lab_pin.sym} 20 930 2 0 {name=l53 lab=vss}
 C {lab_pin.sym} 20 900 2 0 {name=l54 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 250 600 0 0 {name=MPf13 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 250 600 0 0 {name=MPf13 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 270 630 2 0 {name=l55 lab=f1y}
 C {lab_pin.sym} 230 600 0 0 {name=l56 lab=ck}
 C {lab_pin.sym} 270 570 2 0 {name=l57 lab=vdd}
 C {lab_pin.sym} 270 600 2 0 {name=l58 lab=vdd}
+T {0.8 um, as MPf03} 285 545 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 250 750 0 0 {name=MNf12 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 270 720 2 0 {name=l59 lab=f1y}
 C {lab_pin.sym} 230 750 0 0 {name=l60 lab=f1x}
@@ -215,3 +217,48 @@ C {capa.sym} 2550 0 0 0 {name=Cw1 m=1 value=5f footprint=1206 device="wire load"
 C {lab_pin.sym} 2550 -30 0 0 {name=l159 lab=q}
 C {lab_pin.sym} 2550 30 0 0 {name=l160 lab=vss}
 T {50 um of wire} 2585 -55 0 0 0.2 0.2 {}
+T {feedthrough caps: each floating node is held within about 0.2 V of the rails against the clock and data edges, which pushed the worst of them 0.27 V past the rails at the fast corner} 0 1160 0 0 0.3 0.3 {}
+C {sg13g2_pr/cap_cmim.sym} 0 1300 0 0 {name=C1 model=cap_cmim w=1.14e-6 l=1.14e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 0 1270 0 0 {name=l161 lab=f0x}
+C {lab_pin.sym} 0 1330 0 0 {name=l162 lab=vss}
+T {2 fF: f0x floats low while ck is high, and the falling d0 and ck pushed it to -0.25 V} 20 1350 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 400 1300 0 0 {name=C2 model=cap_cmim w=1.14e-6 l=1.14e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 400 1270 0 0 {name=l163 lab=f1x}
+C {lab_pin.sym} 400 1330 0 0 {name=l164 lab=vss}
+T {2 fF: as f0x} 420 1350 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 800 1300 0 0 {name=C3 model=cap_cmim w=1.6e-6 l=1.6e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 800 1270 0 0 {name=l165 lab=f0a}
+C {lab_pin.sym} 800 1330 0 0 {name=l166 lab=vss}
+T {4 fF: f0a floats high while d0 is high, and a sharp rising d0 lifted it 0.27 V above vdd} 820 1350 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1200 1300 0 0 {name=C4 model=cap_cmim w=1.6e-6 l=1.6e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1200 1270 0 0 {name=l167 lab=f1a}
+C {lab_pin.sym} 1200 1330 0 0 {name=l168 lab=vss}
+T {4 fF: as f0a} 1220 1350 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1600 1300 0 0 {name=C5 model=cap_cmim w=1.14e-6 l=1.14e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1600 1270 0 0 {name=l169 lab=f0b}
+C {lab_pin.sym} 1600 1330 0 0 {name=l170 lab=vss}
+T {2 fF: f0b floats while ck is low and f0x is low, pushed below vss by the falling ck} 1620 1350 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2000 1300 0 0 {name=C6 model=cap_cmim w=1.14e-6 l=1.14e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 2000 1270 0 0 {name=l171 lab=f1b}
+C {lab_pin.sym} 2000 1330 0 0 {name=l172 lab=vss}
+T {2 fF: as f0b} 2020 1350 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 1550 0 0 {name=C7 model=cap_cmim w=1.14e-6 l=1.14e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 0 1520 0 0 {name=l173 lab=la}
+C {lab_pin.sym} 0 1580 0 0 {name=l174 lab=vss}
+T {2 fF: la floats high while z1 is high, lifted by the z1 and ck edges} 20 1600 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 400 1550 0 0 {name=C8 model=cap_cmim w=1.14e-6 l=1.14e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 400 1520 0 0 {name=l175 lab=sa}
+C {lab_pin.sym} 400 1580 0 0 {name=l176 lab=vss}
+T {2 fF: sa floats high while z0 is high, lifted 0.24 V above vdd by the rising z0 and ck} 420 1600 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 800 1550 0 0 {name=C9 model=cap_cmim w=1.14e-6 l=1.14e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 800 1520 0 0 {name=l177 lab=sb}
+C {lab_pin.sym} 800 1580 0 0 {name=l178 lab=vss}
+T {2 fF: sb floats low while z0 is low, pushed 0.26 V below vss by the falling z0 and ckb} 820 1600 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1200 1550 0 0 {name=C10 model=cap_cmim w=1.14e-6 l=1.14e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1200 1520 0 0 {name=l179 lab=sc}
+C {lab_pin.sym} 1200 1580 0 0 {name=l180 lab=vss}
+T {2 fF: as sa, for z1l and ckb} 1220 1600 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1600 1550 0 0 {name=C11 model=cap_cmim w=1.14e-6 l=1.14e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1600 1520 0 0 {name=l181 lab=sd}
+C {lab_pin.sym} 1600 1580 0 0 {name=l182 lab=vss}
+T {2 fF: as sb, for z1l and ck} 1620 1600 0 0 0.2 0.2 {}

@@ -122,42 +122,42 @@ supply current in the driver bench beside it.
      - Typical
      - Slow
      - Fast
-   * - VCC, clock path and bias
-     - 19.3 mA
-     - 18.5 mA
-     - 20.6 mA
+   * - VCC, clock path, duty detector and bias
+     - 19.8 mA
+     - 19.0 mA
+     - 20.9 mA
    * - VCC, CML serialiser and level converters
      - 18.0 mA
      - 17.4 mA
      - 19.2 mA
    * - VCC, 5 GHz retiming latches
-     - 11.2 mA
-     - 10.8 mA
-     - 11.9 mA
+     - 11.1 mA
+     - 10.7 mA
+     - 11.8 mA
    * - VCC, final muxes and predrivers
-     - 17.2 mA
-     - 16.1 mA
+     - 17.1 mA
+     - 16.0 mA
      - 18.7 mA
    * - VCC, driver and pads
      - 16.1 mA
-     - 14.9 mA
+     - 14.8 mA
      - 17.4 mA
-   * - VDD, clock path
+   * - VDD, clock path and comparator
      - 1.2 mA
-     - 1.0 mA
+     - 0.9 mA
      - 1.4 mA
    * - VDD, CMOS serialiser
-     - 0.6 mA
-     - 0.6 mA
      - 0.7 mA
+     - 0.6 mA
+     - 0.8 mA
    * - Driver and pads, driver bench
      - 16.2 mA
      - 14.9 mA
      - 17.5 mA
    * - Energy, both supplies
-     - 20.7 pJ/bit
-     - 18.6 pJ/bit
-     - 23.3 pJ/bit
+     - 20.8 pJ/bit
+     - 18.7 pJ/bit
+     - 23.4 pJ/bit
 
 Each group has its own bias diode, so the driver carries the same current in the
 lane as in the driver bench, within 0.5%. The driver's current follows the corner
@@ -181,7 +181,7 @@ Until the logic trains the lane, the lane bench drives fixed codes.
      - 10 units
      - 8.5 dB of de-emphasis, −20 log10(12/32)
    * - duty
-     - 12 typical, 10 slow, 14 fast
+     - 14 typical, 13 slow, 14 fast
      - centres the final muxes' clock, from the sweep of ``make clocks``
 
 Stacked spiral

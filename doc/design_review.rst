@@ -192,17 +192,20 @@ the run that covers it.
        crossings split into two groups 30 to 60 ps apart.
      - serious
      - The lane bench uses the code that centres the final muxes' clock in the
-       clock-path sweep of ``make clocks`` at its corner (12 typical, 10 slow,
+       clock-path sweep of ``make clocks`` at its corner (14 typical, 13 slow,
        14 fast).
-     - lane bench ``crossing_split_ps`` at each corner (0.98, 1.07 and
-       1.22 ps); ``make clocks``
+     - lane bench ``crossing_split_ps`` at each corner (0.55, 1.00 and
+       0.80 ps); ``make clocks``
    * - L4
      - A lane run cost 4 to 5 CPU seconds a bit, and the 32 source flip-flops
        were 1088 of the deck's 2483 MOS devices.
      - serious
      - PWL data through 200 Ω with 50 ps edges, centred on the first TSPC
-       stage's capture edges and checked against each of them; 350 UI run.
-     - lane bench ``cpu_s_per_bit``, 5.1 to 6.8 against 2.5 and pending; the
+       stage's capture edges and checked against each of them; 350 UI run; the
+       bench clock given as the first and third harmonics of a square wave,
+       which sets no breakpoints. Step, method and tolerances were tried and
+       are recorded in ``doc/notes/lane-cpu.md``.
+     - lane bench ``cpu_s_per_bit``, 3.7 to 5.0 against 2.5 and pending; the
        README's table of CPU minutes
    * - L5
      - Device stress was 1.03 at the fast corner, from the predriver's Vce of
@@ -210,9 +213,9 @@ the run that covers it.
      - moderate
      - The predriver's shift below VCC no longer falls with temperature; the
        TSPC dynamic nodes carry small capacitors.
-     - ``device_stress`` row at each corner, still 1.01 at fast from a node of
-       ``mux2_tspc`` and pending; ``mux_pdrv`` and ``div2_tspc`` benches at
-       five corners
+     - ``device_stress`` row at each corner (0.94, 0.89 and 0.98 after the
+       same repair in ``mux2_tspc``); ``mux_pdrv``, ``div2_tspc`` and
+       ``mux2_tspc`` benches at five corners
    * - L6
      - The driver bench reported only the output pairs' Vce.
      - moderate

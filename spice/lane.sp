@@ -5,13 +5,13 @@
 + ser16 ser17 ser18 ser19 ser20 ser21 ser22 ser23 ser24 ser25 ser26 ser27 ser28 ser29 ser30 ser31
 + pre0 pre1 pre2 pre3 pre4 pre5 pre6
 + post0 post1 post2 post3 post4 post5 post6 post7 post8 post9 post10 post11 post12 post13 post14
-+ dc0 dc1 dc2 dc3 dc4 dc5 clk_gear clk_word txp txn
++ dc0 dc1 dc2 dc3 dc4 dc5 dcc_chop dcc_strobe dcc_dec clk_gear clk_word txp txn
 + vcc_clk vcc_ser vcc_rt vcc_mux vcc_drv vdd_clk vdd_ser vss
 
 * supplies are split by block group so the bench can report each group's current
 xbias iref pd nb_clk nb_drv nb_mux nb_rt nb_ser vcc_clk vdd_clk vss bias
 
-xclk ckinp ckinn dc0 dc1 dc2 dc3 dc4 dc5 rst_n
+xclk ckinp ckinn dc0 dc1 dc2 dc3 dc4 dc5 rst_n dcc_chop dcc_strobe dcc_dec
 + cklp ckln ckmp ckmn ck2ap ck2an ck2bp ck2bn ck1ap ck1an ck1bp ck1bn
 + ck625 ck312 clk_gear clk_word nb_clk vcc_clk vdd_clk vss clock_tree
 

@@ -8,6 +8,8 @@ clock path as in the lane, final muxes' clock high time at one duty code
 .include cells/ck_cml2cmos.spice
 .include cells/div2_tspc.spice
 .include cells/rst_sync.spice
+.include cells/dcd_avg.spice
+.include cells/cmp_sa.spice
 .include cells/latch_cml_pk.spice
 .include cells/latch_cml.spice
 .include cells/mux2_cml.spice
@@ -32,9 +34,12 @@ xbias iref 0 nb_clk nb_drv nb_mux nb_rt nb_ser vcc vdd 0 bias
 iload vcc nbl pwl(0 100u 1 100u)
 xmload nbl nbl 0 0 sg13_lv_nmos w=4u l=0.5u ng=1 m=2
 
-* lane clock, 45/55, 20 ps edges, 50 ohm a side
-vckp cksp 0 pulse(1.2 1.8 0 20p 20p 70p 200p)
-vckn cksn 0 pulse(1.8 1.2 0 20p 20p 70p 200p)
+* lane clock, 45/55, 50 ohm a side, as the lane bench gives it: first and third harmonics of a
+* 0.6 Vpp square wave a side, offset 117.56 mV a side for the duty (benches/lane.py, clock_harmonics)
+vckp cksp ckp3 sin(1.38244 0.38197 5g 0 0 -90)
+vckp3 ckp3 0 sin(0 0.12732 15g 0 0 -270)
+vckn cksn ckn3 sin(1.61756 -0.38197 5g 0 0 -90)
+vckn3 ckn3 0 sin(0 -0.12732 15g 0 0 -270)
 rckp cksp ckinp 50
 rckn cksn ckinn 50
 
@@ -56,7 +61,7 @@ rc3 c3 dc3 1k
 rc4 c4 dc4 1k
 rc5 c5 dc5 1k
 
-xclk ckinp ckinn dc0 dc1 dc2 dc3 dc4 dc5 rstb
+xclk ckinp ckinn dc0 dc1 dc2 dc3 dc4 dc5 rstb 0 0 dec
 + cklp ckln ckmp ckmn ck2ap ck2an ck2bp ck2bn ck1ap ck1an ck1bp ck1bn
 + ck625 ck312 clk_gear clk_word nb_clk vcck vdd 0 clock_tree
 

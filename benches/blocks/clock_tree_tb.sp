@@ -8,6 +8,8 @@
 .include cells/ck_cml2cmos.spice
 .include cells/div2_tspc.spice
 .include cells/rst_sync.spice
+.include cells/dcd_avg.spice
+.include cells/cmp_sa.spice
 .include spice/clock_tree.sp
 
 * supplies and reference rise from zero over 10 ns and settle until the clocks start at t0
@@ -40,9 +42,9 @@ vrstb rsb 0 pwl(0 0 {t0+1.073n} 0 {t0+1.123n} {vdd})
 rrsta rsa rsta 100
 rrstb rsb rstb 100
 
-xa inap inan dca dca dca dca dca dca rsta cklpa cklna ckmpa ckmna ck2apa ck2ana ck2bpa ck2bna ck1apa ck1ana ck1bpa ck1bna
+xa inap inan dca dca dca dca dca dca rsta 0 0 deca cklpa cklna ckmpa ckmna ck2apa ck2ana ck2bpa ck2bna ck1apa ck1ana ck1bpa ck1bna
 + ck625a ck312a geara worda nb_clk vcc vdd 0 clock_tree
-xb inbp inbn dcb dcb dcb dcb dcb dcb rstb cklpb cklnb ckmpb ckmnb ck2apb ck2anb ck2bpb ck2bnb ck1apb ck1anb ck1bpb ck1bnb
+xb inbp inbn dcb dcb dcb dcb dcb dcb rstb 0 0 decb cklpb cklnb ckmpb ckmnb ck2apb ck2anb ck2bpb ck2bnb ck1apb ck1anb ck1bpb ck1bnb
 + ck625b ck312b gearb wordb nb_clk vcc vdd 0 clock_tree
 
 * lumped loads of the serialiser and flip-flops on each clock

@@ -241,6 +241,85 @@ echo stage1_hold_window = $&hold1
 echo stage1_setup_margin = $&setup_margin1
 echo stage1_hold_margin = $&hold_margin1
 
+* clock to q of a 312.5 MHz and the 625 MHz mux, from whichever clock edge moved q
+set ckq_outputs = ( ma mc )
+set ckq_clocks = ( c312 c625 )
+compose ckq_period values 3.2e-9 1.6e-9
+let index = 1
+while index <= 2
+  set out = $ckq_outputs[$&index]
+  set clk = $ckq_clocks[$&index]
+  let window = ckq_period[index - 1]
+  let qmin = 1
+  let qmax = 0
+  let n = 1
+  while n <= 12
+    meas tran tx when v($out)=$&half cross=$&n from=14n > /dev/null
+    let early = tx - window
+    meas tran tc when v($clk)=$&half cross=LAST from=$&early to=$&tx > /dev/null
+    let delay = tx - tc
+    if delay < qmin
+      let qmin = delay
+    end
+    if delay > qmax
+      let qmax = delay
+    end
+    let n = n + 1
+  end
+  echo $out[1]_ck_to_q_min = $&qmin
+  echo $out[1]_ck_to_q_max = $&qmax
+  let index = index + 1
+end
+
+* largest terminal voltage of any MOS over its 1.5 V rating, every terminal pair
+define pairmax(one, two) vecmax(abs(one - two))
+define mosratio(dr, ga, so, bu, rating) max(max(max(pairmax(dr, ga), pairmax(dr, so)), max(pairmax(dr, bu), pairmax(ga, so))), max(pairmax(ga, bu), pairmax(so, bu))) / rating
+set stress = 0
+set stress_device = none
+
+* the two 312.5 MHz muxes, the 625 MHz mux and the probe; the idle loads are left out
+set muxes = ( xma xmb xmc xmp )
+set first = ( a0 b0 ma pd )
+set second = ( a1 b1 mb vss )
+set clocks = ( c312 c312 c625 cprobe )
+set outputs = ( ma mb mc qp )
+set mos = ( mpf01 mpf02 mnf01 mpf03 mnf02 mnf03 mpf04 mnf04 mnf05 mpf11 mpf12 mnf11 mpf13 mnf12 mnf13 mpf14 mnf14 mnf15
++ mpl1 mpl2 mnl1 mpl3 mpl4 mnl2 mps0 mps1 mns1 mns0 mps2 mps3 mns3 mns2 mpc mnc mpo1 mno1 mpo2 mno2 )
+let index = 1
+while index <= 4
+  set x = $muxes[$&index]
+  set d0 = $first[$&index]
+  set d1 = $second[$&index]
+  set ck = $clocks[$&index]
+  set q = $outputs[$&index]
+  set mos_d = ( $x[1].f0a $x[1].f0x $x[1].f0x $x[1].f0y $x[1].f0y $x[1].f0b $x[1].z0 $x[1].z0 $x[1].f0c
++ $x[1].f1a $x[1].f1x $x[1].f1x $x[1].f1y $x[1].f1y $x[1].f1b $x[1].z1 $x[1].z1 $x[1].f1c
++ $x[1].la $x[1].lu $x[1].lu $x[1].lb $x[1].z1l $x[1].z1l $x[1].sa $x[1].m $x[1].m $x[1].sb $x[1].sc $x[1].m $x[1].m $x[1].sd
++ $x[1].ckb $x[1].ckb $x[1].mb $x[1].mb $q $q )
+  set mos_g = ( $d0 $ck $d0 $ck $x[1].f0x $ck $x[1].f0y $ck $x[1].f0y
++ $d1 $ck $d1 $ck $x[1].f1x $ck $x[1].f1y $ck $x[1].f1y
++ $x[1].z1 $ck $x[1].z1 $x[1].lu $ck $x[1].lu $x[1].z0 $ck $x[1].ckb $x[1].z0 $x[1].z1l $x[1].ckb $ck $x[1].z1l
++ $ck $ck $x[1].m $x[1].m $x[1].mb $x[1].mb )
+  set mos_s = ( vdd $x[1].f0a vss vdd $x[1].f0b vss vdd $x[1].f0c vss
++ vdd $x[1].f1a vss vdd $x[1].f1b vss vdd $x[1].f1c vss
++ vdd $x[1].la vss vdd $x[1].lb vss vdd $x[1].sa $x[1].sb vss vdd $x[1].sc $x[1].sd vss
++ vdd vss vdd vss vdd vss )
+  set mos_b = ( vdd vdd vss vdd vss vss vdd vss vss vdd vdd vss vdd vss vss vdd vss vss
++ vdd vdd vss vdd vdd vss vdd vdd vss vss vdd vdd vss vss vdd vss vdd vss vdd vss )
+  let k = 1
+  while k <= 38
+    let r = mosratio(v($mos_d[$&k]), v($mos_g[$&k]), v($mos_s[$&k]), v($mos_b[$&k]), 1.5)
+    if r > $stress
+      set stress = "$&r"
+      set stress_device = "$x[1].x$mos[$&k]"
+    end
+    let k = k + 1
+  end
+  let index = index + 1
+end
+echo stress_ratio = $stress
+echo stress_device = $stress_device
+
 * 1.25 GHz edge to converter output, found through the 625 MHz edge that launched the bit
 let dmin = 1
 let dmax = 0

@@ -29,18 +29,20 @@ row that misses stands in `signoff/pending` with its reason.
 | --- | --- | --- | --- | --- | --- |
 | PRBS7 bit errors, far end | `lane` | 0 | 0 | 0 | 0 |
 | PRBS7 bits compared | `lane` | ≥ 127 | 127 | 127 | 127 |
-| Far-end eye height | `lane` | ≥ 50 mV | 188 | 179 | 196 |
-| Far-end eye width | `lane` | ≥ 0.40 UI (0.50 stretch) | 0.87 | 0.86 | 0.87 |
-| Energy, both supplies | `lane` | ≤ 25 pJ/bit at typical | 20.7 | 18.6 | 23.3 |
-| Device stress | `lane` | ≤ 1.0 | 0.98 | 0.93 | 1.01 (pending) |
-| Crossing split at the near-end pads | `lane` | under 5 ps | 0.98 ps | 1.07 ps | 1.22 ps |
+| Far-end eye height | `lane` | ≥ 50 mV | 187 | 179 | 195 |
+| Far-end eye width | `lane` | ≥ 0.40 UI (0.50 stretch) | 0.86 | 0.86 | 0.87 |
+| Energy, both supplies | `lane` | ≤ 25 pJ/bit at typical | 20.8 | 18.7 | 23.4 |
+| Device stress | `lane` | ≤ 1.0 | 0.94 | 0.89 | 0.98 |
+| Crossing split at the near-end pads | `lane` | under 5 ps | 0.53 ps | 1.00 ps | 0.76 ps |
 | Swing, FFE off | `driver` | ≥ 600 mVppd | 838 | 808 | 868 |
 | De-emphasis, largest (post 14) | `driver` | ≥ 9 dB | 14.9 | 15.3 | 14.1 |
 | De-emphasis, FFE off | `driver` | −0.5 to 0.5 dB | 0.23 | 0.33 | 0.12 |
 | Return loss, 10 MHz to 5 GHz | `driver` | ≥ 8 dB | 12.5 | 11.3 | 13.2 |
 | Device stress | `driver` | ≤ 1.0 | 0.94 | 0.90 | 0.95 |
 
-The lane bench sends PRBS7 as 32-bit words from PWL sources through 200 Ω with
+The lane bench clocks the lane at 5 GHz with 45/55 duty through 50 Ω a side, the
+clock being the first and third harmonics of a 1.2 Vppd differential square wave
+(45 V/ns at its crossings). It sends PRBS7 as 32-bit words from PWL sources through 200 Ω with
 50 ps edges, each word centred on the first TSPC stage's capture edge, through
 the whole transistor lane, its pads, the channel and the far-end pads, into a
 100 Ω termination. A sampler at the eye centre reads the last 127 bits of a
@@ -56,30 +58,32 @@ the clock-path sweep of `make clocks` at each corner.
 
 | Corner | Duty code | Final muxes' clock high time | One code moves it by |
 | --- | --- | --- | --- |
-| typical | 12 | 99.75 ps | 0.86 ps |
-| slow | 10 | 100.44 ps | 1.13 to 1.43 ps |
-| fast | 14 | 99.71 ps | 0.79 ps |
+| typical | 14 | 100.32 ps | 0.73 ps |
+| slow | 13 | 100.24 ps | 0.84 ps |
+| fast | 14 | 99.91 ps | 1.05 ps |
 
 The lane's current by block group is in the datasheet (`doc/datasheet.rst`).
 
 ## CPU time
 
-Each bench runs one corner on one core. A lane run costs 5.1 to 5.4 CPU seconds
-a bit, against a target of 2.5, and stands in `signoff/pending` for that. About
-2.5 CPU minutes of each run go to the operating point (a 60 ns `optran` transient), and the rest
-to 350 UI at about 0.14 CPU seconds a time point (`doc/notes/lane-timestep.md`).
+Each bench runs one corner on one core. A lane run costs 3.7 (slow) to 5.5 (fast) CPU
+seconds a UI against a target of 2.5, measured while six to eight other simulations shared
+the machine, and stands in `signoff/pending` for that. About 2 CPU minutes of each run go
+to the operating point (a 60 ns `optran` transient), and the rest to 350 UI at about
+0.12 CPU seconds a time point. The step sits at its 5 ps limit almost everywhere. The
+attempts to bring the cost down are in `doc/notes/lane-cpu.md`.
 
 | Bench | Corners | CPU minutes a corner | In CI |
 | --- | --- | --- | --- |
-| `lane` | typical, slow, fast | 30 to 40 | yes |
+| `lane` | typical, slow, fast | 22 to 32 | yes |
 | `driver` | typical, slow, fast | 5 to 6 | yes |
 | `make test` (netlists and pytest) | none | under 1 | yes |
-| `make clocks` (duty sweep, 16 runs, and the reset-release bench) | three, and typical | about 45 | no |
-| `make blocks` (every block bench) | three | about 60 | no |
+| `make logic` (lint, synthesis, directed bench, reset test) | none | under 1 | no |
+| `make clocks` (duty sweep, 15 runs, and the reset-release bench) | three, and typical | about 45 | no |
+| `make blocks` (every block bench) | three | about 80 | no |
 
-CI runs the six bench and corner pairs side by side, so `signoff run` takes about
-as long as the slowest lane run. A whole `.ci/run` in a clean clone took 37 minutes
-on this machine (8 cores), above the 30 it aims at.
+CI runs the bench and corner pairs side by side, so `signoff run` takes about
+as long as the slowest lane run.
 
 ## Set-up
 

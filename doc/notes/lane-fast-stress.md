@@ -20,4 +20,7 @@ the worst device has moved to the TSPC mux tree. At the fast corner an nmos of t
 (`xs2m4`, MNf12) sees 1.515 V from drain to gate, and at typical an nmos of the first stage
 (`xs1m1`, MNs1) sees 1.46 V from drain to source. Its dynamic nodes are pushed past the rails by
 the clock, the cause already found in `div2_tspc`. The same repair, small capacitors on the
-dynamic nodes, is not applied to `mux2_tspc` yet, so the row stays in `signoff/pending`.
+dynamic nodes and narrower precharge devices, is now applied to `mux2_tspc`
+(`mux2_tspc-feedthrough.md`). With it the lane comes to 0.944 at typical and 0.978 at fast,
+and the worst device is now in a kit flip-flop of `rst_sync` while the reset is released (schematic,
+lane bench with the harmonic clock).

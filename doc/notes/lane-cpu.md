@@ -1,0 +1,65 @@
+# Lane CPU time
+
+The lane bench costs more than the 2.5 CPU seconds a UI that would keep `.ci/run` within 30
+minutes. Three attempts to bring it down are recorded here. All runs are of the typical
+schematic deck (12 665 equations, 1553 MOS devices, 524 npn13G2), one thread each.
+
+## Where the time goes
+
+ngspice's own accounting of a 6 ns run (operating point and transient, machine otherwise idle)
+splits the transient into 65% device load, 23% LU factoring and 8% solving, at 4.1 Newton
+iterations a time point and 3.8 ps a step on average. A profile of the same deck put 27% of all
+samples in the PSP model and 11% in the maths library that it calls, so the 1553 MOS devices
+cost about as much as the rest of the load together. The TSPC mux tree holds 912 of them. The
+operating point, a 60 ns `optran` transient, took 2479 iterations, about 110 CPU seconds.
+
+## Attempt 1: data source and step
+
+Replacing the 32 kit flip-flops that drove the serialiser with PWL sources through 200 ohm
+raised the rate from 21 to 32 ps of transient a CPU second. A largest step of 10 ps instead of
+5 ps gained 13% in a short run but made the trapezoidal rule ring (`lane-timestep.md`).
+
+## Attempt 2: integration method and tolerances
+
+Each variant ran the same 9 ns deck, seven at a time on the 8 cores, so only the comparison
+between rows holds. Time points and iterations are exact, seconds are CPU seconds of the
+transient alone.
+
+| Variant | Time points | Rejected | Iterations | CPU s |
+| --- | --- | --- | --- | --- |
+| trapezoidal, 5 ps largest step, pulse clock (the bench) | 2374 | 15 | 9785 | 380 |
+| same, abstol 1e-10 | 2374 | 15 | 9666 | 359 |
+| same, vntol 10 uV | 2374 | 15 | 9733 | 362 |
+| Gear, 5 ps | 2787 | 273 | 11 067 | 419 |
+| Gear, 10 ps | 2952 | 436 | 11 595 | 430 |
+| Gear, 10 ps, voltage-based truncation error (`newtrunc`), sine clock | 2589 | 618 | 10 657 | 420 |
+| trapezoidal, 5 ps, channel replaced by its terminations | 2377 | 18 | 9821 | 380 |
+| trapezoidal, reltol 5e-3 | operating point failed | | | |
+| trapezoidal, 10 ps or 7.5 ps, sine clock | stopped at 0.14 and 0.34 ns | | | |
+| trapezoidal, 10 ps, xmu 0.4 | stopped at 0.14 ns | | | |
+| trapezoidal, 10 ps, no channel | stopped at 0.04 ns | | | |
+
+Looser current and voltage tolerances change nothing. Gear's method takes more points than the
+trapezoidal rule, because its truncation error then sets the step, and the trapezoidal rule
+above 5 ps stops with "timestep too small" within the first 0.4 ns at the driver's main pair or
+the main final mux, with or without damping and with or without the channel. The channel's
+vector-fitted poles cost nothing measurable.
+
+## Attempt 3: breakpoints and start-up
+
+The bench clock's pulse sources set four breakpoints a period, and ngspice shortens the step
+after each one. With the clock given instead as the first and third harmonics of the same
+square wave (45/55 set by a differential offset, 45 V/ns at the crossing against 60 V/ns for the
+pulse), the 9 ns deck took 1843 time points instead of 2374 and 313 CPU seconds instead of 380,
+so the step now sits at its 5 ps limit almost everywhere. The bench and the clock-path sweep of
+`make clocks` now use this clock.
+
+Starting from zero supplies ramped inside the transient, as the clock-tree bench does, would
+save most of the operating point. In the lane it failed at the first time point, at the cascode
+Q3 of `ck_dcc`, both after `optran`'s source stepping and with `uic`, so the lane keeps `optran`.
+
+## Result
+
+The whole lane costs the figures in the README's CPU table. The remaining levers are fewer
+devices (a leaner TSPC cell) and fewer equations, which the kit's models set at three internal
+nodes a MOS device. The CPU target stays in `signoff/pending` with its measured value.
