@@ -5,7 +5,7 @@ CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(CELLS)))
 CORNER ?= typical
 
-.PHONY: all netlists deps lane driver clocks blocks spiral channel test clean
+.PHONY: all netlists deps lane driver clocks blocks spiral channel logic test clean
 
 all: netlists
 
@@ -45,6 +45,16 @@ channel:
 
 block: netlists
 	$(PYTHON) tools/blockrun.py benches/blocks/$(BENCH).sp --corner $(CORNER)
+
+# lint, synthesis without latches, the directed bench and the reset test of the lane logic
+logic:
+	verilator --lint-only -Wall --top-module lane_ctrl rtl/*.sv
+	yosys -q -p "read_slang rtl/*.sv; synth -top lane_ctrl; select -assert-none t:\$$*latch* t:\$$_DLATCH*"
+	@mkdir -p build/logic
+	iverilog -g2012 -o build/logic/lane_ctrl_tb.vvp -s lane_ctrl_tb rtl/*.sv tests/logic/detector_standin.sv \
+	  tests/logic/receiver_standin.sv tests/logic/lane_ctrl_tb.sv
+	vvp -n build/logic/lane_ctrl_tb.vvp
+	$(PYTHON) tools/reset_test.py
 
 test: deps netlists
 	$(PYTHON) -m pytest -q tests

@@ -1,0 +1,496 @@
+`timescale 1ns / 1ps
+
+module lane_ctrl_tb;
+
+    localparam real GEAR_HALF_NS = 1.6;
+    localparam real WORD_NS = 6.4;
+
+    localparam logic [5:0] TAPS = 6'h00;
+    localparam logic [5:0] DUTY = 6'h01;
+    localparam logic [5:0] MODE = 6'h02;
+    localparam logic [5:0] CONTROL = 6'h03;
+    localparam logic [5:0] STATUS = 6'h04;
+    localparam logic [5:0] ERRORS = 6'h05;
+    localparam logic [5:0] FLIP = 6'h06;
+    localparam logic [5:0] SCAN_RANGE = 6'h07;
+    localparam logic [5:0] SCAN_RESULT = 6'h08;
+
+    localparam logic [3:0] STATE_DUTY = 4'd2;
+    localparam logic [3:0] STATE_LOCK = 4'd5;
+    localparam logic [3:0] STATE_WAKE_DUTY = 4'd9;
+
+    localparam int DUTY_TIMEOUT = 375;
+    localparam int LOCK_TIMEOUT = 141;
+
+    // first 128 bits of minpex.prbs.prbs7(), first bit in bit 0
+    localparam logic [127:0] PRBS_BITS = 128'h7f54cee9_637b5b24_70be5734_4f143040;
+
+    logic        clk_source = 1'b0;
+    logic        clk_gear = 1'b0;
+    logic        clk_word = 1'b0;
+    logic        rst_n;
+    logic [63:0] tx_word = '0;
+    logic [31:0] ser_data;
+    logic [63:0] rx_word;
+    logic [2:0]  ffe_pre;
+    logic [3:0]  ffe_post;
+    logic [5:0]  duty_code;
+    logic        dcc_strobe;
+    logic        dcc_chop;
+    logic        dcc_dec;
+    logic        pd;
+    logic [1:0]  rx_phase;
+    logic [5:0]  reg_addr = '0;
+    logic [31:0] reg_wdata = '0;
+    logic        reg_we = 1'b0;
+    logic [31:0] reg_rdata;
+    logic        trained;
+    logic        cal_fail;
+    logic        locked;
+    logic        scan_clipped;
+
+    integer failures = 0;
+    integer cases_run = 0;
+
+    // clocks stop while rst_n holds the dividers
+    always #(GEAR_HALF_NS) clk_source = ~clk_source;
+    always @(clk_source) clk_gear = clk_source && rst_n;
+    always @(posedge clk_gear or negedge rst_n) begin
+        if (!rst_n) clk_word <= 1'b0;
+        else clk_word <= ~clk_word;
+    end
+
+    lane_ctrl dut (
+        .clk_word(clk_word),
+        .clk_gear(clk_gear),
+        .rst_n(rst_n),
+        .tx_word(tx_word),
+        .ser_data(ser_data),
+        .rx_word(rx_word),
+        .ffe_pre(ffe_pre),
+        .ffe_post(ffe_post),
+        .duty_code(duty_code),
+        .dcc_strobe(dcc_strobe),
+        .dcc_chop(dcc_chop),
+        .dcc_dec(dcc_dec),
+        .pd(pd),
+        .rx_phase(rx_phase),
+        .reg_addr(reg_addr),
+        .reg_wdata(reg_wdata),
+        .reg_we(reg_we),
+        .reg_rdata(reg_rdata),
+        .trained(trained),
+        .cal_fail(cal_fail),
+        .locked(locked),
+        .scan_clipped(scan_clipped)
+    );
+
+    detector_standin detector (
+        .duty_code(duty_code),
+        .dcc_chop(dcc_chop),
+        .dcc_strobe(dcc_strobe),
+        .dcc_dec(dcc_dec)
+    );
+
+    receiver_standin receiver (
+        .clk_word(clk_word),
+        .clk_gear(clk_gear),
+        .ser_data(ser_data),
+        .pd(pd),
+        .rx_phase(rx_phase),
+        .duty_code(duty_code),
+        .ffe_post(ffe_post),
+        .rx_word(rx_word)
+    );
+
+    // checks
+
+    task automatic check(input logic condition, input string what);
+        if (!condition) begin
+            failures = failures + 1;
+            $display("FAIL %s (t = %0.1f ns)", what, $realtime);
+        end
+    endtask
+
+    function automatic integer signed6(input logic [5:0] code);
+        return code[5] ? integer'(code) - 64 : integer'(code);
+    endfunction
+
+    function automatic integer signed7(input logic [6:0] code);
+        return code[6] ? integer'(code) - 128 : integer'(code);
+    endfunction
+
+    function automatic integer distance(input integer a, input real b);
+        real d;
+        d = real'(a) - b;
+        return (d < 0.0) ? integer'($ceil(-d)) : integer'($ceil(d));
+    endfunction
+
+    // register access, driven away from the clock edge
+
+    task automatic reg_write(input logic [5:0] addr, input logic [31:0] data);
+        @(negedge clk_word);
+        reg_addr = addr;
+        reg_wdata = data;
+        reg_we = 1'b1;
+        @(negedge clk_word);
+        reg_we = 1'b0;
+    endtask
+
+    task automatic reg_read(input logic [5:0] addr, output logic [31:0] data);
+        @(negedge clk_word);
+        reg_addr = addr;
+        @(negedge clk_word);
+        data = reg_rdata;
+    endtask
+
+    task automatic wait_words(input integer count);
+        repeat (count) @(posedge clk_word);
+    endtask
+
+    // waits for trained or cal_fail, and returns the words waited
+    task automatic wait_outcome(input integer limit, output integer waited);
+        waited = 0;
+        while (!trained && !cal_fail && waited < limit) begin
+            @(posedge clk_word);
+            waited = waited + 1;
+        end
+    endtask
+
+    task automatic retrain(input logic [31:0] mode);
+        reg_write(MODE, mode);
+        reg_write(CONTROL, 32'h3);
+        wait_words(4);
+        check(!trained && !cal_fail && pd, "retrain restarts the sequence");
+    endtask
+
+    // cases
+
+    task automatic case_prbs_order;
+        integer seen;
+        integer waited;
+        cases_run = cases_run + 1;
+        seen = 0;
+        waited = 0;
+        while (seen < 4 && waited < 200) begin
+            @(negedge clk_gear);
+            waited = waited + 1;
+            if (seen > 0 || ser_data != '0) begin
+                check(ser_data == PRBS_BITS[32 * seen +: 32], $sformatf("PRBS word %0d on ser_data is %h, expected %h",
+                                                              seen, ser_data, PRBS_BITS[32 * seen +: 32]));
+                seen = seen + 1;
+            end
+        end
+        check(seen == 4, "PRBS words reached ser_data");
+    endtask
+
+    task automatic case_training(input real centre, input real offset);
+        integer waited;
+        logic [31:0] flips;
+        integer early;
+        cases_run = cases_run + 1;
+        early = detector.early_strobes;
+        detector.configure(centre, offset, -1);
+        receiver.configure_eye(-32, 31, 10);
+        retrain(32'h0);
+        wait_outcome(4000, waited);
+        check(trained && !cal_fail, $sformatf("training with offset %0.1f codes reaches trained", offset));
+        check(locked, "checker locked when trained");
+        check(distance(signed6(duty_code), centre) <= 1,
+              $sformatf("duty code %0d within one code of %0.2f", signed6(duty_code), centre));
+        reg_read(FLIP, flips);
+        check(distance(signed7(flips[6:0]), centre - offset) <= 1 && distance(signed7(flips[14:8]), centre + offset) <= 1,
+              $sformatf("flip codes %0d and %0d", signed7(flips[6:0]), signed7(flips[14:8])));
+        check(detector.early_strobes == early, "every strobe came after the settle time");
+        $display("training offset %0.1f: trained after %0d words, duty code %0d, flips %0d %0d", offset, waited,
+                 signed6(duty_code), signed7(flips[6:0]), signed7(flips[14:8]));
+    endtask
+
+    task automatic case_clamp;
+        logic [31:0] value;
+        logic [31:0] status;
+        cases_run = cases_run + 1;
+        reg_write(TAPS, 32'h0f07);
+        reg_read(TAPS, value);
+        reg_read(STATUS, status);
+        check(value[2:0] == 3'd0 && value[11:8] == 4'd14, $sformatf("pre 7 post 15 stored as pre %0d post %0d",
+                                                                     value[2:0], value[11:8]));
+        check(status[4], "clamp flagged");
+        wait_words(2);
+        check(ffe_pre == 3'd0 && ffe_post == 4'd14, "clamped taps at the outputs");
+
+        reg_write(TAPS, 32'h0c05);
+        reg_read(TAPS, value);
+        check(value[2:0] == 3'd2 && value[11:8] == 4'd12, "pre 5 post 12 stored as pre 2 post 12");
+
+        reg_write(TAPS, 32'h0a03);
+        reg_read(TAPS, value);
+        reg_read(STATUS, status);
+        check(value[2:0] == 3'd3 && value[11:8] == 4'd10 && !status[4], "pre 3 post 10 kept, clamp flag cleared");
+        wait_words(2);
+        check(ffe_pre == 3'd3 && ffe_post == 4'd10, "taps at the outputs");
+    endtask
+
+    task automatic case_unknown_address;
+        logic [31:0] before_taps;
+        logic [31:0] before_duty;
+        logic [31:0] before_mode;
+        logic [31:0] value;
+        logic [31:0] status;
+        cases_run = cases_run + 1;
+        reg_read(STATUS, status);
+        check(!status[5], "no unknown write flagged before the case");
+        reg_read(TAPS, before_taps);
+        reg_read(DUTY, before_duty);
+        reg_read(MODE, before_mode);
+        reg_write(6'h3f, 32'hffff_ffff);
+        reg_write(ERRORS, 32'hffff_ffff);
+        reg_read(STATUS, status);
+        check(status[5], "write to an unknown address flagged");
+        reg_read(TAPS, value);
+        check(value == before_taps, "taps unchanged");
+        reg_read(DUTY, value);
+        check(value == before_duty, "duty unchanged");
+        reg_read(MODE, value);
+        check(value == before_mode, "mode unchanged");
+        reg_read(6'h3f, value);
+        check(value == '0, "unknown address reads zero");
+        reg_write(CONTROL, 32'h2);
+        reg_read(STATUS, status);
+        check(!status[5], "flag cleared");
+    endtask
+
+    task automatic case_error_count;
+        logic [31:0] count;
+        cases_run = cases_run + 1;
+        check(trained && locked, "trained before counting errors");
+        reg_write(CONTROL, 32'h2);
+        wait_words(4);
+        reg_read(ERRORS, count);
+        check(count == 0, $sformatf("no errors on a clean line, read %0d", count));
+        @(negedge clk_word);
+        receiver.inject(5, 64'h0000_0100_0000_0000);
+        wait_words(20);
+        @(negedge clk_word);
+        receiver.inject(1, 64'h8000_0000_0000_0011);
+        wait_words(20);
+        reg_read(ERRORS, count);
+        check(count == 8, $sformatf("8 injected bit errors counted as %0d", count));
+        check(locked, "checker still locked");
+    endtask
+
+    task automatic case_gearbox;
+        integer sent;
+        integer index;
+        integer seen;
+        integer expected;
+        logic [31:0] value;
+        cases_run = cases_run + 1;
+        reg_write(MODE, 32'h4);
+        fork
+            begin
+                for (sent = 0; sent < 64; sent++) begin
+                    @(negedge clk_word);
+                    tx_word = {16'hc1de, 16'(sent), 16'hc0de, 16'(sent)};
+                end
+            end
+            begin
+                seen = 0;
+                expected = -1;
+                for (index = 0; index < 100; index++) begin
+                    @(negedge clk_gear);
+                    value = ser_data;
+                    if (expected < 0 && value[31:16] == 16'hc0de && value[15:0] != 16'd0) begin
+                        expected = 2 * integer'(value[15:0]);
+                    end
+                    if (expected >= 0 && seen < 32) begin
+                        check(value == {(expected % 2) ? 16'hc1de : 16'hc0de, 16'(expected / 2)},
+                              $sformatf("ser_data %h in place %0d", value, expected));
+                        expected = expected + 1;
+                        seen = seen + 1;
+                    end
+                end
+                check(seen == 32, "tx_word halves reached ser_data");
+            end
+        join
+        check(!locked, "checker paused while tx_word is sent");
+        reg_write(MODE, 32'h0);
+    endtask
+
+    task automatic case_idle_wake(input real shift, output real wake_us);
+        logic [5:0] codes_before;
+        logic [2:0] pre_before;
+        logic [3:0] post_before;
+        integer waited;
+        integer idle_words;
+        real started;
+        cases_run = cases_run + 1;
+        check(trained, "trained before idle");
+        codes_before = duty_code;
+        pre_before = ffe_pre;
+        post_before = ffe_post;
+        reg_write(MODE, 32'h8);
+        wait_words(4);
+        check(pd && !trained && !locked, "idle powers down and drops trained and locked");
+
+        // the clock path drifts while idle, so the flip codes move
+        detector.configure(detector.centre + shift, detector.offset, -1);
+        idle_words = 0;
+        repeat (200) begin
+            @(posedge clk_word);
+            if (duty_code != codes_before || ffe_pre != pre_before || ffe_post != post_before) idle_words = idle_words + 1;
+        end
+        check(idle_words == 0, "codes kept through idle");
+
+        reg_write(MODE, 32'h0);
+        started = $realtime;
+        wait_outcome(4000, waited);
+        wake_us = ($realtime - started) / 1000.0;
+        check(trained && !cal_fail && !pd, "wake reaches trained");
+        check(distance(signed6(duty_code), detector.centre) <= 1,
+              $sformatf("duty code %0d after wake within one code of %0.2f", signed6(duty_code), detector.centre));
+        check(ffe_pre == pre_before && ffe_post == post_before, "taps restored");
+        $display("wake: %0.3f us, duty code %0d before, %0d after", wake_us, signed6(codes_before), signed6(duty_code));
+    endtask
+
+    task automatic case_wake_range_end;
+        integer waited;
+        logic [31:0] flips;
+        logic [31:0] status;
+        cases_run = cases_run + 1;
+
+        // plain flip at +30 after training
+        detector.configure(20.5, -9.0, -1);
+        retrain(32'h0);
+        wait_outcome(4000, waited);
+        reg_read(FLIP, flips);
+        check(trained && signed7(flips[6:0]) == 30, $sformatf("trained with a flip code at %0d", signed7(flips[6:0])));
+
+        // the flip moves past the top code while idle
+        reg_write(MODE, 32'h8);
+        wait_words(10);
+        detector.configure(22.0, -9.0, -1);
+        reg_write(MODE, 32'h0);
+        wait_outcome(4000, waited);
+        reg_read(STATUS, status);
+        reg_read(FLIP, flips);
+        check(cal_fail && !trained, "flip code past the range end at wake raises cal_fail");
+        check(status[15:12] == STATE_WAKE_DUTY, $sformatf("failed in wake recheck, step %0d", status[15:12]));
+        check(signed7(flips[6:0]) >= 31, $sformatf("flip saturates at the top, read %0d", signed7(flips[6:0])));
+    endtask
+
+    task automatic case_stuck_comparator;
+        integer waited;
+        integer started;
+        logic [31:0] status;
+        cases_run = cases_run + 1;
+        detector.configure(0.0, 0.0, 0);
+        retrain(32'h0);
+        wait (dut.state == STATE_DUTY);
+        started = 0;
+        while (!cal_fail && started < DUTY_TIMEOUT + 4) begin
+            @(posedge clk_word);
+            started = started + 1;
+        end
+        reg_read(STATUS, status);
+        check(cal_fail && status[15:12] == STATE_DUTY,
+              $sformatf("comparator that never flips ends in cal_fail in the duty step (%0d words)", started));
+        wait_outcome(4000, waited);
+        check(!trained, "never trained");
+    endtask
+
+    task automatic case_lock_timeout;
+        integer words;
+        logic [31:0] status;
+        cases_run = cases_run + 1;
+        detector.configure(3.0, 2.0, -1);
+        receiver.dead = 1'b1;
+        retrain(32'h0);
+        wait (dut.state == STATE_LOCK);
+        words = 0;
+        while (!cal_fail && words < LOCK_TIMEOUT + 10) begin
+            @(posedge clk_word);
+            words = words + 1;
+        end
+        reg_read(STATUS, status);
+        check(cal_fail && status[15:12] == STATE_LOCK, "dead line ends in cal_fail in the lock step");
+        check(words >= LOCK_TIMEOUT - 2 && words <= LOCK_TIMEOUT + 2,
+              $sformatf("lock time-out after %0d words, limit %0d", words, LOCK_TIMEOUT));
+        receiver.dead = 1'b0;
+    endtask
+
+    task automatic case_scan(input integer low, input integer high, input logic expect_clip);
+        integer waited;
+        integer early;
+        integer late;
+        logic [31:0] result;
+        logic [31:0] taps;
+        integer detector_code;
+        integer expected;
+        cases_run = cases_run + 1;
+        detector.configure(-4.0, 3.0, -1);
+        receiver.configure_eye(low, high, 11);
+        reg_write(SCAN_RANGE, 32'h0c08);
+        early = receiver.early_seen;
+        late = receiver.late_seen;
+        retrain(32'h1);
+        wait (dut.state == 4'd4);
+        detector_code = signed6(dut.duty_stored);
+        wait_outcome(40000, waited);
+        reg_read(SCAN_RESULT, result);
+        reg_read(TAPS, taps);
+        check(trained, "scan ends trained");
+        check(receiver.early_seen > early && receiver.late_seen > late, "receiver sampled early and late");
+        check(rx_phase == 2'd0, "receiver back at the centre");
+        if (expect_clip) begin
+            check(scan_clipped, "clipped region flagged");
+            check(taps[11:8] == 4'd8, "equal regions keep the lowest post");
+            check(signed6(duty_code) == detector_code,
+                  $sformatf("detector code %0d kept, output %0d", detector_code, signed6(duty_code)));
+        end else begin
+            expected = (low + high) >>> 1;
+            check(!scan_clipped, "region inside the sweep not flagged");
+            check(taps[11:8] == 4'd11 && ffe_post == 4'd11, $sformatf("scan chose post %0d", taps[11:8]));
+            check(signed6(duty_code) == expected, $sformatf("scan centre %0d, expected %0d", signed6(duty_code), expected));
+        end
+        $display("scan eye %0d to %0d: detector %0d, code %0d, post %0d, region from %0d width %0d, clipped %0d",
+                 low, high, detector_code, signed6(duty_code), ffe_post, signed6(result[5:0]), result[14:8], scan_clipped);
+    endtask
+
+    real wake_us;
+
+    initial begin
+        #1;
+        rst_n = 1'b0;
+        #20;
+        rst_n = 1'b1;
+
+        case_prbs_order();
+        case_clamp();
+        case_unknown_address();
+        case_training(5.3, 8.6);
+        case_training(5.3, -8.6);
+        case_error_count();
+        case_gearbox();
+        case_idle_wake(6.0, wake_us);
+        case_wake_range_end();
+        case_stuck_comparator();
+        case_lock_timeout();
+        case_scan(-5, 3, 1'b0);
+        case_scan(-20, 15, 1'b1);
+
+        $display("early_strobes = %0d", detector.early_strobes);
+        $display("wake_us = %0.3f", wake_us);
+        $display("cases_run = %0d", cases_run);
+        $display("failures = %0d", failures);
+        $finish;
+    end
+
+    initial begin
+        #5_000_000;
+        $display("FAIL bench time limit");
+        $display("failures = %0d", failures + 1);
+        $finish;
+    end
+
+endmodule
