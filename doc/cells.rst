@@ -125,6 +125,16 @@ Cells
      - ``rst_n`` level-shifted and retimed by two CML latches on the 5 GHz clock
        into the CML dividers' reset; ``rtspc_n`` released two rising edges of the
        CMOS 1.25 GHz clock later
+   * - ``dcd_avg``
+     - ckp ckn chop avp avn nb vcc vdd vss
+     - duty detector front end: npn pair on the final muxes' clock under a
+       four-transistor chopper (``chop`` high swaps the clock), 1 kΩ loads, then
+       on each side 29 kΩ, 400 fF, 110 kΩ and 225 fF with 59.4 kΩ to vss, so the
+       average reaches the comparator at 0.298 of the chopper's output, near 0.7 V
+   * - ``cmp_sa``
+     - inp inn strobe dec vdd vss
+     - StrongARM comparator, input pair 40/0.5 µm a side, decided while
+       ``strobe`` is high and held in a NOR latch; ``dec`` high when inp is above inn
    * - ``spiral``
      - a b
      - stacked spiral inductor, a generated two-terminal model

@@ -89,6 +89,19 @@ Pins
      - in
      - VDD
      - two's-complement duty code of the first clock buffer
+   * - ``dcc_chop``
+     - in
+     - VDD
+     - duty detector polarity: high swaps the clock ahead of the averager
+   * - ``dcc_strobe``
+     - in
+     - VDD
+     - comparator strobe, 156.25 MHz or slower; the decision is taken while it is high
+   * - ``dcc_dec``
+     - out
+     - VDD
+     - comparator decision, high when the averaged clock is high for more than half
+       a period (``dcc_chop`` low), held between strobes
    * - ``clk_gear``, ``clk_word``
      - out
      - VDD
@@ -183,6 +196,57 @@ Until the logic trains the lane, the lane bench drives fixed codes.
    * - duty
      - 14 typical, 13 slow, 14 fast
      - centres the final muxes' clock, from the sweep of ``make clocks``
+
+Duty-cycle detector
+-------------------
+
+The detector reads the final muxes' clock (``ckmp``, ``ckmn``) through a CML
+chopper, averages it in a two-pole RC network, and divides the average to about
+0.7 V for the StrongARM comparator. The poles lie near 7.6 and 13 ns with the
+30 fF load of the detector's bench, and move to about 8.5 and 17 ns by hand
+calculation with the comparator's input capacitance of about 150 fF. The chopper
+sits ahead of the averager, so the offsets of the RC network, the divider and the
+comparator all reverse with ``dcc_chop``, and the logic sets the duty code midway
+between the flip codes of the two polarities. The figures below come from the
+schematic block benches ``dcd_avg_tb`` and ``cmp_sa_tb``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Typical
+     - Slow
+     - Fast
+   * - Detector gain at the comparator input
+     - 0.96 mV/ps
+     - 1.02 mV/ps
+     - 0.92 mV/ps
+   * - Ripple at the comparator input
+     - 0.015 mVpp
+     - 0.014 mVpp
+     - 0.016 mVpp
+   * - Comparator input common mode
+     - 0.70 V
+     - 0.65 V
+     - 0.73 V
+   * - Comparator offset, σ of 6 fixed-seed samples
+     - 1.94 mV
+     - 2.03 mV
+     - 1.94 mV
+   * - Comparator decision time at ±1 mV
+     - 1.30 ns
+     - 1.77 ns
+     - 1.01 ns
+   * - VCC current of the detector
+     - 0.40 mA
+     - 0.37 mA
+     - 0.42 mA
+
+The comparator's input pair pulls 60 to 70 fC from each averager output when it
+evaluates, which dips the common mode by about 0.3 V until precharge. Two 27 fF
+capacitors, each from an input to the opposite side's drain, cancel the
+differential part of that kick, and at most 0.26 mV of it is left at the next
+strobe.
 
 Stacked spiral
 --------------
