@@ -4,8 +4,9 @@ XSCHEMRC := $(KIT)/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(CELLS)))
 CORNER ?= typical
+JOBS ?= 2
 
-.PHONY: all netlists deps lane driver clocks blocks spiral channel logic test clean
+.PHONY: all netlists deps lane driver clocks blocks crossed spiral channel logic test clean
 
 all: netlists
 
@@ -35,6 +36,10 @@ BLOCK_BENCHES := $(basename $(notdir $(wildcard benches/blocks/*_tb.sp)))
 blocks: netlists
 	@for bench in $(BLOCK_BENCHES); do for corner in typical slow fast; do \
 	  echo "== $$bench $$corner"; $(PYTHON) tools/blockrun.py benches/blocks/$$bench.sp --corner $$corner || exit 1; done; done
+
+# block benches at the four crossed corners, and doc/crossed_corners.rst
+crossed: netlists
+	$(PYTHON) tools/crossed.py --jobs $(JOBS)
 
 spiral:
 	$(PYTHON) -m minpex.spiral

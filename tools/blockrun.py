@@ -3,6 +3,7 @@
 
 import argparse
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -41,6 +42,28 @@ def corner_text(name):
     return "\n".join(lines) + "\n"
 
 
+# ngspice goes on to the next method after a failed gmin or source stepping, so such a line counts
+# only when no later method completes
+FINAL = re.compile(r"(?i)^\s*(error|fatal)|timestep too small|simulation\(s\) aborted|iteration limit reached")
+STEPPING = re.compile(r"(?i)(gmin|source) step(ping)? failed")
+RECOVERED = re.compile(r"(?i)stepping completed|op finished successfully")
+
+
+def failures(text):
+    bad = []
+    pending = None
+    for line in text.splitlines():
+        if STEPPING.search(line):
+            pending = pending or line
+        elif RECOVERED.search(line):
+            pending = None
+        elif FINAL.search(line) or "failed" in line.lower():
+            bad.append(line)
+    if pending:
+        bad.append(pending)
+    return bad
+
+
 def spiceinit():
     osdi = sorted((KIT / "libs.tech/ngspice/osdi").glob("*.osdi"))
     return "\n".join(["set num_threads=1", "set ng_nomodcheck", *(f"osdi '{path}'" for path in osdi)]) + "\n"
@@ -70,8 +93,7 @@ def main():
     environment = dict(os.environ, PDK="ihp-sg13g2", SPICE_USERINIT_DIR=str(folder), OMP_NUM_THREADS="1")
     done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=environment, capture_output=True, text=True)
     (folder / "ngspice.log").write_text(done.stdout + done.stderr)
-    bad = [line for line in (done.stdout + done.stderr).splitlines()
-           if line.lower().startswith(("error", "fatal")) or "timestep too small" in line.lower() or "failed" in line.lower()]
+    bad = failures(done.stdout + done.stderr)
     for line in done.stdout.splitlines():
         if "=" in line and not line.startswith(("*", " ")):
             print(line)

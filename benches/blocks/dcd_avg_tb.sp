@@ -160,7 +160,6 @@ let dload_rise = tap_rise - open_rise
 let dload_fall = tap_fall - open_fall
 let dload_delay = tap_delay - open_delay
 let dload_high = tap_high - open_high
-set seldiff = ( "$&msd1" "$&msd2" "$&msd3" "$&msd4" )
 set edges = ( "$&open_rise" "$&open_fall" "$&open_delay" "$&open_high" "$&open_swing" "$&tap_rise" "$&tap_fall" "$&tap_delay" "$&tap_high" "$&tap_swing" "$&dload_rise" "$&dload_fall" "$&dload_delay" "$&dload_high" )
 alterparam fap1=$&fap1
 alterparam fan1=$&fan1
@@ -495,7 +494,10 @@ echo "dcd_avg.vbc_forward_chop_edge_v = $&vbc_all_max"
 echo "dcd_avg.stress_ratio = $&stress_max"
 echo "dcd_avg.stress_device = $worstname"
 echo "dcd_avg.npn_stress_ratio = $&npn_max"
-echo "dcd_avg.selector_mean_diff_mv = $seldiff"
+echo "dcd_avg.selector_mean_diff_1_mv = $&msd1"
+echo "dcd_avg.selector_mean_diff_2_mv = $&msd2"
+echo "dcd_avg.selector_mean_diff_3_mv = $&msd3"
+echo "dcd_avg.selector_mean_diff_4_mv = $&msd4"
 echo "ck_buf.open_rise_ps = $edges[1]"
 echo "ck_buf.open_fall_ps = $edges[2]"
 echo "ck_buf.open_delay_ps = $edges[3]"
