@@ -333,6 +333,15 @@ def main():
     print(f"cpu_s_per_bit = {cpu / (STOP / UI):.3f}")
     print(f"# worst stress: {stress.device} {stress.pair} {stress.volts:.3f} V at {stress.time * 1e9:.3f} ns")
 
+    # the model from this corner's block simulations, against the transistor lane's far-end eye
+    import blocks_model
+    try:
+        error_pct, predicted = blocks_model.compare(eye.height * 1e3)
+    except (blocks_model.BenchError, blocks_model.model.ModelError) as error:
+        raise BenchError(f"model: {error}") from error
+    print(f"model_error_pct = {error_pct:.2f}")
+    print(f"# model: eye height {predicted['model_eye_height_mv']:.2f} mV, width {predicted['model_eye_width_ui']:.3f} UI")
+
     title = f"far-end eye, schematic lane, {corner} corner, {COMPARED} bits"
     for path in [folder / "eye.png"] + ([Path(args.plot)] if args.plot else []):
         eye_plot(path, time_axis, far, start, title)

@@ -33,8 +33,11 @@ adds; such a part also stands in ``signoff/pending``.
      - serious
      - Flip code of each polarity, midpoint set; chopper ahead of the averager;
        comparator inputs of 10 µm² or more.
-     - duty row with 6 mismatch samples; logic case at ±3σ offset (both not
-       built yet)
+     - duty row, 6 mismatch samples a corner (``duty`` bench, worst 0.020,
+       0.030 and 0.021 UI at typical, slow and fast); comparator inputs of
+       20 µm² a side, offset σ 1.9 mV over those samples; the logic's ±3σ
+       case in its directed bench on a stand-in detector (the bench closed
+       around the model is not built yet)
    * - R3
      - A noiseless centre-sampling scan clips at the sweep ends.
      - serious
@@ -55,7 +58,10 @@ adds; such a part also stands in ``signoff/pending``.
      - serious
      - Flip codes found with the detector on DC levels from the averaged clock
        path, then a 30 ns clock-path run; the closed loop becomes a make target.
-     - CPU time of each bench in the README (duty bench not built yet)
+     - ``duty`` bench: a four-segment probe run at two codes and both
+       polarities, the comparator's offset alone, then a 3.4 ns run at the
+       midpoint code, about 2 CPU minutes a sample; ``make duty-loop`` runs
+       the closed loop; CPU time of each bench in the README
    * - R6
      - The energy table left out the emitter followers and level converters.
      - moderate
@@ -73,7 +79,8 @@ adds; such a part also stands in ``signoff/pending``.
      - The detector's level-shift divider sat outside the chopper.
      - moderate
      - The chopper swaps the clock ahead of the averager.
-     - duty row mismatch samples (not built yet)
+     - duty row mismatch samples, with the chopper of ``dcd_avg`` ahead of its
+       RC network and divider
    * - R9
      - The model had no duty path for the logic to close the loop around.
      - moderate
@@ -106,13 +113,16 @@ adds; such a part also stands in ``signoff/pending``.
      - The comparator sampled the averager's ripple at a fixed phase.
      - minor
      - Two-pole averager.
-     - detector bench ripple (not built yet)
+     - ``duty`` bench ``ripple_mv`` at the comparator input (2 to 12 µV over
+       the samples); ``dcd_avg_tb`` ripple, 0.013 to 0.017 mVpp at seven
+       corners
    * - R15
      - The detector divider ratio assumed a clock near VCC.
      - minor
      - Clock taken from the VCC-referenced buffer, average divided to about
        0.7 V.
-     - detector bench gain in mV/ps (not built yet)
+     - ``dcd_avg_tb`` gain, 0.86 to 1.09 mV/ps at seven corners; ``duty``
+       bench ``detector_gain_mv_ps``, 0.80 to 0.97 mV/ps over the samples
    * - R16
      - A 10 µm termination carries exactly 1.2 mA/µm.
      - minor
@@ -257,4 +267,13 @@ the run that covers it.
      - moderate
      - ``make clocks`` reports the centring code and the movement a code at each
        corner.
-     - clock-path sweep: codes 12, 10 and 14, at most 1.43 ps a code
+     - clock-path sweep: codes 14, 13 and 14, at most 1.05 ps a code
+   * - C4
+     - A duty-path fault would crash the duty bench instead of failing its row.
+     - serious
+     - A flip code at a range end, or a comparator that never flips, is a
+       measured result that the bench prints with ``range_end`` and the duty
+       error at the code where the search stopped; the bench exits non-zero
+       only on a failed simulation or a missing file.
+     - the duty fault (``tests/faults/dcd_chop_one_net.patch``, a chopper that
+       swaps one of its two output nets), run by ``signoff run``

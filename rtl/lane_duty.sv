@@ -57,10 +57,11 @@ module lane_duty #(
         return flip < -7'sd30 || flip > 7'sd30;
     endfunction
 
+    // two polarities that never flip sum to +64, whose half is held at +31
     assign flip_sum = {flip_plain[6], flip_plain} + {new_high[6], new_high};
-    assign midpoint = flip_sum[6:1];
+    assign midpoint = flip_sum[7:6] == 2'b01 ? 6'd31 : flip_sum[6:1];
 
-    // halving drops the low bit, and both sums fit six bits
+    // halving drops the low bit
     logic unused_sum_bits;
     assign unused_sum_bits = &{1'b0, bound_sum[7], bound_sum[0], flip_sum[7], flip_sum[0]};
 

@@ -1,0 +1,420 @@
+#!/usr/bin/env python3
+"""Model bench: the driver's tap pulses, its output impedance and the clock path at one corner, then the model's eyes."""
+
+import argparse
+import os
+import resource
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+
+import lane  # noqa: E402
+from lane import BenchError, corner_volts, environment  # noqa: E402
+from minpex import measure, model, rawfile  # noqa: E402
+
+UI = model.UI
+PERIOD = 2 * UI
+DATA_EDGE = 50e-12
+KIT = "ihp-sg13g2"
+
+# the final muxes' clock in the pulse deck: exactly 50% duty, 0.6 Vppd at the clock level, with edges
+# near the 15 to 22 V/ns differential slope that the clock path gives at typical
+CLOCK_EDGE = 35e-12
+CLOCK_HIGH, CLOCK_LOW, CLOCK_MID = "vcc-0.88", "vcc-1.18", "vcc-1.03"
+
+# each tap in turn sends one bit, then a run of RUN ones, in a window of TAP_WINDOW UI of its own
+PULSE_START = 1e-9
+TAP_ORDER = ("main", "post", "pre")
+TAP_WINDOW = 30
+PULSE_AT = 2
+RUN_AT = 12
+RUN = 10
+PULSE_SPAN = 10
+PULSE_STEP = "1p"
+
+# clock path: the corner's code, then the code DUTY_SPAN either side; each segment's last DUTY_WINDOW
+# (four clock periods, one cycle of the 1.25 GHz dividers) is measured
+DUTY_SPAN = 4
+FIRST_SEGMENT = 1.6e-9
+SEGMENT = 1.2e-9
+DUTY_WINDOW = 4 * PERIOD
+RESET_RELEASE = 0.1e-9
+CLOCK_SOURCES = {"vvcc", "vvdd", "vvss", "vckp", "vckp3", "vckn", "vckn3", "rckp", "rckn", "iref", "vpd", "rpd"}
+OPTRAN_STEPS = ("100p", "150p")
+
+
+# decks
+
+def pwl(points):
+    return "pwl(" + " ".join(f"{time:.5e} {{{value}}}" for time, value in points) + ")"
+
+
+def active_taps(codes):
+    """Taps that carry current at the codes (pre units, post units); a tap with no units sends nothing."""
+    units = {"main": 1, "post": codes[1], "pre": codes[0]}
+    return tuple(tap for tap in TAP_ORDER if units[tap] > 0)
+
+
+def tap_bits(count, taps=TAP_ORDER):
+    """Bit sent by each tap in each UI: zeros, apart from a lone one and a run of ones in its own window."""
+    bits = {tap: np.zeros(count, dtype=int) for tap in TAP_ORDER}
+    for index, tap in enumerate(taps):
+        first = index * TAP_WINDOW
+        bits[tap][first + PULSE_AT] = 1
+        bits[tap][first + RUN_AT:first + RUN_AT + RUN] = 1
+    return bits
+
+
+def launch(ui_index):
+    """Clock edge that launches the bit of a UI; even UIs start on a rising edge of ckp."""
+    return PULSE_START + ui_index * UI
+
+
+def data_sources(name, bits):
+    """Half-rate inputs of one mux through 200 ohm; the bit of UI n changes half a UI before the UI starts."""
+    lines = []
+    for stream, parity in (("a", 0), ("b", 1)):
+        for side, positive in (("p", True), ("n", False)):
+            level = lambda bit: "vcc" if bool(bit) == positive else "vcc-0.3"
+            points = [(0.0, "vcc-0.15"), (40e-12, "vcc-0.15"), (60e-12, level(0))]
+            previous = 0
+            for n in range(parity, len(bits), 2):
+                if bits[n] != previous:
+                    change = launch(n) - UI / 2
+                    points += [(change - DATA_EDGE / 2, level(previous)), (change + DATA_EDGE / 2, level(bits[n]))]
+                    previous = bits[n]
+            node = f"{name}_{stream}{side}"
+            lines += [f"v{node} s{node} 0 {pwl(points)}", f"r{node} s{node} {node} 200"]
+    return lines
+
+
+def clock_sources(stop):
+    lines = []
+    for side, rising_first in (("p", True), ("n", False)):
+        high, low = (CLOCK_HIGH, CLOCK_LOW) if rising_first else (CLOCK_LOW, CLOCK_HIGH)
+        points = [(0.0, CLOCK_MID), (40e-12, CLOCK_MID), (60e-12, low)]
+        edge = PULSE_START
+        while edge < stop:
+            points += [(edge - CLOCK_EDGE / 2, low), (edge + CLOCK_EDGE / 2, high),
+                       (edge + UI - CLOCK_EDGE / 2, high), (edge + UI + CLOCK_EDGE / 2, low)]
+            edge += PERIOD
+        lines += [f"vck{side} sck{side} 0 {pwl(points)}", f"rck{side} sck{side} ck{side} 100"]
+    return lines
+
+
+def driver_deck(header, cells, codes, body, analysis):
+    """Three final muxes, ffe_drv at the codes (pre units, post units) and the near-end pads."""
+    pre, post, _ = lane.code_nets(dict(pre=codes[0], post=codes[1], duty=0))
+    lines = [
+        "model bench: three taps, ffe_drv, pads",
+        f'.include "{header}"',
+        f'.include "{cells}"',
+        "vvcc vcc 0 {vcc}",
+        "vvdd vdd 0 {vdd}",
+        "vvss vss 0 0",
+        "iref vcc iref 100u",
+        "xbias iref 0 nb_clk nb nb_mux nb_rt nb_ser vcc vdd vss bias",
+        *body,
+        *(f"x{tap} {tap}_ap {tap}_an {tap}_bp {tap}_bn ckp ckn {tap}_p {tap}_n nb_mux vcc vss mux_pdrv" for tap in TAP_ORDER),
+        "xdrv pre_p pre_n main_p main_n post_p post_n txp txn",
+        "+ " + " ".join(pre + post),
+        "+ nb vcc vdd vss ffe_drv",
+        "xpadp txp vcc vss pad_esd",
+        "xpadn txn vcc vss pad_esd",
+        *analysis,
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def pulse_deck(header, cells, codes):
+    count = TAP_WINDOW * len(active_taps(codes))
+    stop = launch(count)
+    bits = tap_bits(count, active_taps(codes))
+    body = clock_sources(stop)
+    for tap in TAP_ORDER:
+        body += data_sources(tap, bits[tap])
+    analysis = ["rline txp txn 100", ".control", "set num_threads=1", "save v(txp) v(txn)",
+                f"tran {PULSE_STEP} {stop * 1e9:.3f}n", "write pulses.raw", "quit", ".endc"]
+    return driver_deck(header, cells, codes, body, analysis), bits
+
+
+def far_pad_lines():
+    # a far-end pad on each side, held at the line's common mode by an inductor that no AC passes
+    return ["lfp txp fp 1k", "lfn txn fn 1k", "xfpp fp vcc vss pad_esd", "xfpn fn vcc vss pad_esd"]
+
+
+def static_lines():
+    """Every mux steered from balanced inputs (ctl = 0) to a static zero (ctl = 1), with the far-end pads."""
+    body = [f"vck{side} ck{side} 0 {{{CLOCK_MID}}}" for side in "pn"] + ["vctl ctl 0 0"]
+    for tap in TAP_ORDER:
+        for stream in "ab":
+            for side, sign in (("p", "-"), ("n", "+")):
+                node = f"{tap}_{stream}{side}"
+                body += [f"b{node} s{node} 0 v={{vcc}}-0.15{sign}0.15*v(ctl)", f"r{node} s{node} {node} 200"]
+    return body + far_pad_lines()
+
+
+def impedance_deck(header, cells, codes, nodeset):
+    body = [line.replace("vctl ctl 0 0", "vctl ctl 0 1") for line in static_lines()]
+    analysis = ["iac txn txp dc 0 ac 1", "ipad 0 fp dc 0 ac 1", *nodeset, ".control", "set num_threads=1",
+                "ac dec 40 10meg 100g", "write impedance.raw v(txp) v(txn) v(fp)", "quit", ".endc"]
+    return driver_deck(header, cells, codes, body, analysis)
+
+
+def duty_schedule(code):
+    return [(code, FIRST_SEGMENT), (code - DUTY_SPAN, SEGMENT), (code + DUTY_SPAN, SEGMENT)]
+
+
+def clock_deck(header, cells, volts, schedule, optran_step):
+    """The lane's clock path and its loads, the duty code stepping through the schedule's segments."""
+    vdd = volts["vdd"]
+    lines = ["* model bench: clock path against duty code", f'.include "{header}"', f'.include "{cells}"',
+             *(f'.include "{ROOT / path}"' for path in ("spice/clock_tree.sp", "spice/serializer.sp")),
+             *(line for line in lane.bench_lines(volts) if line and line.split()[0] in CLOCK_SOURCES),
+             f"vrst rsts 0 pwl(0 0 {RESET_RELEASE:g} 0 {RESET_RELEASE + DATA_EDGE:g} {vdd})", "rrst rsts rstb 100",
+             "xbias iref pd nb_clk nb_drv nb_mux nb_rt nb_ser vcc vdd vss bias"]
+    for bit in range(6):
+        points, at = [], 0.0
+        for code, length in schedule:
+            level = vdd * ((code & 0x3F) >> bit & 1)
+            if points and points[-1][1] != level:
+                points += [(at, points[-1][1]), (at + DATA_EDGE, level)]
+            elif not points:
+                points.append((0.0, level))
+            at += length
+        text = " ".join(f"{time:.5e} {value:g}" for time, value in points)
+        lines += [f"vdc{bit} dcs{bit} 0 pwl({text})", f"rdc{bit} dcs{bit} dc{bit} 1k"]
+    lines += ["vchop chop 0 0", "vstrobe strobe 0 0", "cdec dec 0 5f",
+              "xclk ckp ckn dc0 dc1 dc2 dc3 dc4 dc5 rstb chop strobe dec",
+              "+ cklp ckln ckmp ckmn ck2ap ck2an ck2bp ck2bn ck1ap ck1an ck1bp ck1bn",
+              "+ ck625 ck312 clk_gear clk_word nb_clk vcc vdd vss clock_tree",
+              "* retime chains and final muxes on their clocks, static data",
+              "vdhi dhi 0 {vcc}", "vdlo dlo 0 {vcc-0.3}",
+              "rep dhi ep 200", "ren dlo en 200", "rop dlo op 200", "ron dhi on 200",
+              "xrt ep en op on cklp ckln ckmp ckmn prep pren mainp mainn postp postn nb_rt nb_mux vcc vcc vss retime_ffe",
+              "* wire of the 2.5 and 1.25 GHz clocks and loads of the cmos clocks",
+              *(f"cw{net} {net} 0 30f" for net in ("ck2ap", "ck2an", "ck2bp", "ck2bn", "ck1ap", "ck1an", "ck1bp", "ck1bn")),
+              "cw625 ck625 0 100f", "cw312 ck312 0 200f", "cwgear clk_gear 0 300f", "cwword clk_word 0 50f",
+              ".options method=trap reltol=2e-3", ".control", "set num_threads=1", f"optran 1 0 0 {optran_step} 60n 10n",
+              "save v(ckmp) v(ckmn)", f"tran 5p {sum(length for _, length in schedule):g} 0 5p",
+              "write clock.raw", "quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+# running
+
+def run(folder, name, text, raw):
+    """One ngspice run on one thread. A run that fails, or writes no results, stops the bench."""
+    deck = folder / f"{name}.sp"
+    deck.write_text(text)
+    (folder / raw).unlink(missing_ok=True)
+    log = folder / f"{name}.log"
+    environment = dict(os.environ, PDK=KIT, SPICE_USERINIT_DIR=str(folder), OMP_NUM_THREADS="1")
+    with open(log, "w") as output:
+        process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, env=environment,
+                                   stdout=output, stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+    text = log.read_text()
+    failed = os.waitstatus_to_exitcode(status) != 0 or any(
+        line.lower().startswith(("error", "fatal")) or "timestep too small" in line.lower()
+        or "simulation(s) aborted" in line.lower() or "op failed" in line.lower() for line in text.splitlines())
+    if failed or not (folder / raw).is_file():
+        raise BenchError(f"ngspice failed on {deck.name}; see {log}")
+    return folder / raw, usage.ru_utime + usage.ru_stime
+
+
+def near_end_pulses(folder, header, cells, codes):
+    text, bits = pulse_deck(header, cells, codes)
+    raw, cpu = run(folder, "pulses", text, "pulses.raw")
+    wave = rawfile.read(raw)
+    time, near = wave["time"], wave["v(txp)"] - wave["v(txn)"]
+    raw.unlink()
+
+    pulses, linearity = {}, {}
+    low = measure.time_average(time, near, launch(PULSE_AT) - PERIOD, launch(PULSE_AT))
+    swing = 0.0
+    for index, tap in enumerate(active_taps(codes)):
+        first = index * TAP_WINDOW
+        pulses[tap] = model.pulse(time, near, launch(first + PULSE_AT), UI, PULSE_SPAN, PERIOD)
+
+        # the run's last clock period against the sum of lone pulses shows how far superposition holds
+        before = measure.time_average(time, near, launch(first + RUN_AT) - PERIOD, launch(first + RUN_AT))
+        reached = measure.time_average(time, near, launch(first + RUN_AT + RUN) - PERIOD,
+                                       launch(first + RUN_AT + RUN)) - before
+        step = model.step(pulses[tap])
+        late = (step.time >= (RUN - 2) * UI) & (step.time < RUN * UI)
+        linearity[tap] = (float(step.volts[late].mean()), reached)
+        swing += reached
+    # all taps' full swing is the sum of their runs, so the level midway is the low level plus half of it
+    offset = low + swing / 2
+    return pulses, linearity, offset, cpu
+
+
+def settled_nodes(raw):
+    return {name[2:-1]: float(values[-1]) for name, values in rawfile.read(raw).items()
+            if name.startswith("v(") and "#" not in name and not name.startswith("v(n.") and name != "v(v-sweep)"}
+
+
+def impedances(folder, header, cells, codes):
+    # a direct operating point of the static driver fails in the HBT self-heating, so a DC sweep carries
+    # it there from balanced inputs and its last point seeds the AC run, as in the driver bench
+    analysis = [".control", "set num_threads=1", "dc vctl 0 1 0.05", "write settle.raw", "quit", ".endc"]
+    settle_text = driver_deck(header, cells, codes, static_lines(), analysis)
+    raw, cpu = run(folder, "settle", settle_text, "settle.raw")
+    voltages = settled_nodes(raw)
+    raw.unlink()
+    if not voltages or not np.isfinite(list(voltages.values())).all():
+        raise BenchError("the settling sweep holds no finite node voltages")
+    pairs = [f"v({node})={value:.6g}" for node, value in voltages.items()]
+    nodeset = [".nodeset " + " ".join(pairs[:6])] + ["+ " + " ".join(pairs[k:k + 6]) for k in range(6, len(pairs), 6)]
+    raw, more = run(folder, "impedance", impedance_deck(header, cells, codes, nodeset), "impedance.raw")
+    sweep = rawfile.read(raw)
+    raw.unlink()
+    frequency = np.real(sweep["frequency"])
+    source = (frequency, sweep["v(txp)"] - sweep["v(txn)"])
+    pad = (frequency, 1 / sweep["v(fp)"])
+    return source, pad, cpu + more
+
+
+def high_time(time, wave, start, stop):
+    """Time above zero a clock period over [start, stop], which spans whole periods."""
+    periods = round((stop - start) / PERIOD)
+    crossings, signs = measure.edges(time, wave)
+    inside = (crossings > start) & (crossings < stop)
+    if inside.sum() < 2 * periods - 1:
+        raise BenchError(f"the final muxes' clock crosses zero {inside.sum()} times "
+                         f"from {start * 1e9:.2f} to {stop * 1e9:.2f} ns")
+    above, last, total = np.interp(start, time, wave) > 0, start, 0.0
+    for crossing, sign in zip(crossings[inside], signs[inside]):
+        if above:
+            total += crossing - last
+        above, last = sign > 0, crossing
+    if above:
+        total += stop - last
+    return total / periods
+
+
+def clock_high_times(folder, header, cells, volts, code):
+    """The final muxes' clock high time at each code of the schedule."""
+    schedule = duty_schedule(code)
+    cpu = 0.0
+    for attempt, optran_step in enumerate(OPTRAN_STEPS):
+        try:
+            raw, spent = run(folder, "clock", clock_deck(header, cells, volts, schedule, optran_step), "clock.raw")
+            cpu += spent
+            break
+        except BenchError:
+            # the lane's optran start is marginal at the slow corner, so a failed start is tried once more
+            log = (folder / "clock.log").read_text()
+            if attempt == len(OPTRAN_STEPS) - 1 or "Transient op failed" not in log:
+                raise
+            print(f"# clock.sp: operating point failed with optran steps of {optran_step}, tried again")
+    wave = rawfile.read(raw)
+    raw.unlink()
+    time, clock = wave["time"], wave["v(ckmp)"] - wave["v(ckmn)"]
+    highs, at = {}, 0.0
+    for segment_code, length in schedule:
+        at += length
+        highs[segment_code] = high_time(time, clock, at - DUTY_WINDOW, at)
+    return highs, cpu
+
+
+def build(folder, header, cells, volts, codes, duty_code):
+    """Every block run at the corner, two at a time, and the model built from them."""
+    with ThreadPoolExecutor(2) as pool:
+        pulses_job = pool.submit(near_end_pulses, folder, header, cells, codes)
+        clock_job = pool.submit(clock_high_times, folder, header, cells, volts, duty_code)
+        impedance_job = pool.submit(impedances, folder, header, cells, codes)
+        pulses, linearity, offset, cpu_pulses = pulses_job.result()
+        highs, cpu_clock = clock_job.result()
+        source, pad, cpu_impedance = impedance_job.result()
+    codes_run = sorted(highs)
+    slope, intercept = np.polyfit(codes_run, [highs[code] for code in codes_run], 1)
+    lane_model = model.Lane(pulses, source, pad, highs[duty_code], offset)
+    cpu = dict(pulses=cpu_pulses, clock=cpu_clock, impedance=cpu_impedance)
+    return lane_model, dict(linearity=linearity, highs=highs, ps_per_code=slope * 1e12, cpu=cpu)
+
+
+def figures(folder, header, cells, corner, plot=None):
+    volts = corner_volts(header)
+    if corner not in lane.DUTY_CODES:
+        raise BenchError(f"no duty code for corner {corner}")
+    codes = (lane.TAPS["pre"], lane.TAPS["post"])
+    duty_code = lane.DUTY_CODES[corner]
+    lane_model, found = build(folder, header, cells, volts, codes, duty_code)
+    clean, noisy, (phases, bathtub) = lane_model.eyes()
+
+    source_frequency, source_impedance = lane_model.source
+    result = dict(
+        model_eye_height_mv=clean.height * 1e3,
+        model_eye_width_ui=clean.width,
+        ber_eye_height_mv=noisy.height * 1e3,
+        ber_eye_width_ui=noisy.width,
+        pre_code=codes[0],
+        post_code=codes[1],
+        duty_code=duty_code,
+        mux_high_ps=lane_model.high_time * 1e12,
+        mux_ps_per_code=found["ps_per_code"],
+        source_ohms_low=float(np.abs(source_impedance[0])),
+        source_ohms_5g=float(np.abs(np.interp(5e9, source_frequency, source_impedance))),
+        offset_mv=lane_model.offset * 1e3,
+    )
+    for tap, (summed, reached) in found["linearity"].items():
+        result[f"{tap}_near_peak_mv"] = float(np.max(np.abs(lane_model.near[tap].volts))) * 1e3
+        if abs(reached) > 1e-3:
+            result[f"{tap}_superposition_pct"] = 100 * (summed - reached) / reached
+    result.update({f"cpu_s_{name}": value for name, value in found["cpu"].items()})
+
+    if plot:
+        centre = np.abs(phases - (noisy.phase if noisy.height > 0 else clean.phase)) < 0.5 + 1e-9
+        title = (f"far-end bathtub, model from the schematic blocks, {corner} corner\n"
+                 f"{model.RANDOM_JITTER * 1e12:g} ps rms jitter, {model.VOLTAGE_NOISE * 1e3:g} mV rms noise assumed")
+        model.bathtub_plot(plot, phases[centre], bathtub[centre], model.BER_TARGET, title)
+    return result
+
+
+def compare(transistor_height_mv, plot=None):
+    """Build the model at the signoff run's corner and compare it with the transistor lane's far-end eye height.
+
+    Returns model_error_pct and the model's figures. The blocks are simulated in the run's own folder.
+    """
+    header, cells, folder = environment()
+    corner = os.environ.get("SIGNOFF_CORNER", "unknown")
+    folder.mkdir(parents=True, exist_ok=True)
+    lane.spiceinit(folder)
+    result = figures(folder, header, cells, corner, plot)
+    if transistor_height_mv is not None:
+        result["model_error_pct"] = model.model_error_pct(result["model_eye_height_mv"], transistor_height_mv)
+    return result.get("model_error_pct"), result
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--plot", help="also write the bathtub PNG here")
+    parser.add_argument("--transistor-height-mv", type=float,
+                        help="the transistor lane's far-end eye height at this corner, for model_error_pct")
+    args = parser.parse_args()
+
+    _, _, folder = environment()
+    _, result = compare(args.transistor_height_mv, args.plot or str(folder / "bathtub.png"))
+
+    for name, value in result.items():
+        print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
+    print(f"# noise assumed: {model.RANDOM_JITTER * 1e12:g} ps rms random jitter, "
+          f"{model.VOLTAGE_NOISE * 1e3:g} mV rms at the far end, error rate {model.BER_TARGET:g}")
+    print(f"# cpu: {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime:.0f} s in ngspice")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, model.ModelError, FileNotFoundError, ValueError) as error:
+        sys.exit(f"model bench: {error}")

@@ -1,0 +1,448 @@
+#!/usr/bin/env python3
+"""Duty bench: the detector's flip codes from the clock path, then the pads' duty error at the code the logic sets."""
+
+import os
+import re
+import resource
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+
+import lane  # noqa: E402
+from lane import BenchError, corner_volts, environment, run_ngspice, spiceinit  # noqa: E402
+from minpex import measure, rawfile  # noqa: E402
+
+UI = lane.UI
+PERIOD = lane.CLOCK_PERIOD
+CODE_BITS = 6
+LOWEST_CODE = -32
+HIGHEST_CODE = 31
+DECISIONS = 6
+
+# probe codes either side of the corner's centring code; V is taken as linear in code between them
+PROBE_SPAN = 6
+
+# probe segments: settling, then a window of whole clock periods at the end of each
+SEGMENT = 0.7e-9
+WINDOW = 2 * PERIOD
+SOURCE_EDGE = 50e-12
+LOGIC_SOURCE = "1k"
+
+# Final run. The odd streams start at one, as the even ones, and change to zero at ODD_CHANGE, so the 1010
+# begins on a running clock as the lane's data do. The change reaches the last mux input five latches later,
+# and the pads are measured over FINAL_WINDOW, a whole number of clock periods, from FINAL_SETTLE.
+ODD_CHANGE = 0.1e-9
+FINAL_SETTLE = 1.0e-9
+FINAL_WINDOW = 12 * PERIOD
+STEP = 5e-12
+
+# comparator alone on the averager's output node, 110 kohm in parallel with the divider's 59.4 kohm, on 225 fF,
+# at the common mode that the probe run finds
+SOURCE_RESISTANCE = "38.6k"
+SOURCE_CAPACITANCE = "225f"
+SEARCH_SPAN = 64e-3
+HALVINGS = 11
+STROBE_AT = 0.5e-9
+# the logic holds the strobe for half a 156.25 MHz cycle, and the decision is read just before it falls
+STROBE_WIDTH = 3.15e-9
+DECIDED_AT = STROBE_AT + 3.1e-9
+
+LEVELS = ["spice/clock_tree.sp", "spice/serializer.sp"]
+CLOCK_SOURCES = {"vvcc", "vvdd", "vvss", "vckp", "vckp3", "vckn", "vckn3", "rckp", "rckn", "iref", "vpd", "rpd"}
+RESET_RELEASE = 0.1e-9
+START_RELEASE = 0.3e-9
+
+# The lane's optran start from stepped supplies is marginal at the slow corner (doc/notes/ck_dcc-ramp.md):
+# it failed at ck_dcc in two of four runs, each time with a step that another run passed with. A run whose
+# operating point fails is therefore tried once more with the second step (doc/notes/duty-bench-start.md).
+OPTRAN_STEPS = ("100p", "150p")
+DETECTOR = {"selp": "xclk.xdcd.selp", "seln": "xclk.xdcd.seln", "ap": "xclk.xdcd.ap", "an": "xclk.xdcd.an",
+            "avp": "xclk.avp", "avn": "xclk.avn"}
+CLOCKS = ["cklp", "ckln", "ckmp", "ckmn"]
+# the clock that xdcd reads in spice/clock_tree.sp, the final muxes' own
+TAP = ("ckmp", "ckmn")
+
+
+# search and midpoint, as the logic's duty loop does them
+
+def wrap_code(value):
+    """A signed value as the logic's six-bit two's complement duty code."""
+    value = int(value) & (2 ** CODE_BITS - 1)
+    return value - 2 ** CODE_BITS if value >= 2 ** (CODE_BITS - 1) else value
+
+
+def flip_code(above):
+    """Lowest code whose decision, taken back through the chopper, is high, by the logic's six halvings.
+
+    above(code) gives that decision. The search starts at code 0 between -32 and +32, so a polarity
+    that is high everywhere stops at -31 and one that is never high at +32.
+    """
+    low, high = LOWEST_CODE, -LOWEST_CODE
+    code = 0
+    for _ in range(DECISIONS):
+        if above(code):
+            high = code
+        else:
+            low = code
+        code = (low + high) >> 1
+    return high
+
+
+def at_range_end(flip):
+    return flip < LOWEST_CODE + 2 or flip > HIGHEST_CODE - 1
+
+
+def midpoint(flip_plain, flip_chopped):
+    """Code the logic sets from the two flip codes: the halved sum, held at +31 when both never flip."""
+    return wrap_code(min((flip_plain + flip_chopped) >> 1, HIGHEST_CODE))
+
+
+def detector_levels(levels, code):
+    """Comparator input at a code, on the straight line through the two probe codes."""
+    (first, v_first), (second, v_second) = sorted(levels.items())
+    return v_first + (code - first) * (v_second - v_first) / (second - first)
+
+
+def calibrate(levels, offset):
+    """Flip codes and midpoint from the comparator input at two codes of each polarity.
+
+    levels maps chop (0, 1) to {code: volts at the comparator input}. The comparator decides high when
+    the input plus its offset is positive, and the chopper inverts the decision of polarity 1.
+    """
+    flips = {}
+    for chop in (0, 1):
+        def above(code, chop=chop):
+            return (detector_levels(levels[chop], code) + offset > 0) != bool(chop)
+        flips[chop] = flip_code(above)
+    code = midpoint(flips[0], flips[1])
+    return flips, code, at_range_end(flips[0]) or at_range_end(flips[1])
+
+
+# duty error at the pads
+
+def duty_error(time, differential, start, stop):
+    """Half the difference between alternate UIs of a 1010 pattern, in UI, from its zero crossings."""
+    return measure.crossing_split(time, differential, UI, start, stop) / UI
+
+
+# waveforms
+
+def high_time(time, wave, start, stop):
+    """Time above zero a period over [start, stop], which spans whole clock periods."""
+    periods = round((stop - start) / PERIOD)
+    crossings, signs = measure.edges(time, wave)
+    inside = (crossings > start) & (crossings < stop)
+    if inside.sum() < 2 * periods - 1:
+        raise BenchError(f"the clock crosses zero {inside.sum()} times from {start * 1e9:.2f} to {stop * 1e9:.2f} ns")
+    above, last, total = np.interp(start, time, wave) > 0, start, 0.0
+    for crossing, sign in zip(crossings[inside], signs[inside]):
+        if above:
+            total += crossing - last
+        above, last = sign > 0, crossing
+    if above:
+        total += stop - last
+    return total / periods
+
+
+def ripple(time, wave, start, stop):
+    """Largest peak-to-peak over any one clock period in [start, stop]."""
+    periods = int(round((stop - start) / PERIOD))
+    return max(measure.peak_to_peak(time, wave, start + k * PERIOD, start + (k + 1) * PERIOD) for k in range(periods))
+
+
+# decks
+
+def lane_lines(volts, names):
+    return [line for line in lane.bench_lines(volts) if line and line.split()[0] in names]
+
+
+def code_points(schedule, vdd):
+    """PWL points of each duty code bit and of the chopper over the probe's segments."""
+    bits = [stepped([vdd * ((code & 0x3F) >> bit & 1) for code, _ in schedule], SEGMENT) for bit in range(CODE_BITS)]
+    chop = stepped([vdd * chop for _, chop in schedule], SEGMENT)
+    return bits, chop
+
+
+def stepped(values, segment):
+    """PWL points holding values[k] from k*segment, with SOURCE_EDGE edges."""
+    points = [(0.0, values[0])]
+    for index in range(1, len(values)):
+        if values[index] != values[index - 1]:
+            change = index * segment
+            points += [(change, values[index - 1]), (change + SOURCE_EDGE, values[index])]
+    return points
+
+
+def pwl(points):
+    return "pwl(" + " ".join(f"{time:.5e} {value:g}" for time, value in points) + ")"
+
+
+def clock_path_lines(header, cells, volts, code_bits, chop, odd_change=0.0):
+    """Bias, the whole clock path and the retime chains with static data, under the given code and chop.
+    The odd streams are at one like the even ones until odd_change, and at zero after it."""
+    vdd = volts["vdd"]
+    lines = [f'.include "{header}"', f'.include "{cells}"', *(f'.include "{ROOT / path}"' for path in LEVELS), ""]
+    lines += ["* supplies, bias reference and the lane bench's 5 GHz clock", *lane_lines(volts, CLOCK_SOURCES),
+              f"vrst rsts 0 pwl(0 0 {RESET_RELEASE:g} 0 {RESET_RELEASE + SOURCE_EDGE:g} {vdd})", "rrst rsts rstb 100",
+              "xbias iref pd nb_clk nb_drv nb_mux nb_rt nb_ser vcc vdd vss bias", ""]
+
+    lines.append("* duty code, chopper and strobe from the logic")
+    for bit, points in enumerate(code_bits):
+        lines += [f"vdc{bit} dcs{bit} 0 {pwl(points)}", f"rdc{bit} dcs{bit} dc{bit} {LOGIC_SOURCE}"]
+    lines += [f"vchop chops 0 {pwl(chop)}", f"rchop chops chop {LOGIC_SOURCE}",
+              "vstrobe strobes 0 0", f"rstrobe strobes strobe {LOGIC_SOURCE}", "cdec dec 0 5f", ""]
+    lines += ["xclk ckp ckn dc0 dc1 dc2 dc3 dc4 dc5 rstb chop strobe dec",
+              "+ cklp ckln ckmp ckmn ck2ap ck2an ck2bp ck2bn ck1ap ck1an ck1bp ck1bn",
+              "+ ck625 ck312 clk_gear clk_word nb_clk vcc vdd vss clock_tree", ""]
+
+    # The operating point has a static clock, which would start the averager 0.13 V from its running level,
+    # and .ic does nothing under optran. The selector's outputs are joined by 10 ohm through the operating
+    # point instead and released by a ramp with no corner before 0.3 ns (doc/notes/duty-bench-start.md).
+    selp, seln = DETECTOR["selp"], DETECTOR["seln"]
+    lines += ["* selector outputs joined through the operating point, released after time zero",
+              f"vstart start 0 pwl(0 1 {START_RELEASE:g} 0)",
+              f"bstart {selp} {seln} i=0.1*v(start)*(v({selp})-v({seln}))", ""]
+
+    lines += ["* retime chains with the even streams at one and the odd at zero, so every final mux sends 1010",
+              "vdhi dhi 0 {vcc}", "vdlo dlo 0 {vcc-0.3}", "rep dhi ep 200", "ren dlo en 200",
+              *odd_lines(volts, odd_change),
+              "xrt ep en op on cklp ckln ckmp ckmn prep pren mainp mainn postp postn nb_rt nb_mux vcc vcc vss retime_ffe",
+              "",
+              "* wire of the 2.5 and 1.25 GHz clocks and loads of the cmos clocks, in place of the stages they drive",
+              *(f"cw{net} {net} 0 30f" for net in ("ck2ap", "ck2an", "ck2bp", "ck2bn", "ck1ap", "ck1an", "ck1bp", "ck1bn")),
+              "cw625 ck625 0 100f", "cw312 ck312 0 200f", "cwgear clk_gear 0 300f", "cwword clk_word 0 50f", ""]
+    return lines
+
+
+def odd_lines(volts, change):
+    if not change:
+        return ["rop dlo op 200", "ron dhi on 200"]
+    high, low = volts["vcc"], volts["vcc"] - 0.3
+    return [f"vodp odps 0 pwl(0 {high:g} {change:g} {high:g} {change + SOURCE_EDGE:g} {low:g})", "rop odps op 200",
+            f"vodn odns 0 pwl(0 {low:g} {change:g} {low:g} {change + SOURCE_EDGE:g} {high:g})", "ron odns on 200"]
+
+
+def driver_lines(code):
+    # The line is its 100 ohm differential impedance. Behind the channel model the near end's mean level was
+    # still moving by 120 mV over the 1.5 ns after the 1010 began, which split the crossings by 8.8 ps
+    # against 1.2 ps later on (typical corner, one mismatch sample).
+    pre, post, _ = lane.code_nets(dict(lane.TAPS, duty=code))
+    return ["* driver at the lane's taps, near-end pads and the line's impedance",
+            f"xdrv prep pren mainp mainn postp postn txp txn {' '.join(pre)} {' '.join(post)} nb_drv vcc vdd vss ffe_drv",
+            "xpadp txp vcc vss pad_esd", "xpadn txn vcc vss pad_esd", "rline txp txn 100", ""]
+
+
+def comparator_deck(path, header, cells, volts, common, raw):
+    """cmp_sa alone on the averager's output impedance; the threshold is halved HALVINGS times from +-SEARCH_SPAN."""
+    lines = [f"* {path.stem}", f'.include "{header}"', f'.include "{cells}"',
+             f"vvdd vdd 0 {volts['vdd']}", "vvss vss 0 0",
+             f"vcm cm 0 {common:.4f}", "vdp srcp cm 0", "vdn cm srcn 0",
+             f"rp srcp inp {SOURCE_RESISTANCE}", f"rn srcn inn {SOURCE_RESISTANCE}",
+             f"cp inp 0 {SOURCE_CAPACITANCE}", f"cn inn 0 {SOURCE_CAPACITANCE}",
+             f"vst strobes 0 pulse(0 {volts['vdd']} {STROBE_AT:g} 50p 50p {STROBE_WIDTH:g} 10n)", "rst strobes strobe 100",
+             "xcmp inp inn strobe dec vdd vss cmp_sa", "cdec dec 0 5f",
+             ".control",
+             f"let low = {-SEARCH_SPAN}", f"let high = {SEARCH_SPAN}", "let step = 0",
+             f"while step < {HALVINGS}",
+             "  let middle = (low + high) / 2", "  let half = middle / 2",
+             "  alter vdp dc = $&half", "  alter vdn dc = $&half",
+             f"  tran 10p {DECIDED_AT:g}",
+             "  let decided = v(dec)[length(time) - 1]",
+             f"  if decided > {volts['vdd'] / 2}", "    let high = middle", "  else", "    let low = middle", "  end",
+             "  echo search $&step input $&middle dec $&decided", "  let step = step + 1", "end",
+             "echo threshold_low = $&low", "echo threshold_high = $&high",
+             f"write {raw.name}", "quit", ".endc", ".end"]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def write_deck(path, body, saves, stop, raw, optran_step, method):
+    lines = [f"* {path.stem}", *body, f".options method={method} reltol=2e-3", ".control",
+             f"optran 1 0 0 {optran_step} 60n 10n"]
+    lines += ["save " + " ".join(saves[index:index + 50]) for index in range(0, len(saves), 50)]
+    lines += [f"tran {STEP:g} {stop:g} 0 {STEP:g}", f"write {raw.name}", "quit", ".endc", ".end"]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def simulate(folder, deck, body, saves, stop, raw):
+    """Write and run a deck with the lane's start, and run it once more if that start fails: with other optran
+    steps if the operating point failed, under Gear's method if the transient stopped. Returns the CPU seconds
+    of both attempts."""
+    started = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    step, method = OPTRAN_STEPS[0], "trap"
+    for attempt in range(2):
+        write_deck(deck, body, saves, stop, raw, step, method)
+        try:
+            run_ngspice(folder, deck, raw)
+            return resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - started
+        except BenchError:
+            log = (folder / (deck.stem + ".log")).read_text()
+            if attempt:
+                raise
+            if "Transient op failed" in log:
+                step = OPTRAN_STEPS[1]
+            elif "Timestep too small" in log:
+                method = "gear"
+            else:
+                raise
+            print(f"# {deck.name}: {'operating point' if method == 'trap' else 'transient'} failed, run again "
+                  f"with optran steps of {step} under the {method} method")
+
+
+def schedule_for(centre):
+    """(code, chop) of the four probe segments. Each code is probed at both polarities back to back, in the order
+    that cancels a steady drift of the detector between the two codes."""
+    first = max(LOWEST_CODE, centre - PROBE_SPAN)
+    second = min(HIGHEST_CODE, centre + PROBE_SPAN)
+    return [(first, 0), (first, 1), (second, 1), (second, 0)]
+
+
+# runs
+
+def comparator_offset(folder, header, cells, volts, common):
+    """Offset of the comparator as added to its input, in volts, or +-inf when its decision never changes."""
+    deck, raw = folder / "duty_comparator.sp", folder / "duty_comparator.raw"
+    comparator_deck(deck, header, cells, volts, common, raw)
+    cpu = run_ngspice(folder, deck, raw)
+    raw.unlink()
+    text = (folder / "duty_comparator.log").read_text()
+    found = {}
+    for name in ("low", "high"):
+        values = [float(value) for value in re.findall(rf"threshold_{name}\s*=\s*(\S+)", text)]
+        if not values:
+            raise BenchError(f"the comparator search printed no threshold_{name}; see duty_comparator.log")
+        found[name] = values[-1]
+    threshold = (found["low"] + found["high"]) / 2
+    edge = SEARCH_SPAN * (1 - 2.0 ** (1 - HALVINGS))
+    if threshold >= edge:
+        return -np.inf, threshold, cpu
+    if threshold <= -edge:
+        return np.inf, threshold, cpu
+    return -threshold, threshold, cpu
+
+
+def probe(folder, header, cells, volts, schedule):
+    """Selector output means and both clocks' high times in each segment, and the averager's ratios."""
+    bits, chop = code_points(schedule, volts["vdd"])
+    body = clock_path_lines(header, cells, volts, bits, chop)
+    saves = [f"v({net})" for net in CLOCKS] + [f"v({node})" for node in DETECTOR.values()]
+    deck, raw = folder / "duty_probe.sp", folder / "duty_probe.raw"
+    cpu = simulate(folder, deck, body, saves, len(schedule) * SEGMENT, raw)
+
+    wave = rawfile.read(raw)
+    time = wave["time"]
+    node = {name: wave[f"v({net})"] for name, net in DETECTOR.items()}
+    ratios = {side: node[f"av{side}"][0] / node[f"sel{side}"][0] for side in "pn"}
+    segments = []
+    for index, (code, chop_state) in enumerate(schedule):
+        stop_at = (index + 1) * SEGMENT
+        start_at = stop_at - WINDOW
+        means = {side: measure.time_average(time, node[f"sel{side}"], start_at, stop_at) for side in "pn"}
+        segments.append(dict(
+            code=code, chop=chop_state,
+            level=ratios["p"] * means["p"] - ratios["n"] * means["n"],
+            common=(ratios["p"] * means["p"] + ratios["n"] * means["n"]) / 2,
+            detector_high=high_time(time, wave[f"v({TAP[0]})"] - wave[f"v({TAP[1]})"], start_at, stop_at),
+            mux_high=high_time(time, wave["v(ckmp)"] - wave["v(ckmn)"], start_at, stop_at)))
+    raw.unlink()
+    return dict(segments=segments, ratios=ratios, cpu=cpu)
+
+
+def final(folder, header, cells, volts, code):
+    """Clock path, final muxes, driver and pads at one duty code with the chopper at rest."""
+    bits = [[(0.0, level)] for level in code_levels(code, volts["vdd"])]
+    body = clock_path_lines(header, cells, volts, bits, [(0.0, 0.0)], ODD_CHANGE) + driver_lines(code)
+    saves = ["v(txp)", "v(txn)", *(f"v({net})" for net in CLOCKS), *(f"v({node})" for node in DETECTOR.values())]
+    deck, raw = folder / "duty_final.sp", folder / "duty_final.raw"
+    stop = FINAL_SETTLE + FINAL_WINDOW
+    cpu = simulate(folder, deck, body, saves, stop, raw)
+
+    wave = rawfile.read(raw)
+    time = wave["time"]
+    start = stop - FINAL_WINDOW
+    detector = wave[f"v({DETECTOR['avp']})"] - wave[f"v({DETECTOR['avn']})"]
+    result = dict(
+        duty_error=duty_error(time, wave["v(txp)"] - wave["v(txn)"], start, stop),
+        ripple=ripple(time, detector, start, stop),
+        mux_high=high_time(time, wave["v(ckmp)"] - wave["v(ckmn)"], start, stop),
+        cpu=cpu)
+    raw.unlink()
+    return result
+
+
+def code_levels(code, vdd):
+    bits = code & (2 ** CODE_BITS - 1)
+    return [vdd * (bits >> bit & 1) for bit in range(CODE_BITS)]
+
+
+def main():
+    header, cells, folder = environment()
+    volts = corner_volts(header)
+    corner = os.environ.get("SIGNOFF_CORNER", "unknown")
+    if corner not in lane.DUTY_CODES:
+        raise BenchError(f"no centring code for corner {corner}")
+    spiceinit(folder)
+
+    schedule = schedule_for(lane.DUTY_CODES[corner])
+    found = probe(folder, header, cells, volts, schedule)
+    segments = found["segments"]
+    common = np.mean([segment["common"] for segment in segments])
+    offset, threshold, cpu_comparator = comparator_offset(folder, header, cells, volts, common)
+    levels = {chop: {} for chop in (0, 1)}
+    for segment in segments:
+        levels[segment["chop"]][segment["code"]] = segment["level"]
+    flips, code, range_end = calibrate(levels, offset)
+
+    (first, second) = sorted(levels[0])
+    by_code = {(segment["code"], segment["chop"]): segment for segment in segments}
+    detector_step = np.mean([by_code[(second, chop)]["detector_high"] - by_code[(first, chop)]["detector_high"]
+                             for chop in (0, 1)])
+    mux_step = np.mean([by_code[(second, chop)]["mux_high"] - by_code[(first, chop)]["mux_high"] for chop in (0, 1)])
+    gain = (abs(levels[0][second] - levels[0][first]) + abs(levels[1][second] - levels[1][first])) / 2 / detector_step
+    predicted = detector_levels(levels[0], code)
+    highs = {name: {probe_code: np.mean([by_code[(probe_code, chop)][name] for chop in (0, 1)])
+                    for probe_code in (first, second)} for name in ("detector_high", "mux_high")}
+
+    result = final(folder, header, cells, volts, code)
+    cpu = cpu_comparator + found["cpu"] + result["cpu"]
+
+    print(f"cmp_offset_mv = {-threshold * 1e3:.3f}")
+    print(f"cmp_flips = {int(np.isfinite(offset))}")
+    print(f"probe_code_low = {first}")
+    print(f"probe_code_high = {second}")
+    for segment in segments:
+        tag = f"code{segment['code']}_chop{segment['chop']}".replace("-", "_m")
+        print(f"detector_{tag}_mv = {segment['level'] * 1e3:.3f}")
+    print(f"detector_cm_v = {common:.4f}")
+    print(f"divider_ratio_p = {found['ratios']['p']:.5f}")
+    print(f"divider_ratio_n = {found['ratios']['n']:.5f}")
+    print(f"detector_ps_per_code = {detector_step * 1e12 / (second - first):.3f}")
+    print(f"mux_ps_per_code = {mux_step * 1e12 / (second - first):.3f}")
+    print(f"detector_gain_mv_ps = {gain * 1e3 / 1e12:.3f}")
+    print(f"flip_code_chop0 = {flips[0]}")
+    print(f"flip_code_chop1 = {flips[1]}")
+    print(f"duty_code = {code}")
+    print(f"range_end = {int(range_end)}")
+    print(f"detector_at_code_mv = {predicted * 1e3:.3f}")
+    print(f"ripple_mv = {result['ripple'] * 1e3:.3f}")
+    for name, values in highs.items():
+        for probe_code, high in values.items():
+            print(f"{name}_code{probe_code}_ps = {high * 1e12:.2f}".replace("code-", "code_m"))
+    print(f"mux_high_expected_ps = {detector_levels(highs['mux_high'], code) * 1e12:.2f}")
+    print(f"mux_high_ps = {result['mux_high'] * 1e12:.2f}")
+    print(f"duty_error_ui = {result['duty_error']:.4f}")
+    print(f"cpu_s_comparator = {cpu_comparator:.1f}")
+    print(f"cpu_s_probe = {found['cpu']:.1f}")
+    print(f"cpu_s_final = {result['cpu']:.1f}")
+    print(f"cpu_s = {cpu:.1f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, FileNotFoundError, ValueError) as error:
+        sys.exit(f"duty bench: {error}")

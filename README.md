@@ -19,11 +19,14 @@ Metal5) sits in series with each load resistor.
 
 ## Results
 
-Every figure below comes from the schematic lane or the schematic driver (no
-block is drawn yet), run by `signoff sim signoff/lane.toml lane` and
-`signoff sim signoff/lane.toml driver` at each corner on the commit that adds
-this table. CI runs the same benches through `signoff run signoff/lane.toml`. A
-row that misses stands in `signoff/pending` with its reason.
+Every figure below comes from the schematic (no block is drawn yet), run by
+`signoff sim signoff/lane.toml BENCH` at each corner, with the bench named in
+the table. The model's figures are estimates from the statistical eye model
+built from that corner's block simulations, with 0.5 ps rms random jitter and
+1 mV rms noise at the far end assumed. The reset test runs the logic's RTL in
+Icarus at no corner. CI runs the same benches through
+`signoff run signoff/lane.toml`. A row that misses stands in `signoff/pending`
+with its reason.
 
 | Row | Bench | Limit | Typical | Slow | Fast |
 | --- | --- | --- | --- | --- | --- |
@@ -39,6 +42,14 @@ row that misses stands in `signoff/pending` with its reason.
 | De-emphasis, FFE off | `driver` | −0.5 to 0.5 dB | 0.23 | 0.33 | 0.12 |
 | Return loss, 10 MHz to 5 GHz | `driver` | ≥ 8 dB | 12.5 | 11.3 | 13.2 |
 | Device stress | `driver` | ≤ 1.0 | 0.94 | 0.90 | 0.95 |
+| Duty error at the pads, worst of 6 mismatch samples | `duty` | ≤ 0.04 UI | 0.020 | 0.030 | 0.021 |
+| Far-end eye height, model | `blocks` | ≥ 50 mV | 190 | 183 | 198 |
+| Far-end eye width, model | `blocks` | ≥ 0.40 UI | 0.875 | 0.875 | 0.88 |
+| Eye height at a 1e-12 estimate, model | `blocks` | ≥ 50 mV (stretch) | 177 | 170 | 185 |
+| Eye width at a 1e-12 estimate, model | `blocks` | ≥ 0.40 UI (stretch) | 0.80 | 0.805 | 0.805 |
+| Model against transistors, far-end eye height | `lane` | ≤ 20% | 1.7 | 2.5 | 1.4 |
+| Logic output bits unknown after reset | `reset` | 0 | 0 | | |
+| Logic output bits examined | `reset` | ≥ 80 | 86 | | |
 
 The lane bench clocks the lane at 5 GHz with 45/55 duty through 50 Ω a side, the
 clock being the first and third harmonics of a 1.2 Vppd differential square wave
@@ -62,6 +73,20 @@ the clock-path sweep of `make clocks` at each corner.
 | slow | 13 | 100.24 ps | 0.84 ps |
 | fast | 14 | 99.91 ps | 1.05 ps |
 
+The duty row is judged by `benches/duty.py` on six mismatch samples a corner. For
+each sample it measures the detector's input at two codes in both chopper
+polarities on the clock path with its real loads, finds the comparator's own
+offset, takes the flip code of each polarity as the logic's search would, and
+runs the clock path, final muxes, driver and pads at the midpoint code on a 1010
+pattern into 100 Ω. The duty error is half the difference between alternate UIs
+at the pads. The closed loop as one transient is `make duty-loop`
+(`doc/duty_loop.rst`).
+
+Each block bench has also run at the four crossed corners (slow and cold, fast
+and hot at low supply, and transistors against passives of the other extreme)
+by `make crossed`, with the results in `doc/crossed_corners.rst`. What failed
+there stands in `signoff/pending`.
+
 The lane's current by block group is in the datasheet (`doc/datasheet.rst`).
 
 ## CPU time
@@ -77,10 +102,14 @@ attempts to bring the cost down are in `doc/notes/lane-cpu.md`.
 | --- | --- | --- | --- |
 | `lane` | typical, slow, fast | 22 to 32 | yes |
 | `driver` | typical, slow, fast | 5 to 6 | yes |
+| `duty` | typical, slow, fast, 6 mismatch samples each | about 2 a sample | yes, and again under its fault |
+| `blocks` (model) | typical, slow, fast | 2.5 to 3 | yes, and again inside each `lane` run |
+| `reset` | none | under 0.1 | yes |
 | `make test` (netlists and pytest) | none | under 1 | yes |
 | `make logic` (lint, synthesis, directed bench, reset test) | none | under 1 | no |
 | `make clocks` (duty sweep, 15 runs, and the reset-release bench) | three, and typical | about 45 | no |
 | `make blocks` (every block bench) | three | about 80 | no |
+| `make crossed` (every block bench at the four crossed corners) | four | about 200 | no |
 
 CI runs the bench and corner pairs side by side, so `signoff run` takes about
 as long as the slowest lane run.
