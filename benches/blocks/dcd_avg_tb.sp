@@ -156,6 +156,10 @@ let fan4 = ran * msn4
 let fop4 = rop * msp4
 let fon4 = ron * msn4
 let msd4 = (msp4 - msn4) * 1e3
+set seldiff1 = $&msd1
+set seldiff2 = $&msd2
+set seldiff3 = $&msd3
+set seldiff4 = $&msd4
 let dload_rise = tap_rise - open_rise
 let dload_fall = tap_fall - open_fall
 let dload_delay = tap_delay - open_delay
@@ -494,10 +498,10 @@ echo "dcd_avg.vbc_forward_chop_edge_v = $&vbc_all_max"
 echo "dcd_avg.stress_ratio = $&stress_max"
 echo "dcd_avg.stress_device = $worstname"
 echo "dcd_avg.npn_stress_ratio = $&npn_max"
-echo "dcd_avg.selector_mean_diff_1_mv = $&msd1"
-echo "dcd_avg.selector_mean_diff_2_mv = $&msd2"
-echo "dcd_avg.selector_mean_diff_3_mv = $&msd3"
-echo "dcd_avg.selector_mean_diff_4_mv = $&msd4"
+echo "dcd_avg.selector_mean_diff_1_mv = $seldiff1"
+echo "dcd_avg.selector_mean_diff_2_mv = $seldiff2"
+echo "dcd_avg.selector_mean_diff_3_mv = $seldiff3"
+echo "dcd_avg.selector_mean_diff_4_mv = $seldiff4"
 echo "ck_buf.open_rise_ps = $edges[1]"
 echo "ck_buf.open_fall_ps = $edges[2]"
 echo "ck_buf.open_delay_ps = $edges[3]"
