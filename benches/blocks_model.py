@@ -285,21 +285,10 @@ def impedances(folder, header, cells, codes):
 
 
 def high_time(time, wave, start, stop):
-    """Time above zero a clock period over [start, stop], which spans whole periods."""
-    periods = round((stop - start) / PERIOD)
-    crossings, signs = measure.edges(time, wave)
-    inside = (crossings > start) & (crossings < stop)
-    if inside.sum() < 2 * periods - 1:
-        raise BenchError(f"the final muxes' clock crosses zero {inside.sum()} times "
-                         f"from {start * 1e9:.2f} to {stop * 1e9:.2f} ns")
-    above, last, total = np.interp(start, time, wave) > 0, start, 0.0
-    for crossing, sign in zip(crossings[inside], signs[inside]):
-        if above:
-            total += crossing - last
-        above, last = sign > 0, crossing
-    if above:
-        total += stop - last
-    return total / periods
+    try:
+        return measure.high_time(time, wave, PERIOD, start, stop)
+    except ValueError as error:
+        raise BenchError(str(error)) from error
 
 
 def clock_high_times(folder, header, cells, volts, code):

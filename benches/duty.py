@@ -133,20 +133,10 @@ def duty_error(time, differential, start, stop):
 # waveforms
 
 def high_time(time, wave, start, stop):
-    """Time above zero a period over [start, stop], which spans whole clock periods."""
-    periods = round((stop - start) / PERIOD)
-    crossings, signs = measure.edges(time, wave)
-    inside = (crossings > start) & (crossings < stop)
-    if inside.sum() < 2 * periods - 1:
-        raise BenchError(f"the clock crosses zero {inside.sum()} times from {start * 1e9:.2f} to {stop * 1e9:.2f} ns")
-    above, last, total = np.interp(start, time, wave) > 0, start, 0.0
-    for crossing, sign in zip(crossings[inside], signs[inside]):
-        if above:
-            total += crossing - last
-        above, last = sign > 0, crossing
-    if above:
-        total += stop - last
-    return total / periods
+    try:
+        return measure.high_time(time, wave, PERIOD, start, stop)
+    except ValueError as error:
+        raise BenchError(str(error)) from error
 
 
 def ripple(time, wave, start, stop):

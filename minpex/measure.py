@@ -197,6 +197,27 @@ def time_average(time, wave, start, stop):
     return float(np.sum((values[1:] + values[:-1]) / 2 * np.diff(grid)) / (stop - start))
 
 
+def high_time(time, wave, period, start, stop):
+    """Time above zero a period over [start, stop], a window of whole periods."""
+    time, wave = _trace(time, wave)
+    if not period > 0 or not stop > start or start < time[0] or stop > time[-1]:
+        raise ValueError(f"high time needs a positive period and a window [{start:.6g}, {stop:.6g}] s "
+                         f"inside the waveform")
+    periods = round((stop - start) / period)
+    crossings, signs = edges(time, wave)
+    inside = (crossings > start) & (crossings < stop)
+    if periods < 1 or inside.sum() < 2 * periods - 1:
+        raise ValueError(f"the clock crosses zero {inside.sum()} times from {start * 1e9:.2f} to {stop * 1e9:.2f} ns")
+    above, last, total = np.interp(start, time, wave) > 0, start, 0.0
+    for crossing, sign in zip(crossings[inside], signs[inside]):
+        if above:
+            total += crossing - last
+        above, last = sign > 0, crossing
+    if above:
+        total += stop - last
+    return total / periods
+
+
 def stress(time, voltages, devices, top=5):
     """Largest device voltage over its rating, over all devices, terminal pairs and times.
 

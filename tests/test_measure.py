@@ -3,7 +3,7 @@ import subprocess
 import numpy as np
 import pytest
 
-from minpex import rawfile
+from minpex import measure, rawfile
 from minpex.measure import (align, crossing_split, deemphasis_db, edges, energy_per_bit, eye, long_runs, peak_to_peak,
                             return_loss_db, sample, stress, time_average)
 from minpex.netlist import Device
@@ -598,3 +598,25 @@ def test_time_average_rejects_a_window_outside_or_empty():
         time_average(time, time, 5e-9, 5e-9)
     with pytest.raises(ValueError):
         time_average(time, time[:-1], 0.0, 5e-9)
+
+
+def test_high_time_known_duty():
+    period = 200e-12
+    time = np.linspace(0, 10 * period, 20001)
+    phase = (time % period) / period
+    for duty in (0.45, 0.55):
+        wave = np.where(phase < duty, 1.0, -1.0)
+        assert measure.high_time(time, wave, period, 2 * period, 8 * period) == pytest.approx(duty * period, abs=0.2e-12)
+    inverted = np.where(phase < 0.45, -1.0, 1.0)
+    assert measure.high_time(time, inverted, period, 2 * period, 8 * period) == pytest.approx(0.55 * period, abs=0.2e-12)
+
+
+def test_high_time_bad_input():
+    period = 200e-12
+    time = np.linspace(0, 10 * period, 2001)
+    with pytest.raises(ValueError):
+        measure.high_time(time, np.ones_like(time), period, 2 * period, 8 * period)
+    with pytest.raises(ValueError):
+        measure.high_time(time, np.sin(2 * np.pi * time / period), period, 2 * period, 20 * period)
+    with pytest.raises(ValueError):
+        measure.high_time(time[:5], np.ones(4), period, 0, period)
