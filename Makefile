@@ -6,7 +6,7 @@ NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(CELLS)))
 CORNER ?= typical
 JOBS ?= 2
 
-.PHONY: all netlists deps lane driver clocks blocks crossed spiral channel logic test clean
+.PHONY: all netlists deps lane driver clocks blocks crossed duty-loop spiral channel logic test clean
 
 all: netlists
 
@@ -32,10 +32,15 @@ clocks: netlists
 	$(PYTHON) tools/clocks.py
 	$(PYTHON) tools/blockrun.py benches/blocks/clock_tree_tb.sp --corner $(CORNER)
 
-BLOCK_BENCHES := $(basename $(notdir $(wildcard benches/blocks/*_tb.sp)))
+# every block bench but the closed duty loop, which has its own target
+BLOCK_BENCHES := $(filter-out duty_loop_tb,$(basename $(notdir $(wildcard benches/blocks/*_tb.sp))))
 blocks: netlists
 	@for bench in $(BLOCK_BENCHES); do for corner in typical slow fast; do \
 	  echo "== $$bench $$corner"; $(PYTHON) tools/blockrun.py benches/blocks/$$bench.sp --corner $$corner || exit 1; done; done
+
+# the duty loop closed around the transistor clock path as one transient, about 160 CPU minutes
+duty-loop: netlists
+	$(PYTHON) tools/blockrun.py benches/blocks/duty_loop_tb.sp --corner typical --tag loop
 
 # block benches at the four crossed corners, and doc/crossed_corners.rst
 crossed: netlists

@@ -110,6 +110,7 @@ attempts to bring the cost down are in `doc/notes/lane-cpu.md`.
 | `make clocks` (duty sweep, 15 runs, and the reset-release bench) | three, and typical | about 45 | no |
 | `make blocks` (every block bench) | three | about 80 | no |
 | `make crossed` (every block bench at the four crossed corners) | four | about 200 | no |
+| `make duty-loop` (the closed duty loop, one transient of 2.1 µs) | typical | about 160 | no |
 
 CI runs the bench and corner pairs side by side, so `signoff run` takes about
 as long as the slowest lane run.
