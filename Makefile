@@ -6,7 +6,7 @@ NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(CELLS)))
 CORNER ?= typical
 JOBS ?= 2
 
-.PHONY: all netlists deps lane driver clocks blocks crossed duty-loop spiral channel logic test clean
+.PHONY: all netlists deps lane driver clocks blocks crossed duty-loop spiral channel logic flow test clean
 
 all: netlists
 
@@ -65,6 +65,10 @@ logic:
 	  tests/logic/receiver_standin.sv tests/logic/lane_ctrl_tb.sv
 	vvp -n build/logic/lane_ctrl_tb.vvp
 	$(PYTHON) tools/reset_test.py
+
+# the logic through the kit's ORFS flow into build/flow, one OpenROAD thread, about 23 minutes
+flow:
+	flow/run.sh
 
 test: deps netlists
 	$(PYTHON) -m pytest -q tests
