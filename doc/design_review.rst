@@ -215,7 +215,7 @@ the run that covers it.
        bench clock given as the first and third harmonics of a square wave,
        which sets no breakpoints. Step, method and tolerances were tried and
        are recorded in ``doc/notes/lane-cpu.md``.
-     - lane bench ``cpu_s_per_bit``, 3.7 to 5.0 against 2.5 and pending; the
+     - lane bench ``cpu_s_per_bit``, 3.7 to 4.8 in CI against 2.5 and pending; the
        README's table of CPU minutes
    * - L5
      - Device stress was 1.03 at the fast corner, from the predriver's Vce of
@@ -252,7 +252,10 @@ the run that covers it.
      - serious
      - Lane run without source flip-flops, and the table of CPU minutes by bench
        in the README.
-     - that table, and CI's own time (37 minutes, above the 30 aimed at)
+     - that table, and CI's own time: 39 minutes in a clean clone with the
+       duty row, its fault, the model and the reset test (32 minutes of it in
+       the specification rows, set by the slowest lane run), above the 30
+       aimed at
    * - C2
      - Restoring bias restores more than the driver's current, and the energy
        may pass 22 pJ/bit.

@@ -91,16 +91,16 @@ The lane's current by block group is in the datasheet (`doc/datasheet.rst`).
 
 ## CPU time
 
-Each bench runs one corner on one core. A lane run costs 3.7 (slow) to 5.5 (fast) CPU
-seconds a UI against a target of 2.5, measured while six to eight other simulations shared
-the machine, and stands in `signoff/pending` for that. About 2 CPU minutes of each run go
+Each bench runs one corner on one core. A lane run costs 4.0 (typical), 3.7 (slow) and
+4.8 (fast) CPU seconds a UI in CI, where every core is busy, against a target of 2.5, and
+stands in `signoff/pending` for that. About 2 CPU minutes of each run go
 to the operating point (a 60 ns `optran` transient), and the rest to 350 UI at about
 0.12 CPU seconds a time point. The step sits at its 5 ps limit almost everywhere. The
 attempts to bring the cost down are in `doc/notes/lane-cpu.md`.
 
 | Bench | Corners | CPU minutes a corner | In CI |
 | --- | --- | --- | --- |
-| `lane` | typical, slow, fast | 22 to 32 | yes |
+| `lane` (with its model comparison) | typical, slow, fast | 25 to 31 | yes |
 | `driver` | typical, slow, fast | 5 to 6 | yes |
 | `duty` | typical, slow, fast, 6 mismatch samples each | about 2 a sample | yes, and again under its fault |
 | `blocks` (model) | typical, slow, fast | 2.5 to 3 | yes, and again inside each `lane` run |
@@ -113,7 +113,9 @@ attempts to bring the cost down are in `doc/notes/lane-cpu.md`.
 | `make duty-loop` (the closed duty loop, one transient of 2.1 µs) | typical | about 160 | no |
 
 CI runs the bench and corner pairs side by side, so `signoff run` takes about
-as long as the slowest lane run.
+as long as the slowest lane run. A whole `.ci/run` in a clean clone took 39 minutes
+on this machine (8 cores, 187 CPU minutes), above the 30 it aims at: 32 minutes for
+the specification rows and 7 for the duty fault's 18 reruns.
 
 ## Set-up
 
