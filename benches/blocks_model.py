@@ -15,6 +15,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
+import driver  # noqa: E402
 import lane  # noqa: E402
 from lane import BenchError, corner_volts, environment  # noqa: E402
 from minpex import measure, model, rawfile  # noqa: E402
@@ -259,8 +260,10 @@ def near_end_pulses(folder, header, cells, codes):
 
 
 def settled_nodes(raw):
-    return {name[2:-1]: float(values[-1]) for name, values in rawfile.read(raw).items()
-            if name.startswith("v(") and "#" not in name and not name.startswith("v(n.") and name != "v(v-sweep)"}
+    try:
+        return driver.settled_nodes(raw)
+    except driver.BenchError as error:
+        raise BenchError(str(error)) from error
 
 
 def impedances(folder, header, cells, codes):
@@ -269,12 +272,8 @@ def impedances(folder, header, cells, codes):
     analysis = [".control", "set num_threads=1", "dc vctl 0 1 0.05", "write settle.raw", "quit", ".endc"]
     settle_text = driver_deck(header, cells, codes, static_lines(), analysis)
     raw, cpu = run(folder, "settle", settle_text, "settle.raw")
-    voltages = settled_nodes(raw)
+    nodeset = driver.nodeset_lines(settled_nodes(raw))
     raw.unlink()
-    if not voltages or not np.isfinite(list(voltages.values())).all():
-        raise BenchError("the settling sweep holds no finite node voltages")
-    pairs = [f"v({node})={value:.6g}" for node, value in voltages.items()]
-    nodeset = [".nodeset " + " ".join(pairs[:6])] + ["+ " + " ".join(pairs[k:k + 6]) for k in range(6, len(pairs), 6)]
     raw, more = run(folder, "impedance", impedance_deck(header, cells, codes, nodeset), "impedance.raw")
     sweep = rawfile.read(raw)
     raw.unlink()
