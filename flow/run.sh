@@ -20,6 +20,6 @@ mkdir -p "$work"
   make -C "$FLOW_HOME" DESIGN_CONFIG="$project/flow/config.mk" WORK_HOME="$work" NUM_CORES=1 \
   synth floorplan place cts route finish >"$work/make.log" 2>&1 \
   || { tail -n 40 "$work/make.log" >&2; echo "flow/run.sh: the flow failed, see $work/make.log" >&2; exit 1; }
-cat "$work/time.txt"
+cat "$work/time.txt" >&2
 
 python3 "$project/tools/flow_report.py" "$work"

@@ -22,6 +22,8 @@ module lane_ctrl #(
 
     output logic [2:0]  ffe_pre,
     output logic [3:0]  ffe_post,
+    output logic [6:0]  ffe_pre_units,
+    output logic [14:0] ffe_post_units,
     output logic [5:0]  duty_code,
     output logic        dcc_strobe,
     output logic        dcc_chop,
@@ -260,6 +262,16 @@ module lane_ctrl #(
             rx_phase <= scan_busy ? scan_phase : 2'd0;
         end
     end
+
+    // thermometer units for the driver, registered on the same edge as the binary codes
+    lane_tap_units tap_units (
+        .clk(clk_word),
+        .rst_n(rst_word_n),
+        .pre(tap_pre),
+        .post((post_selected > post_room) ? post_room : post_selected),
+        .pre_units(ffe_pre_units),
+        .post_units(ffe_post_units)
+    );
 
     // PRBS7 while training, tx_word once trained if the mode asks for it
     logic [63:0] prbs_word;

@@ -19,7 +19,7 @@ module lane_prbs_check #(
     localparam int GOOD_BITS = $clog2(LOCK_WORDS + 1);
 
     logic [GOOD_BITS-1:0] good_words;
-    logic [6:0]  mismatches;
+    logic [63:0] difference;
 
     lane_prbs_step step (
         .state(state),
@@ -36,8 +36,6 @@ module lane_prbs_check #(
         return total;
     endfunction
 
-    assign mismatches = popcount(received ^ expected);
-
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             received <= '0;
@@ -49,26 +47,23 @@ module lane_prbs_check #(
     // before lock the reference is reseeded from every received word, and a
     // word counts as good only if the word before it predicts it exactly. A
     // zero seed is never counted, so an idle line of zeros can't lock. After
-    // lock the reference runs free and each wrong bit counts once.
+    // lock the reference runs free.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             state <= '0;
             seeded <= 1'b0;
             good_words <= '0;
             locked <= 1'b0;
-            word_errors <= '0;
         end else if (!run) begin
             state <= '0;
             seeded <= 1'b0;
             good_words <= '0;
             locked <= 1'b0;
-            word_errors <= '0;
         end else if (!locked) begin
             state <= {received[57], received[58], received[59], received[60],
                       received[61], received[62], received[63]};
             seeded <= 1'b1;
-            word_errors <= '0;
-            if (seeded && state != '0 && mismatches == '0) begin
+            if (seeded && state != '0 && received == expected) begin
                 if (good_words == GOOD_BITS'(LOCK_WORDS - 1)) begin
                     locked <= 1'b1;
                 end
@@ -78,7 +73,22 @@ module lane_prbs_check #(
             end
         end else begin
             state <= expected_next;
-            word_errors <= mismatches;
+        end
+    end
+
+    // wrong bits of each word after lock. The mismatch is registered ahead of
+    // its popcount to keep the count out of the reference's cycle, so
+    // word_errors follows the word by two cycles.
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            difference <= '0;
+            word_errors <= '0;
+        end else if (!run) begin
+            difference <= '0;
+            word_errors <= '0;
+        end else begin
+            difference <= locked ? received ^ expected : '0;
+            word_errors <= popcount(difference);
         end
     end
 

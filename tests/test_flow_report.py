@@ -95,6 +95,12 @@ def test_garbled_line_raises():
         flow_report.corner_slack(CASES / "flow_garbled/6_corners.rpt")
 
 
+@pytest.mark.parametrize("case", ["flow_derate_late_larger", "flow_derate_early_larger"])
+def test_derate_is_the_smaller_side(tmp_path, case):
+    found = flow_report.figures(work_folder(tmp_path, case))
+    assert found["derate_pct"] == pytest.approx(5.0)
+
+
 def test_generated_clock_resolved(tmp_path):
     sdc = tmp_path / "fast.sdc"
     sdc.write_text(

@@ -34,3 +34,26 @@ def test_missing_or_repeated_figure_fails():
         reset_test.figures("unknown_bits = x\noutput_bits = 86\n")
     assert reset_test.figures("samples = 3\nunknown_bits = 2\noutput_bits = 86\n") == {"unknown_bits": 2,
                                                                                        "output_bits": 86}
+
+
+TOP_TEXT = "module m (\n    output logic [3:0] a,\n    input  logic b,\n    output logic c\n);"
+
+
+def test_sampled_vector_names_every_output():
+    reset_test.check_sampled(TOP_TEXT, "    assign outputs = {a, c};\n")
+    reset_test.check_sampled(TOP_TEXT, "    assign outputs = {c,\n                      a};\n")
+
+
+@pytest.mark.parametrize("bench, message", [
+    ("    assign outputs = {a};\n", "not sampled: c"),
+    ("    assign outputs = {a, c, a};\n", "sampled twice: a"),
+    ("    assign outputs = {a, b, c};\n", "not an output of the top module: b"),
+    ("    logic [4:0] outputs;\n", "found 0"),
+])
+def test_sampled_vector_gaps_fail(bench, message):
+    with pytest.raises(reset_test.ResetTestError, match=message):
+        reset_test.check_sampled(TOP_TEXT, bench)
+
+
+def test_project_bench_samples_every_output():
+    reset_test.check_sampled((ROOT / "rtl/lane_ctrl.sv").read_text(), (ROOT / "tests/logic/reset_tb.sv").read_text())

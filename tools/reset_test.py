@@ -13,6 +13,7 @@ BENCH = ROOT / "tests/logic/reset_tb.sv"
 TOP = ROOT / "rtl/lane_ctrl.sv"
 PORT = re.compile(r"^\s*output\s+logic\s*(?:\[(\d+):(\d+)\])?\s*(\w+)\s*,?\s*$", re.MULTILINE)
 FIGURE = re.compile(r"^(unknown_bits|output_bits) = (\d+)$", re.MULTILINE)
+SAMPLED = re.compile(r"^\s*assign\s+outputs\s*=\s*\{([^}]*)\}\s*;", re.MULTILINE)
 
 
 class ResetTestError(Exception):
@@ -25,6 +26,29 @@ def output_width(text):
     if not ports:
         raise ResetTestError("no output ports found in the top module")
     return sum(abs(int(high) - int(low)) + 1 if high else 1 for high, low, _ in ports)
+
+
+def check_sampled(top_text, bench_text):
+    """The bench's sampled vector must name every output port of the top module once, and nothing else."""
+    ports = [name for _, _, name in PORT.findall(top_text)]
+    if not ports:
+        raise ResetTestError("no output ports found in the top module")
+    found = SAMPLED.findall(bench_text)
+    if len(found) != 1:
+        raise ResetTestError(f"the bench needs exactly one 'assign outputs = {{...}};', found {len(found)}")
+    sampled = [name.strip() for name in found[0].split(",")]
+    missing = [name for name in ports if name not in sampled]
+    repeated = sorted({name for name in sampled if sampled.count(name) > 1})
+    foreign = [name for name in sampled if name not in ports]
+    problems = []
+    if missing:
+        problems.append(f"not sampled: {', '.join(missing)}")
+    if repeated:
+        problems.append(f"sampled twice: {', '.join(repeated)}")
+    if foreign:
+        problems.append(f"not an output of the top module: {', '.join(foreign)}")
+    if problems:
+        raise ResetTestError("the bench's outputs vector is wrong, " + "; ".join(problems))
 
 
 def figures(log):
@@ -49,6 +73,7 @@ def run(work):
     sources = sorted((ROOT / "rtl").glob("*.sv"))
     if TOP not in sources:
         raise ResetTestError(f"{TOP} is missing")
+    check_sampled(TOP.read_text(), BENCH.read_text())
     compiled = subprocess.run(["iverilog", "-g2012", "-o", str(image), "-s", "reset_tb", *map(str, sources), str(BENCH)],
                               capture_output=True, text=True)
     if compiled.returncode != 0:

@@ -34,6 +34,8 @@ module lane_ctrl_tb;
     logic [63:0] rx_word;
     logic [2:0]  ffe_pre;
     logic [3:0]  ffe_post;
+    logic [6:0]  ffe_pre_units;
+    logic [14:0] ffe_post_units;
     logic [5:0]  duty_code;
     logic        dcc_strobe;
     logic        dcc_chop;
@@ -69,6 +71,8 @@ module lane_ctrl_tb;
         .rx_word(rx_word),
         .ffe_pre(ffe_pre),
         .ffe_post(ffe_post),
+        .ffe_pre_units(ffe_pre_units),
+        .ffe_post_units(ffe_post_units),
         .duty_code(duty_code),
         .dcc_strobe(dcc_strobe),
         .dcc_chop(dcc_chop),
@@ -118,6 +122,10 @@ module lane_ctrl_tb;
 
     function automatic integer signed7(input logic [6:0] code);
         return code[6] ? integer'(code) - 128 : integer'(code);
+    endfunction
+
+    function automatic logic [14:0] units(input logic [3:0] code);
+        return 15'((16'd1 << code) - 16'd1);
     endfunction
 
     function automatic integer distance(input integer a, input real b);
@@ -229,6 +237,34 @@ module lane_ctrl_tb;
         check(value[2:0] == 3'd3 && value[11:8] == 4'd10 && !status[4], "pre 3 post 10 kept, clamp flag cleared");
         wait_words(2);
         check(ffe_pre == 3'd3 && ffe_post == 4'd10, "taps at the outputs");
+    endtask
+
+    // thermometer outputs against the binary ones at a few codes, on every
+    // word from the write on, so a one-word lag between them fails as well
+    task automatic check_units(input logic [2:0] pre, input logic [3:0] post);
+        logic [31:0] value;
+        reg_write(TAPS, {20'd0, post, 5'd0, pre});
+        repeat (3) begin
+            @(negedge clk_word);
+            check({8'd0, ffe_pre_units} == units({1'b0, ffe_pre}) && ffe_post_units == units(ffe_post),
+                  $sformatf("units pre %b post %b for pre %0d post %0d", ffe_pre_units, ffe_post_units,
+                            ffe_pre, ffe_post));
+        end
+        check(ffe_pre == pre && ffe_post == post, $sformatf("pre %0d post %0d at the outputs", pre, post));
+        reg_read(TAPS, value);
+        check(value[2:0] == pre && value[11:8] == post, $sformatf("pre %0d post %0d stored", pre, post));
+    endtask
+
+    task automatic case_tap_units;
+        cases_run = cases_run + 1;
+        check_units(3'd0, 4'd0);
+        check_units(3'd7, 4'd7);
+        check_units(3'd1, 4'd13);
+        check_units(3'd5, 4'd2);
+        check_units(3'd0, 4'd14);
+        check(ffe_pre_units == 7'h00 && ffe_post_units == 15'h3fff, "pre 0 post 14 as units");
+        check_units(3'd3, 4'd10);
+        check(ffe_pre_units == 7'h07 && ffe_post_units == 15'h03ff, "pre 3 post 10 as units");
     endtask
 
     task automatic case_unknown_address;
@@ -467,6 +503,7 @@ module lane_ctrl_tb;
 
         case_prbs_order();
         case_clamp();
+        case_tap_units();
         case_unknown_address();
         case_training(5.3, 8.6);
         case_training(5.3, -8.6);
