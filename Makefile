@@ -6,9 +6,9 @@ NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(CELLS)))
 CORNER ?= typical
 JOBS ?= 2
 
-.PHONY: all netlists deps lane driver clocks blocks crossed duty-loop spiral channel logic flow test clean
+.PHONY: all netlists deps lane lane-idle driver clocks blocks crossed duty-loop spiral channel logic flow layout test clean
 
-all: netlists
+all: netlists layout
 
 netlists: $(NETLISTS)
 
@@ -24,6 +24,14 @@ deps:
 
 lane: deps netlists
 	signoff sim signoff/lane.toml lane --corner $(CORNER)
+
+# the lane through idle and both pd edges at the three corners side by side, about 35 CPU minutes each
+lane-idle: deps netlists layout
+	@for corner in typical slow fast; do \
+	  LANE_IDLE=1 signoff sim signoff/lane.toml lane --corner $$corner --out build/lane-idle-$$corner \
+	    >build/lane-idle-$$corner.log 2>&1 & done; wait
+	@for corner in typical slow fast; do echo "== $$corner"; grep -E "^lane |row device_stress" build/lane-idle-$$corner.log \
+	  || { tail -5 build/lane-idle-$$corner.log; exit 1; }; done
 
 driver: deps netlists
 	signoff sim signoff/lane.toml driver --corner $(CORNER)
@@ -49,6 +57,37 @@ crossed: netlists
 spiral:
 	$(PYTHON) -m minpex.spiral
 
+# mux_pdrv and its spirals drawn in Magic, and the block's own netlist: signoff extracts the wiring with
+# every spiral cut to its ends, and layout/extracted.py puts the spirals back where their ends landed
+MAGIC := magic -dnull -noconsole -rcfile $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc
+layout: netlists
+	@mkdir -p build/layout/device build/layout/cut
+	$(PYTHON) -m minpex.spiral --layout build/layout/spiral_segments.tcl --device build/layout/spiral_device.spice
+	klayout -b -r layout/pcells.py >build/layout/pcells.log 2>&1 || { cat build/layout/pcells.log; exit 1; }
+	@for view in device cut; do \
+	  rm -f build/layout/$$view/spiral.gds build/layout/$$view/mux_pdrv.gds; \
+	  cut=$$( [ $$view = cut ] && echo 1 ); \
+	  LAYOUT_DIR=build/layout/$$view LAYOUT_CUT=$$cut $(MAGIC) layout/spiral.tcl </dev/null >build/layout/$$view/spiral.log 2>&1; \
+	  LAYOUT_DIR=build/layout/$$view $(MAGIC) layout/mux_pdrv.tcl </dev/null >build/layout/$$view/mux_pdrv.log 2>&1; \
+	  for cell in spiral mux_pdrv; do \
+	    grep -q "^wrote build/layout/$$view/$$cell.gds" build/layout/$$view/$$cell.log && test -s build/layout/$$view/$$cell.gds || \
+	      { grep -i "error" build/layout/$$view/$$cell.log; echo "layout: Magic wrote no $$view/$$cell.gds, see build/layout/$$view/$$cell.log"; exit 1; }; \
+	  done; \
+	done
+	rm -f build/layout/cut/mux_pdrv.spice
+	signoff extract signoff/mux_pdrv.toml -D view=cut -D block_netlist= -D spiral_netlist= mux_pdrv --to build/layout/cut
+	$(PYTHON) layout/extracted.py --gds build/layout/cut/mux_pdrv.gds --wiring build/layout/cut/mux_pdrv.spice \
+	  --device build/layout/spiral_device.spice --schematic build/xschem/mux_pdrv.spice --output build/layout/mux_pdrv.spice
+
+# the drawn spiral's metal extracted with each layer as its own net, against the figures in minpex/spiral.py
+.PHONY: spiral-layers
+spiral-layers:
+	@mkdir -p build/layout/layers
+	$(PYTHON) -m minpex.spiral --layout build/layout/spiral_segments.tcl
+	rm -f build/layout/layers/*.spice
+	$(MAGIC) layout/spiral_layers.tcl </dev/null >build/layout/layers/magic.log 2>&1 || { cat build/layout/layers/magic.log; exit 1; }
+	$(PYTHON) -m minpex.spiral --layers build/layout/layers
+
 channel:
 	$(PYTHON) -m minpex.channel
 	$(PYTHON) -m minpex.channel --plot doc/channel_loss.png
@@ -66,11 +105,11 @@ logic:
 	vvp -n build/logic/lane_ctrl_tb.vvp
 	$(PYTHON) tools/reset_test.py
 
-# the logic through the kit's ORFS flow into build/flow, one OpenROAD thread, about 23 minutes
+# the logic through the kit's ORFS flow into build/flow, one OpenROAD thread, about 17 minutes
 flow:
 	flow/run.sh
 
-test: deps netlists
+test: deps netlists layout
 	$(PYTHON) -m pytest -q tests
 
 clean:

@@ -1,7 +1,9 @@
 #!/usr/bin/env python3
-"""Model bench: the driver's tap pulses, its output impedance and the clock path at one corner, then the model's eyes."""
+"""Model bench: the driver's tap pulses, its output impedance and the duty path at one corner, the logic trained
+around the model built from them, and the model's eyes at the codes it found."""
 
 import argparse
+import dataclasses
 import os
 import resource
 import subprocess
@@ -16,9 +18,10 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 import driver  # noqa: E402
+import duty  # noqa: E402
 import lane  # noqa: E402
 from lane import BenchError, corner_volts, environment  # noqa: E402
-from minpex import measure, model, rawfile  # noqa: E402
+from minpex import link, measure, model, rawfile, training  # noqa: E402
 
 UI = model.UI
 PERIOD = 2 * UI
@@ -40,15 +43,8 @@ RUN = 10
 PULSE_SPAN = 10
 PULSE_STEP = "1p"
 
-# clock path: the corner's code, then the code DUTY_SPAN either side; each segment's last DUTY_WINDOW
-# (four clock periods, one cycle of the 1.25 GHz dividers) is measured
-DUTY_SPAN = 4
-FIRST_SEGMENT = 1.6e-9
-SEGMENT = 1.2e-9
-DUTY_WINDOW = 4 * PERIOD
-RESET_RELEASE = 0.1e-9
-CLOCK_SOURCES = {"vvcc", "vvdd", "vvss", "vckp", "vckp3", "vckn", "vckn3", "rckp", "rckn", "iref", "vpd", "rpd"}
-OPTRAN_STEPS = ("100p", "150p")
+# every tap carries units in the pulse run, and the model scales each pulse by its units
+PULSE_CODES = (2, 10)
 
 
 # decks
@@ -124,6 +120,8 @@ def driver_deck(header, cells, codes, body, analysis):
         "xbias iref 0 nb_clk nb nb_mux nb_rt nb_ser vcc vdd vss bias",
         *body,
         *(f"x{tap} {tap}_ap {tap}_an {tap}_bp {tap}_bn ckp ckn {tap}_p {tap}_n nb_mux vcc vss mux_pdrv" for tap in TAP_ORDER),
+        "* wires of about 50 um from each predriver to the driver, as in the lane",
+        *(f"cw{tap}{side} {tap}_{side} vss 5f" for tap in TAP_ORDER for side in "pn"),
         "xdrv pre_p pre_n main_p main_n post_p post_n txp txn",
         "+ " + " ".join(pre + post),
         "+ nb vcc vdd vss ffe_drv",
@@ -168,46 +166,6 @@ def impedance_deck(header, cells, codes, nodeset):
     analysis = ["iac txn txp dc 0 ac 1", "ipad 0 fp dc 0 ac 1", *nodeset, ".control", "set num_threads=1",
                 "ac dec 40 10meg 100g", "write impedance.raw v(txp) v(txn) v(fp)", "quit", ".endc"]
     return driver_deck(header, cells, codes, body, analysis)
-
-
-def duty_schedule(code):
-    return [(code, FIRST_SEGMENT), (code - DUTY_SPAN, SEGMENT), (code + DUTY_SPAN, SEGMENT)]
-
-
-def clock_deck(header, cells, volts, schedule, optran_step):
-    """The lane's clock path and its loads, the duty code stepping through the schedule's segments."""
-    vdd = volts["vdd"]
-    lines = ["* model bench: clock path against duty code", f'.include "{header}"', f'.include "{cells}"',
-             *(f'.include "{ROOT / path}"' for path in ("spice/clock_tree.sp", "spice/serializer.sp")),
-             *(line for line in lane.bench_lines(volts) if line and line.split()[0] in CLOCK_SOURCES),
-             f"vrst rsts 0 pwl(0 0 {RESET_RELEASE:g} 0 {RESET_RELEASE + DATA_EDGE:g} {vdd})", "rrst rsts rstb 100",
-             "xbias iref pd nb_clk nb_drv nb_mux nb_rt nb_ser vcc vdd vss bias"]
-    for bit in range(6):
-        points, at = [], 0.0
-        for code, length in schedule:
-            level = vdd * ((code & 0x3F) >> bit & 1)
-            if points and points[-1][1] != level:
-                points += [(at, points[-1][1]), (at + DATA_EDGE, level)]
-            elif not points:
-                points.append((0.0, level))
-            at += length
-        text = " ".join(f"{time:.5e} {value:g}" for time, value in points)
-        lines += [f"vdc{bit} dcs{bit} 0 pwl({text})", f"rdc{bit} dcs{bit} dc{bit} 1k"]
-    lines += ["vchop chop 0 0", "vstrobe strobe 0 0", "cdec dec 0 5f",
-              "xclk ckp ckn dc0 dc1 dc2 dc3 dc4 dc5 rstb chop strobe dec",
-              "+ cklp ckln ckmp ckmn ck2ap ck2an ck2bp ck2bn ck1ap ck1an ck1bp ck1bn",
-              "+ ck625 ck312 clk_gear clk_word nb_clk vcc vdd vss clock_tree",
-              "* retime chains and final muxes on their clocks, static data",
-              "vdhi dhi 0 {vcc}", "vdlo dlo 0 {vcc-0.3}",
-              "rep dhi ep 200", "ren dlo en 200", "rop dlo op 200", "ron dhi on 200",
-              "xrt ep en op on cklp ckln ckmp ckmn prep pren mainp mainn postp postn nb_rt nb_mux vcc vcc vss retime_ffe",
-              "* wire of the 2.5 and 1.25 GHz clocks and loads of the cmos clocks",
-              *(f"cw{net} {net} 0 30f" for net in ("ck2ap", "ck2an", "ck2bp", "ck2bn", "ck1ap", "ck1an", "ck1bp", "ck1bn")),
-              "cw625 ck625 0 100f", "cw312 ck312 0 200f", "cwgear clk_gear 0 300f", "cwword clk_word 0 50f",
-              ".options method=trap reltol=2e-3", ".control", "set num_threads=1", f"optran 1 0 0 {optran_step} 60n 10n",
-              "save v(ckmp) v(ckmn)", f"tran 5p {sum(length for _, length in schedule):g} 0 5p",
-              "write clock.raw", "quit", ".endc", ".end"]
-    return "\n".join(lines) + "\n"
 
 
 # running
@@ -283,102 +241,134 @@ def impedances(folder, header, cells, codes):
     return source, pad, cpu + more
 
 
-def high_time(time, wave, start, stop):
-    try:
-        return measure.high_time(time, wave, PERIOD, start, stop)
-    except ValueError as error:
-        raise BenchError(str(error)) from error
+def duty_path(folder, header, cells, volts, centre):
+    """The duty probe around the corner's centring code and the comparator's offset at its common mode."""
+    found = duty.probe(folder, header, cells, volts, duty.schedule_for(centre))
+    segments = found["segments"]
+    common = float(np.mean([segment["common"] for segment in segments]))
+    offset, _, _ = duty.comparator_offset(folder, header, cells, volts, common)
+    levels = {chop: {} for chop in (0, 1)}
+    highs = {}
+    for segment in segments:
+        levels[segment["chop"]][segment["code"]] = segment["level"]
+        highs.setdefault(segment["code"], []).append(segment["mux_high"])
+    high = {code: float(np.mean(values)) for code, values in highs.items()}
+    return link.DutyPath(high, levels, float(offset)), common
 
 
-def clock_high_times(folder, header, cells, volts, code):
-    """The final muxes' clock high time at each code of the schedule."""
-    schedule = duty_schedule(code)
-    cpu = 0.0
-    for attempt, optran_step in enumerate(OPTRAN_STEPS):
-        try:
-            raw, spent = run(folder, "clock", clock_deck(header, cells, volts, schedule, optran_step), "clock.raw")
-            cpu += spent
-            break
-        except BenchError:
-            # the lane's optran start is marginal at the slow corner, so a failed start is tried once more
-            log = (folder / "clock.log").read_text()
-            if attempt == len(OPTRAN_STEPS) - 1 or "Transient op failed" not in log:
-                raise
-            print(f"# clock.sp: operating point failed with optran steps of {optran_step}, tried again")
-    wave = rawfile.read(raw)
-    raw.unlink()
-    time, clock = wave["time"], wave["v(ckmp)"] - wave["v(ckmn)"]
-    highs, at = {}, 0.0
-    for segment_code, length in schedule:
-        at += length
-        highs[segment_code] = high_time(time, clock, at - DUTY_WINDOW, at)
-    return highs, cpu
-
-
-def build(folder, header, cells, volts, codes, duty_code):
-    """Every block run at the corner, two at a time, and the model built from them."""
+def build(folder, header, cells, volts, centre):
+    """Every block run at the corner, two at a time, and the link built from them."""
     with ThreadPoolExecutor(2) as pool:
-        pulses_job = pool.submit(near_end_pulses, folder, header, cells, codes)
-        clock_job = pool.submit(clock_high_times, folder, header, cells, volts, duty_code)
-        impedance_job = pool.submit(impedances, folder, header, cells, codes)
+        duty_job = pool.submit(duty_path, folder, header, cells, volts, centre)
+        pulses_job = pool.submit(near_end_pulses, folder, header, cells, PULSE_CODES)
+        impedance_job = pool.submit(impedances, folder, header, cells, PULSE_CODES)
         pulses, linearity, offset, cpu_pulses = pulses_job.result()
-        highs, cpu_clock = clock_job.result()
         source, pad, cpu_impedance = impedance_job.result()
-    codes_run = sorted(highs)
-    slope, intercept = np.polyfit(codes_run, [highs[code] for code in codes_run], 1)
-    lane_model = model.Lane(pulses, source, pad, highs[duty_code], offset)
-    cpu = dict(pulses=cpu_pulses, clock=cpu_clock, impedance=cpu_impedance)
-    return lane_model, dict(linearity=linearity, highs=highs, ps_per_code=slope * 1e12, cpu=cpu)
+        path, common = duty_job.result()
+    units = link.tap_units(*PULSE_CODES)
+    lane_link = link.Link.from_blocks(pulses, units, source, pad, offset, path)
+    return lane_link, dict(linearity=linearity, pulses=pulses, common=common,
+                           cpu=dict(pulses=cpu_pulses, impedance=cpu_impedance))
+
+
+def train(lane_link, folder):
+    try:
+        return training.train(lane_link, folder / "logic")
+    except training.TrainingError as error:
+        raise BenchError(f"logic: {error}") from error
+
+
+@dataclasses.dataclass
+class Trained:
+    """What the transistor lane takes from the logic trained around the model."""
+
+    pre: int
+    post: int
+    duty: int
+    trained: bool
+    words: list
+    figures: dict
+
 
 
 def figures(folder, header, cells, corner, plot=None):
     volts = corner_volts(header)
     if corner not in lane.DUTY_CODES:
         raise BenchError(f"no duty code for corner {corner}")
-    codes = (lane.TAPS["pre"], lane.TAPS["post"])
-    duty_code = lane.DUTY_CODES[corner]
-    lane_model, found = build(folder, header, cells, volts, codes, duty_code)
+    started = resource.getrusage(resource.RUSAGE_CHILDREN)
+    lane_link, found = build(folder, header, cells, volts, lane.DUTY_CODES[corner])
+    simulated = resource.getrusage(resource.RUSAGE_CHILDREN)
+    result = train(lane_link, folder)
+    pre, post, code = result.codes
+    lane_model = lane_link.lane(pre, post, code)
     clean, noisy, (phases, bathtub) = lane_model.eyes()
 
+    path = lane_link.duty
+    flips, _, _ = path.calibration()
+    (first, second) = sorted(path.high)
     source_frequency, source_impedance = lane_model.source
-    result = dict(
+    figures_found = dict(
         model_eye_height_mv=clean.height * 1e3,
         model_eye_width_ui=clean.width,
         ber_eye_height_mv=noisy.height * 1e3,
         ber_eye_width_ui=noisy.width,
-        pre_code=codes[0],
-        post_code=codes[1],
-        duty_code=duty_code,
+        trained=int(result.trained),
+        cal_fail=int(result.cal_fail),
+        pre_code=pre,
+        post_code=post,
+        duty_code=code,
+        flip_code_chop0=result.flips[0],
+        flip_code_chop1=result.flips[1],
+        model_flip_code_chop0=flips[0],
+        model_flip_code_chop1=flips[1],
+        detector_centre_code=path.centre(),
+        training_us=result.training_us,
         mux_high_ps=lane_model.high_time * 1e12,
-        mux_ps_per_code=found["ps_per_code"],
+        mux_ps_per_code=(path.high[second] - path.high[first]) / (second - first) * 1e12,
+        cmp_offset_mv=path.offset * 1e3,
         source_ohms_low=float(np.abs(source_impedance[0])),
         source_ohms_5g=float(np.abs(np.interp(5e9, source_frequency, source_impedance))),
         offset_mv=lane_model.offset * 1e3,
     )
     for tap, (summed, reached) in found["linearity"].items():
-        result[f"{tap}_near_peak_mv"] = float(np.max(np.abs(lane_model.near[tap].volts))) * 1e3
+        figures_found[f"{tap}_near_peak_mv"] = float(np.max(np.abs(found["pulses"][tap].volts))) * 1e3
         if abs(reached) > 1e-3:
-            result[f"{tap}_superposition_pct"] = 100 * (summed - reached) / reached
-    result.update({f"cpu_s_{name}": value for name, value in found["cpu"].items()})
+            figures_found[f"{tap}_superposition_pct"] = 100 * (summed - reached) / reached
+    figures_found.update({f"cpu_s_{name}": value for name, value in found["cpu"].items()})
+    figures_found["cpu_s_ngspice"] = (simulated.ru_utime + simulated.ru_stime) - (started.ru_utime + started.ru_stime)
+    logic = resource.getrusage(resource.RUSAGE_CHILDREN)
+    figures_found["cpu_s_logic"] = (logic.ru_utime + logic.ru_stime) - (simulated.ru_utime + simulated.ru_stime)
 
     if plot:
         centre = np.abs(phases - (noisy.phase if noisy.height > 0 else clean.phase)) < 0.5 + 1e-9
-        title = (f"far-end bathtub, model from the schematic blocks, {corner} corner\n"
+        title = (f"far-end bathtub, model from the blocks (mux_pdrv extracted), {corner} corner, trained codes\n"
                  f"{model.RANDOM_JITTER * 1e12:g} ps rms jitter, {model.VOLTAGE_NOISE * 1e3:g} mV rms noise assumed")
         model.bathtub_plot(plot, phases[centre], bathtub[centre], model.BER_TARGET, title)
-    return result
+    return Trained(pre, post, code, result.trained, list(result.words), figures_found)
 
 
-def compare(transistor_height_mv, plot=None):
-    """Build the model at the signoff run's corner and compare it with the transistor lane's far-end eye height.
-
-    Returns model_error_pct and the model's figures. The blocks are simulated in the run's own folder.
-    """
+def run_folder():
     header, cells, folder = environment()
-    corner = os.environ.get("SIGNOFF_CORNER", "unknown")
     folder.mkdir(parents=True, exist_ok=True)
     lane.spiceinit(folder)
-    result = figures(folder, header, cells, corner, plot)
+    return header, cells, folder
+
+
+def trained_lane(plot=None):
+    """The model at the signoff run's corner with the codes its logic found, and about twelve ser_data
+    words of PRBS after checker lock, bit 0 first on the line, for the transistor lane."""
+    header, cells, folder = run_folder()
+    return figures(folder, header, cells, os.environ.get("SIGNOFF_CORNER", "unknown"), plot)
+
+
+def compare(transistor_height_mv, plot=None, trained=None):
+    """The model at the signoff run's corner against the transistor lane's far-end eye height.
+
+    Returns model_error_pct and the model's figures at the trained codes. trained is what trained_lane gave,
+    when the lane bench has already built the model; otherwise the blocks are simulated in the run's folder.
+    """
+    found = trained if trained is not None else trained_lane(plot)
+    result = dict(found.figures)
     if transistor_height_mv is not None:
         result["model_error_pct"] = model.model_error_pct(result["model_eye_height_mv"], transistor_height_mv)
     return result.get("model_error_pct"), result
@@ -398,7 +388,8 @@ def main():
         print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
     print(f"# noise assumed: {model.RANDOM_JITTER * 1e12:g} ps rms random jitter, "
           f"{model.VOLTAGE_NOISE * 1e3:g} mV rms at the far end, error rate {model.BER_TARGET:g}")
-    print(f"# cpu: {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime:.0f} s in ngspice")
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"# cpu: {usage.ru_utime + usage.ru_stime:.0f} s in ngspice and Icarus")
 
 
 if __name__ == "__main__":

@@ -126,6 +126,8 @@ def deck(header, cells, codes, analysis, static=False):
     for name, offset in TAPS.items():
         lines += static_sources(name) if static else tap_sources(name, offset, PATTERN)
         lines.append(f"x{name} {name}_ap {name}_an {name}_bp {name}_bn ckp ckn {name}_p {name}_n nb_mux vcc 0 mux_pdrv")
+        # wires of about 50 um from the predriver to the driver, as in the lane
+        lines += [f"cw{name}{side} {name}_{side} 0 5f" for side in "pn"]
     pre_units, post_units = codes
     codes = ["vdd" if unit < pre_units else "0" for unit in range(7)]
     codes += ["vdd" if unit < post_units else "0" for unit in range(15)]

@@ -52,6 +52,9 @@ STROBE_AT = 0.5e-9
 STROBE_WIDTH = 3.15e-9
 DECIDED_AT = STROBE_AT + 3.1e-9
 
+# the driver's taps at the registers' reset values, which training keeps unless a margin scan moves them
+RESET_TAPS = {"pre": 0, "post": 10}
+
 LEVELS = ["spice/clock_tree.sp", "spice/serializer.sp"]
 CLOCK_SOURCES = {"vvcc", "vvdd", "vvss", "vckp", "vckp3", "vckn", "vckn3", "rckp", "rckn", "iref", "vpd", "rpd"}
 RESET_RELEASE = 0.1e-9
@@ -221,7 +224,7 @@ def driver_lines(code):
     # The line is its 100 ohm differential impedance. Behind the channel model the near end's mean level was
     # still moving by 120 mV over the 1.5 ns after the 1010 began, which split the crossings by 8.8 ps
     # against 1.2 ps later on (typical corner, one mismatch sample).
-    pre, post, _ = lane.code_nets(dict(lane.TAPS, duty=code))
+    pre, post, _ = lane.code_nets(dict(RESET_TAPS, duty=code))
     return ["* driver at the lane's taps, near-end pads and the line's impedance",
             f"xdrv prep pren mainp mainn postp postn txp txn {' '.join(pre)} {' '.join(post)} nb_drv vcc vdd vss ffe_drv",
             "xpadp txp vcc vss pad_esd", "xpadn txn vcc vss pad_esd", "rline txp txn 100", ""]

@@ -16,9 +16,9 @@ sys.path.insert(0, str(ROOT))
 
 from minpex import measure, netlist, prbs, rawfile  # noqa: E402
 
-# register values used until the logic trains the lane; the duty code of each corner centres the
-# final muxes' clock in the clock-path sweep of `make clocks`
-TAPS = {"pre": 0, "post": 10}
+# The duty code of each corner that centres the final muxes' clock in the clock-path sweep of `make clocks`.
+# The model bench probes the detector around it, and the duty bench starts its probe there. The lane itself
+# runs on the codes that the logic finds around the model.
 DUTY_CODES = {"typical": 14, "slow": 13, "fast": 14}
 
 UI = 100e-12
@@ -32,6 +32,13 @@ STOP = 35e-9
 STEP = 5e-12
 DATA_EDGE = 50e-12
 CLOCK_DUTY = 0.45
+
+# Idle run (make lane-idle, LANE_IDLE=1): pd high from IDLE_START to IDLE_STOP in a run of IDLE_RUN, for the
+# stress through both pd edges and the supply currents in idle. The PRBS compare is left out.
+IDLE_START = 14e-9
+IDLE_STOP = 24e-9
+IDLE_RUN = 40e-9
+IDLE_SETTLE = 4e-9
 
 # first rising edge of ck312 at the typical corner; data words change half a word period away from it
 FIRST_CAPTURE_EDGE = 3.68e-9
@@ -121,8 +128,13 @@ def clock_harmonics(duty, swing=0.6):
     return (low + high) / 2, first, third
 
 
-def bench_lines(volts):
+def bench_lines(volts, idle=None):
     offset, first, third = clock_harmonics(CLOCK_DUTY)
+    if idle:
+        low, high = idle
+        pd = f"vpd pds 0 pwl(0 0 {low:g} 0 {low + DATA_EDGE:g} {volts['vdd']} {high:g} {volts['vdd']} {high + DATA_EDGE:g} 0)"
+    else:
+        pd = "vpd pds 0 0"
     return [
         "* supplies, one ammeter a block group",
         f"vvcc vcc 0 {volts['vcc']}",
@@ -146,7 +158,7 @@ def bench_lines(volts):
         "rrst rsts rstb 100",
         "* a dc current source reads zero after optran, so the reference is a flat pwl",
         "iref vdd iref pwl(0 100u 1 100u)",
-        "vpd pds 0 0",
+        pd,
         "rpd pds pd 1k",
         "",
         "* channel, far-end pads and the bench receiver's termination",
@@ -164,13 +176,18 @@ def devices_to_watch(cells_text, level_text, top_line):
     return [device for device in found if device.kind != "other"]
 
 
-def write_deck(path, body, saves, analysis, raw):
+# optran's step; a start that fails is tried once more with the second (doc/notes/lane-slow-start.md)
+OPTRAN_STEPS = ("100p", "150p")
+
+
+def write_deck(path, body, saves, analysis, raw, optran_step=OPTRAN_STEPS[0]):
     """A deck whose control section finds the operating point by optran's transient, then runs and writes the raw file.
 
     ngspice's gmin and source stepping did not converge on the whole lane. Note that optran's ramp scales DC
     current sources only, so the supplies step from zero at its start (doc/notes/ck_dcc-ramp.md).
     """
-    lines = [f"* {path.stem}", *body, ".options method=trap reltol=2e-3", ".control", "optran 1 0 0 100p 60n 10n"]
+    lines = [f"* {path.stem}", *body, ".options method=trap reltol=2e-3", ".control",
+             f"optran 1 0 0 {optran_step} 60n 10n"]
     lines += ["save " + " ".join(saves[index:index + 50]) for index in range(0, len(saves), 50)]
     lines += [analysis, f"write {raw.name}", "quit", ".endc", ".end"]
     path.write_text("\n".join(lines) + "\n")
@@ -254,7 +271,7 @@ def eye_plot(path, time_axis, far, start, title):
         axis.plot(piece_t, piece_v, color="tab:blue", linewidth=0.6, alpha=0.5)
     axis.set_xlabel("time (UI)")
     axis.set_ylabel("far-end differential (mV)")
-    axis.set_title(title)
+    axis.set_title(title, fontsize=10)
     axis.grid(True, alpha=0.3)
     figure.tight_layout()
     figure.canvas.draw()
@@ -262,6 +279,20 @@ def eye_plot(path, time_axis, far, start, title):
     from PIL import Image
     Image.fromarray(np.asarray(figure.canvas.buffer_rgba())).convert("RGB").quantize(64).save(path, optimize=True)
     plt.close(figure)
+
+
+def idle_figures(time_axis, wave, devices, volts, cpu_per_ui):
+    """Stress over the whole idle run, and the supply currents once idle has settled."""
+    stress = measure.stress(time_axis, wave, devices)
+    start, stop = IDLE_START + IDLE_SETTLE, IDLE_STOP
+    print(f"idle_vcc_ma = {-measure.time_average(time_axis, wave['i(vvcc)'], start, stop) * 1e3:.3f}")
+    print(f"idle_vdd_ma = {-measure.time_average(time_axis, wave['i(vvdd)'], start, stop) * 1e3:.3f}")
+    for net in SUPPLIES:
+        print(f"idle_{net}_ma = {measure.time_average(time_axis, wave[f'i(v{net})'], start, stop) * 1e3:.3f}")
+    print(f"stress_ratio = {stress.ratio:.3f}")
+    print(f"cpu_s_per_bit = {cpu_per_ui:.3f}")
+    print(f"# worst stress: {stress.device} {stress.pair} {stress.volts:.3f} V at {stress.time * 1e9:.3f} ns, "
+          f"pd high from {IDLE_START * 1e9:g} to {IDLE_STOP * 1e9:g} ns")
 
 
 def main():
@@ -277,12 +308,27 @@ def main():
     level_text = "\n".join((ROOT / path).read_text() for path in LEVELS)
     includes = [f'.include "{header}"', f'.include "{cells}"', *(f'.include "{ROOT / path}"' for path in LEVELS),
                 f'.include "{ROOT / "models/channel.spice"}"']
-    if corner not in DUTY_CODES:
-        raise BenchError(f"no duty code for corner {corner}")
-    registers = dict(TAPS, duty=DUTY_CODES[corner])
+    # the logic trained around this corner's model gives the codes and the data words
+    import blocks_model
+    try:
+        trained = blocks_model.trained_lane()
+    except (blocks_model.BenchError, blocks_model.model.ModelError) as error:
+        raise BenchError(f"model: {error}") from error
+    if not trained.trained:
+        raise BenchError(f"the logic did not train around the model (codes pre {trained.pre}, post {trained.post}, "
+                         f"duty {trained.duty})")
+    registers = dict(pre=trained.pre, post=trained.post, duty=trained.duty)
     top_line = lane_instance(registers)
 
-    words = int(STOP / WORD_PERIOD) + 2
+    # ser_data of lane_ctrl in Icarus drives the serialiser, and the far end is compared with PRBS7 itself,
+    # so a slip in the logic's bit order shows as errors
+    idle = os.environ.get("LANE_IDLE") == "1"
+    stop_time = IDLE_RUN if idle else STOP
+    words = int(stop_time / WORD_PERIOD) + 2
+    if len(trained.words) < min(words, int(STOP / WORD_PERIOD) + 2):
+        raise BenchError(f"the logic gave {len(trained.words)} ser_data words, fewer than the {words} the run needs")
+    # the idle run checks stress only, so its data may repeat
+    logic_bits = prbs.unpack(np.resize(np.array(trained.words, dtype=np.int64), words), "lsb")
     sent = prbs.prbs7(32 * words)
     devices = devices_to_watch(cells.read_text(), level_text, top_line)
     nodes = sorted(netlist.stress_nodes(devices) - {"0"})
@@ -290,13 +336,28 @@ def main():
               "i(vvcc)", "i(vvdd)", *(f"i(v{net})" for net in SUPPLIES)]
     saves = probes + [f"v({node})" for node in nodes]
 
-    body = [*includes, *word_sources(sent, volts["vdd"]), top_line, *bench_lines(volts)]
+    body = [*includes, *word_sources(logic_bits, volts["vdd"]), top_line,
+            *bench_lines(volts, (IDLE_START, IDLE_STOP) if idle else None)]
     run_deck = folder / "lane_prbs.sp"
-    write_deck(run_deck, body, saves, f"tran {STEP} {STOP}", folder / "lane_prbs.raw")
-    cpu = run_ngspice(folder, run_deck, folder / "lane_prbs.raw")
+    cpu = 0.0
+    for attempt, optran_step in enumerate(OPTRAN_STEPS):
+        write_deck(run_deck, body, saves, f"tran {STEP} {stop_time}", folder / "lane_prbs.raw", optran_step)
+        started = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+        try:
+            cpu += run_ngspice(folder, run_deck, folder / "lane_prbs.raw")
+            break
+        except BenchError:
+            cpu += resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - started
+            log = (folder / "lane_prbs.log").read_text()
+            if attempt == len(OPTRAN_STEPS) - 1 or "Transient op failed" not in log:
+                raise
+            print(f"# lane_prbs.sp: operating point failed with optran steps of {optran_step}, tried again")
 
     wave = rawfile.read(folder / "lane_prbs.raw")
     time_axis = wave["time"]
+    if idle:
+        idle_figures(time_axis, wave, devices, volts, cpu / (stop_time / UI))
+        return
     far = wave["v(fp)"] - wave["v(fn)"]
     rising = capture_check(time_axis, wave["v(xlane.ck312)"], volts["vdd"])
     result = receive(time_axis, far, sent)
@@ -324,6 +385,9 @@ def main():
     print(f"eye_phase_ui = {eye.phase:.3f}")
     print(f"eye_width_ui = {eye.width:.3f}")
     print(f"duty_code = {registers['duty']}")
+    print(f"pre_code = {registers['pre']}")
+    print(f"post_code = {registers['post']}")
+    print(f"logic_words = {words}")
     print(f"crossing_split_ps = {split * 1e12:.2f}")
     print(f"energy_pj_bit = {energy:.3f}")
     for net, current in groups.items():
@@ -333,16 +397,15 @@ def main():
     print(f"cpu_s_per_bit = {cpu / (STOP / UI):.3f}")
     print(f"# worst stress: {stress.device} {stress.pair} {stress.volts:.3f} V at {stress.time * 1e9:.3f} ns")
 
-    # the model from this corner's block simulations, against the transistor lane's far-end eye
-    import blocks_model
+    # the model at the same codes, against the transistor lane's far-end eye
     try:
-        error_pct, predicted = blocks_model.compare(eye.height * 1e3)
+        error_pct, predicted = blocks_model.compare(eye.height * 1e3, trained=trained)
     except (blocks_model.BenchError, blocks_model.model.ModelError) as error:
         raise BenchError(f"model: {error}") from error
     print(f"model_error_pct = {error_pct:.2f}")
     print(f"# model: eye height {predicted['model_eye_height_mv']:.2f} mV, width {predicted['model_eye_width_ui']:.3f} UI")
 
-    title = f"far-end eye, schematic lane, {corner} corner, {COMPARED} bits"
+    title = f"far-end eye, {corner} corner, {COMPARED} bits\nschematic lane, final muxes and predrivers extracted"
     for path in [folder / "eye.png"] + ([Path(args.plot)] if args.plot else []):
         eye_plot(path, time_axis, far, start, title)
     for raw in folder.glob("*.raw"):

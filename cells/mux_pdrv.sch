@@ -87,13 +87,6 @@ C {lab_pin.sym} 1470 -50 2 0 {name=l63 lab=vss}
 T {idle clamps: hold the tails near VCC / 2 with nb at 0 V, so lv drains stay under 1.5 V and Vce under 1.4 V; 4 emitters on the predriver tail to keep it lower} 240 -20 0 0 0.2 0.2 {}
 T {20 units of 50 uA} 240 -220 0 0 0.2 0.2 {}
 T {clock pair 2 emitters} 440 -370 0 0 0.2 0.2 {}
-C {capa.sym} -200 -700 0 0 {name=Cw1 m=1 value=3e-15}
-C {lab_pin.sym} -200 -730 0 0 {name=l64 lab=mxp}
-C {lab_pin.sym} -200 -670 0 0 {name=l65 lab=vss}
-C {capa.sym} -300 -700 0 0 {name=Cw2 m=1 value=3e-15}
-C {lab_pin.sym} -300 -730 0 0 {name=l66 lab=mxn}
-C {lab_pin.sym} -300 -670 0 0 {name=l67 lab=vss}
-T {30 um to the followers} -360 -760 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 800 -600 0 0 {name=Q7 model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0 dtemp=7"}
 C {lab_pin.sym} 820 -630 2 0 {name=l68 lab=vcc}
 C {lab_pin.sym} 780 -600 0 0 {name=l69 lab=mxp}
@@ -161,13 +154,6 @@ C {lab_pin.sym} 1480 -300 0 0 {name=l111 lab=nb}
 C {lab_pin.sym} 1520 -270 2 0 {name=l112 lab=vss}
 C {lab_pin.sym} 1520 -300 2 0 {name=l113 lab=vss}
 T {42 units of 50 uA: 0.30 V across the 128 ohm loads, which switches the driver and keeps the dip of its emitters small} 1540 -320 0 0 0.2 0.2 {}
-C {capa.sym} 1800 -700 0 0 {name=Cw3 m=1 value=5e-15}
-C {lab_pin.sym} 1800 -730 0 0 {name=l114 lab=outp}
-C {lab_pin.sym} 1800 -670 0 0 {name=l115 lab=vss}
-C {capa.sym} 1900 -700 0 0 {name=Cw4 m=1 value=5e-15}
-C {lab_pin.sym} 1900 -730 0 0 {name=l116 lab=outn}
-C {lab_pin.sym} 1900 -670 0 0 {name=l117 lab=vss}
-T {50 um to the output pair} 1860 -760 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1300 -200 0 0 {name=R6 w=1.5e-6 l=10.12e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1300 -230 0 0 {name=l118 lab=cm}
 C {lab_pin.sym} 1300 -170 0 0 {name=l119 lab=vss}

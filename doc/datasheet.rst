@@ -176,26 +176,248 @@ Each group has its own bias diode, so the driver carries the same current in the
 lane as in the driver bench, within 0.5%. The driver's current follows the corner
 because its tail nodes follow the ``vg`` divider from VCC.
 
-Register values
----------------
+Logic
+-----
 
-Until the logic trains the lane, the lane bench drives fixed codes.
+``lane_ctrl`` (``rtl/``) trains the lane and feeds it. It runs on ``clk_word``
+(156.25 MHz) and ``clk_gear`` (312.5 MHz) from the lane's own dividers, and its
+reset is released by one synchroniser on each clock. Its outputs drive the lane's
+code pins directly: the tap codes as thermometer units (``ffe_pre_units``,
+``ffe_post_units``, registered on the edge that updates the binary
+``ffe_pre`` and ``ffe_post``), the duty code, and the detector's strobe and
+chopper. A 64:32 gearbox sends ``tx_word[0]`` first on the line, and a PRBS7
+generator and checker serve training and test.
 
 .. list-table::
    :header-rows: 1
 
-   * - Register
-     - Value
-     - Effect
-   * - pre
-     - 0 units
-     - no pre-cursor tap
-   * - post
-     - 10 units
-     - 8.5 dB of de-emphasis, −20 log10(12/32)
-   * - duty
-     - 14 typical, 13 slow, 14 fast
-     - centres the final muxes' clock, from the sweep of ``make clocks``
+   * - Address
+     - Register
+     - Bits
+     - Reset
+     - Function
+   * - 0x00
+     - TAPS
+     - [2:0] pre, [11:8] post
+     - pre 0, post 10
+     - tap units; a write is clamped to pre + post ≤ 14 (post first, pre takes
+       what is left) and sets STATUS.clamped
+   * - 0x01
+     - DUTY
+     - [5:0]
+     - 0
+     - stored duty code, two's complement, −32 to +31; loaded by calibration
+       and by the margin scan
+   * - 0x02
+     - MODE
+     - [0] scan, [1] duty_manual, [2] tx_data, [3] idle
+     - 0
+     - margin scan after calibration; skip calibration and use DUTY; send
+       ``tx_word`` once trained; enter idle
+   * - 0x03
+     - CONTROL
+     - [0] retrain, [1] clear
+     - 0
+     - write-only pulses: restart training from reset; clear ERRORS and the
+       clamped and bad_address flags
+   * - 0x04
+     - STATUS
+     - [0] trained, [1] cal_fail, [2] locked, [3] scan_clipped, [4] clamped,
+       [5] bad_address, [6] pd, [11:8] state, [15:12] state at failure
+     - 0
+     - read only
+   * - 0x05
+     - ERRORS
+     - [31:0]
+     - 0
+     - checker bit errors since lock, saturating
+   * - 0x06
+     - FLIP
+     - [6:0] chop low, [14:8] chop high
+     - 0
+     - flip code of each detector polarity, seven-bit signed
+   * - 0x07
+     - SCAN_RANGE
+     - [3:0] first, [11:8] last
+     - 0, 14
+     - post codes that the margin scan sweeps
+   * - 0x08
+     - SCAN_RESULT
+     - [5:0] start, [14:8] width, [19:16] post
+     - 0
+     - error-free duty region found by the last scan, and its post code
+
+A write to any other address is ignored and sets STATUS.bad_address.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Width
+     - Direction
+     - Clock
+     - Function
+   * - ``clk_word``, ``clk_gear``
+     - 1
+     - in
+     -
+     - 156.25 and 312.5 MHz from the lane's dividers
+   * - ``rst_n``
+     - 1
+     - in
+     -
+     - the lane's asynchronous reset, released on each clock by a synchroniser
+   * - ``tx_word``
+     - 64
+     - in
+     - ``clk_word``
+     - data, ``tx_word[0]`` first on the line
+   * - ``ser_data``
+     - 32
+     - out
+     - ``clk_gear``
+     - to the TSPC tree, ``ser_data[0]`` first on the line
+   * - ``rx_word``
+     - 64
+     - in
+     - ``clk_word``
+     - recovered word from the receiver, ``rx_word[0]`` first received
+   * - ``ffe_pre``, ``ffe_post``
+     - 3, 4
+     - out
+     - ``clk_word``
+     - tap units, binary
+   * - ``ffe_pre_units``, ``ffe_post_units``
+     - 7, 15
+     - out
+     - ``clk_word``
+     - the same tap units as thermometer codes, to the driver's ``pre`` and
+       ``post`` pins
+   * - ``duty_code``
+     - 6
+     - out
+     - ``clk_word``
+     - two's-complement duty code, to ``dc0`` … ``dc5``
+   * - ``dcc_strobe``, ``dcc_chop``, ``dcc_dec``
+     - 1 each
+     - out, out, in
+     - ``clk_word``
+     - comparator strobe, detector polarity, comparator decision
+   * - ``pd``
+     - 1
+     - out
+     - ``clk_word``
+     - power-down of the CML data path and driver in idle
+   * - ``rx_phase``
+     - 2
+     - out
+     - ``clk_word``
+     - receiver sampling phase: 0 centre, 1 early, 2 late, by 0.20 UI
+   * - ``reg_addr``, ``reg_wdata``, ``reg_we``, ``reg_rdata``
+     - 6, 32, 1, 32
+     - in, in, in, out
+     - ``clk_word``
+     - register access; ``reg_rdata`` follows ``reg_addr`` one cycle later
+   * - ``trained``, ``cal_fail``, ``locked``, ``scan_clipped``
+     - 1 each
+     - out
+     - ``clk_word``
+     - status
+
+Training
+~~~~~~~~
+
+From reset the sequencer holds ``pd`` for 16 words, waits 313 words (2.0 µs)
+for bias, calibrates the duty code, optionally runs the margin scan, and waits
+for the PRBS checker to lock on 128 error-free words before it raises
+``trained``. Each step has a time-out that ends in ``cal_fail``: 375 words for the
+duty calibration and 141 words for lock. Calibration searches each detector
+polarity over the whole code range by six decisions, with 24 words of settling
+after every code or polarity change, and sets the code midway between the two
+flip codes. A flip code at either end of the range also ends in ``cal_fail``.
+
+The figures below come from the logic bench (``benches/logic.py``), which runs
+the RTL in Icarus under cocotb around the statistical model built from the
+typical corner's schematic blocks (``signoff sim signoff/lane.toml logic``). They
+are model figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Result
+   * - Cold training from reset
+     - trained at 5.05 µs, pre 0, post 10, duty code 14; flip codes 14 and 14
+   * - Comparator offset +3σ and −3σ (±7.0 mV)
+     - flip codes 5 and 23, duty code 14 either way
+   * - Comparator stuck high or low
+     - ``cal_fail`` after 326 words, within the 375-word time-out
+   * - Write of pre 7, post 15
+     - stored as pre 0, post 14, clamped flag set
+   * - Nine bit errors injected after lock
+     - ERRORS reads 9
+   * - Far-end bit order
+     - 53 349 received bits follow PRBS7 in order
+
+The training trace of the cold-training case is below.
+
+.. image:: training_trace.png
+
+Idle and wake
+~~~~~~~~~~~~~
+
+MODE.idle raises ``pd``, which turns off the CML data path and the driver while
+the clock path, the dividers and the logic keep running, and every code is kept.
+Clearing it restores the codes, waits 2.0 µs for bias, rechecks each detector
+polarity by the full search (12 decisions), and waits for checker lock. In the
+logic bench the lane woke to checker lock in 4.94 µs (model), against the
+specification's 20 µs, with the flip codes moved by four codes during idle and
+found again. A stored code of +30 whose flip codes moved past the top of the
+range saturates at +32 and ends in ``cal_fail`` instead of wrapping.
+
+Margin scan
+~~~~~~~~~~~
+
+With MODE.scan set, the sequencer sweeps the duty code over eight codes either
+side of the detector's code for each post code of SCAN_RANGE, and counts checker
+errors with the receiver told by ``rx_phase`` to sample 0.20 UI early and then
+0.20 UI late. The error-free region must lie wholly inside the sweep. Its centre
+then becomes the duty code, with its post code. Otherwise the detector's code is
+kept and ``scan_clipped`` is set.
+
+Around the typical model (45/55 bench clock), a scan over post 2 to 3 found a
+region of ten codes from code 9 at post 3 and set code 13. At post 4 the region
+is 16 codes wide from code 6 and reaches past the sweep, so a scan over post 3 to
+4 kept the detector's code 14 and set ``scan_clipped``. In the model the region
+reaches past the ±8-code sweep from post 4 up,
+so the scan improves on the detector's code only at post codes of 3 and below. A
+scan over the reset range of post 0 to 14 was not run.
+
+Implementation
+~~~~~~~~~~~~~~
+
+``flow/run.sh`` takes ``rtl/`` through the kit's stock ORFS flow on its
+standard cells (``make flow``, or the ``flow`` bench), with one OpenROAD thread.
+It times the routed block from its extracted parasitics at the kit's slow
+(1.08 V, 125 °C) and fast (1.32 V, −40 °C) libraries with a 5% derate, both
+clocks from one divider, and ``ser_data`` constrained against the TSPC tree's
+capture edge. The run below took 17 minutes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Result
+   * - Detailed-route violations
+     - 0
+   * - Worst setup slack, slow library
+     - +0.500 ns (gearbox, ``word_toggle`` to ``ser_data[7]``)
+   * - Worst hold slack, fast library
+     - +0.057 ns
+   * - Derate
+     - 5%
+   * - Fastest clock
+     - 312.5 MHz
 
 Duty-cycle detector
 -------------------
@@ -252,10 +474,45 @@ Stacked spiral
 --------------
 
 The spiral is 15.5 µm square with 2.25 turns a layer on Metal2 to Metal5 in
-series, lines 2.56 µm wide and 0.24 µm apart. A Grover segment calculation
-(``python3 -m minpex.spiral``) gives 0.50 nH and 11.1 Ω at 27 °C. Its
-capacitance (9.1 fF at the Metal2 end, 3.3 fF at the Metal5 end) is an estimate
-until the cell is drawn and extracted. The self-resonance is above 70 GHz.
+series, lines 2.56 µm wide and 0.24 µm apart, and 25 vias at each change of
+layer. A Grover segment calculation over the segments that the layout script
+draws (``python3 -m minpex.spiral``) gives 0.50 nH and 11.3 Ω at 27 °C. Its
+capacitance comes from Magic's extraction of the drawn layers, each as its own
+net (``make spiral-layers``): 8.15 fF at the Metal2 end, 4.46 fF at the Metal5
+end and 2.05 fF across the coil. Self-resonance is 71 GHz with the Metal5 end
+grounded. The Metal2 end goes to the supply side.
+
+Drawn block
+-----------
+
+The last CML mux, its emitter followers and its predriver, with four spirals,
+are drawn by ``layout/mux_pdrv.tcl`` in Magic from the kit's npn13G2 cells and
+PCells (``make layout``), 11 098 µm² in all. ``signoff run
+signoff/mux_pdrv.toml`` finds no DRC error in the block or the spiral, and the
+swing row on the extracted block, through the driver and pads at FFE off, is met
+at every corner. LVS can't judge the spirals, which neither Magic nor the kit's
+deck extracts as a device, so the block's wiring is compared with the spirals
+cut to their two ends, a test traces each drawn spiral as plain metal and fails
+unless its ports are one net, and the item stands in ``signoff/pending``. The
+lane, the driver, the duty and the model benches simulate this extraction.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Typical
+     - Slow
+     - Fast
+   * - Swing at 1010, FFE off, extracted block (``final`` bench)
+     - 839 mVppd
+     - 807 mVppd
+     - 861 mVppd
+   * - Wiring capacitance of the block, extracted
+     - 355 fF
+     -
+     -
+
+.. image:: layout.png
 
 Channel
 -------

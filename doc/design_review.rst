@@ -25,8 +25,8 @@ adds; such a part also stands in ``signoff/pending``.
      - ``rst_n`` holds every divider and ``rst_sync`` releases them on the 5 GHz
        clock; the clock path stays powered in idle.
      - lane bench, from ``rst_n`` with PRBS order checked at the far end;
-       ``make clocks`` (release at two phases of CK5); logic idle and wake case
-       (not built yet)
+       ``make clocks`` (release at two phases of CK5); the ``logic`` bench's
+       idle and wake case, closed around the model (4.94 µs to checker lock)
    * - R2
      - Chopped one-bit decisions averaged across polarities leave the comparator
        offset as a dead band.
@@ -35,16 +35,20 @@ adds; such a part also stands in ``signoff/pending``.
        comparator inputs of 10 µm² or more.
      - duty row, 6 mismatch samples a corner (``duty`` bench, worst 0.020,
        0.030 and 0.021 UI at typical, slow and fast); comparator inputs of
-       20 µm² a side, offset σ 1.9 mV over those samples; the logic's ±3σ
-       case in its directed bench on a stand-in detector (the bench closed
-       around the model is not built yet)
+       20 µm² a side, offset σ 1.9 mV over those samples; the ``logic``
+       bench's +3σ and −3σ cases around the model (σ 2.34 mV, the largest
+       of the seven corners of ``cmp_sa_tb``): flip codes 5 and 23, code 14
+       either way
    * - R3
      - A noiseless centre-sampling scan clips at the sweep ends.
      - serious
      - Errors counted 0.20 UI early and late; centre set only when both region
        edges are inside the sweep, else the detector's code is kept and
        ``scan_clipped`` set.
-     - logic cases of a 45/55 scan and of a clipped region (not built yet)
+     - ``logic`` bench, around the model of the typical blocks with the 45/55
+       bench clock: a scan over post 2 to 3 finds the region from code 9 to 17
+       and sets code 13, and a scan over post 3 to 4, whose region runs past
+       the sweep, sets ``scan_clipped`` and keeps the detector's code 14
    * - R4
      - Predriver and output-pair levels saturate at one corner and pass BVCEO at
        the other.
@@ -72,7 +76,8 @@ adds; such a part also stands in ``signoff/pending``.
      - moderate
      - Capture on the next rising edge, 3.2 ns; ``ser_data`` constrained against
        it.
-     - flow setup and hold slack rows (not built yet); the lane bench centres
+     - flow setup and hold slack rows (``flow`` bench, +0.50 and +0.057 ns,
+       extracted layout); the lane bench centres
        each data word on the first TSPC stage's capture edge and fails when an
        edge falls within a quarter word of a data change
    * - R8
@@ -86,7 +91,10 @@ adds; such a part also stands in ``signoff/pending``.
      - moderate
      - High-time error against code and detector gain and offset come from block
        simulations.
-     - ``model_agreement`` row and the logic's duty cases (not built yet)
+     - ``model_agreement`` row at every corner; the ``blocks`` and ``lane``
+       benches train the logic against the duty path of the duty probe (high
+       time and detector level against code, comparator offset), and the
+       ``logic`` bench runs its duty cases against it
    * - R10
      - A 127-bit run compared bits that still carried start-up history.
      - moderate
@@ -102,13 +110,16 @@ adds; such a part also stands in ``signoff/pending``.
      - pre + post of 16 or more inverts the long-run level.
      - minor
      - The register block clamps pre + post to 14 and flags it.
-     - logic case writing pre 7 and post 15 (not built yet); the driver bench's
-       largest de-emphasis uses post 14
+     - ``logic`` bench case writing pre 7 and post 15, stored as pre 0 and
+       post 14 with the clamp flag; the driver bench's largest de-emphasis
+       uses post 14
    * - R13
      - The duty recheck wrapped at the code range ends.
      - minor
      - Saturate, and raise ``cal_fail`` at an end.
-     - logic case with a stored code at +30 (not built yet)
+     - ``logic`` bench case with a stored code of +30 and a clock path that
+       moved past the top during idle: the recheck saturates at +32 and raises
+       ``cal_fail``, with no wrap
    * - R14
      - The comparator sampled the averager's ripple at a fixed phase.
      - minor
@@ -135,8 +146,9 @@ adds; such a part also stands in ``signoff/pending``.
      - A registered output ``rx_phase[1:0]`` (centre, early, late) with a stated
        settling time before errors are counted; the bench receiver obeys only
        that port.
-     - not built yet: the logic and the receiver's phase input come later; the
-       bench receiver samples at the centre until then
+     - ``lane_ctrl`` drives ``rx_phase``, and the model's receiver in the
+       ``logic`` bench samples 0.20 UI early or late only when that port says
+       so; the scan cases count errors that way
    * - S2
      - In idle the output pair's emitters float near 2 V, which an sg13_lv tail
        switch can't take, and stress was checked only during PRBS.
@@ -152,14 +164,15 @@ adds; such a part also stands in ``signoff/pending``.
      - moderate
      - Each polarity is rechecked by a binary search over the whole range,
        12 decisions or 1.8 µs.
-     - not built yet: logic wake case with shifted flip codes
+     - ``logic`` bench idle and wake case, with the flip codes moved by four
+       codes during idle and found again
 
 Review of the first lane
 ------------------------
 
-The first transistor lane was reviewed against its own runs, and three cases of
-the review of the changed plan (C1, C2, C5) were repaired with it. Each row names
-the run that covers it.
+The first transistor lane was reviewed against its own runs (L1 to L8). The
+plan as changed by that lane had a review of its own, whose cases C1 to C7 follow.
+Each row names the run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -271,6 +284,29 @@ the run that covers it.
      - ``make clocks`` reports the centring code and the movement a code at each
        corner.
      - clock-path sweep: codes 14, 13 and 14, at most 1.05 ps a code
+   * - C3
+     - An open spiral passes DRC, LVS and the drawn block's row.
+     - serious
+     - A test extracts the drawn spiral alone as plain metal and fails unless
+       both ports are one net; the Grover model and the layout script use one
+       segment list.
+     - ``tests/test_spiral_layout.py``, and the layout fault
+       (``tests/faults/spiral_via_left_out.patch``) that it catches under
+       ``signoff run signoff/mux_pdrv.toml``
+   * - C6
+     - A spiral on the other side of its load resistor barely moves the model.
+     - moderate
+     - The model's fault is the post tap's pair wired uncrossed at the driver,
+       which turns de-emphasis into boost.
+     - ``tests/faults/ffe_post_uncrossed.patch``, caught by the
+       ``model_eye_height`` row (the model's eye closes, −138 mV at typical)
+   * - C7
+     - No run checked the logic's bit order on the transistors.
+     - moderate
+     - The lane bench builds its data from ``lane_ctrl``'s own ``ser_data`` in
+       Icarus, after training around the model, and compares the far end with
+       PRBS7 itself.
+     - ``prbs_errors`` row at every corner
    * - C4
      - A duty-path fault would crash the duty bench instead of failing its row.
      - serious

@@ -4,6 +4,7 @@ import argparse
 import dataclasses
 import math
 import pathlib
+import re
 import sys
 
 import numpy as np
@@ -39,7 +40,7 @@ class Via:
     resistance: float  # ohm per via
     size: float  # um
     space: float  # um
-    array_space: float  # um, in one direction of an array larger than 3 x 3
+    array_space: float  # um, in an array larger than 3 x 3 (one direction by the rule, both in Magic's arrays)
     enclosure: float  # um
     current: float  # A per via
 
@@ -325,13 +326,15 @@ def inductance(pieces):
 # resistance
 
 def via_count(width, via):
+    """Vias in a square of the line's width, spaced as Magic's via arrays are."""
     room = width - 2 * via.enclosure
     across = math.floor((room + via.space) / (via.size + via.space) + 1e-9)
     if across < 1:
         raise GeometryError(f"a {width:g} um line has no room for a via")
-    if across <= 3:
-        return across * across
-    return across * math.floor((room + via.array_space) / (via.size + via.array_space) + 1e-9)
+    # Magic keeps the array space both ways once four vias fit across, although the rule asks it of one
+    if across > 3:
+        across = math.floor((room + via.array_space) / (via.size + via.array_space) + 1e-9)
+    return across * across
 
 
 @dataclasses.dataclass(frozen=True)
@@ -427,7 +430,7 @@ def proximity_ratio(spiral, frequency, stack=SG13G2):
     return float(np.mean(ratios))
 
 
-# capacitance
+# capacitance estimate
 
 def sakurai_fringe(thickness, height):
     """Fringe capacitance of one edge of a line over a plane, per unit length and permittivity.
@@ -522,6 +525,114 @@ def capacitance(spiral, stack=SG13G2, step=0.02):
     return Capacitance(end_a, end_b, **totals)
 
 
+# capacitance from the extracted layers
+
+@dataclasses.dataclass(frozen=True)
+class LayerExtraction:
+    spiral: Spiral
+    ground: dict  # farads from each layer to the substrate
+    coupling: dict  # farads between two layers, keyed by the pair in path order
+    joined: float  # farads to the substrate of the same metal with its vias, one net
+
+
+@dataclasses.dataclass(frozen=True)
+class EndCapacitance:
+    a: float  # a to ground
+    b: float  # b to ground
+    across: float  # a to b
+    coupling: float  # the part of across from the coupling between layers
+    correction: float  # and the part, taken off, that moves ground capacitance between the ends
+
+
+def layer_positions(spiral, stack=SG13G2, step=0.02):
+    """Fraction of the path from a under each point of a grid over the drawn metal, NaN where a layer is absent."""
+    half = spiral.outer / 2
+    count = math.ceil(spiral.outer / step)
+    centres = -half + (np.arange(count) + 0.5) * spiral.outer / count
+    x, y = np.meshgrid(centres, centres)
+    positions = {name: np.full(x.shape, np.nan) for name in spiral.layers}
+    for piece in segments(spiral, stack):
+        x0, y0, x1, y1 = piece.footprint()
+        inside = (x >= x0) & (x <= x1) & (y >= y0) & (y <= y1) & np.isnan(positions[piece.layer])
+        along = x if piece.axis == 0 else y
+        positions[piece.layer][inside] = _positions(piece, along[inside])
+    return positions
+
+
+def end_capacitances(extraction, stack=SG13G2):
+    """Pi-model capacitances of a coil from its layers' extracted capacitances.
+
+    The voltage is taken linear in path length, and the charge of every piece of metal is shared
+    between the ends in proportion to its position, so that Ca + Cb holds all the ground capacitance.
+    That split overstates by the sum of Cg x (1 - x) what either end sees with the other grounded,
+    and coupling between layers at x1 and x2 shows at the ends only as Cc (x1 - x2)^2 across them, so
+    Cab carries the coupling less that excess. This is the coil's two-port to first order in frequency.
+    """
+    spiral = extraction.spiral
+    if set(extraction.ground) != set(spiral.layers):
+        raise GeometryError(f"the extraction has ground capacitance for {sorted(extraction.ground)}, "
+                            f"the spiral is drawn on {list(spiral.layers)}")
+    for pair in extraction.coupling:
+        if len(pair) != 2 or not set(pair) <= set(spiral.layers) or pair[0] == pair[1]:
+            raise GeometryError(f"coupling between {pair} is not between two of the spiral's layers")
+    positions = layer_positions(spiral, stack)
+
+    end_a = end_b = correction = 0.0
+    for name, value in extraction.ground.items():
+        here = positions[name][~np.isnan(positions[name])]
+        end_a += value * float(np.mean(1 - here))
+        end_b += value * float(np.mean(here))
+        correction += value * float(np.mean(here * (1 - here)))
+
+    coupling = 0.0
+    for (first, second), value in extraction.coupling.items():
+        both = ~np.isnan(positions[first]) & ~np.isnan(positions[second])
+        if not both.any():
+            raise GeometryError(f"{first} and {second} do not overlap, so their coupling has no position")
+        coupling += value * float(np.mean((positions[first][both] - positions[second][both]) ** 2))
+    return EndCapacitance(end_a, end_b, coupling - correction, coupling, correction)
+
+
+SPICE_UNITS = {"a": 1e-18, "f": 1e-15, "p": 1e-12}
+
+
+def read_layer_extraction(text):
+    """Capacitances of an ext2spice netlist whose nets are named after Magic types: (ground, coupling) in farads."""
+    layers = {kind: name for name, kind in MAGIC_TYPES.items()}
+    ground, coupling = {}, {}
+    for line in text.splitlines():
+        if not line.strip() or line.startswith("*"):
+            continue
+        match = re.fullmatch(r"C\w*\s+(\S+)\s+(\S+)\s+([0-9.eE+-]+)([afp])(\s+\*\*FLOATING)?\s*", line)
+        if match is None:
+            raise GeometryError(f"not a capacitor of the layer extraction: {line!r}")
+        first, second, value, unit = match.group(1, 2, 3, 4)
+        value = float(value) * SPICE_UNITS[unit]
+        if second == "sub":
+            first, second = second, first
+        if first == "sub":
+            if second not in layers:
+                raise GeometryError(f"unknown net {second!r} to the substrate")
+            ground[layers[second]] = ground.get(layers[second], 0.0) + value
+            continue
+        if first not in layers or second not in layers:
+            raise GeometryError(f"unknown net in {line!r}")
+        pair = tuple(sorted((layers[first], layers[second]), key=lambda name: int(name[5:])))
+        coupling[pair] = coupling.get(pair, 0.0) + value
+    if not ground:
+        raise GeometryError("no capacitance to the substrate in the layer extraction")
+    return ground, coupling
+
+
+def read_joined_extraction(text):
+    """The one capacitance to the substrate of the spiral extracted whole, in farads."""
+    values = re.findall(r"(?m)^C\w*\s+\S+\s+sub\s+([0-9.eE+-]+)([afp])", text)
+    if len(values) != 1:
+        raise GeometryError(f"expected one capacitance to the substrate, found {len(values)}")
+    value, unit = values[0]
+    return float(value) * SPICE_UNITS[unit]
+
+
 # the lane's spiral
 
 # L = m R^2 C with m from 0.3 to 0.35 wants 0.45 to 0.53 nH for the predriver (100 ohm, 150 fF)
@@ -540,21 +651,41 @@ DESIGN = Spiral(outer=15.5, width=2.56, spacing=SPACING_RULE, turns=2.25,
 
 REPORT_FREQUENCY = 5e9
 
+# Magic 8.3.629 with the kit's ihp-sg13g2 tech, on the drawn spiral as layout/spiral_layers.tcl copies it
+# from the same rectangles as layout/spiral.tcl: the metal without its vias, so that each layer is a net
+# (extract all, then ext2spice cthresh 0), and the metal with its vias as one net. make spiral-layers
+# reruns it and fails if these figures no longer match.
+EXTRACTED = LayerExtraction(
+    spiral=DESIGN,
+    ground={"Metal2": 6.61102e-15, "Metal3": 2.24094e-15, "Metal4": 1.95562e-15, "Metal5": 1.79822e-15},
+    coupling={("Metal2", "Metal3"): 14.9984e-15, ("Metal3", "Metal4"): 15.0391e-15,
+              ("Metal4", "Metal5"): 15.0428e-15, ("Metal2", "Metal4"): 0.25559e-15,
+              ("Metal3", "Metal5"): 0.26583e-15, ("Metal2", "Metal5"): 0.06882e-15},
+    joined=12.4639e-15,
+)
+
 
 @dataclasses.dataclass(frozen=True)
 class Model:
     spiral: Spiral
     inductance: Inductance
     resistance: Resistance
-    capacitance: Capacitance
+    capacitance: EndCapacitance
+    estimate: Capacitance
+
+    def seen(self, end):
+        """Capacitance at one end with the other grounded."""
+        return (self.capacitance.a if end == "a" else self.capacitance.b) + self.capacitance.across
 
     def resonance(self, end):
-        load = self.capacitance.a if end == "a" else self.capacitance.b
-        return 1 / (2 * math.pi * math.sqrt(self.inductance.total * load))
+        return 1 / (2 * math.pi * math.sqrt(self.inductance.total * self.seen(end)))
 
 
-def evaluate(spiral, stack=SG13G2):
-    return Model(spiral, inductance(segments(spiral, stack)), resistance(spiral, stack), capacitance(spiral, stack))
+def evaluate(spiral, stack=SG13G2, extraction=EXTRACTED):
+    if extraction.spiral != spiral:
+        raise GeometryError("the layer extraction was made from another geometry: rerun make spiral-layers")
+    return Model(spiral, inductance(segments(spiral, stack)), resistance(spiral, stack),
+                 end_capacitances(extraction, stack), capacitance(spiral, stack))
 
 
 def current_problems(spiral, current, stack=SG13G2):
@@ -582,7 +713,7 @@ def spice_text(model):
     low, high = (resistance(spiral, sheet_resistance=value).total for value in SHEET_RESISTANCE_RANGE)
     skin, eddy = frequency_effects(spiral)
     layers = ", ".join(spiral.layers[:-1]) + " and " + spiral.layers[-1]
-    heavy = "a" if cap.a > cap.b else "b"
+    heavy = "a" if model.seen("a") > model.seen("b") else "b"
     pieces = segments(spiral)
     corners = "both ends at the same outer corner" if pieces[0].start == pieces[-1].end else "ends at two corners"
     lines = [
@@ -596,8 +727,13 @@ def spice_text(model):
         f"{low:.2f} to {high:.2f} ohm over the sheet resistance limits",
         f"* at {REPORT_FREQUENCY / 1e9:g} GHz the skin effect adds {skin * 100:.2f} % to R and eddy currents "
         f"about {eddy * 100:.1f} %, both left out",
-        f"* Ca = {cap.a * 1e15:.2f} fF and Cb = {cap.b * 1e15:.2f} fF are estimates (plate and fringe of the "
-        "lowest layer, overlap of the layers) until the cell is drawn and extracted",
+        f"* Ca = {cap.a * 1e15:.2f} fF, Cb = {cap.b * 1e15:.2f} fF and Cab = {cap.across * 1e15:.2f} fF from Magic's "
+        "extraction of the drawn layers, each its own net (make spiral-layers):",
+        "* each layer's capacitance to the substrate shared between the ends by its position along the path,",
+        f"* and across the ends the coupling between layers ({cap.coupling * 1e15:.2f} fF weighted) less the "
+        f"excess of that sharing ({cap.correction * 1e15:.2f} fF)",
+        f"* with the other end grounded a sees {model.seen('a') * 1e15:.2f} fF and b {model.seen('b') * 1e15:.2f} fF, "
+        f"where the plate-and-fringe estimate gives {model.estimate.a * 1e15:.2f} and {model.estimate.b * 1e15:.2f} fF",
         f"* self-resonance {model.resonance('a') / 1e9:.0f} GHz with b grounded, "
         f"{model.resonance('b') / 1e9:.0f} GHz with a grounded",
         f"* {heavy} is the {spiral.layers[0] if heavy == 'a' else spiral.layers[-1]} end, with the larger "
@@ -607,8 +743,77 @@ def spice_text(model):
         f"Rs mid b {res.total:.4f} tc1={res.temperature_coefficient:.3e}",
         f"Ca a 0 {cap.a * 1e15:.3f}f",
         f"Cb b 0 {cap.b * 1e15:.3f}f",
+        f"Cab a b {cap.across * 1e15:.3f}f",
         ".ends spiral",
     ]
+    return "\n".join(lines) + "\n"
+
+
+def device_text(model):
+    """The spiral as the drawn block's sign-off simulates it: a coil device between the ends and their capacitances.
+
+    signoff takes a device whose name starts with inductor as one that Magic can't extract, so the
+    block's own netlist carries it; the coil's L and R come from here, Ca, Cb and Cab as in spice_text.
+    """
+    ind, res, cap = model.inductance, model.resistance, model.capacitance
+    lines = [
+        "* generated by python3 -m minpex.spiral --device from its DESIGN geometry; regenerate rather than edit",
+        "* the coil (Grover L, d.c. R) as a device, and beside it the capacitances of Magic's extraction of the",
+        "* drawn layers (make spiral-layers)",
+        ".subckt spiral a b",
+        "XL1 a b inductor",
+        f"Ca a 0 {cap.a * 1e15:.3f}f",
+        f"Cb b 0 {cap.b * 1e15:.3f}f",
+        f"Cab a b {cap.across * 1e15:.3f}f",
+        ".ends spiral",
+        ".subckt inductor a b",
+        f"Ls a mid {ind.total * 1e9:.4f}n",
+        f"Rs mid b {res.total:.4f} tc1={res.temperature_coefficient:.3e}",
+        ".ends inductor",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+# layout
+
+MAGIC_TYPES = {"Metal1": "metal1", "Metal2": "metal2", "Metal3": "metal3", "Metal4": "metal4", "Metal5": "metal5"}
+MAGIC_VIAS = {("Metal1", "Metal2"): "via1", ("Metal2", "Metal3"): "via2", ("Metal3", "Metal4"): "via3",
+              ("Metal4", "Metal5"): "via4"}
+
+
+def _square(point, width):
+    half = width / 2
+    return (point[0] - half, point[1] - half, point[0] + half, point[1] + half)
+
+
+def layout_rows(spiral, stack=SG13G2):
+    """What layout/spiral.tcl draws, in um: each segment, a via square at each change of layer, and the ports."""
+    pieces = segments(spiral, stack)
+    metal = [(MAGIC_TYPES[piece.layer], piece.footprint()) for piece in pieces]
+    vias = []
+    for first, second in zip(pieces, pieces[1:]):
+        if first.layer != second.layer:
+            pair = tuple(sorted((first.layer, second.layer), key=lambda name: stack.metal(name).bottom))
+            vias.append((MAGIC_VIAS[pair], _square(first.end, spiral.width)))
+    ports = [("a", MAGIC_TYPES[pieces[0].layer], _square(pieces[0].start, spiral.width)),
+             ("b", MAGIC_TYPES[pieces[-1].layer], _square(pieces[-1].end, spiral.width))]
+    return metal, vias, ports
+
+
+def layout_text(spiral):
+    metal, vias, ports = layout_rows(spiral)
+
+    def numbers(box):
+        return " ".join(f"{value:.3f}" for value in box)
+
+    lines = ["# generated by python3 -m minpex.spiral --layout from its DESIGN geometry; regenerate rather than edit",
+             "# Magic type and rectangle in um (left bottom right top), centred on the spiral", "set spiral_metal {"]
+    lines += [f"    {{{kind} {numbers(box)}}}" for kind, box in metal]
+    lines += ["}", "set spiral_vias {"]
+    lines += [f"    {{{kind} {numbers(box)}}}" for kind, box in vias]
+    lines += ["}", "set spiral_ports {"]
+    lines += [f"    {{{name} {kind} {numbers(box)}}}" for name, kind, box in ports]
+    lines += ["}"]
     return "\n".join(lines) + "\n"
 
 
@@ -627,11 +832,80 @@ def search(outer, target=0.5e-9, tolerance=0.02, current=DESIGN_CURRENT, layers=
     return sorted(found, key=lambda row: row[0])
 
 
+def load_layer_extraction(folder, spiral=DESIGN):
+    """The figures of layout/spiral_layers.tcl's netlists in folder."""
+    folder = pathlib.Path(folder)
+    paths = [folder / "spiral_layers.spice", folder / "spiral_joined.spice"]
+    for path in paths:
+        if not path.is_file():
+            raise GeometryError(f"{path} is missing: run make spiral-layers")
+    ground, coupling = read_layer_extraction(paths[0].read_text())
+    return LayerExtraction(spiral, ground, coupling, read_joined_extraction(paths[1].read_text()))
+
+
+def extraction_differences(found, typed=EXTRACTED):
+    """Where a fresh extraction disagrees with the figures typed in above, beyond Magic's six digits."""
+    differences = []
+    pairs = [("joined", found.joined, typed.joined)]
+    pairs += [(f"{name} to substrate", found.ground.get(name), typed.ground.get(name))
+              for name in sorted(set(found.ground) | set(typed.ground))]
+    pairs += [(f"{first} to {second}", found.coupling.get((first, second)), typed.coupling.get((first, second)))
+              for first, second in sorted(set(found.coupling) | set(typed.coupling))]
+    for name, new, old in pairs:
+        if new is None or old is None or not math.isclose(new, old, rel_tol=1e-5):
+            differences.append(f"{name}: extracted {new!r}, typed in {old!r}")
+    if found.spiral != typed.spiral:
+        differences.append("the extraction was made from another geometry")
+    return differences
+
+
+def extraction_report(extraction, stack=SG13G2):
+    ends = end_capacitances(extraction, stack)
+    estimate = capacitance(extraction.spiral, stack)
+    lines = ["layer     to substrate"]
+    lines += [f"{name:8s}  {extraction.ground[name] * 1e15:8.3f} fF" for name in extraction.spiral.layers]
+    lines += ["between layers"]
+    order = {name: index for index, name in enumerate(extraction.spiral.layers)}
+    pairs = sorted(extraction.coupling, key=lambda pair: (order[pair[1]] - order[pair[0]], order[pair[0]]))
+    lines += [f"{first} {second}  {extraction.coupling[first, second] * 1e15:8.3f} fF" for first, second in pairs]
+    lines += [f"sum to substrate {sum(extraction.ground.values()) * 1e15:.3f} fF, "
+              f"one net with the vias {extraction.joined * 1e15:.3f} fF",
+              f"Ca {ends.a * 1e15:.3f} fF, Cb {ends.b * 1e15:.3f} fF, Cab {ends.across * 1e15:.3f} fF "
+              f"(coupling {ends.coupling * 1e15:.3f} less {ends.correction * 1e15:.3f} fF)",
+              f"seen with the other end grounded: a {(ends.a + ends.across) * 1e15:.3f} fF, "
+              f"b {(ends.b + ends.across) * 1e15:.3f} fF",
+              f"estimate, plate and fringe: a {estimate.a * 1e15:.3f} fF, b {estimate.b * 1e15:.3f} fF"]
+    return "\n".join(lines) + "\n"
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m minpex.spiral")
     parser.add_argument("--output", type=pathlib.Path, default=SPICE_PATH)
     parser.add_argument("--search", action="store_true", help="list the best geometry near 0.5 nH for each size")
+    parser.add_argument("--layout", type=pathlib.Path, help="write the rectangles that layout/spiral.tcl draws")
+    parser.add_argument("--device", type=pathlib.Path, help="write the spiral as a coil device and its capacitances")
+    parser.add_argument("--layers", type=pathlib.Path,
+                        help="read layout/spiral_layers.tcl's netlists in this folder and compare them with EXTRACTED")
     args = parser.parse_args(argv)
+
+    if args.layers:
+        try:
+            found = load_layer_extraction(args.layers)
+        except GeometryError as error:
+            sys.exit(f"layer extraction: {error}")
+        print(extraction_report(found), end="")
+        differences = extraction_differences(found)
+        if differences:
+            print("the figures in minpex/spiral.py are out of date:\n  " + "\n  ".join(differences))
+            return 1
+        return 0
+
+    if args.layout or args.device:
+        for path, text in ((args.layout, layout_text), (args.device, lambda spiral: device_text(evaluate(spiral)))):
+            if path:
+                path.parent.mkdir(parents=True, exist_ok=True)
+                path.write_text(text(DESIGN))
+        return 0
 
     if args.search:
         for outer in (14.0, 14.5, 15.0, 15.5, 16.0):

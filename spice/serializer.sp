@@ -91,4 +91,12 @@ xo5 o4p o4n ckln cklp o5p o5n nb_rt vcc vss latch_cml_pk
 xpre o3p o3n e2p e2n ckmp ckmn prep pren nb_mux vcc_mux vss mux_pdrv
 xmain e3p e3n o4p o4n ckmp ckmn mainp mainn nb_mux vcc_mux vss mux_pdrv
 xpost o5p o5n e4p e4n ckmp ckmn postp postn nb_mux vcc_mux vss mux_pdrv
+
+* wires of about 50 um from each predriver to the driver's pairs, at 0.1 fF/um
+cwprep prep vss 5f
+cwpren pren vss 5f
+cwmainp mainp vss 5f
+cwmainn mainn vss 5f
+cwpostp postp vss 5f
+cwpostn postn vss 5f
 .ends retime_ffe

@@ -15,10 +15,11 @@ SPEC.loader.exec_module(driver)
 
 
 def bench_cells():
-    """Netlists of the cells that the sign-off configuration lists for the driver bench."""
+    """Netlists that the sign-off configuration simulates for the driver bench: a drawn cell's extraction,
+    otherwise its schematic."""
     config = tomllib.loads((ROOT / "signoff/lane.toml").read_text())
     bench = next(bench for bench in config["bench"] if bench["name"] == "driver")
-    own = {cell["name"]: cell["schematic"] for cell in config.get("cell", [])}
+    own = {cell["name"]: cell.get("extracted", cell.get("schematic")) for cell in config.get("cell", [])}
     return [ROOT / own.get(name, config["library"]["schematic"].format(cell=name)) for name in bench["cell"]]
 
 

@@ -238,13 +238,6 @@ def test_tap_windows_do_not_overlap():
         assert window[blocks_model.PULSE_AT] == 1 and window[blocks_model.PULSE_AT + 1] == 0
 
 
-def test_duty_schedule_steps_every_code_bit():
-    deck = blocks_model.clock_deck(Path("header.spice"), Path("cells.spice"), {"vdd": 1.2, "vcc": 2.5},
-                                   blocks_model.duty_schedule(14), "100p")
-    assert "vdc0 dcs0 0 pwl(" in deck and "optran" in deck and "clock_tree" in deck
-    assert "set num_threads=1" in deck
-
-
 def test_comparison_needs_a_signoff_run(monkeypatch):
     for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
         monkeypatch.delenv(name, raising=False)

@@ -1,4 +1,5 @@
 import math
+import os
 import pathlib
 import shutil
 import subprocess
@@ -13,6 +14,7 @@ sys.path.insert(0, str(REPO))
 from minpex import spiral  # noqa: E402
 
 MODEL = REPO / "models" / "spiral.spice"
+CASES = REPO / "tests" / "cases"
 
 
 def bar(start, end, width=2.0, thickness=0.5, height=0.0):
@@ -361,7 +363,7 @@ def test_model_in_ngspice(tmp_path):
     # b grounded: the series branch in parallel with Ca
     omega = 2 * math.pi * frequency
     branch = model.resistance.total + 1j * omega * model.inductance.total
-    expected = 1 / (1j * omega * model.capacitance.a + 1 / branch)
+    expected = 1 / (1j * omega * model.seen("a") + 1 / branch)
     below = frequency < model.resonance("a") / 2
     assert np.max(np.abs(impedance[below] / expected[below] - 1)) < 1e-3
 
@@ -371,3 +373,117 @@ def test_model_in_ngspice(tmp_path):
     frequency, impedance = run_ngspice(tmp_path / "hot", 100)
     drift = 1 + model.resistance.temperature_coefficient * 73
     assert impedance[0].real == pytest.approx(model.resistance.total * drift, rel=1e-3)
+
+
+# capacitance from the extracted layers
+
+# the spiral alone in signoff's pex check of mux_pdrv, one net to the substrate
+PEX_TOTAL = 12.48e-15
+
+
+def only(ground=None, coupling=None):
+    return spiral.LayerExtraction(spiral.DESIGN, {name: 0.0 for name in spiral.DESIGN.layers} | (ground or {}),
+                                  coupling or {}, 0.0)
+
+
+def test_ground_capacitance_goes_to_the_nearer_end():
+    # a layer spans a quarter of the path: Metal2 from 0 to 0.25, mean position 0.125, and
+    # mean x (1 - x) = 0.125 - 0.25^2 / 3 = 0.1042; the grid counts the corner squares once
+    low = spiral.end_capacitances(only({"Metal2": 1e-15}))
+    assert low.a == pytest.approx(0.875e-15, rel=0.005)
+    assert low.b == pytest.approx(0.125e-15, rel=0.01)
+    assert low.across == pytest.approx(-0.1042e-15, rel=0.01)
+    high = spiral.end_capacitances(only({"Metal5": 1e-15}))
+    assert high.a == pytest.approx(0.125e-15, rel=0.01)
+    assert high.b == pytest.approx(0.875e-15, rel=0.005)
+    # with the other end grounded each end sees the second moment, 0.25^2 / 3 = 0.0208 at the far end
+    assert high.a + high.across == pytest.approx(0.0208e-15, rel=0.05)
+
+
+def test_coupling_between_stacked_layers_sits_across_the_coil():
+    # Metal3 runs back over Metal2 from the via at 0.25, so points stacked at a distance s from the via
+    # differ by 2 s in position, and the mean of (2 s)^2 for s up to 0.25 is 1 / 12
+    ends = spiral.end_capacitances(only(coupling={("Metal2", "Metal3"): 1e-15}))
+    assert ends.a == 0 and ends.b == 0
+    assert ends.across == pytest.approx(1e-15 / 12, rel=0.05)
+    # Metal5 over Metal2 spans from both outer ends of the path, so it counts far more
+    far = spiral.end_capacitances(only(coupling={("Metal2", "Metal5"): 1e-15}))
+    assert far.across > 5 * ends.across
+
+
+def test_bad_extractions_raise():
+    with pytest.raises(spiral.GeometryError, match="ground capacitance"):
+        spiral.end_capacitances(spiral.LayerExtraction(spiral.DESIGN, {"Metal2": 1e-15}, {}, 0.0))
+    with pytest.raises(spiral.GeometryError, match="coupling"):
+        spiral.end_capacitances(only(coupling={("Metal2", "Metal1"): 1e-15}))
+    other = spiral.Spiral(15.5, 2.56, 0.24, 2.25, ("Metal3", "Metal4"))
+    with pytest.raises(spiral.GeometryError, match="another geometry"):
+        spiral.evaluate(other)
+
+
+def test_reading_the_layer_netlist():
+    ground, coupling = spiral.read_layer_extraction((CASES / "spiral_layers_case.spice").read_text())
+    assert ground == pytest.approx({"Metal2": 4e-15, "Metal3": 2e-15})
+    assert coupling == pytest.approx({("Metal2", "Metal3"): 12e-15})
+
+
+@pytest.mark.parametrize("line, message", [("C9 metal2 sub", "not a capacitor"),
+                                           ("C9 metal2 sub 3 fF", "not a capacitor"),
+                                           ("R9 metal2 metal3 4", "not a capacitor"),
+                                           ("C9 net7 sub 1f", "unknown net"),
+                                           ("C9 net7 metal2 1f", "unknown net")])
+def test_garbled_layer_netlists_raise(line, message):
+    text = (CASES / "spiral_layers_case.spice").read_text() + line + "\n"
+    with pytest.raises(spiral.GeometryError, match=message):
+        spiral.read_layer_extraction(text)
+
+
+def test_netlists_without_ground_raise(tmp_path):
+    with pytest.raises(spiral.GeometryError, match="substrate"):
+        spiral.read_layer_extraction("* nothing\nC0 metal2 metal3 1f\n")
+    with pytest.raises(spiral.GeometryError, match="found 0"):
+        spiral.read_joined_extraction("* nothing\n")
+    with pytest.raises(spiral.GeometryError, match="found 2"):
+        spiral.read_joined_extraction("C0 a sub 1f\nC1 b sub 1f\n")
+    assert spiral.read_joined_extraction("C0 a sub 12.4639f **FLOATING\n") == pytest.approx(12.4639e-15)
+    with pytest.raises(spiral.GeometryError, match="missing"):
+        spiral.load_layer_extraction(tmp_path)
+
+
+def test_differences_from_the_typed_figures():
+    assert spiral.extraction_differences(spiral.EXTRACTED) == []
+    changed = dict(spiral.EXTRACTED.ground, Metal4=2 * spiral.EXTRACTED.ground["Metal4"])
+    found = spiral.LayerExtraction(spiral.DESIGN, changed, spiral.EXTRACTED.coupling, spiral.EXTRACTED.joined)
+    assert [line.split(":")[0] for line in spiral.extraction_differences(found)] == ["Metal4 to substrate"]
+    fewer = {pair: value for pair, value in spiral.EXTRACTED.coupling.items() if pair != ("Metal2", "Metal5")}
+    found = spiral.LayerExtraction(spiral.DESIGN, spiral.EXTRACTED.ground, fewer, spiral.EXTRACTED.joined)
+    assert [line.split(":")[0] for line in spiral.extraction_differences(found)] == ["Metal2 to Metal5"]
+
+
+def test_model_capacitance_is_the_extraction(tmp_path):
+    kit = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
+    rc = kit / "libs.tech" / "magic" / "ihp-sg13g2.magicrc"
+    if shutil.which("magic") is None or not rc.is_file():
+        pytest.fail("Magic or the kit's Magic set-up is missing")
+    (tmp_path / "build" / "layout").mkdir(parents=True)
+    (tmp_path / "build" / "layout" / "spiral_segments.tcl").write_text(spiral.layout_text(spiral.DESIGN))
+    script = REPO / "layout" / "spiral_layers.tcl"
+    done = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(rc), str(script)],
+                          cwd=tmp_path, stdin=subprocess.DEVNULL, capture_output=True, text=True, timeout=300,
+                          env=dict(os.environ, LAYOUT_DIR="layers"))
+    found = spiral.load_layer_extraction(tmp_path / "layers")
+    assert spiral.extraction_differences(found) == [], done.stdout + done.stderr
+
+    model = spiral.evaluate(spiral.DESIGN)
+    fresh = spiral.end_capacitances(found)
+    for field in ("a", "b", "across"):
+        assert getattr(model.capacitance, field) == pytest.approx(getattr(fresh, field), rel=1e-5)
+    # the split keeps every layer's ground capacitance, which adds up to what the pex check sees as one net
+    assert model.capacitance.a + model.capacitance.b == pytest.approx(sum(found.ground.values()), rel=1e-9)
+    assert model.capacitance.a + model.capacitance.b == pytest.approx(PEX_TOTAL, rel=0.10)
+    assert found.joined == pytest.approx(PEX_TOTAL, rel=0.02)
+
+    text = MODEL.read_text()
+    for name, value in (("Ca a 0", model.capacitance.a), ("Cb b 0", model.capacitance.b),
+                        ("Cab a b", model.capacitance.across)):
+        assert f"\n{name} {value * 1e15:.3f}f\n" in text

@@ -1,0 +1,177 @@
+#!/usr/bin/env python3
+"""Logic bench: lane_ctrl in Icarus under cocotb, closed around the model built from the typical blocks."""
+
+import argparse
+import os
+import resource
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+
+import blocks_model  # noqa: E402
+import lane  # noqa: E402
+from lane import BenchError, corner_volts  # noqa: E402
+from minpex import link, model, training  # noqa: E402
+
+CORNER = "typical"
+CASES = ("cold_training", "far_end_order", "stuck_comparator", "offset_plus_3_sigma", "offset_minus_3_sigma",
+         "scan_centre", "scan_clipped", "tap_clamp", "wake_range_end", "idle_wake", "injected_errors")
+
+# cmp_sa's offset sigma, the largest of its six mismatch samples over the seven corners
+# (cmp_sa: offset, kickback and device stress, section Offset)
+COMPARATOR_SIGMA = 2.34e-3
+
+# Post ranges of the two scans. With this channel the error-free region is bounded inside the sweep only at
+# low post codes, so the scan that must find a centre sweeps post 2 and 3 and the clipped one post 3 and 4.
+SCANS = {"scan_centre": (2, 3), "scan_clipped": (3, 4)}
+SCAN_SPAN = 8
+
+WAKE_SHIFT = 4.0
+RANGE_END_SHIFT = 20.0
+ERRORS = 9
+ERROR_SEED = 17
+
+
+def scan_prediction(lane_link, detector, posts, pre=0, span=SCAN_SPAN):
+    """The margin scan's result by lane_scan's rules on the link: the widest run of codes that are error-free
+    both early and late (the first of equals), its post, whether it touches a sweep end, and the code set."""
+    low, high = max(link.LOWEST_CODE, detector - span), min(link.HIGHEST_CODE, detector + span)
+    best = (0, 0, 0)
+    clipped = False
+    for post in range(posts[0], min(posts[1], 14 - pre) + 1):
+        run, start = 0, low
+        for code in range(low, high + 1):
+            good = all(link.error_free(lane_link, pre, post, code, phase) for phase in (link.EARLY, link.LATE))
+            if not good:
+                run = 0
+                continue
+            start = code if run == 0 else start
+            run += 1
+            if run > best[1]:
+                best = (start, run, post)
+                clipped = start == low or code == high
+    start, width, post = best
+    code = detector if width == 0 or clipped else start + (width - 1) // 2
+    return dict(posts=list(posts), detector=detector, region=[start, width, post], clipped=int(clipped), code=code)
+
+
+def options(lane_link):
+    _, detector, _ = lane_link.duty.calibration()
+    return dict(comparator_sigma=COMPARATOR_SIGMA, wake_shift=WAKE_SHIFT, range_end_shift=RANGE_END_SHIFT,
+                errors=ERRORS, error_seed=ERROR_SEED,
+                scans={name: scan_prediction(lane_link, detector, posts) for name, posts in SCANS.items()})
+
+
+def judge(results, failed, cases=CASES):
+    """Failed checks, with a line for each, and the cases that ran. A case that reported nothing, or that
+    cocotb failed, counts as one failure more."""
+    failures, misses, ran = 0, [], 0
+    for case in cases:
+        result = results.get(case)
+        if result is None:
+            failures += 1
+            misses.append(f"{case}: the case reported nothing")
+            continue
+        ran += 1
+        checks = result.get("checks") or []
+        if not checks:
+            failures += 1
+            misses.append(f"{case}: the case made no check")
+        for text, passed in checks:
+            if not passed:
+                failures += 1
+                misses.append(f"{case}: {text}")
+        if case in failed:
+            failures += 1
+            misses.append(f"{case}: cocotb failed the case")
+    return failures, misses, ran
+
+
+def trace_plot(path, trace, title):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    from PIL import Image
+
+    time = np.asarray(trace["time_ns"]) / 1e3
+    if time.size < 2:
+        raise BenchError("the cold-training trace is empty")
+    end = time[-1] + 0.2
+    figure, (codes, errors) = plt.subplots(2, 1, figsize=(7, 4.6), dpi=100, sharex=True,
+                                           gridspec_kw=dict(height_ratios=[3, 1]))
+    for name, colour in (("duty", "tab:blue"), ("post", "tab:orange"), ("pre", "tab:green")):
+        codes.step(np.append(time, end), np.append(trace[name], trace[name][-1]), where="post", color=colour,
+                   linewidth=1.0, label=f"{name} code")
+    codes.set_ylabel("code")
+    codes.legend(loc="lower right", fontsize=8)
+    codes.grid(True, alpha=0.3)
+    for name, colour, label in (("errors", "tab:red", "error count since lock"),
+                                ("locked", "tab:gray", "locked")):
+        errors.step(np.append(time, end), np.append(trace[name], trace[name][-1]), where="post", color=colour,
+                    linewidth=1.0, label=label)
+    errors.set_ylabel("checker")
+    errors.set_xlabel("time from reset release (µs)")
+    errors.legend(loc="upper left", fontsize=8)
+    errors.grid(True, alpha=0.3)
+    codes.set_title(title, fontsize=9)
+    figure.tight_layout()
+    figure.canvas.draw()
+    Image.fromarray(np.asarray(figure.canvas.buffer_rgba())).convert("RGB").quantize(32).save(path, optimize=True)
+    plt.close(figure)
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--plot", help="also write the cold-training trace PNG here")
+    args = parser.parse_args()
+
+    header, cells, folder = blocks_model.run_folder()
+    corner = os.environ.get("SIGNOFF_CORNER", CORNER)
+    if corner not in lane.DUTY_CODES:
+        raise BenchError(f"no duty code for corner {corner}")
+    lane_link, _ = blocks_model.build(folder, header, cells, corner_volts(header), lane.DUTY_CODES[corner])
+    simulated = resource.getrusage(resource.RUSAGE_CHILDREN)
+    try:
+        results, failed = training.simulate(lane_link, folder / "logic", CASES, options(lane_link))
+    except training.TrainingError as error:
+        raise BenchError(f"logic: {error}") from error
+    failures, misses, ran = judge(results, failed)
+
+    for miss in misses:
+        print(f"# miss: {miss}")
+    print(f"failures = {failures}")
+    print(f"cases_run = {ran}")
+    wake = results.get("idle_wake", {}).get("figures", {}).get("wake_us")
+    if wake is not None:
+        print(f"wake_us = {wake:.3f}")
+    cold = results.get("cold_training", {}).get("figures", {})
+    for name in ("training_us", "codes", "flips"):
+        if name in cold:
+            print(f"# cold training {name}: {cold[name]}")
+    for case in ("offset_plus_3_sigma", "offset_minus_3_sigma", "scan_centre", "scan_clipped", "wake_range_end",
+                 "injected_errors", "far_end_order"):
+        if case in results:
+            print(f"# {case}: {results[case]['figures']}")
+    print(f"# comparator offset sigma {COMPARATOR_SIGMA * 1e3:g} mV, cmp_sa's largest over seven corners")
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_s_blocks = {simulated.ru_utime + simulated.ru_stime:.1f}")
+    print(f"cpu_s_logic = {usage.ru_utime + usage.ru_stime - simulated.ru_utime - simulated.ru_stime:.1f}")
+    print(f"cpu_s_bench = {resource.getrusage(resource.RUSAGE_SELF).ru_utime:.1f}")
+
+    if "cold_training" in results:
+        title = ("lane_ctrl cold training in Icarus around the model built from the schematic blocks,\n"
+                 f"{corner} corner, from the logic bench's run under signoff (benches/logic.py)")
+        for path in [folder / "training_trace.png"] + ([Path(args.plot)] if args.plot else []):
+            trace_plot(path, results["cold_training"]["trace"], title)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, model.ModelError, FileNotFoundError, ValueError) as error:
+        sys.exit(f"logic bench: {error}")

@@ -1,0 +1,129 @@
+"""The lane logic in Icarus under cocotb, closed around the link: runner calls and their results."""
+
+import dataclasses
+import json
+import os
+import pickle
+import sys
+import xml.etree.ElementTree as ElementTree
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+BENCH = ROOT / "tests" / "logic"
+MODULE = "lane_model_tb"
+TOP = "lane_ctrl"
+SEED = 5101
+
+# the settings file's name is passed to the testbench in this variable
+SETTINGS = "LANE_SETTINGS"
+
+
+class TrainingError(Exception):
+    pass
+
+
+@dataclasses.dataclass
+class Training:
+    """Cold training from reset with the registers' reset values.
+
+    codes: (ffe_pre, ffe_post, duty_code) at the outputs once trained, duty_code signed. flips: flip codes of
+    the plain and chopped polarities. trace: time in ns against codes and checker errors. words: ser_data words
+    on consecutive clk_gear edges after checker lock, bit 0 first on the line.
+    """
+
+    codes: tuple
+    trained: bool
+    cal_fail: bool
+    locked: bool
+    scan_clipped: bool
+    flips: tuple
+    training_us: float
+    trace: dict
+    words: list
+
+
+def sources():
+    found = sorted((ROOT / "rtl").glob("*.sv"))
+    if not found:
+        raise TrainingError(f"no SystemVerilog sources in {ROOT / 'rtl'}")
+    return found
+
+
+def simulate(lane_link, folder, cases, options=None):
+    """Build lane_ctrl in folder and run the named cases of the testbench around lane_link.
+
+    Returns {case: result} for every case that reported, and the names of the cases that cocotb failed
+    (an exception or a failed assertion inside the case). A case that neither reported nor ran is missing
+    from both, and the caller counts it.
+    """
+    from cocotb_tools.runner import get_runner
+
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    link_file, results_file, settings_file = (folder / name for name in ("link.pickle", "cases.json",
+                                                                         "settings.json"))
+    with open(link_file, "wb") as output:
+        pickle.dump(lane_link, output)
+    results_file.unlink(missing_ok=True)
+    settings_file.write_text(json.dumps(dict(options or {}, link=str(link_file), results=str(results_file))))
+
+    # cocotb's runner hands this process's sys.path to the simulator's Python
+    for path in (str(ROOT), str(BENCH)):
+        if path not in sys.path:
+            sys.path.insert(0, path)
+    runner = get_runner("icarus")
+    build = folder / "sim_build"
+    try:
+        runner.build(sources=sources(), hdl_toplevel=TOP, build_dir=build, timescale=("1ns", "1ps"), always=True,
+                     log_file=folder / "build.log")
+    except (Exception, SystemExit) as error:
+        raise TrainingError(f"Icarus could not build {TOP}: {error}; see {folder / 'build.log'}") from error
+    xml = folder / "results.xml"
+    xml.unlink(missing_ok=True)
+    try:
+        runner.test(test_module=MODULE, hdl_toplevel=TOP, testcase=list(cases), seed=SEED, build_dir=build,
+                    test_dir=folder, extra_env={SETTINGS: str(settings_file)}, results_xml=str(xml),
+                    log_file=folder / "sim.log")
+    except (Exception, SystemExit) as error:
+        raise TrainingError(f"the cocotb run stopped: {error}; see {folder / 'sim.log'}") from error
+    if not xml.is_file():
+        raise TrainingError(f"the cocotb run wrote no results; see {folder / 'sim.log'}")
+    results = json.loads(results_file.read_text()) if results_file.is_file() else {}
+    return results, failed_cases(xml)
+
+
+def failed_cases(xml):
+    failed = []
+    for case in ElementTree.parse(xml).getroot().iter("testcase"):
+        if case.find("failure") is not None or case.find("error") is not None:
+            failed.append(case.get("name"))
+    return failed
+
+
+def training(result):
+    """A Training from the cold-training case's result."""
+    try:
+        figures = result["figures"]
+        return Training(codes=tuple(figures["codes"]), trained=bool(figures["trained"]),
+                        cal_fail=bool(figures["cal_fail"]), locked=bool(figures["locked"]),
+                        scan_clipped=bool(figures["scan_clipped"]), flips=tuple(figures["flips"]),
+                        training_us=float(figures["training_us"]), trace=result["trace"],
+                        words=[int(word) for word in result["words"]])
+    except (KeyError, TypeError, ValueError) as error:
+        raise TrainingError(f"the cold-training case reported no {error}") from error
+
+
+def train(lane_link, folder):
+    """Cold training from reset with the registers' reset values, in folder."""
+    results, failed = simulate(lane_link, folder, ["cold_training"])
+    if "cold_training" in failed or "cold_training" not in results:
+        raise TrainingError(f"the cold-training case did not finish; see {Path(folder) / 'sim.log'}")
+    return training(results["cold_training"])
+
+
+def environment_settings():
+    """Settings of a run, in the testbench's process."""
+    name = os.environ.get(SETTINGS)
+    if not name:
+        raise TrainingError(f"{SETTINGS} is not set; the testbench runs under minpex.training")
+    return json.loads(Path(name).read_text())

@@ -1,0 +1,106 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+
+from minpex import link, training  # noqa: E402
+
+import logic  # noqa: E402
+
+CASES = ("first", "second", "third", "fourth")
+
+
+# judging the cases
+
+def test_every_failed_check_counts():
+    results = {"first": {"checks": [["fine", True], ["wrong code", False], ["no lock", False]]},
+               "second": {"checks": [["fine", True]]}}
+    failures, misses, ran = logic.judge(results, [], CASES[:2])
+    assert (failures, ran) == (2, 2)
+    assert misses == ["first: wrong code", "first: no lock"]
+
+
+def test_a_case_that_reported_nothing_or_crashed_counts():
+    results = {"first": {"checks": [["fine", True]]}, "third": {"checks": []}, "fourth": {"checks": [["fine", True]]}}
+    failures, misses, ran = logic.judge(results, ["fourth"], CASES)
+    assert (failures, ran) == (3, 3)
+    assert misses == ["second: the case reported nothing", "third: the case made no check",
+                      "fourth: cocotb failed the case"]
+
+
+# the scan's prediction
+
+def region_link(regions):
+    """error_free from {post: (lowest code good early, highest code good late)}."""
+    def error_free(_, pre, post, code, phase):
+        low, high = regions[post]
+        return code >= low if phase == link.EARLY else code <= high
+    return error_free
+
+
+@pytest.mark.parametrize("regions, posts, expected", [
+    ({2: (10, 14), 3: (9, 17)}, (2, 3), ([9, 9, 3], 0, 13)),
+    ({2: (10, 14), 3: (11, 15)}, (2, 3), ([10, 5, 2], 0, 12)),
+    ({3: (9, 17), 4: (3, 20)}, (3, 4), ([6, 15, 4], 1, 14)),
+    ({3: (9, 25)}, (3, 3), ([9, 14, 3], 1, 14)),
+    ({5: (30, 2), 6: (30, 2)}, (5, 6), ([0, 0, 0], 0, 14)),
+])
+def test_scan_prediction(monkeypatch, regions, posts, expected):
+    # the sweep runs from 6 to 22 around the detector's 14
+    monkeypatch.setattr(link, "error_free", region_link(regions))
+    found = logic.scan_prediction(None, 14, posts)
+    assert (found["region"], found["clipped"], found["code"]) == expected
+
+
+def test_scan_prediction_saturates_at_the_range_end(monkeypatch):
+    monkeypatch.setattr(link, "error_free", region_link({3: (20, 40)}))
+    found = logic.scan_prediction(None, 28, (3, 3))
+    assert found["region"] == [20, 12, 3] and found["clipped"] == 1 and found["code"] == 28
+
+
+def test_scan_prediction_keeps_post_within_the_clamp(monkeypatch):
+    monkeypatch.setattr(link, "error_free", region_link({post: (9, 17) if post >= 12 else (12, 14)
+                                                         for post in range(16)}))
+    assert logic.scan_prediction(None, 14, (10, 15), pre=3)["region"] == [12, 3, 10]
+    assert logic.scan_prediction(None, 14, (10, 15), pre=0)["region"] == [9, 9, 12]
+
+
+# the runner's results
+
+def test_failed_cases_from_the_results(tmp_path):
+    xml = tmp_path / "results.xml"
+    xml.write_text('<testsuites><testsuite name="all">'
+                   '<testcase name="good" classname="lane_model_tb"/>'
+                   '<testcase name="bad" classname="lane_model_tb"><failure message="raised"/></testcase>'
+                   '<testcase name="broken" classname="lane_model_tb"><error message="crashed"/></testcase>'
+                   '</testsuite></testsuites>')
+    assert training.failed_cases(xml) == ["bad", "broken"]
+
+
+def test_cold_training_result_missing_a_figure():
+    result = {"figures": {"codes": [0, 10, 14], "trained": 1}, "trace": {}, "words": []}
+    with pytest.raises(training.TrainingError, match="cal_fail"):
+        training.training(result)
+
+
+def test_cold_training_result():
+    figures = dict(codes=[0, 10, 14], trained=1, cal_fail=0, locked=1, scan_clipped=0, flips=[14, 15],
+                   training_us=5.05)
+    found = training.training({"figures": figures, "trace": {"time_ns": [0.0]}, "words": [3, 4]})
+    assert found.codes == (0, 10, 14) and found.flips == (14, 15) and found.words == [3, 4]
+    assert found.trained and not found.cal_fail
+
+
+def test_testbench_outside_a_run(monkeypatch):
+    monkeypatch.delenv(training.SETTINGS, raising=False)
+    with pytest.raises(training.TrainingError, match="not set"):
+        training.environment_settings()
+
+
+def test_empty_trace(tmp_path):
+    with pytest.raises(logic.BenchError, match="empty"):
+        logic.trace_plot(tmp_path / "trace.png", {"time_ns": [1.0]}, "title")

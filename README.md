@@ -137,9 +137,16 @@ make test      # netlists every cell and runs the tests
 | --- | --- |
 | ngspice 45 | every simulation, one thread a run |
 | xschem | leaf-cell schematics, netlisted by `make` |
-| IHP SG13G2 kit (`$PDK_ROOT/ihp-sg13g2`) | device models, standard cells |
+| IHP SG13G2 kit (`$PDK_ROOT/ihp-sg13g2`) | device models, standard cells, Magic tech, KLayout PCells, ORFS platform |
 | `signoff` | the project's sign-off; only a last line of SIGNOFF PASS is signed off, and SIGNOFF OPEN means every failure is listed in `signoff/pending` |
-| Python 3 with numpy, scipy, scikit-rf, matplotlib, pytest | spiral calculation, channel, measurements, tests |
+| Magic and KLayout | the drawn final mux, predriver and spiral (`make layout`), their extraction and the layout plot |
+| Icarus Verilog 13 with cocotb | the logic closed around the model (`logic`, `blocks` and `lane` benches), the reset test |
+| Verilator and Yosys | lint and latch-free synthesis of the logic (`make logic`) |
+| OpenROAD with ORFS (`$FLOW_HOME`) | the logic placed and routed on the kit's standard cells (`flow` bench) |
+| Python 3 with numpy, scipy, scikit-rf, matplotlib, pytest, cocotb, klayout | spiral, channel, model, measurements, tests |
+
+`.ci/run` installs Icarus, Verilator and Yosys from the distribution where the
+machine lacks them, and the Python packages of `requirements.txt`.
 
 ## Layout of the repository
 
@@ -147,9 +154,12 @@ make test      # netlists every cell and runs the tests
 | --- | --- |
 | `cells/` | xschem leaf cells, one block a file |
 | `spice/` | hand-written levels above the cells: clock tree, serialiser, lane |
+| `layout/` | Magic scripts of `mux_pdrv` and the spiral, the block's own extracted netlist writer, the layout plot |
+| `rtl/` | `lane_ctrl` and its modules, synthesisable SystemVerilog |
+| `flow/` | the logic's ORFS configuration, constraints and run script |
 | `models/` | generated models of the spiral and the channel (with their generators in `minpex/`) |
-| `minpex/` | spiral calculation, channel, PRBS, measurements |
-| `benches/` | sign-off benches (`lane.py`, `driver.py`) and block testbenches (`blocks/`) |
-| `signoff/` | configuration, the locked limits, and the pending list |
-| `doc/` | datasheet, leaf-cell ports, design review, notes on failed attempts |
-| `tests/` | pytest tests; `tests/cases/` holds inputs written for them |
+| `minpex/` | spiral calculation, channel, statistical model, bit-level link, training harness, PRBS, measurements |
+| `benches/` | sign-off benches (`lane.py`, `driver.py`, `duty.py`, `blocks_model.py`, `logic.py`, `final.sp`) and block testbenches (`blocks/`) |
+| `signoff/` | configurations, the locked limits, and the pending list |
+| `doc/` | datasheet, leaf-cell ports, design review, crossed corners, notes on failed attempts |
+| `tests/` | pytest tests, the logic's testbenches (`tests/logic/`), planted faults (`tests/faults/`); `tests/cases/` holds inputs written for them |
