@@ -307,15 +307,18 @@ async def cold_training(dut):
     trained_ns = lane.time_ns
     status = lane.status()
     record.check(lane.codes()[:2] == (0, 10), f"taps {lane.codes()[:2]} are the reset values, pre 0 and post 10")
-    while lane.words_after_lock is None or len(lane.words_after_lock) < LOCKED_WORDS:
+    # a lane that never locks gives no words, and its training still reports
+    waited = 0
+    while (lane.words_after_lock is None or len(lane.words_after_lock) < LOCKED_WORDS) and waited < OUTCOME_WORDS:
         await RisingEdge(dut.clk_word)
+        waited += 1
     await lane.words(8)
     flips = await lane.flips()
     record.figures = dict(codes=list(lane.codes()), flips=list(flips),
                           training_us=(trained_ns - lane.released_ns) / 1e3,
                           **status)
     trace = dict(lane.trace, time_ns=[round(time - lane.released_ns, 3) for time in lane.trace["time_ns"]])
-    record.extra = dict(trace=trace, words=lane.words_after_lock)
+    record.extra = dict(trace=trace, words=lane.words_after_lock or [])
     record.save(options)
 
 
