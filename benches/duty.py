@@ -60,10 +60,10 @@ CLOCK_SOURCES = {"vvcc", "vvdd", "vvss", "vckp", "vckp3", "vckn", "vckn3", "rckp
 RESET_RELEASE = 0.1e-9
 START_RELEASE = 0.3e-9
 
-# The lane's optran start from stepped supplies is marginal at the slow corner (doc/notes/ck_dcc-ramp.md):
-# it failed at ck_dcc in two of four runs, each time with a step that another run passed with. A run whose
-# operating point fails is therefore tried once more with the second step (doc/notes/duty-bench-start.md).
-OPTRAN_STEPS = ("100p", "150p")
+# The lane's optran start from stepped supplies is marginal in ck_dcc (doc/notes/ck_dcc-ramp.md): a deck whose
+# operating point failed with one step found it with another, so a run whose operating point fails is tried
+# with the next step in turn (doc/notes/duty-bench-start.md).
+OPTRAN_STEPS = ("100p", "150p", "70p", "200p")
 DETECTOR = {"selp": "xclk.xdcd.selp", "seln": "xclk.xdcd.seln", "ap": "xclk.xdcd.ap", "an": "xclk.xdcd.an",
             "avp": "xclk.avp", "avn": "xclk.avn"}
 CLOCKS = ["cklp", "ckln", "ckmp", "ckmn"]
@@ -262,27 +262,26 @@ def write_deck(path, body, saves, stop, raw, optran_step, method):
 
 
 def simulate(folder, deck, body, saves, stop, raw):
-    """Write and run a deck with the lane's start, and run it once more if that start fails: with other optran
-    steps if the operating point failed, under Gear's method if the transient stopped. Returns the CPU seconds
-    of both attempts."""
+    """Write and run a deck with the lane's start, and run it again if that start fails: with the next optran
+    step while the operating point fails, and once under Gear's method if the transient stopped. Returns the
+    CPU seconds of every attempt."""
     started = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    step, method = OPTRAN_STEPS[0], "trap"
-    for attempt in range(2):
+    steps = list(OPTRAN_STEPS)
+    step, method = steps.pop(0), "trap"
+    while True:
         write_deck(deck, body, saves, stop, raw, step, method)
         try:
             run_ngspice(folder, deck, raw)
             return resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - started
         except BenchError:
             log = (folder / (deck.stem + ".log")).read_text()
-            if attempt:
-                raise
-            if "Transient op failed" in log:
-                step = OPTRAN_STEPS[1]
-            elif "Timestep too small" in log:
+            if "Transient op failed" in log and steps:
+                step = steps.pop(0)
+            elif "Transient op failed" not in log and "Timestep too small" in log and method == "trap":
                 method = "gear"
             else:
                 raise
-            print(f"# {deck.name}: {'operating point' if method == 'trap' else 'transient'} failed, run again "
+            print(f"# {deck.name}: {'transient' if method == 'gear' else 'operating point'} failed, run again "
                   f"with optran steps of {step} under the {method} method")
 
 

@@ -176,8 +176,8 @@ def devices_to_watch(cells_text, level_text, top_line):
     return [device for device in found if device.kind != "other"]
 
 
-# optran's step; a start that fails is tried once more with the second (doc/notes/lane-slow-start.md)
-OPTRAN_STEPS = ("100p", "150p")
+# optran's steps; a start that fails is tried with the next step in turn (doc/notes/lane-slow-start.md)
+OPTRAN_STEPS = ("100p", "150p", "70p", "200p")
 
 
 def write_deck(path, body, saves, analysis, raw, optran_step=OPTRAN_STEPS[0]):

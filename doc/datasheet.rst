@@ -375,6 +375,34 @@ specification's 20 µs, with the flip codes moved by four codes during idle and
 found again. A stored code of +30 whose flip codes moved past the top of the
 range saturates at +32 and ends in ``cal_fail`` instead of wrapping.
 
+The idle currents below come from ``make lane-idle``, which runs the whole
+transistor lane (final muxes and predrivers extracted) with ``pd`` high from 14
+to 24 ns of a 40 ns run and averages the last 6 ns of idle. The clock path keeps
+most of its running current, so idle saves the data path and the driver only.
+The largest device stress over the run, both ``pd`` edges included, is 0.957,
+0.890 and 0.997 at typical, slow and fast, the last at the pre tap's predriver
+npn (1.396 V Vce, 12.7 ns after the wake).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Idle current
+     - Typical
+     - Slow
+     - Fast
+   * - VCC, whole lane
+     - 25.5 mA
+     - 26.7 mA
+     - 26.7 mA
+   * - VCC, clock path, detector and bias
+     - 18.6 mA
+     - 17.8 mA
+     - 19.8 mA
+   * - VDD, whole lane
+     - 2.0 mA
+     - 1.7 mA
+     - 2.3 mA
+
 Margin scan
 ~~~~~~~~~~~
 

@@ -157,8 +157,10 @@ adds; such a part also stands in ``signoff/pending``.
        clamp their tails when ``nb`` is at 0 V.
      - idle cases of the ``ffe_drv``, ``mux_pdrv``, ``latch_cml`` and
        ``latch_cml_pk`` block benches at ``nb`` = 0 V, run at typical, slow
-       and fast; a lane-level idle and ``pd`` transition check is not built
-       yet (pending)
+       and fast; ``make lane-idle``, the whole lane with ``pd`` high from 14 to
+       24 ns of a 40 ns run: stress 0.957, 0.890 and 0.997 at typical, slow and
+       fast (the pre tap's predriver Q9 at 1.396 V, 12.7 ns after the wake at
+       fast), with the final mux extracted
    * - S3
      - A ±3-step wake recheck can miss a flip code that moved during idle.
      - moderate

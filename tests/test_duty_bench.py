@@ -1,4 +1,5 @@
 import math
+import re
 import sys
 from pathlib import Path
 
@@ -229,3 +230,49 @@ def test_missing_header_fails(monkeypatch, tmp_path):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     with pytest.raises(duty.BenchError):
         duty.environment()
+
+
+def start_attempts(tmp_path, monkeypatch, logs):
+    """Steps and methods that duty.simulate tries when its runs write the given logs in turn."""
+    tried = []
+
+    def fake_run(folder, deck, raw):
+        text = deck.read_text()
+        tried.append((re.search(r"optran 1 0 0 (\S+)", text).group(1), re.search(r"method=(\w+)", text).group(1)))
+        log = logs[len(tried) - 1]
+        (folder / (deck.stem + ".log")).write_text(log)
+        if log:
+            raise duty.BenchError("failed")
+        return 1.0
+
+    monkeypatch.setattr(duty, "run_ngspice", fake_run)
+    try:
+        duty.simulate(tmp_path, tmp_path / "deck.sp", ["* body"], [], 1e-9, tmp_path / "deck.raw")
+    finally:
+        return tried
+
+
+def test_a_failed_operating_point_tries_each_step_in_turn(tmp_path, monkeypatch):
+    failed = "Error: Transient op failed, timestep too small"
+    tried = start_attempts(tmp_path, monkeypatch, [failed, failed, ""])
+    assert tried == [("100p", "trap"), ("150p", "trap"), ("70p", "trap")]
+
+
+def test_every_step_failing_stops_the_bench(tmp_path, monkeypatch):
+    failed = "Error: Transient op failed, timestep too small"
+    with pytest.raises(duty.BenchError):
+        tried = []
+
+        def fake_run(folder, deck, raw):
+            tried.append(deck.read_text())
+            (folder / (deck.stem + ".log")).write_text(failed)
+            raise duty.BenchError("failed")
+
+        monkeypatch.setattr(duty, "run_ngspice", fake_run)
+        duty.simulate(tmp_path, tmp_path / "deck.sp", ["* body"], [], 1e-9, tmp_path / "deck.raw")
+    assert len(tried) == len(duty.OPTRAN_STEPS)
+
+
+def test_a_stopped_transient_runs_once_more_under_gear(tmp_path, monkeypatch):
+    tried = start_attempts(tmp_path, monkeypatch, ["doAnalyses: TRAN:  Timestep too small", ""])
+    assert tried == [("100p", "trap"), ("100p", "gear")]

@@ -27,3 +27,11 @@ In one fast-corner mismatch sample the final run stopped with "timestep too smal
 ## Near-end load
 
 Behind the channel model the near end's mean differential level moved from −114 mV to +7 mV over the 1.5 ns after the 1010 began, as the line's low-frequency response settled, and the crossings split by 8.8 ps early in the run against 1.2 ps from 2.2 ns on (typical corner, mismatch sample 4, schematic). A 3 ns run can't wait for that, so the final run loads the near-end pads with the line's 100 Ω differential impedance. Its mean level then held at −9.7 mV from 1.0 ns on, and the split at 2.33 ps in every 0.8 ns window.
+
+## Operating point at the fast corner with the final mux extracted
+
+Once the final mux and predriver were simulated from their extraction, the final deck of five of the
+six fast-corner mismatch samples failed its operating point with both 100 and 150 ps steps, again at
+the cascode Q3 of `ck_dcc`. The deck of one of them found its operating point with each of 50, 70, 200
+and 250 ps. The bench now tries 100, 150, 70 and 200 ps in turn, and fails only when all four fail.
+The lane bench uses the same steps.
