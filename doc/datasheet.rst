@@ -125,8 +125,9 @@ Results
 
 The lane and driver figures, with the run that made each, are in the table of
 ``README.md``. The lane's current by block group over its compared window is
-below, from the same runs of the lane bench on the schematic, with the driver's
-supply current in the driver bench beside it.
+below, from the same runs of the lane bench (schematic lane with the final muxes
+and predrivers extracted), with the driver's supply current in the driver bench
+beside it.
 
 .. list-table::
    :header-rows: 1
@@ -137,7 +138,7 @@ supply current in the driver bench beside it.
      - Fast
    * - VCC, clock path, duty detector and bias
      - 19.8 mA
-     - 19.0 mA
+     - 18.9 mA
      - 20.9 mA
    * - VCC, CML serialiser and level converters
      - 18.0 mA
@@ -173,7 +174,7 @@ supply current in the driver bench beside it.
      - 23.4 pJ/bit
 
 Each group has its own bias diode, so the driver carries the same current in the
-lane as in the driver bench, within 0.5%. The driver's current follows the corner
+lane as in the driver bench, within 0.7%. The driver's current follows the corner
 because its tail nodes follow the ``vg`` divider from VCC.
 
 Logic

@@ -19,59 +19,63 @@ Metal5) sits in series with each load resistor.
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet), run by
-`signoff sim signoff/lane.toml BENCH` at each corner, with the bench named in
-the table. The model's figures are estimates from the statistical eye model
-built from that corner's block simulations, with 0.5 ps rms random jitter and
-1 mV rms noise at the far end assumed. The reset test runs the logic's RTL in
-Icarus at no corner. CI runs the same benches through
-`signoff run signoff/lane.toml`. A row that misses stands in `signoff/pending`
-with its reason.
+The lane is simulated as transistors from its xschem schematics, except the last
+CML mux and predriver with their spirals (`mux_pdrv`), which are drawn in Magic
+and simulated from their extraction in every bench that holds them. Each figure
+below comes from `signoff run signoff/lane.toml` in a clean clone (`.ci/run`), at
+the corner named, with the bench named in the table. The model's figures are
+estimates from the statistical eye built from that corner's block simulations,
+with 0.5 ps rms random jitter and 1 mV rms noise at the far end assumed. The
+logic bench, the reset test and the flow run at no process corner. A row that
+misses stands in `signoff/pending` with its reason.
 
 | Row | Bench | Limit | Typical | Slow | Fast |
 | --- | --- | --- | --- | --- | --- |
 | PRBS7 bit errors, far end | `lane` | 0 | 0 | 0 | 0 |
 | PRBS7 bits compared | `lane` | ≥ 127 | 127 | 127 | 127 |
-| Far-end eye height | `lane` | ≥ 50 mV | 187 | 179 | 195 |
-| Far-end eye width | `lane` | ≥ 0.40 UI (0.50 stretch) | 0.86 | 0.86 | 0.87 |
+| Far-end eye height | `lane` | ≥ 50 mV | 189.7 | 178.1 | 195.7 |
+| Far-end eye width | `lane` | ≥ 0.40 UI (0.50 stretch) | 0.865 | 0.855 | 0.870 |
 | Energy, both supplies | `lane` | ≤ 25 pJ/bit at typical | 20.8 | 18.7 | 23.4 |
-| Device stress | `lane` | ≤ 1.0 | 0.94 | 0.89 | 0.98 |
-| Crossing split at the near-end pads | `lane` | under 5 ps | 0.53 ps | 1.00 ps | 0.76 ps |
-| Swing, FFE off | `driver` | ≥ 600 mVppd | 838 | 808 | 868 |
-| De-emphasis, largest (post 14) | `driver` | ≥ 9 dB | 14.9 | 15.3 | 14.1 |
-| De-emphasis, FFE off | `driver` | −0.5 to 0.5 dB | 0.23 | 0.33 | 0.12 |
-| Return loss, 10 MHz to 5 GHz | `driver` | ≥ 8 dB | 12.5 | 11.3 | 13.2 |
-| Device stress | `driver` | ≤ 1.0 | 0.94 | 0.90 | 0.95 |
-| Duty error at the pads, worst of 6 mismatch samples | `duty` | ≤ 0.04 UI | 0.020 | 0.030 | 0.021 |
-| Far-end eye height, model | `blocks` | ≥ 50 mV | 190 | 183 | 198 |
-| Far-end eye width, model | `blocks` | ≥ 0.40 UI | 0.875 | 0.875 | 0.88 |
-| Eye height at a 1e-12 estimate, model | `blocks` | ≥ 50 mV (stretch) | 177 | 170 | 185 |
-| Eye width at a 1e-12 estimate, model | `blocks` | ≥ 0.40 UI (stretch) | 0.80 | 0.805 | 0.805 |
-| Model against transistors, far-end eye height | `lane` | ≤ 20% | 1.7 | 2.5 | 1.4 |
+| Device stress | `lane` | ≤ 1.0 | 0.943 | 0.890 | 0.978 |
+| Crossing split at the near-end pads | `lane` | under 5 ps | 1.03 ps | 0.06 ps | 0.60 ps |
+| Model against transistors, far-end eye height | `lane` | ≤ 20% | 0.01 | 3.14 | 0.39 |
+| Swing, FFE off | `driver` | ≥ 600 mVppd | 836 | 809 | 862 |
+| De-emphasis, largest (post 14) | `driver` | ≥ 9 dB (12 stretch) | 15.2 | 15.2 | 14.9 |
+| De-emphasis, FFE off | `driver` | −0.5 to 0.5 dB | 0.25 | 0.33 | 0.11 |
+| Return loss, 10 MHz to 5 GHz | `driver` | ≥ 8 dB | 12.5 | 11.4 | 13.2 |
+| Duty error at the pads, worst of 6 mismatch samples | `duty` | ≤ 0.04 UI | 0.0095 | 0.0259 | 0.0126 |
+| Far-end eye height, model | `blocks` | ≥ 50 mV | 189.6 | 183.7 | 196.5 |
+| Far-end eye width, model | `blocks` | ≥ 0.40 UI | 0.870 | 0.880 | 0.875 |
+| Eye height at a 1e-12 estimate, model | `blocks` | ≥ 50 mV (stretch) | 176.7 | 170.7 | 183.4 |
+| Eye width at a 1e-12 estimate, model | `blocks` | ≥ 0.40 UI (stretch) | 0.800 | 0.805 | 0.805 |
+| Failed checks of the logic bench | `logic` | 0 | 0 | | |
+| Cases of the logic bench | `logic` | ≥ 8 | 11 | | |
+| Wake from idle to checker lock, model | `logic` | ≤ 20 µs | 4.94 | | |
 | Logic output bits unknown after reset | `reset` | 0 | 0 | | |
-| Logic output bits examined | `reset` | ≥ 80 | 86 | | |
+| Logic output bits examined | `reset` | ≥ 80 | 108 | | |
+| Detailed-route violations | `flow` | 0 | 0 | | |
+| Setup slack, worst of slow and fast | `flow` | ≥ 0 ns | +0.500 | | |
+| Hold slack, worst of slow and fast | `flow` | ≥ 0 ns | +0.057 | | |
+| Derate | `flow` | ≥ 5% | 5 | | |
+| Fastest logic clock | `flow` | ≥ 312.5 MHz | 312.5 | | |
+| Swing at 1010, extracted `mux_pdrv` | `final` (`signoff/mux_pdrv.toml`) | ≥ 600 mVppd | 839 | 807 | 861 |
 
-The lane bench clocks the lane at 5 GHz with 45/55 duty through 50 Ω a side, the
-clock being the first and third harmonics of a 1.2 Vppd differential square wave
-(45 V/ns at its crossings). It sends PRBS7 as 32-bit words from PWL sources through 200 Ω with
-50 ps edges, each word centred on the first TSPC stage's capture edge, through
-the whole transistor lane, its pads, the channel and the far-end pads, into a
-100 Ω termination. A sampler at the eye centre reads the last 127 bits of a
-35 ns run (350 UI, 320 bits sent). The sent sequence reaches the far end about
-11.3 ns (typical) to 12.1 ns (slow) into the run, and the bench fails unless
+The lane bench first builds the model from the corner's block simulations and
+runs `lane_ctrl` in Icarus, closed around it, from reset to checker lock. The
+transistor lane then runs on the codes that the logic found (pre 0, post 10 and
+duty codes 14, 12 and 14 at typical, slow and fast) with its 32 serialiser inputs
+driven by twelve `ser_data` words of the logic after lock, through PWL sources of
+200 Ω with 50 ps edges, each word centred on the first TSPC stage's capture
+edge. The far end is compared with PRBS7 itself, so a slip in the logic's bit
+order would show as errors. The lane is clocked at 5 GHz with 45/55 duty
+through 50 Ω a side, the clock being the first and third harmonics of a
+1.2 Vppd differential square wave. A sampler at the eye centre reads the last 127
+bits of a 35 ns run (350 UI, 320 bits sent). The sent sequence reaches the far
+end 11.4 ns (typical) to 12.2 ns (slow) into the run, and the bench fails unless
 100 UIs of it precede the compared window. A run of this length proves no low
-error rate. The eye of the slow corner is `doc/eye_slow.png`, and the channel's
-loss is `doc/channel_loss.png`.
-
-The tap and duty codes are fixed until the logic trains the lane: pre 0, post 10
-(8.5 dB of de-emphasis), and the duty code that centres the final muxes' clock in
-the clock-path sweep of `make clocks` at each corner.
-
-| Corner | Duty code | Final muxes' clock high time | One code moves it by |
-| --- | --- | --- | --- |
-| typical | 14 | 100.32 ps | 0.73 ps |
-| slow | 13 | 100.24 ps | 0.84 ps |
-| fast | 14 | 99.91 ps | 1.05 ps |
+error rate. The eye of the slow corner is `doc/eye_slow.png`, the model's
+bathtub `doc/bathtub.png`, the training trace `doc/training_trace.png`, the
+channel's loss `doc/channel_loss.png`, and the drawn block `doc/layout.png`.
 
 The duty row is judged by `benches/duty.py` on six mismatch samples a corner. For
 each sample it measures the detector's input at two codes in both chopper
@@ -82,12 +86,17 @@ pattern into 100 Ω. The duty error is half the difference between alternate UIs
 at the pads. The closed loop as one transient is `make duty-loop`
 (`doc/duty_loop.rst`).
 
-Each block bench has also run at the four crossed corners (slow and cold, fast
-and hot at low supply, and transistors against passives of the other extreme)
-by `make crossed`, with the results in `doc/crossed_corners.rst`. What failed
-there stands in `signoff/pending`.
+`make lane-idle` runs the whole lane through idle and both `pd` edges at the
+three corners (device stress 0.957, 0.890 and 0.997). Each block bench has also
+run at the four crossed corners (slow and cold, fast and hot at low supply, and
+transistors against passives of the other extreme) by `make crossed`, with the
+results in `doc/crossed_corners.rst`. The lane's current by block group, the
+register map, the training sequence and the margin scan are in the datasheet
+(`doc/datasheet.rst`).
 
-The lane's current by block group is in the datasheet (`doc/datasheet.rst`).
+`signoff run signoff/mux_pdrv.toml` judges the drawn block alone: no DRC error,
+and the swing row met at every corner. Its LVS can't judge the spirals, and that
+item stands in `signoff/pending` with the checks that stand in for it.
 
 ## CPU time
 
