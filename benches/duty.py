@@ -16,13 +16,13 @@ sys.path.insert(0, str(ROOT / "benches"))
 import lane  # noqa: E402
 from lane import BenchError, corner_volts, environment, run_ngspice, spiceinit  # noqa: E402
 from minpex import measure, rawfile  # noqa: E402
+from minpex.link import at_range_end, flip_code  # noqa: E402
 
 UI = lane.UI
 PERIOD = lane.CLOCK_PERIOD
 CODE_BITS = 6
 LOWEST_CODE = -32
 HIGHEST_CODE = 31
-DECISIONS = 6
 
 # probe codes either side of the corner's centring code; V is taken as linear in code between them
 PROBE_SPAN = 6
@@ -77,27 +77,6 @@ def wrap_code(value):
     """A signed value as the logic's six-bit two's complement duty code."""
     value = int(value) & (2 ** CODE_BITS - 1)
     return value - 2 ** CODE_BITS if value >= 2 ** (CODE_BITS - 1) else value
-
-
-def flip_code(above):
-    """Lowest code whose decision, taken back through the chopper, is high, by the logic's six halvings.
-
-    above(code) gives that decision. The search starts at code 0 between -32 and +32, so a polarity
-    that is high everywhere stops at -31 and one that is never high at +32.
-    """
-    low, high = LOWEST_CODE, -LOWEST_CODE
-    code = 0
-    for _ in range(DECISIONS):
-        if above(code):
-            high = code
-        else:
-            low = code
-        code = (low + high) >> 1
-    return high
-
-
-def at_range_end(flip):
-    return flip < LOWEST_CODE + 2 or flip > HIGHEST_CODE - 1
 
 
 def midpoint(flip_plain, flip_chopped):

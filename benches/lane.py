@@ -14,7 +14,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from minpex import measure, netlist, prbs, rawfile  # noqa: E402
+from minpex import measure, netlist, png, prbs, rawfile  # noqa: E402
 
 # The duty code of each corner that centres the final muxes' clock in the clock-path sweep of `make clocks`.
 # The model bench probes the detector around it, and the duty bench starts its probe there. The lane itself
@@ -273,11 +273,7 @@ def eye_plot(path, time_axis, far, start, title):
     axis.set_ylabel("far-end differential (mV)")
     axis.set_title(title, fontsize=10)
     axis.grid(True, alpha=0.3)
-    figure.tight_layout()
-    figure.canvas.draw()
-    # a palette of 64 colours keeps the plot small enough to commit
-    from PIL import Image
-    Image.fromarray(np.asarray(figure.canvas.buffer_rgba())).convert("RGB").quantize(64).save(path, optimize=True)
+    png.save(figure, path)
     plt.close(figure)
 
 

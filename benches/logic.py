@@ -16,7 +16,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 import blocks_model  # noqa: E402
 import lane  # noqa: E402
 from lane import BenchError, corner_volts  # noqa: E402
-from minpex import link, model, training  # noqa: E402
+from minpex import link, model, png, training  # noqa: E402
 
 CORNER = "typical"
 CASES = ("cold_training", "far_end_order", "stuck_comparator", "offset_plus_3_sigma", "offset_minus_3_sigma",
@@ -96,7 +96,6 @@ def trace_plot(path, trace, title):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
-    from PIL import Image
 
     time = np.asarray(trace["time_ns"]) / 1e3
     if time.size < 2:
@@ -119,9 +118,7 @@ def trace_plot(path, trace, title):
     errors.legend(loc="upper left", fontsize=8)
     errors.grid(True, alpha=0.3)
     codes.set_title(title, fontsize=9)
-    figure.tight_layout()
-    figure.canvas.draw()
-    Image.fromarray(np.asarray(figure.canvas.buffer_rgba())).convert("RGB").quantize(32).save(path, optimize=True)
+    png.save(figure, path, colours=32)
     plt.close(figure)
 
 

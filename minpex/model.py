@@ -7,7 +7,7 @@ import numpy as np
 import skrf
 from scipy.special import ndtr
 
-from minpex import channel, measure, prbs
+from minpex import channel, measure, png, prbs
 
 UI = 100e-12
 GRID = 0.5e-12
@@ -330,7 +330,6 @@ def bathtub_plot(path, phases, rates, target, title):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
-    from PIL import Image
 
     figure, axis = plt.subplots(figsize=(6, 4), dpi=100)
     axis.semilogy(phases, np.clip(rates, 1e-30, 1), color="tab:blue", linewidth=1.0)
@@ -341,9 +340,7 @@ def bathtub_plot(path, phases, rates, target, title):
     axis.set_ylabel("error rate at 0 V")
     axis.set_title(title, fontsize=10)
     axis.grid(True, alpha=0.3)
-    figure.tight_layout()
-    figure.canvas.draw()
-    Image.fromarray(np.asarray(figure.canvas.buffer_rgba())).convert("RGB").quantize(64).save(path, optimize=True)
+    png.save(figure, path)
     plt.close(figure)
 
 
