@@ -22,7 +22,7 @@ build/xschem/%.spice: cells/%.sch
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
-lane: deps netlists
+lane: deps netlists layout
 	signoff sim signoff/lane.toml lane --corner $(CORNER)
 
 # the lane through idle and both pd edges at the three corners side by side, about 35 CPU minutes each
@@ -33,7 +33,7 @@ lane-idle: deps netlists layout
 	@for corner in typical slow fast; do echo "== $$corner"; grep -E "^lane |row device_stress" build/lane-idle-$$corner.log \
 	  || { tail -5 build/lane-idle-$$corner.log; exit 1; }; done
 
-driver: deps netlists
+driver: deps netlists layout
 	signoff sim signoff/lane.toml driver --corner $(CORNER)
 
 clocks: netlists

@@ -109,6 +109,20 @@ def test_stress_ratio_over_one_fails():
     assert keys[0] == "stress 1.012"
 
 
+@pytest.mark.parametrize("ratio, vce, reason", [
+    ("0.976", "1.40272", "vce_main_max = 1.403 V, over its 1.4 V rating"),
+    ("1.012", "1.34716", "stress_ratio = 1.012, over 1"),
+])
+def test_predriver_row_judges_the_driver_pair(ratio, vce, reason):
+    spec = crossed.SPECS["mux_pdrv"]
+    stdout = (f"stress_ratio = {ratio}\nstress_device = xdut.xq7 ce, running\ntx_1010_mvppd = 974.7\n"
+              f"pd_high_below_vcc_v = 0.616278\nvce_main_max = {vce}\n")
+    reasons, _ = crossed.judge(spec, record(stdout=stdout))
+    assert reasons == [reason]
+    reasons, _ = crossed.judge(spec, record(stdout=stdout.replace(f"vce_main_max = {vce}\n", "")))
+    assert "no vce_main_max" in reasons
+
+
 def test_run_never_made_fails():
     assert crossed.judge(SPEC, None) == (["not run"], [])
 

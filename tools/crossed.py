@@ -85,7 +85,8 @@ SPECS = {
                       checks=[("order_errors", "==", 0),
                               *((f"stage{stage}_{edge}_margin", ">=", 0)
                                 for stage in (0, 1) for edge in ("setup", "hold"))]),
-    "mux_pdrv": Spec(main=["tx_1010_mvppd", "pd_high_below_vcc_v"], stress=[("stress_ratio", 1.0)],
+    # vce_main_max is the driver's main pair, driven by this predriver with every unit on main
+    "mux_pdrv": Spec(main=["tx_1010_mvppd", "pd_high_below_vcc_v"], stress=[("stress_ratio", 1.0), ("vce_main_max", VCE)],
                      checks=[("pd_high_below_vcc_v", ">=", 0.4), ("pd_high_below_vcc_v", "<=", 0.65)]),
     "pad_esd": Spec(main=["pad_ff"]),
     "rst_sync": Spec(main=["ck_to_rst_max", "assert_delay"],

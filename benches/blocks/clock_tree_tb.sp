@@ -84,15 +84,19 @@ cwb wordb 0 50f
 .options method=trap reltol=2e-3
 .control
 * ngspice's optran ramps no voltage source, so the supplies would step from zero. The ramp runs here
-* instead, without the 2 ps step limit until t0, where the output starts. Source stepping gives the
-* all-zero start, since it scales the cells' nodesets to zero too.
-optran 0 0 1 1p 50p 0
+* instead, without the 2 ps step limit until t0, where the output starts. A 5 ns optran with every
+* source still at zero gives the start. It begins at the cells' nodesets and must run long enough to
+* discharge them: after 50 ps the cascode bases still sat at 1.2 V, and at 0 and 27 degrees the ramp
+* stopped at once. Source stepping is left out, because at slow_fastpassive it ended in NaN and the
+* transient op then started from it.
+optran 0 0 0 10p 5n 0
 set nostepsizelimit
 stop when time > 59.99n
 tran 2p 76n 60n
 unset nostepsizelimit
 delete all
 resume
+
 meas tran word_a when v(worda)=0.6 rise=1
 meas tran word_b when v(wordb)=0.6 rise=1
 meas tran gear_a when v(geara)=0.6 rise=1

@@ -11,20 +11,22 @@ vmeas vcc vcc_dut 0
 iref vcc nb 100u
 xmb nb nb 0 0 sg13_lv_nmos w=4u l=0.5u ng=1 m=2
 
-* taps one UI apart at the predriver levels (high VCC - 0.5 V, 0.4 V swing), behind the predriver's 128 ohm load;
-* they start balanced, which the HBT operating point needs
+* taps one UI apart at the predriver's levels, behind its 128 ohm load; they start balanced, which the
+* HBT operating point needs. The high level below VCC and the swing are those of the mux_pdrv bench at
+* slow_cold (0.5505 V and 0.2965 V).
+.param pd_drop=0.55 pd_swing=0.3
 .subckt tap p n base delay=0
 * balanced start, then 12 bits low, 8 high, 8 low, 16 of 1010, 16 of 1100, 8 high and low to the end at
 * 100 ps a bit, 25 ps edges
-vstart s1 base pwl(0 0.2 40p 0.2 60p 0)
-vlong s2 s1 pulse(0 0.4 {1187.5p+delay} 25p 25p 775p 1n 1)
-vfast s3 s2 pulse(0 0.4 {2787.5p+delay} 25p 25p 75p 200p 8)
-vhalf s4 s3 pulse(0 0.4 {4387.5p+delay} 25p 25p 175p 400p 4)
-vlast p s4 pulse(0 0.4 {5987.5p+delay} 25p 25p 775p 1n 1)
-vtop top base 0.4
+vstart s1 base pwl(0 {pd_swing/2} 40p {pd_swing/2} 60p 0)
+vlong s2 s1 pulse(0 {pd_swing} {1187.5p+delay} 25p 25p 775p 1n 1)
+vfast s3 s2 pulse(0 {pd_swing} {2787.5p+delay} 25p 25p 75p 200p 8)
+vhalf s4 s3 pulse(0 {pd_swing} {4387.5p+delay} 25p 25p 175p 400p 4)
+vlast p s4 pulse(0 {pd_swing} {5987.5p+delay} 25p 25p 775p 1n 1)
+vtop top base {pd_swing}
 en n top p base -1
 .ends tap
-vbase base 0 {vcc-0.9}
+vbase base 0 {vcc-pd_drop-pd_swing}
 xpre sprep spren base tap delay=0
 xmain smainp smainn base tap delay=100p
 xpost spostp spostn base tap delay=200p

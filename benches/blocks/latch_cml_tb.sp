@@ -3,17 +3,21 @@ latch_cml block testbench
 .include cells/latch_cml.spice
 .include cells/bias.spice
 
-vcc vcc 0 {vcc}
-vdd vdd 0 {vdd}
-iref vcc iref 100u
+* supplies, reference and every level tied to vcc rise from zero over 10 ns; stimulus times count from t0
+.param t0=50n
+vcc vcc 0 pwl(0 0 10n {vcc})
+vdd vdd 0 pwl(0 0 10n {vdd})
+iref vcc iref pwl(0 0 10n 100u)
 
-* idle (pd high, tails off) until 1 ns, then awake; the bias settles before the test starts at 120 ns
-vpd pd 0 pwl(0 {vdd} 1n {vdd} 1.2n 0)
+* idle (pd high, tails off) until t0 + 1 ns, then awake; the bias settles before the test starts
+* at t0 + 120 ns
+vpd pd 0 pwl(0 0 10n {vdd} {t0+1n} {vdd} {t0+1.2n} 0)
 xbias iref pd nb_clk nb_drv nb_mux nb_rt nb vcc vdd 0 bias
 
 * 2.5 GHz clock at the data level, brought to the clock level by an emitter follower
-vckp ckps vcc pulse(-0.3 0 120080p 40p 40p 160p 400p)
-vckn ckns vcc pulse(0 -0.3 120080p 40p 40p 160p 400p)
+vckr ckr vcc pwl(0 0 10n -0.3)
+vckp ckps ckr pulse(0 0.3 {t0+120080p} 40p 40p 160p 400p)
+vckn ckns vcc pulse(0 -0.3 {t0+120080p} 40p 40p 160p 400p)
 xrsp ckps ckbp 0 rppd w=1u l=0.76u
 xrsn ckns ckbn 0 rppd w=1u l=0.76u
 xqfp vcc ckbp ckp 0 npn13G2 Nx=1 selft=0
@@ -22,11 +26,11 @@ xrfp ckp 0 0 rppd w=1u l=16u
 xrfn ckn 0 0 rppd w=1u l=16u
 
 * a device counts as conducting above the Vbe of one emitter at 40 uA, a tenth of the tail
-ion vcc von 40u
+ion vcc von pwl(0 0 10n 40u)
 xqon von von 0 0 npn13G2 Nx=1 selft=0
 
 * 2.5 Gb/s PRBS5 from a 750 ohm data-level source, edges 40 ps: the bits of the check below, one
-* each 400 ps from 120.1 ns; dns is the complement of dps
+* each 400 ps from t0 + 120.1 ns; dns is the complement of dps
 vdp dps vcc pwl(
 + 0p 0 120480p 0 120520p -0.3 122080p -0.3 122120p 0 122480p 0
 + 122520p -0.3 123280p -0.3 123320p 0 123680p 0 123720p -0.3 124080p -0.3
@@ -35,8 +39,8 @@ vdp dps vcc pwl(
 + 130120p 0 131280p 0 131320p -0.3 131680p -0.3 131720p 0 132080p 0
 + 132120p -0.3 132480p -0.3 132520p 0 132880p 0 132920p -0.3 134480p -0.3
 + 134520p 0 134880p 0 134920p -0.3 135680p -0.3 135720p 0
-+ )
-vdref dref vcc -0.3
++ ) td={t0}
+vdref dref vcc pwl(0 0 10n -0.3)
 edn dns dref dps vcc -1
 xrdp dps dp 0 rppd w=1u l=2.63u
 xrdn dns dn 0 rppd w=1u l=2.63u
@@ -48,14 +52,17 @@ xl qp qn ckp ckn lp ln nb vcc 0 latch_cml
 
 .control
 set num_threads=1
-* operating point by a 50 ns transient with the sources held: Newton iteration and gmin stepping
-* fail on these latches at some corners
-optran 0 0 0 10p 50n 0
-tran 2p 136400p 0 2p
+* The sources rise from zero in the transient itself, since ngspice's optran steps the supplies, and
+* a held-source optran start stopped at fast_hot_low. A 50 ps optran with every source still at zero
+* gives the all-zero start.
+let t0 = 50n
+optran 0 0 0 1p 50p 0
+tran 2p 186400p 0 2p
 
 * idle: tails off, clock on; the tail node sits on the drain of the lv tail device with its gate at 0 V
-meas tran idle_tail find v(xs.tail) at=0.5n
-meas tran idle_nb find v(nb) at=0.5n
+let t_idle = t0 + 0.5n
+meas tran idle_tail find v(xs.tail) at=$&t_idle
+meas tran idle_nb find v(nb) at=$&t_idle
 
 * the slave output is sampled in the middle of its holding half-period
 let bits = vector(40)
@@ -66,7 +73,7 @@ let errors = 0
 let swing = 1
 let k = 2
 while k < 40
-  let ts = 120600p + k * 400p
+  let ts = t0 + 120600p + k * 400p
   let qs = 0
   meas tran qs find qd at=$&ts
   if ((qs > 0) ne (bits[k] > 0))
@@ -79,8 +86,10 @@ while k < 40
 end
 echo "bit_errors = $&errors"
 echo "swing_min_diff = $&swing"
-meas tran q_high max v(qp) from=122000p to=136400p
-meas tran q_low min v(qp) from=122000p to=136400p
+let check_from = t0 + 122000p
+let check_to = t0 + 136400p
+meas tran q_high max v(qp) from=$&check_from to=$&check_to
+meas tran q_low min v(qp) from=$&check_from to=$&check_to
 
 * clock to q of the slave, which opens as ckp falls
 let cq_min = 1
@@ -88,7 +97,7 @@ let cq_max = 0
 let k = 2
 while k < 39
   if (bits[k] ne bits[k - 1])
-    let tf = 120200p + k * 400p
+    let tf = t0 + 120200p + k * 400p
     let tck = 0
     let tq = 0
     meas tran tck when ckd=0 fall=1 td=$&tf
@@ -110,8 +119,8 @@ echo "clk_to_q_max_ps = $&cq_max_ps"
 
 * every npn of master and slave: lowest Vce while conducting in the last 40 ps before each clock edge
 * and at any time, highest Vce at any time
-let late = time lt 122000p
-let phase = time - 200p * floor(time / 200p)
+let late = time lt check_from
+let phase = (time - t0) - 200p * floor((time - t0) / 200p)
 let loud = 1 - (phase gt 40p) * (phase lt 80p)
 let vce_on = 9
 let vce_quiet = 9
@@ -139,7 +148,7 @@ end
 echo "vce_min_quiescent = $&vce_quiet"
 echo "vce_min_switching = $&vce_on"
 echo "vce_max = $&vce_max"
-meas tran tail_min min v(xs.tail) from=122000p to=136400p
-meas tran tail_max max v(xs.tail) from=0 to=136400p
+meas tran tail_min min v(xs.tail) from=$&check_from to=$&check_to
+meas tran tail_max max v(xs.tail) from=$&t0 to=$&check_to
 .endc
 .end

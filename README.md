@@ -100,40 +100,45 @@ item stands in `signoff/pending` with the checks that stand in for it.
 
 ## CPU time
 
-Each bench runs one corner on one core. A lane run costs 4.0 (typical), 3.7 (slow) and
-4.8 (fast) CPU seconds a UI in CI, where every core is busy, against a target of 2.5, and
-stands in `signoff/pending` for that. About 2 CPU minutes of each run go
-to the operating point (a 60 ns `optran` transient), and the rest to 350 UI at about
-0.12 CPU seconds a time point. The step sits at its 5 ps limit almost everywhere. The
-attempts to bring the cost down are in `doc/notes/lane-cpu.md`.
+Each bench runs one corner on one core. A lane run costs 3.6 (typical), 3.1 (slow)
+and 4.5 (fast) CPU seconds a UI of its transient in CI, where every core is busy,
+against a target of 2.5, and stands in `signoff/pending` for that. Before its
+transient it builds the model from the corner's blocks and trains the logic in
+Icarus (about 2.5 CPU minutes), and its operating point, a 60 ns `optran`
+transient, takes about 2 more. The transient's step sits at its 5 ps limit almost
+everywhere. The attempts to bring the cost down are in `doc/notes/lane-cpu.md`.
 
 | Bench | Corners | CPU minutes a corner | In CI |
 | --- | --- | --- | --- |
-| `lane` (with its model comparison) | typical, slow, fast | 25 to 31 | yes |
+| `lane` (model, training, transistor lane, comparison) | typical, slow, fast | 24 to 31 | yes |
 | `driver` | typical, slow, fast | 5 to 6 | yes |
-| `duty` | typical, slow, fast, 6 mismatch samples each | about 2 a sample | yes, and again under its fault |
-| `blocks` (model) | typical, slow, fast | 2.5 to 3 | yes, and again inside each `lane` run |
+| `duty` | typical, slow, fast, 6 mismatch samples each | 1.5 a sample, up to 3 where the start is retried | yes, and again under its fault |
+| `blocks` (model and training) | typical, slow, fast | about 2.5 | yes, and again under the model fault |
+| `logic` | none (typical blocks) | about 3 | yes, and again under the logic fault |
 | `reset` | none | under 0.1 | yes |
-| `make test` (netlists and pytest) | none | under 1 | yes |
+| `flow` (ORFS, one OpenROAD thread) | none | 17 to 22 | yes |
+| `final` (`signoff/mux_pdrv.toml`, with DRC, LVS and extraction) | typical, slow, fast | about 1 | yes |
+| `make test` (netlists, layout and pytest) | none | about 2 | yes |
 | `make logic` (lint, synthesis, directed bench, reset test) | none | under 1 | no |
+| `make lane-idle` (the lane through idle) | typical, slow, fast | about 30 | no |
 | `make clocks` (duty sweep, 15 runs, and the reset-release bench) | three, and typical | about 45 | no |
 | `make blocks` (every block bench) | three | about 80 | no |
 | `make crossed` (every block bench at the four crossed corners) | four | about 200 | no |
 | `make duty-loop` (the closed duty loop, one transient of 2.1 µs) | typical | about 160 | no |
 
-CI runs the bench and corner pairs side by side, so `signoff run` takes about
-as long as the slowest lane run. A whole `.ci/run` in a clean clone took 39 minutes
-on this machine (8 cores, 187 CPU minutes), above the 30 it aims at: 32 minutes for
-the specification rows and 7 for the duty fault's 18 reruns.
+CI runs the bench and corner pairs side by side, so the specification rows of
+`signoff run signoff/lane.toml` take about as long as the slowest lane run, and
+the faults rerun their rows after them. CI_TIME_SENTENCE
 
 ## Set-up
 
 Two commands do all of the set-up on a fresh machine of this kind (ngspice,
-xschem, the IHP kit under `$PDK_ROOT` and `signoff` come with the machine):
+xschem, Magic, KLayout, OpenROAD with ORFS, the IHP kit under `$PDK_ROOT` and
+`signoff` come with the machine):
 
 ```
 make lane      # the PRBS lane at the typical corner, through signoff
-make test      # netlists every cell and runs the tests
+make test      # netlists every cell, draws and extracts mux_pdrv, and runs the tests
 ```
 
 `make lane` installs the Python packages of `requirements.txt` first. CI runs

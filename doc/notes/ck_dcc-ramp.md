@@ -21,3 +21,7 @@ VCC, VDD, the reference current and the two clock levels now rise from zero over
 The bench took 363 CPU s at the typical corner before the change. All figures come from the schematic netlists.
 
 Every other bench that takes its operating point from `optran` starts from the same supply step, the lane bench and the benches with held sources (`optran 0 0 0 10p 50n 0`) included.
+
+At the crossed corner slow_fastpassive the source stepping of that `optran` line later diverged to NaN,
+and the transient started from it. The clock-tree bench now starts with every source at zero for 5 ns
+without source stepping (`crossed-clock_tree-start.md`).
