@@ -267,10 +267,10 @@ Each row names the run that covers it.
      - serious
      - Lane run without source flip-flops, and the table of CPU minutes by bench
        in the README.
-     - that table, and CI's own time: 39 minutes in a clean clone with the
-       duty row, its fault, the model and the reset test (32 minutes of it in
-       the specification rows, set by the slowest lane run), above the 30
-       aimed at
+     - that table, and CI's own time: 57 minutes in a clean clone with every
+       row and fault of the specification built (38 minutes of it in the
+       specification rows, set by the fast lane run, and 17 in the faults),
+       above the 30 aimed at
    * - C2
      - Restoring bias restores more than the driver's current, and the energy
        may pass 22 pJ/bit.

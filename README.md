@@ -22,7 +22,8 @@ Metal5) sits in series with each load resistor.
 The lane is simulated as transistors from its xschem schematics, except the last
 CML mux and predriver with their spirals (`mux_pdrv`), which are drawn in Magic
 and simulated from their extraction in every bench that holds them. Each figure
-below comes from `signoff run signoff/lane.toml` in a clean clone (`.ci/run`), at
+below comes from `signoff run signoff/lane.toml` (and `signoff/mux_pdrv.toml` for
+the drawn block) in `.ci/run` on a clean clone of commit 291ca1d, 2026-12-21, at
 the corner named, with the bench named in the table. The model's figures are
 estimates from the statistical eye built from that corner's block simulations,
 with 0.5 ps rms random jitter and 1 mV rms noise at the far end assumed. The
@@ -100,8 +101,8 @@ item stands in `signoff/pending` with the checks that stand in for it.
 
 ## CPU time
 
-Each bench runs one corner on one core. A lane run costs 3.6 (typical), 3.1 (slow)
-and 4.5 (fast) CPU seconds a UI of its transient in CI, where every core is busy,
+Each bench runs one corner on one core. A lane run costs 4.2 (typical), 3.8 (slow)
+and 5.1 (fast) CPU seconds a UI of its transient in CI, where every core is busy,
 against a target of 2.5, and stands in `signoff/pending` for that. Before its
 transient it builds the model from the corner's blocks and trains the logic in
 Icarus (about 2.5 CPU minutes), and its operating point, a 60 ns `optran`
@@ -110,7 +111,7 @@ everywhere. The attempts to bring the cost down are in `doc/notes/lane-cpu.md`.
 
 | Bench | Corners | CPU minutes a corner | In CI |
 | --- | --- | --- | --- |
-| `lane` (model, training, transistor lane, comparison) | typical, slow, fast | 24 to 31 | yes |
+| `lane` (model, training, transistor lane, comparison) | typical, slow, fast | 25 to 33 | yes |
 | `driver` | typical, slow, fast | 5 to 6 | yes |
 | `duty` | typical, slow, fast, 6 mismatch samples each | 1.5 a sample, up to 3 where the start is retried | yes, and again under its fault |
 | `blocks` (model and training) | typical, slow, fast | about 2.5 | yes, and again under the model fault |
@@ -128,7 +129,10 @@ everywhere. The attempts to bring the cost down are in `doc/notes/lane-cpu.md`.
 
 CI runs the bench and corner pairs side by side, so the specification rows of
 `signoff run signoff/lane.toml` take about as long as the slowest lane run, and
-the faults rerun their rows after them. CI_TIME_SENTENCE
+the faults rerun their rows after them. A whole `.ci/run` in a clean clone of
+291ca1d took 57 minutes on this machine (8 cores, 224 CPU minutes), above the 30
+it aims at: 38 minutes for the specification rows, 17 for the three faults, and
+about 2 for the tests and the drawn block's configuration.
 
 ## Set-up
 
