@@ -99,6 +99,17 @@ register map, the training sequence and the margin scan are in the datasheet
 and the swing row met at every corner. Its LVS can't judge the spirals, and that
 item stands in `signoff/pending` with the checks that stand in for it.
 
+### Release
+
+`signoff run --release` was run on both configurations in a clean clone of
+commit 7ef6c4e, 2026-12-21. `signoff/lane.toml` ends in SIGNOFF PASS: every row,
+stretch rows included, and its three faults pass (52 minutes).
+`signoff/mux_pdrv.toml` ends in SIGNOFF FAIL, since a release allows nothing
+open and its LVS items stand in `signoff/pending` with `tool:` reasons. The lane
+is therefore not released. The project's own open rows (the lane's CPU time,
+CI's time, the predriver at fast transistors with slow passives, and the closed
+duty loop) are in `signoff/pending` too.
+
 ## CPU time
 
 Each bench runs one corner on one core. A lane run costs 4.2 (typical), 3.8 (slow)
