@@ -33,44 +33,44 @@ C {lab_pin.sym} 500 -730 0 0 {name=l41 lab=txn}
 C {lab_pin.sym} 500 -670 0 0 {name=l42 lab=vss}
 T {100 um to the pads} 460 -760 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 0 -600 0 0 {name=Q1 model=npn13G2 spiceprefix=X Nx=8 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0 dtemp=1"}
-C {lab_pin.sym} 20 -630 2 0 {name=l43 lab=txn}
+C {lab_pin.sym} 20 -630 2 0 {name=l43 lab=ctn}
 C {lab_pin.sym} -20 -600 0 0 {name=l44 lab=mainp}
 C {lab_pin.sym} 20 -570 2 0 {name=l45 lab=em}
 C {lab_pin.sym} 20 -600 2 0 {name=l46 lab=vss}
 C {sg13g2_pr/npn13G2.sym} 150 -600 0 0 {name=Q2 model=npn13G2 spiceprefix=X Nx=8 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0 dtemp=1"}
-C {lab_pin.sym} 170 -630 2 0 {name=l47 lab=txn}
+C {lab_pin.sym} 170 -630 2 0 {name=l47 lab=ctn}
 C {lab_pin.sym} 130 -600 0 0 {name=l48 lab=mainp}
 C {lab_pin.sym} 170 -570 2 0 {name=l49 lab=em}
 C {lab_pin.sym} 170 -600 2 0 {name=l50 lab=vss}
 C {sg13g2_pr/npn13G2.sym} 300 -600 0 0 {name=Q3 model=npn13G2 spiceprefix=X Nx=8 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0 dtemp=1"}
-C {lab_pin.sym} 320 -630 2 0 {name=l51 lab=txp}
+C {lab_pin.sym} 320 -630 2 0 {name=l51 lab=ctp}
 C {lab_pin.sym} 280 -600 0 0 {name=l52 lab=mainn}
 C {lab_pin.sym} 320 -570 2 0 {name=l53 lab=em}
 C {lab_pin.sym} 320 -600 2 0 {name=l54 lab=vss}
 C {sg13g2_pr/npn13G2.sym} 450 -600 0 0 {name=Q4 model=npn13G2 spiceprefix=X Nx=8 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0 dtemp=1"}
-C {lab_pin.sym} 470 -630 2 0 {name=l55 lab=txp}
+C {lab_pin.sym} 470 -630 2 0 {name=l55 lab=ctp}
 C {lab_pin.sym} 430 -600 0 0 {name=l56 lab=mainn}
 C {lab_pin.sym} 470 -570 2 0 {name=l57 lab=em}
 C {lab_pin.sym} 470 -600 2 0 {name=l58 lab=vss}
-T {main, 2 x 8 emitters a side, 1 mA each at 16 mA} -40 -680 0 0 0.2 0.2 {}
+T {main, 2 x 8 emitters a side, 1 mA each at 16 mA; collectors on the cascodes} -40 -680 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 700 -600 0 0 {name=Q5 model=npn13G2 spiceprefix=X Nx=4 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0 dtemp=1"}
-C {lab_pin.sym} 720 -630 2 0 {name=l59 lab=txp}
+C {lab_pin.sym} 720 -630 2 0 {name=l59 lab=ctp}
 C {lab_pin.sym} 680 -600 0 0 {name=l60 lab=prep}
 C {lab_pin.sym} 720 -570 2 0 {name=l61 lab=ep}
 C {lab_pin.sym} 720 -600 2 0 {name=l62 lab=vss}
 C {sg13g2_pr/npn13G2.sym} 850 -600 0 0 {name=Q6 model=npn13G2 spiceprefix=X Nx=4 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0 dtemp=1"}
-C {lab_pin.sym} 870 -630 2 0 {name=l63 lab=txn}
+C {lab_pin.sym} 870 -630 2 0 {name=l63 lab=ctn}
 C {lab_pin.sym} 830 -600 0 0 {name=l64 lab=pren}
 C {lab_pin.sym} 870 -570 2 0 {name=l65 lab=ep}
 C {lab_pin.sym} 870 -600 2 0 {name=l66 lab=vss}
 T {pre, 4 emitters for 3.5 mA} 660 -680 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 1100 -600 0 0 {name=Q7 model=npn13G2 spiceprefix=X Nx=8 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0 dtemp=2"}
-C {lab_pin.sym} 1120 -630 2 0 {name=l67 lab=txp}
+C {lab_pin.sym} 1120 -630 2 0 {name=l67 lab=ctp}
 C {lab_pin.sym} 1080 -600 0 0 {name=l68 lab=postp}
 C {lab_pin.sym} 1120 -570 2 0 {name=l69 lab=eo}
 C {lab_pin.sym} 1120 -600 2 0 {name=l70 lab=vss}
 C {sg13g2_pr/npn13G2.sym} 1250 -600 0 0 {name=Q8 model=npn13G2 spiceprefix=X Nx=8 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0 dtemp=2"}
-C {lab_pin.sym} 1270 -630 2 0 {name=l71 lab=txn}
+C {lab_pin.sym} 1270 -630 2 0 {name=l71 lab=ctn}
 C {lab_pin.sym} 1230 -600 0 0 {name=l72 lab=postn}
 C {lab_pin.sym} 1270 -570 2 0 {name=l73 lab=eo}
 C {lab_pin.sym} 1270 -600 2 0 {name=l74 lab=vss}
@@ -115,3 +115,80 @@ C {lab_pin.sym} 620 380 2 0 {name=l99 lab=vss}
 C {lab_pin.sym} 620 350 2 0 {name=l100 lab=vss}
 T {units 22 to 31, always main: ten unit switches with the gate on vg} 660 190 0 0 0.2 0.2 {}
 T {their ten unit sources, 100 bias units for 5 mA} 660 340 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 0 -1100 0 0 {name=Q9 model=npn13G2 spiceprefix=X Nx=8 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0 dtemp=1"}
+C {lab_pin.sym} 20 -1130 2 0 {name=l101 lab=txp}
+C {lab_pin.sym} -20 -1100 0 0 {name=l102 lab=vcb}
+C {lab_pin.sym} 20 -1070 2 0 {name=l103 lab=ctp}
+C {lab_pin.sym} 20 -1100 2 0 {name=l104 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 150 -1100 0 0 {name=Q10 model=npn13G2 spiceprefix=X Nx=8 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0 dtemp=1"}
+C {lab_pin.sym} 170 -1130 2 0 {name=l105 lab=txp}
+C {lab_pin.sym} 130 -1100 0 0 {name=l106 lab=vcb}
+C {lab_pin.sym} 170 -1070 2 0 {name=l107 lab=ctp}
+C {lab_pin.sym} 170 -1100 2 0 {name=l108 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 300 -1100 0 0 {name=Q11 model=npn13G2 spiceprefix=X Nx=8 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0 dtemp=1"}
+C {lab_pin.sym} 320 -1130 2 0 {name=l109 lab=txn}
+C {lab_pin.sym} 280 -1100 0 0 {name=l110 lab=vcb}
+C {lab_pin.sym} 320 -1070 2 0 {name=l111 lab=ctn}
+C {lab_pin.sym} 320 -1100 2 0 {name=l112 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 450 -1100 0 0 {name=Q12 model=npn13G2 spiceprefix=X Nx=8 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0 dtemp=1"}
+C {lab_pin.sym} 470 -1130 2 0 {name=l113 lab=txn}
+C {lab_pin.sym} 430 -1100 0 0 {name=l114 lab=vcb}
+C {lab_pin.sym} 470 -1070 2 0 {name=l115 lab=ctn}
+C {lab_pin.sym} 470 -1100 2 0 {name=l116 lab=vss}
+T {cascodes, 2 x 8 emitters a side as the main pair: the pairs' Vce is the shift less the base's drop below VCC, whatever Vbe does} -40 -1180 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 700 -1100 0 0 {name=R5 w=0.5e-6 l=5.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 700 -1130 0 0 {name=l117 lab=vcc}
+C {lab_pin.sym} 700 -1070 0 0 {name=l118 lab=vcb}
+C {sg13g2_pr/rppd.sym} 700 -1000 0 0 {name=R6 w=0.5e-6 l=72e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 700 -1030 0 0 {name=l119 lab=vcb}
+C {lab_pin.sym} 700 -970 0 0 {name=l120 lab=vss}
+T {3 kohm over 37 kohm: vcb about 0.25 V below VCC with the cascodes' 25 uA of base current} 740 -1140 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 900 -1100 0 0 {name=C2 model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 900 -1130 0 0 {name=l121 lab=vcc}
+C {lab_pin.sym} 900 -1070 0 0 {name=l122 lab=vcb}
+T {0.6 pF to vcc holds vcb on the supply through each crossing} 940 -1060 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 1200 -1100 0 0 {name=Q13 model=npn13G2 spiceprefix=X Nx=8 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0 dtemp=0"}
+C {lab_pin.sym} 1220 -1130 2 0 {name=l123 lab=ctp}
+C {lab_pin.sym} 1180 -1100 0 0 {name=l124 lab=prep}
+C {lab_pin.sym} 1220 -1070 2 0 {name=l125 lab=ctp}
+C {lab_pin.sym} 1220 -1100 2 0 {name=l126 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 1350 -1100 0 0 {name=Q14 model=npn13G2 spiceprefix=X Nx=8 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0 dtemp=0"}
+C {lab_pin.sym} 1370 -1130 2 0 {name=l127 lab=ctn}
+C {lab_pin.sym} 1330 -1100 0 0 {name=l128 lab=pren}
+C {lab_pin.sym} 1370 -1070 2 0 {name=l129 lab=ctn}
+C {lab_pin.sym} 1370 -1100 2 0 {name=l130 lab=vss}
+T {pre dummies, 16 emitters a side, emitter and collector on the cascode's emitter: about 0.4 V forward at most, so they carry nothing and load the pre predriver as the main pair loads its own} 1160 -1180 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 1600 -1100 0 0 {name=Q15 model=npn13G2 spiceprefix=X Nx=8 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0 dtemp=0"}
+C {lab_pin.sym} 1620 -1130 2 0 {name=l131 lab=ctp}
+C {lab_pin.sym} 1580 -1100 0 0 {name=l132 lab=postp}
+C {lab_pin.sym} 1620 -1070 2 0 {name=l133 lab=ctp}
+C {lab_pin.sym} 1620 -1100 2 0 {name=l134 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 1750 -1100 0 0 {name=Q16 model=npn13G2 spiceprefix=X Nx=8 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0 dtemp=0"}
+C {lab_pin.sym} 1770 -1130 2 0 {name=l135 lab=ctn}
+C {lab_pin.sym} 1730 -1100 0 0 {name=l136 lab=postn}
+C {lab_pin.sym} 1770 -1070 2 0 {name=l137 lab=ctn}
+C {lab_pin.sym} 1770 -1100 2 0 {name=l138 lab=vss}
+T {post dummies, 8 emitters a side, as the pre dummies} 1560 -1180 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 1200 -1300 0 0 {name=Q17 model=npn13G2 spiceprefix=X Nx=8 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0 dtemp=0"}
+C {lab_pin.sym} 1220 -1330 2 0 {name=l139 lab=ctp}
+C {lab_pin.sym} 1180 -1300 0 0 {name=l140 lab=prep}
+C {lab_pin.sym} 1220 -1270 2 0 {name=l141 lab=ctp}
+C {lab_pin.sym} 1220 -1300 2 0 {name=l142 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 1350 -1300 0 0 {name=Q18 model=npn13G2 spiceprefix=X Nx=8 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0 dtemp=0"}
+C {lab_pin.sym} 1370 -1330 2 0 {name=l143 lab=ctn}
+C {lab_pin.sym} 1330 -1300 0 0 {name=l144 lab=pren}
+C {lab_pin.sym} 1370 -1270 2 0 {name=l145 lab=ctn}
+C {lab_pin.sym} 1370 -1300 2 0 {name=l146 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 2000 -1100 0 0 {name=C3 model=cap_cmim w=6e-6 l=6e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 2000 -1130 0 0 {name=l147 lab=vcc}
+C {lab_pin.sym} 2000 -1070 0 0 {name=l148 lab=prep}
+C {sg13g2_pr/cap_cmim.sym} 2100 -1100 0 0 {name=C4 model=cap_cmim w=6e-6 l=6e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 2100 -1130 0 0 {name=l149 lab=vcc}
+C {lab_pin.sym} 2100 -1070 0 0 {name=l150 lab=pren}
+C {sg13g2_pr/cap_cmim.sym} 2200 -1100 0 0 {name=C5 model=cap_cmim w=6e-6 l=6e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 2200 -1130 0 0 {name=l151 lab=vcc}
+C {lab_pin.sym} 2200 -1070 0 0 {name=l152 lab=postp}
+C {sg13g2_pr/cap_cmim.sym} 2300 -1100 0 0 {name=C6 model=cap_cmim w=6e-6 l=6e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 2300 -1130 0 0 {name=l153 lab=vcc}
+C {lab_pin.sym} 2300 -1070 0 0 {name=l154 lab=postn}
+T {55 fF on each pre and post input: the rest of the main pair's diffusion capacitance, which unbiased emitters can't give} 1960 -1180 0 0 0.2 0.2 {}

@@ -88,12 +88,12 @@ T {idle clamps: hold the tails near VCC / 2 with nb at 0 V, so lv drains stay un
 T {20 units of 50 uA} 240 -220 0 0 0.2 0.2 {}
 T {clock pair 2 emitters} 440 -370 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 800 -600 0 0 {name=Q7 model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0 dtemp=7"}
-C {lab_pin.sym} 820 -630 2 0 {name=l68 lab=vcc}
+C {lab_pin.sym} 820 -630 2 0 {name=l68 lab=vf}
 C {lab_pin.sym} 780 -600 0 0 {name=l69 lab=mxp}
 C {lab_pin.sym} 820 -570 2 0 {name=l70 lab=fp}
 C {lab_pin.sym} 820 -600 2 0 {name=l71 lab=vss}
 C {sg13g2_pr/npn13G2.sym} 1100 -600 0 0 {name=Q8 model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0 dtemp=7"}
-C {lab_pin.sym} 1120 -630 2 0 {name=l72 lab=vcc}
+C {lab_pin.sym} 1120 -630 2 0 {name=l72 lab=vf}
 C {lab_pin.sym} 1080 -600 0 0 {name=l73 lab=mxn}
 C {lab_pin.sym} 1120 -570 2 0 {name=l74 lab=fn}
 C {lab_pin.sym} 1120 -600 2 0 {name=l75 lab=vss}
@@ -120,10 +120,10 @@ C {lab_pin.sym} 1120 -300 2 0 {name=l91 lab=vss}
 T {0.70 mA a side; a lower current keeps the followers' Vbe, and the predriver's Vce, down} 1160 -320 0 0 0.2 0.2 {}
 T {1 emitter each} 1160 -620 0 0 0.2 0.2 {}
 T {40 um: about 0.9 V Vgs at 0.5 mA, so the units keep 0.4 V} 1160 -470 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1500 -900 0 0 {name=R3 w=4.0e-6 l=2.165e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1500 -900 0 0 {name=R3 w=2.0e-6 l=2.085e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1500 -930 0 0 {name=l92 lab=vcc}
 C {lab_pin.sym} 1500 -870 0 0 {name=l93 lab=cm}
-T {158 ohm: the pair's 2.1 mA and R6's 0.95 mA set the high level about 0.54 V below VCC} 1540 -920 0 0 0.2 0.2 {}
+T {306 ohm, 2 um for 2.4 mA: the pair's current alone sets the high level about 0.75 V below VCC, which the driver's cascodes leave room for} 1540 -920 0 0 0.2 0.2 {}
 C {spiral.sym} 1400 -800 0 0 {name=L3 spiceprefix=X}
 C {lab_pin.sym} 1400 -830 0 0 {name=l94 lab=cm}
 C {lab_pin.sym} 1400 -770 0 0 {name=l95 lab=pla}
@@ -154,10 +154,6 @@ C {lab_pin.sym} 1480 -300 0 0 {name=l111 lab=nb}
 C {lab_pin.sym} 1520 -270 2 0 {name=l112 lab=vss}
 C {lab_pin.sym} 1520 -300 2 0 {name=l113 lab=vss}
 T {42 units of 50 uA: 0.30 V across the 128 ohm loads, which switches the driver and keeps the dip of its emitters small} 1540 -320 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1300 -200 0 0 {name=R6 w=1.5e-6 l=10.12e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1300 -230 0 0 {name=l118 lab=cm}
-C {lab_pin.sym} 1300 -170 0 0 {name=l119 lab=vss}
-T {1.8 kohm, 1.5 um for 1 mA: 0.95 mA through R3 that the pair does not switch, so the shift rises without the swing; a current that tracked the tail's two Vbe fell at the cold corners, where the pair's Vce is largest} 1340 -160 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 2100 -500 0 0 {name=R8 w=0.5e-6 l=38.651e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2100 -530 0 0 {name=l122 lab=vcc}
 C {lab_pin.sym} 2100 -470 0 0 {name=l123 lab=vcas}
@@ -172,3 +168,7 @@ C {sg13g2_pr/cap_cmim.sym} 2400 -900 0 0 {name=C2 model=cap_cmim w=18e-6 l=18e-6
 C {lab_pin.sym} 2400 -930 0 0 {name=l128 lab=vcc}
 C {lab_pin.sym} 2400 -870 0 0 {name=l129 lab=cm}
 T {0.5 pF: holds cm through each crossing, where the pair's current dips; without it cm rose 60 mV and added to the off device's Vce} 2440 -920 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 950 -800 0 0 {name=R10 w=2.0e-6 l=0.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 950 -830 0 0 {name=l130 lab=vcc}
+C {lab_pin.sym} 950 -770 0 0 {name=l131 lab=vf}
+T {113 ohm under both followers' 1.4 mA: takes 0.16 V off their Vce, which the mux output's ringing at each clock edge had pushed to the rating} 990 -840 0 0 0.2 0.2 {}

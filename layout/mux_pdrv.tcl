@@ -9,7 +9,7 @@ foreach file [list $kit build/layout/pcells.gds $folder/spiral.gds] {
     if {![file readable $file]} { error "layout: can't read $file" }
     gds read $file
 }
-foreach cell {npn13G2 tail_mux tail_follower tail_predriver cascode load_mux common_high load_predriver common_low
+foreach cell {npn13G2 tail_mux tail_follower tail_predriver cascode load_mux common_high load_predriver follower_collector
               cascode_high cascode_low decouple_cascode decouple_common spiral} {
     if {[cellname list exists $cell] eq 0} { error "layout: no cell $cell after reading the kit's cells and PCells" }
 }
@@ -208,7 +208,7 @@ emitter_bar [slot 4] [expr {$gap_vss + 0.3}] $row_b
 rect via1 [expr {$gap_vss - 0.3}] [expr {$row_b - 0.3}] [expr {$gap_vss + 0.3}] [expr {$row_b + 0.3}]
 rect metal1 [expr {$gap_vss - 0.3}] $rail [expr {$gap_vss + 0.3}] [expr {$row_b + 0.3}]
 
-# emitter followers Q7 (mxp to fp) and Q8 (mxn to fn), collectors on vcc
+# emitter followers Q7 (mxp to fp) and Q8 (mxn to fn), collectors on vf
 set q7 67.0
 set q8 74.4
 foreach x [list $q7 $q8] top {46.1 44.9} {
@@ -303,16 +303,23 @@ name cm metal2 110.0 73.2
 rect metal2 8.0 72.5 9.5 77.5
 rect metal2 8.0 76.0 158.0 77.5
 name vcc metal2 30.0 76.7
-rect metal3 60.5 47.2 61.5 77.5
-rect metal2 60.5 47.2 [expr {$q7}] 48.2
-rect via2 60.5 47.2 61.5 48.2
+rect metal3 60.5 55.9 61.5 77.5
 rect via2 60.5 76.0 61.5 77.5
+
+# R10 from vcc down to vf, the followers' collectors
+place follower_collector 59.5 55.0
+rect metal1 59.5 55.73 61.5 56.6
+stack metal3 60.5 55.9 61.5 56.6
+rect via1 59.6 54.57 61.4 54.87
+rect metal2 59.5 47.2 61.5 54.87
+rect metal2 59.5 47.2 [expr {$q7}] 48.2
+name vf metal2 60.5 50.0
 
 # R3 from cm up to vcc, C2 from vcc to cm
 place common_high 144.0 73.0
-rect via1 144.1 72.57 147.9 72.87
-rect metal1 144.0 75.3 148.0 77.3
-rect via1 144.1 76.1 147.9 77.3
+rect via1 144.1 72.57 145.9 72.87
+rect metal1 144.0 75.215 146.0 77.3
+rect via1 144.1 76.1 145.9 77.3
 place decouple_common 131.0 52.0
 rect metal5 131.0 70.0 133.0 74.0
 stack metal5 131.0 72.5 133.0 74.0
@@ -320,15 +327,6 @@ rect metal6 139.0 69.0 142.0 77.5
 rect via5 139.2 75.6 141.8 77.3
 rect metal5 139.0 75.6 142.0 77.5
 stack metal5 139.0 76.0 142.0 77.5
-
-# R6 from cm down to vss
-place common_low 141.0 10.0
-rect metal1 141.0 $rail 142.5 9.9
-rect metal1 141.0 20.2 142.5 21.0
-rect metal3 141.2 20.2 142.2 74.0
-stack metal3 141.2 20.2 142.2 21.0
-rect metal2 141.2 72.5 148.0 74.0
-rect via2 141.2 72.5 142.2 74.0
 
 # vcas: R8 from vcc, R9 to vss, C1 to vss, over metal4 to the cascodes' gates
 place cascode_low 152.0 10.0

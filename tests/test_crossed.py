@@ -27,7 +27,7 @@ def replaced(old, new):
 def test_known_good_output_works():
     reasons, keys = crossed.judge(SPEC, record())
     assert reasons == []
-    assert keys[0] == "stress 0.927"
+    assert keys[0] == "stress 0.927 (within the design's 0.95)"
     assert "div2_cml.ck_to_q_a_ps = 20.25" in keys
 
 
@@ -97,7 +97,7 @@ def test_device_over_its_rating_fails():
     reasons, keys = crossed.judge(SPEC, record(stdout=replaced("div2_cml.vce_max_v = 1.29728",
                                                                "div2_cml.vce_max_v = 1.45")))
     assert reasons == ["div2_cml.vce_max_v = 1.450 V, over its 1.4 V rating"]
-    assert keys[0] == "stress 1.036"
+    assert keys[0] == "stress 1.036 (over the design's 0.95)"
 
 
 def test_stress_ratio_over_one_fails():
@@ -106,7 +106,17 @@ def test_stress_ratio_over_one_fails():
               "q1_duty = 0.545619\nq1_period_ns = 1.6\nq2_period_ns = 3.2\nq3_period_ns = 6.4\n")
     reasons, keys = crossed.judge(spec, record(stdout=stdout))
     assert reasons == ["stress_ratio = 1.012, over 1"]
-    assert keys[0] == "stress 1.012"
+    assert keys[0] == "stress 1.012 (over the design's 0.95)"
+
+
+@pytest.mark.parametrize("ratio, words", [("0.951", "over"), ("0.949", "within")])
+def test_stress_target_beside_the_figure(ratio, words):
+    spec = crossed.SPECS["div2_tspc"]
+    stdout = (f"stress_ratio = {ratio}\nck_to_q1_rise = 1.6891E-10\n"
+              "q1_duty = 0.545619\nq1_period_ns = 1.6\nq2_period_ns = 3.2\nq3_period_ns = 6.4\n")
+    reasons, keys = crossed.judge(spec, record(stdout=stdout))
+    assert reasons == []
+    assert keys[0] == f"stress {ratio} ({words} the design's 0.95)"
 
 
 @pytest.mark.parametrize("ratio, vce, reason", [
@@ -116,7 +126,8 @@ def test_stress_ratio_over_one_fails():
 def test_predriver_row_judges_the_driver_pair(ratio, vce, reason):
     spec = crossed.SPECS["mux_pdrv"]
     stdout = (f"stress_ratio = {ratio}\nstress_device = xdut.xq7 ce, running\ntx_1010_mvppd = 974.7\n"
-              f"pd_high_below_vcc_v = 0.616278\nvce_main_max = {vce}\n")
+              f"pd_high_below_vcc_v = 0.756278\nvce_main_max = {vce}\nvce_cascode_max = 0.91\n"
+              "pd_pre_overshoot_pct = 17.6\npd_overshoot_pct = 5.4\n")
     reasons, _ = crossed.judge(spec, record(stdout=stdout))
     assert reasons == [reason]
     reasons, _ = crossed.judge(spec, record(stdout=stdout.replace(f"vce_main_max = {vce}\n", "")))
@@ -178,7 +189,8 @@ def test_table_marks_every_cell(tmp_path, stored):
     assert len(cells) == 3 * len(crossed.CORNERS)
     assert all(cell.startswith(("works", "fails: ")) for cell in cells)
     assert sum(cell.startswith("works") for cell in cells) == 1
-    assert "     - works. stress 0.927, div2_cml.ck_to_q_a_ps = 20.25, div2_cml.swing_v = 0.3227" in text
+    assert ("     - works. stress 0.927 (within the design's 0.95), div2_cml.ck_to_q_a_ps = 20.25, "
+            "div2_cml.swing_v = 0.3227") in text
 
 
 def test_table_without_runs_passes_nothing(tmp_path, stored):

@@ -13,8 +13,8 @@ xmb nb nb 0 0 sg13_lv_nmos w=4u l=0.5u ng=1 m=2
 
 * taps one UI apart at the predriver's levels, behind its 128 ohm load; they start balanced, which the
 * HBT operating point needs. The high level below VCC and the swing are those of the mux_pdrv bench at
-* slow_cold (0.5505 V and 0.2965 V).
-.param pd_drop=0.55 pd_swing=0.3
+* slow_cold (0.7585 V and 0.3002 V).
+.param pd_drop=0.76 pd_swing=0.3
 .subckt tap p n base delay=0
 * balanced start, then 12 bits low, 8 high, 8 low, 16 of 1010, 16 of 1100, 8 high and low to the end at
 * 100 ps a bit, 25 ps edges
@@ -89,8 +89,8 @@ meas tran v_first_off find vtx at=t_first_off
 meas tran v_last_off find vtx at=t_last_off
 let deemph = 20 * log10(v_first_off / v_last_off)
 echo "deemph_off_db = $&deemph"
-let vce_main_p = v(txp) - v(xdut.em)
-let vce_main_n = v(txn) - v(xdut.em)
+let vce_main_p = v(xdut.ctp) - v(xdut.em)
+let vce_main_n = v(xdut.ctn) - v(xdut.em)
 meas tran vce_a_off min vce_main_p from=1n to=7.7n
 meas tran vce_b_off min vce_main_n from=1n to=7.7n
 meas tran vce_c_off max vce_main_p from=1n to=7.7n
@@ -99,6 +99,16 @@ let vce_min = min(vce_a_off, vce_b_off)
 let vce_max = max(vce_c_off, vce_d_off)
 echo "vce_min_main_off = $&vce_min"
 echo "vce_max_main_off = $&vce_max"
+let vce_cas_p = v(txp) - v(xdut.ctp)
+let vce_cas_n = v(txn) - v(xdut.ctn)
+meas tran vce_e_off max vce_cas_p from=1n to=7.7n
+meas tran vce_f_off max vce_cas_n from=1n to=7.7n
+meas tran vce_g_off min vce_cas_p from=1n to=7.7n
+meas tran vce_h_off min vce_cas_n from=1n to=7.7n
+let vce_max = max(vce_e_off, vce_f_off)
+let vce_min = min(vce_g_off, vce_h_off)
+echo "vce_max_cascode_off = $&vce_max"
+echo "vce_min_cascode_off = $&vce_min"
 meas tran vunit min v(xdut.xunit0.u) from=1n to=7.7n
 echo "unit_drain_min_v = $&vunit"
 let vdd_now = v(vdd)[0]
@@ -119,14 +129,14 @@ meas tran v_first_post14 find vtx at=t_first_post14
 meas tran v_last_post14 find vtx at=t_last_post14
 let deemph = 20 * log10(v_first_post14 / v_last_post14)
 echo "deemph_post14_db = $&deemph"
-let vce_post_p = v(txp) - v(xdut.eo)
-let vce_post_n = v(txn) - v(xdut.eo)
+let vce_post_p = v(xdut.ctp) - v(xdut.eo)
+let vce_post_n = v(xdut.ctn) - v(xdut.eo)
 meas tran vce_a_post14 max vce_post_p from=1n to=7.7n
 meas tran vce_b_post14 max vce_post_n from=1n to=7.7n
 let vce_max = max(vce_a_post14, vce_b_post14)
 echo "vce_max_post_post14 = $&vce_max"
-let vce_main_p = v(txp) - v(xdut.em)
-let vce_main_n = v(txn) - v(xdut.em)
+let vce_main_p = v(xdut.ctp) - v(xdut.em)
+let vce_main_n = v(xdut.ctn) - v(xdut.em)
 meas tran vce_a_post14 min vce_main_p from=1n to=7.7n
 meas tran vce_b_post14 min vce_main_n from=1n to=7.7n
 let vce_min = min(vce_a_post14, vce_b_post14)
@@ -145,8 +155,8 @@ meas tran tx_hi_pre7 avg vtx from=1.7n to=1.95n
 meas tran tx_lo_pre7 avg vtx from=2.5n to=2.75n
 let long_run = 1000 * (tx_hi_pre7 - tx_lo_pre7)
 echo "long_run_pre7_post7_mvppd = $&long_run"
-let vce_pre_p = v(txp) - v(xdut.ep)
-let vce_pre_n = v(txn) - v(xdut.ep)
+let vce_pre_p = v(xdut.ctp) - v(xdut.ep)
+let vce_pre_n = v(xdut.ctn) - v(xdut.ep)
 meas tran vce_a_pre7 max vce_pre_p from=1n to=7.7n
 meas tran vce_b_pre7 max vce_pre_n from=1n to=7.7n
 let vce_max = max(vce_a_pre7, vce_b_pre7)
@@ -165,8 +175,10 @@ end
 let worst_lv = worst - v(nb)
 echo "idle_nb_v = $&v(nb)"
 echo "idle_lv_max_v = $&worst_lv"
-let vce_idle = v(txp) - v(xdut.em)
+let vce_idle = max(v(xdut.ctp), v(xdut.ctn)) - v(xdut.em)
 echo "idle_vce_main_v = $&vce_idle"
+let vce_idle = max(v(txp) - v(xdut.ctp), v(txn) - v(xdut.ctn))
+echo "idle_vce_cascode_v = $&vce_idle"
 let idle_ma = 1000 * i(vmeas)
 echo "idle_idd_ma = $&idle_ma"
 .endc

@@ -1,4 +1,4 @@
-mux_pdrv block testbench: 10 Gb/s out of a 5 GHz clock, loaded by the driver's main pair
+mux_pdrv block testbench: 10 Gb/s out of a 5 GHz clock into each of the driver's three pairs
 .include corner.spice
 .include cells/mux_pdrv.spice
 .include cells/ffe_unit.spice
@@ -33,10 +33,18 @@ rckn sckn ckn 100
 vvss vss 0 0
 xdut ap an bp bn ckp ckn outp outn nb vcc_dut vss mux_pdrv
 
+* the pre and post taps on the same data, for the peaking of each load
+xdpre ap an bp bn ckp ckn prep pren nb vcc vss mux_pdrv
+xdpost ap an bp bn ckp ckn postp postn nb vcc vss mux_pdrv
+cwmainp outp 0 5f
+cwmainn outn 0 5f
+cwprep prep 0 5f
+cwpren pren 0 5f
+cwpostp postp 0 5f
+cwpostn postn 0 5f
+
 * next stage: the driver with every unit on main, pads and a 100 ohm line termination
-vpre_p prep 0 {vcc-0.5}
-vpre_n pren 0 {vcc-0.9}
-xdrv prep pren outp outn prep pren txp txn
+xdrv prep pren outp outn postp postn txp txn
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + nb vcc vdd 0 ffe_drv
 xpadp txp vcc 0 pad_esd
@@ -74,6 +82,20 @@ meas tran vd_settled avg vd from=1.75n to=2.05n
 meas tran vd_peak max vd from=1.3n to=1.75n
 let overshoot = 100 * (vd_peak - vd_settled) / (2 * vd_settled)
 echo "pd_overshoot_pct = $&overshoot"
+let vd_pre = v(prep) - v(pren)
+meas tran pre_settled avg vd_pre from=1.75n to=2.05n
+meas tran pre_peak max vd_pre from=1.3n to=1.75n
+let overshoot_pre = 100 * (pre_peak - pre_settled) / (2 * pre_settled)
+echo "pd_pre_overshoot_pct = $&overshoot_pre"
+let vd_post = v(postp) - v(postn)
+meas tran post_settled avg vd_post from=1.75n to=2.05n
+meas tran post_peak max vd_post from=1.3n to=1.75n
+let overshoot_post = 100 * (post_peak - post_settled) / (2 * post_settled)
+echo "pd_post_overshoot_pct = $&overshoot_post"
+meas tran pre_high max v(prep) from=1n to=7.7n
+meas tran main_high max v(outp) from=1n to=7.7n
+let pre_above = pre_high - main_high
+echo "pd_pre_high_above_main_v = $&pre_above"
 meas tran vm_settled avg vmux from=1.75n to=2.05n
 meas tran vm_peak max vmux from=1.3n to=1.75n
 let overshoot = 100 * (vm_peak - vm_settled) / (2 * vm_settled)
@@ -101,8 +123,8 @@ echo "vce_pd_max = $&vce_pd_max"
 meas tran vtail_mux min v(xdut.tm) from=1n to=7.7n
 meas tran vtail_pd min v(xdut.tp) from=1n to=7.7n
 meas tran vsink_ef min v(xdut.sp) from=1n to=7.7n
-let vce_main_p = v(txp) - v(xdrv.em)
-let vce_main_n = v(txn) - v(xdrv.em)
+let vce_main_p = v(xdrv.ctp) - v(xdrv.em)
+let vce_main_n = v(xdrv.ctn) - v(xdrv.em)
 meas tran vce_mp_min min vce_main_p from=1n to=7.7n
 meas tran vce_mp_max max vce_main_p from=1n to=7.7n
 meas tran vce_mn_min min vce_main_n from=1n to=7.7n
@@ -111,6 +133,18 @@ let vce_main_min = min(vce_mp_min, vce_mn_min)
 let vce_main_max = max(vce_mp_max, vce_mn_max)
 echo "vce_main_min = $&vce_main_min"
 echo "vce_main_max = $&vce_main_max"
+let vce_cas_p = v(txp) - v(xdrv.ctp)
+let vce_cas_n = v(txn) - v(xdrv.ctn)
+meas tran vce_cp_min min vce_cas_p from=1n to=7.7n
+meas tran vce_cp_max max vce_cas_p from=1n to=7.7n
+meas tran vce_cn_min min vce_cas_n from=1n to=7.7n
+meas tran vce_cn_max max vce_cas_n from=1n to=7.7n
+let vce_cascode_min = min(vce_cp_min, vce_cn_min)
+let vce_cascode_max = max(vce_cp_max, vce_cn_max)
+echo "vce_cascode_min = $&vce_cascode_min"
+echo "vce_cascode_max = $&vce_cascode_max"
+meas tran vunit_min min v(xdrv.xunit0.u) from=1n to=7.7n
+echo "unit_drain_min_v = $&vunit_min"
 
 * peaking ratio m = L/(R^2 C), C being each node's capacitance besides its load branch;
 * the probes are read over 8.1 to 10.1 ns, whole periods of 2 and 3 GHz
@@ -165,7 +199,7 @@ echo "idle_lv_max_v = $&idle_lv_v"
 echo "idle_nb_v = $&nb_idle"
 let vce_pd_p = v(outn) - v(xdut.tp)
 let vce_pd_n = v(outp) - v(xdut.tp)
-let vce_ef_p = v(vcc_dut) - v(xdut.fp)
+let vce_ef_p = v(xdut.vf) - v(xdut.fp)
 let vce_idle = max(vce_pd_p, max(vce_pd_n, vce_ef_p))
 meas tran idle_vce_max max vce_idle from=0.2n to=1n
 echo "idle_vce_max_v = $&idle_vce_max"
@@ -174,10 +208,11 @@ echo "idle_vce_max_v = $&idle_vce_max"
 * the running run is read from 1 ns, after the step out of the balanced start, and the idle run whole
 define pairmax(one, two, w) vecmax(abs(one - two) * w)
 define mosratio(dr, ga, so, bu, rating, w) max(max(max(pairmax(dr, ga, w), pairmax(dr, so, w)), max(pairmax(dr, bu, w), pairmax(ga, so, w))), max(pairmax(ga, bu, w), pairmax(so, bu, w))) / rating
-set npn = ( xq1 xq2 xq3 xq4 xq5 xq6 xq7 xq8 xq9 xq10 xq11 xq12 xq13 xq14 )
-set npn_c = ( xdut.mxn xdut.mxp xdut.mxn xdut.mxp xdut.ea xdut.eb vcc_dut vcc_dut outn outp xdut.tm xdut.tmd xdut.tp xdut.tpd )
-set npn_b = ( ap an bp bn ckp ckn xdut.mxp xdut.mxn xdut.fp xdut.fn xdut.tm xdut.tmd xdut.tp xdut.tpd )
-set npn_e = ( xdut.ea xdut.ea xdut.eb xdut.eb xdut.tm xdut.tm xdut.fp xdut.fn xdut.tp xdut.tp xdut.tmd vss xdut.tpd vss )
+* the mux and predriver, then the driver's main pair and cascodes, which the predriver's levels set
+set npn = ( xdut.xq1 xdut.xq2 xdut.xq3 xdut.xq4 xdut.xq5 xdut.xq6 xdut.xq7 xdut.xq8 xdut.xq9 xdut.xq10 xdut.xq11 xdut.xq12 xdut.xq13 xdut.xq14 xdrv.xq1 xdrv.xq3 xdrv.xq9 xdrv.xq11 )
+set npn_c = ( xdut.mxn xdut.mxp xdut.mxn xdut.mxp xdut.ea xdut.eb xdut.vf xdut.vf outn outp xdut.tm xdut.tmd xdut.tp xdut.tpd xdrv.ctn xdrv.ctp txp txn )
+set npn_b = ( ap an bp bn ckp ckn xdut.mxp xdut.mxn xdut.fp xdut.fn xdut.tm xdut.tmd xdut.tp xdut.tpd outp outn xdrv.vcb xdrv.vcb )
+set npn_e = ( xdut.ea xdut.ea xdut.eb xdut.eb xdut.tm xdut.tm xdut.fp xdut.fn xdut.tp xdut.tp xdut.tmd vss xdut.tpd vss xdrv.em xdrv.em xdrv.ctp xdrv.ctn )
 set mos = ( xm1 xm2 xm3 xm4 xm5 xm6 )
 set mos_d = ( xdut.tm xdut.fp xdut.fn xdut.sp xdut.sn xdut.tp )
 set mos_g = ( nb xdut.vcas xdut.vcas nb nb nb )
@@ -192,16 +227,16 @@ foreach n 1 2
   setplot $runs[$n]
   let w = time ge $starts[$n]
   let k = 1
-  while k <= 14
+  while k <= 18
     let r = vecmax((v($npn_c[$&k]) - v($npn_e[$&k])) * w) / 1.4
     if r > $stress
       set stress = "$&r"
-      set stress_device = "xdut.$npn[$&k] ce, $names[$n]"
+      set stress_device = "$npn[$&k] ce, $names[$n]"
     end
     let r = vecmax((v($npn_e[$&k]) - v($npn_b[$&k])) * w) / 1.0
     if r > $stress
       set stress = "$&r"
-      set stress_device = "xdut.$npn[$&k] eb, $names[$n]"
+      set stress_device = "$npn[$&k] eb, $names[$n]"
     end
     let k = k + 1
   end
@@ -216,6 +251,11 @@ foreach n 1 2
   end
 end
 echo "stress_ratio = $stress"
+if $stress > 0.95
+  echo "# stress $stress against the design's 0.95: not met"
+else
+  echo "# stress $stress against the design's 0.95: met"
+end
 echo "stress_device = $stress_device"
 .endc
 .end

@@ -1,0 +1,20 @@
+# ffe_drv: output stack without Vce margin at 0 °C
+
+The driver's pairs had their collectors on the line, so the main pair's Vce was the predriver's shift below VCC plus one Vbe less the line's drop, and the predriver's off device saw two Vbe less the same shift. The two add to about three Vbe, 2.75 to 2.8 V at 0 °C against twice the 1.4 V rating, and no shift gave both devices margin. The block benches showed it: the main pair reached 1.403 V at `fast_slowpassive` in `mux_pdrv_tb` (stress 1.002) and 1.384 V at `slow_cold` in `ffe_drv_tb`.
+
+Each output side now has a common-base cascode (Q9 to Q12, 2 x 8 emitters a side, as the main pair) between the pairs and the line. Its base (vcb) sits about 0.25 V below VCC on an rppd divider of 3 and 37 kΩ, held to VCC by a 0.6 pF cap_cmim. The pairs' Vce is then the shift less that drop, whatever Vbe does, so the shift could rise to about 0.75 V. In `mux_pdrv` that came from R3 alone: R3 went to 306 Ω (2 µm wide) and R6, the 1.8 kΩ bleed that lifted the shift with 1 mA the pair did not switch, was removed, which also saves about 1 mA a predriver.
+
+Schematic with the drawn `mux_pdrv`, `mux_pdrv_tb` at typical, `slow_cold` and `fast_slowpassive`:
+
+| Figure | typical | slow_cold | fast_slowpassive |
+| --- | --- | --- | --- |
+| predriver high level below VCC, V | 0.750 | 0.759 | 0.856 |
+| predriver pair Vce, largest, V | 1.013 | 1.060 | 0.997 |
+| main pair Vce, largest, V | 0.792 | 0.775 | 0.858 |
+| cascode Vce, largest, V | 0.883 | 0.922 | 0.927 |
+| lowest unit drain in the driver, V | 0.465 | 0.341 | 0.552 |
+| 1010 swing at the line, mVppd | 910 | 881 | 1037 |
+
+The largest device in the bench is now the emitter follower Q7 (see "mux_pdrv: follower Vce at each clock edge"). The lowest unit drain, 0.34 V at `slow_cold`, is where the hv switch and the unit source share what the shift leaves below the main pair's emitters.
+
+The signoff bench `final` (extracted `mux_pdrv` into the driver at FFE off) gives 837, 785 and 864 mVppd at typical, slow and fast, against 839, 807 and 861 before. The 22 mV lost at the slow corner is the cascode's low side: at 100 °C its base-collector junction is about 0.35 V forward while the line sits low.
