@@ -49,13 +49,21 @@ meas tran outn_low find v(outn) at=17.8n
 let swing_p = outp_high - outp_low
 let swing_n = outn_high - outn_low
 let high_below_vcc = vccv - outp_high
+let swing_offset = swing_p - swing_n
 echo swing_p = $&swing_p
 echo swing_n = $&swing_n
+echo swing_offset = $&swing_offset
 echo high_below_vcc = $&high_below_vcc
 meas tran tail_in_low find v(xlvl.tail) at=14.6n
 meas tran tail_in_high find v(xlvl.tail) at=17.8n
+meas tran tail_min_in_low min v(xlvl.tail) from=12.5n to=14.8n
+meas tran tail_min_in_high min v(xlvl.tail) from=15.5n to=18n
 meas tran vcc_current avg i(Vccl) from=4n to=24n
 meas tran vcc_idle_current avg i(Vccl) from=31n to=33n
+
+* inverted copy for M2, input at VDD/2 to inb at VDD/2
+meas tran inv_delay_rise trig v(in) val=$&half fall=3 targ v(xlvl.inb) val=$&half rise=3
+meas tran inv_delay_fall trig v(in) val=$&half rise=3 targ v(xlvl.inb) val=$&half fall=3
 
 * delays, input at VDD/2 to the differential zero crossing
 meas tran delay_rise1 trig v(in) val=$&half rise=3 targ vdiff val=0 rise=3
@@ -77,9 +85,11 @@ meas tran vce_min2 min vce2 from=3n to=25n
 meas tran lv_drain_max1 max v(xlvl.e1)
 meas tran lv_drain_max2 max v(xlvl.e2)
 let vdg1 = v(xlvl.e1) - v(in)
+let vdg2 = v(xlvl.e2) - v(xlvl.inb)
 let vds1 = v(xlvl.e1) - v(xlvl.tail)
 let vds2 = v(xlvl.e2) - v(xlvl.tail)
 meas tran lv_vdg_max1 max vdg1
+meas tran lv_vdg_max2 max vdg2
 meas tran lv_vds_max1 max vds1
 meas tran lv_vds_max2 max vds2
 meas tran idle_drain1 find v(xlvl.e1) at=33n
@@ -87,7 +97,7 @@ meas tran idle_drain2 find v(xlvl.e2) at=33n
 meas tran idle_vce1 find vce1 at=33n
 meas tran idle_vce2 find vce2 at=33n
 meas tran idle_vdg1 find vdg1 at=33n
+meas tran idle_vdg2 find vdg2 at=33n
 meas tran ncas find v(xlvl.ncas) at=20n
-meas tran vref find v(xlvl.vref) at=20n
 .endc
 .end
