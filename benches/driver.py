@@ -26,11 +26,26 @@ PATTERN = [0] * 4 + [1, 1, 0, 0] * 6 + [1, 0] * 8 + ([1] * 8 + [0] * 8) * 2 + [1
 SWING_BITS = (4, 44)
 LONG_RUN = 6
 
+# The pre7_post7 run goes on into idle: pd rises through 1 kohm once the pattern has run, and the pattern
+# keeps repeating through idle and the wake. The driver's current is under 1 % about 6 ns after pd rises,
+# and after the wake it starts to return only after about 8 ns. The predrivers' Vce peaks while it is part
+# of the way back, so the wake runs for 20 ns.
+IDLE_RUN = "pre7_post7"
+PD_EDGE = 50e-12
+IDLE_START = START + len(PATTERN) * UI
+IDLE_STOP = IDLE_START + 10e-9
+IDLE_SETTLE = 8e-9
+WAKE = 20e-9
+IDLE_BITS = [PATTERN[bit % len(PATTERN)] for bit in range(round((IDLE_STOP + WAKE - START) / UI))]
+
+# the design's own target, with margin under the stress row's 1.0
+STRESS_TARGET = 0.95
+
 # output pairs of ffe_drv: collector pairs, base pairs and emitter node (net names inside the cell)
 PAIRS = {
-    "main": (("txn", "main_p"), ("txp", "main_n"), "xdrv.em"),
-    "pre": (("txp", "pre_p"), ("txn", "pre_n"), "xdrv.ep"),
-    "post": (("txp", "post_p"), ("txn", "post_n"), "xdrv.eo"),
+    "main": (("xdrv.ctn", "main_p"), ("xdrv.ctp", "main_n"), "xdrv.em"),
+    "pre": (("xdrv.ctp", "pre_p"), ("xdrv.ctn", "pre_n"), "xdrv.ep"),
+    "post": (("xdrv.ctp", "post_p"), ("xdrv.ctn", "post_n"), "xdrv.eo"),
 }
 
 
@@ -103,9 +118,25 @@ def static_sources(name):
     return lines
 
 
-def deck(header, cells, codes, analysis, static=False):
+def pd_source(idle):
+    """pd through 1 kohm: held low, or high from IDLE_START to IDLE_STOP with PD_EDGE edges."""
+    if idle:
+        points = [(0.0, "0"), (IDLE_START, "0"), (IDLE_START + PD_EDGE, "{vdd}"), (IDLE_STOP, "{vdd}"),
+                  (IDLE_STOP + PD_EDGE, "0")]
+        source = "vpd pds 0 pwl(" + " ".join(f"{t * 1e12:.0f}p {v}" for t, v in points) + ")"
+    else:
+        source = "vpd pds 0 0"
+    return [source, "rpd pds pd 1k"]
+
+
+def run_bits(idle):
+    return IDLE_BITS if idle else PATTERN
+
+
+def deck(header, cells, codes, analysis, static=False, idle=False):
     """One bench deck with `codes` (pre units, post units) and the given analysis lines."""
-    stop = START + len(PATTERN) * UI
+    bits = run_bits(idle)
+    stop = START + len(bits) * UI
     lines = [
         "driver bench: three taps, ffe_drv, pads",
         f".include {header}",
@@ -115,7 +146,8 @@ def deck(header, cells, codes, analysis, static=False):
         "vvcc_drv vcc vcc_drv 0",
         "vvdd vdd 0 {vdd}",
         "iref vcc iref 100u",
-        "xbias iref 0 nb_clk nb nb_mux nb_rt nb_ser vcc vdd 0 bias",
+        *pd_source(idle),
+        "xbias iref pd nb_clk nb nb_mux nb_rt nb_ser vcc vdd 0 bias",
         "",
     ]
     if static:
@@ -124,7 +156,7 @@ def deck(header, cells, codes, analysis, static=False):
         lines += [f"vckp sckp 0 pwl({_clock(stop, False)})", f"vckn sckn 0 pwl({_clock(stop, True)})"]
     lines += ["rckp sckp ckp 100", "rckn sckn ckn 100"]
     for name, offset in TAPS.items():
-        lines += static_sources(name) if static else tap_sources(name, offset, PATTERN)
+        lines += static_sources(name) if static else tap_sources(name, offset, bits)
         lines.append(f"x{name} {name}_ap {name}_an {name}_bp {name}_bn ckp ckn {name}_p {name}_n nb_mux vcc 0 mux_pdrv")
         # wires of about 50 um from the predriver to the driver, as in the lane
         lines += [f"cw{name}{side} {name}_{side} 0 5f" for side in "pn"]
@@ -144,11 +176,12 @@ def deck(header, cells, codes, analysis, static=False):
     return "\n".join(lines) + "\n"
 
 
-def transient(name, watched):
+def transient(name, watched, idle=False):
     """Transient writing the stress nodes at every time point, then the figures' nodes on a 1 ps grid."""
-    nodes = ["txp", "txn"] + [f"{tap}_{side}" for tap in TAPS for side in "pn"] + [pair[2] for pair in PAIRS.values()]
+    nodes = ["txp", "txn", "xdrv.ctp", "xdrv.ctn"] + [f"{tap}_{side}" for tap in TAPS for side in "pn"]
+    nodes += [pair[2] for pair in PAIRS.values()]
     saves = ["i(vvcc_drv)"] + [f"v({node})" for node in sorted(set(nodes) | set(watched))]
-    stop = START + len(PATTERN) * UI
+    stop = START + len(run_bits(idle)) * UI
     return [
         "rline txp txn 100",
         ".control",
@@ -232,18 +265,33 @@ def vce_extremes(wave):
     return figures
 
 
-def transient_run(folder, header, cells, name, codes, devices):
-    """Figures' waveforms of one transient on the 1 ps grid, and the stress of every watched device."""
-    text = deck(header, cells, codes, transient(name, netlist.stress_nodes(devices)))
+def window(wave, start, stop=np.inf):
+    """Every vector of a transient at its time points from start to stop."""
+    time = wave["time"]
+    keep = (time >= start) & (time <= stop)
+    if keep.sum() < 2:
+        raise BenchError(f"the run holds no time points from {start * 1e9:.3f} to {stop * 1e9:.3f} ns")
+    return {name: values[keep] for name, values in wave.items()}
+
+
+def window_stress(wave, devices, start, stop=np.inf):
+    part = window(wave, start, stop)
+    return measure.stress(part["time"], part, devices)
+
+
+def transient_run(folder, header, cells, name, codes, devices, idle=False):
+    """Figures' waveforms of one transient on the 1 ps grid, the stress of every watched device,
+    and for a run through idle the stress from the rise of pd on."""
+    text = deck(header, cells, codes, transient(name, netlist.stress_nodes(devices), idle), idle=idle)
     raw, linear = run(folder, name, text, [f"{name}.raw", f"{name}_linear.raw"])
     wave = rawfile.read(raw)
 
     # Stress counts from START. Before it every input leaves its balanced start at the same instant,
     # which the lane never does, and that step alone lifts the predriver's Vce past its rating.
-    keep = wave["time"] >= START
-    found = measure.stress(wave["time"][keep], {node: values[keep] for node, values in wave.items()}, devices)
+    found = window_stress(wave, devices, START)
+    idle_found = window_stress(wave, devices, IDLE_START) if idle else None
     raw.unlink()
-    return rawfile.read(linear), found
+    return rawfile.read(linear), found, idle_found
 
 
 def bench_figures(folder, header, cells):
@@ -252,7 +300,7 @@ def bench_figures(folder, header, cells):
     overstress = {}
     devices = watched_devices(cells, deck(header, cells, (0, 0), []))
 
-    wave, overstress["ffe_off"] = transient_run(folder, header, cells, "ffe_off", (0, 0), devices)
+    wave, overstress["ffe_off"], _ = transient_run(folder, header, cells, "ffe_off", (0, 0), devices)
     time, diff = wave["time"], wave["v(txp)"] - wave["v(txn)"]
     start, stop = (START + bit * UI for bit in SWING_BITS)
     figures["swing_mvppd"] = 1000 * measure.peak_to_peak(time, diff, start + 2 * UI, stop)
@@ -263,13 +311,14 @@ def bench_figures(folder, header, cells):
     figures["deemph_min_db"] = measure.deemphasis_db(time, diff, UI, LONG_RUN)
     ranges["off"] = vce_extremes(wave)
 
-    wave, overstress["post14"] = transient_run(folder, header, cells, "post14", (0, 14), devices)
+    wave, overstress["post14"], _ = transient_run(folder, header, cells, "post14", (0, 14), devices)
     figures["deemph_max_db"] = measure.deemphasis_db(wave["time"], wave["v(txp)"] - wave["v(txn)"], UI, LONG_RUN)
     ranges["post14"] = vce_extremes(wave)
 
-    # every pre unit steered, for the pre pair's stress figures
-    wave, overstress["pre7_post7"] = transient_run(folder, header, cells, "pre7_post7", (7, 7), devices)
-    ranges["pre7_post7"] = vce_extremes(wave)
+    # every pre unit steered, for the pre pair's stress figures, then idle and the wake
+    wave, overstress[IDLE_RUN], idle_stress = transient_run(folder, header, cells, IDLE_RUN, (7, 7), devices, idle=True)
+    ranges[IDLE_RUN] = vce_extremes(window(wave, 0.0, IDLE_START))
+    idle_current = measure.time_average(wave["time"], wave["i(vvcc_drv)"], IDLE_START + IDLE_SETTLE, IDLE_STOP)
 
     # The operating point for the impedance is the driver sending a static one. A direct solution of
     # that state fails in the HBT self-heating, so a DC sweep carries it there from balanced inputs
@@ -286,10 +335,12 @@ def bench_figures(folder, header, cells):
         figures[f"vce_max_{pair}"] = max(ranges[run_name][pair][1] for run_name in ranges)
         figures[f"vbe_reverse_max_{pair}"] = max(ranges[run_name][pair][2] for run_name in ranges)
 
-    # every device of the deck over the three transients
+    # every device of the deck over the three transients, both pd edges included
     worst = max(overstress, key=lambda name: overstress[name].ratio)
     figures["stress_ratio"] = overstress[worst].ratio
-    return figures, (worst, overstress[worst])
+    figures["idle_stress_ratio"] = idle_stress.ratio
+    figures["idle_driver_current_ma"] = 1000 * idle_current
+    return figures, (worst, overstress[worst]), idle_stress
 
 
 def main():
@@ -305,12 +356,18 @@ def main():
         folder = Path(paths["SIGNOFF_DIR"]).resolve()
         folder.mkdir(parents=True, exist_ok=True)
         spiceinit(folder)
-        figures, (run_name, worst) = bench_figures(folder, header, cells)
+        figures, (run_name, worst), idle_worst = bench_figures(folder, header, cells)
     except (BenchError, ValueError, FileNotFoundError) as error:
         sys.exit(f"driver bench at {os.environ.get('SIGNOFF_CORNER', 'unknown corner')}: {error}")
     for name, value in figures.items():
         print(f"{name} = {value:.4g}")
-    print(f"# worst stress: {worst.device} {worst.pair} {worst.volts:.3f} V at {worst.time * 1e9:.3f} ns in {run_name}")
+    idle_window = f"pd high from {IDLE_START * 1e9:.2f} to {IDLE_STOP * 1e9:.2f} ns"
+    where = f"{run_name}, {idle_window}" if run_name == IDLE_RUN else run_name
+    print(f"# worst stress: {worst.device} {worst.pair} {worst.volts:.3f} V at {worst.time * 1e9:.3f} ns in {where}")
+    print(f"# worst stress from the rise of pd: {idle_worst.device} {idle_worst.pair} {idle_worst.volts:.3f} V "
+          f"at {idle_worst.time * 1e9:.3f} ns in {IDLE_RUN}, {idle_window}")
+    verdict = "met" if worst.ratio <= STRESS_TARGET else "not met"
+    print(f"# stress {worst.ratio:.3f} against the design's {STRESS_TARGET}: {verdict}")
 
 
 if __name__ == "__main__":

@@ -120,10 +120,10 @@ C {lab_pin.sym} 1120 -300 2 0 {name=l91 lab=vss}
 T {0.70 mA a side; a lower current keeps the followers' Vbe, and the predriver's Vce, down} 1160 -320 0 0 0.2 0.2 {}
 T {1 emitter each} 1160 -620 0 0 0.2 0.2 {}
 T {40 um: about 0.9 V Vgs at 0.5 mA, so the units keep 0.4 V} 1160 -470 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1500 -900 0 0 {name=R3 w=2.0e-6 l=2.085e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1500 -900 0 0 {name=R3 w=3.0e-6 l=2.29e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1500 -930 0 0 {name=l92 lab=vcc}
 C {lab_pin.sym} 1500 -870 0 0 {name=l93 lab=cm}
-T {306 ohm, 2 um for 2.4 mA: the pair's current alone sets the high level about 0.75 V below VCC, which the driver's cascodes leave room for} 1540 -920 0 0 0.2 0.2 {}
+T {222 ohm, 3 um for 3.4 mA: the pair's 2.4 mA and R6's 0.97 mA set the high level about 0.75 V below VCC, which the driver's cascodes leave room for} 1540 -920 0 0 0.2 0.2 {}
 C {spiral.sym} 1400 -800 0 0 {name=L3 spiceprefix=X}
 C {lab_pin.sym} 1400 -830 0 0 {name=l94 lab=cm}
 C {lab_pin.sym} 1400 -770 0 0 {name=l95 lab=pla}
@@ -172,3 +172,7 @@ C {sg13g2_pr/rppd.sym} 950 -800 0 0 {name=R10 w=2.0e-6 l=0.6e-6 model=rppd body=
 C {lab_pin.sym} 950 -830 0 0 {name=l130 lab=vcc}
 C {lab_pin.sym} 950 -770 0 0 {name=l131 lab=vf}
 T {113 ohm under both followers' 1.4 mA: takes 0.16 V off their Vce, which the mux output's ringing at each clock edge had pushed to the rating} 990 -840 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1300 -200 0 0 {name=R6 w=1.5e-6 l=10.12e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1300 -230 0 0 {name=l118 lab=cm}
+C {lab_pin.sym} 1300 -170 0 0 {name=l119 lab=vss}
+T {1.8 kohm, 1.5 um for 1 mA: a floor of about 0.2 V under the shift that no bias current sets, which holds the off device's Vce while the bias comes back after idle and the pair already switches} 1340 -160 0 0 0.2 0.2 {}

@@ -9,7 +9,7 @@ foreach file [list $kit build/layout/pcells.gds $folder/spiral.gds] {
     if {![file readable $file]} { error "layout: can't read $file" }
     gds read $file
 }
-foreach cell {npn13G2 tail_mux tail_follower tail_predriver cascode load_mux common_high load_predriver follower_collector
+foreach cell {npn13G2 tail_mux tail_follower tail_predriver cascode load_mux common_high load_predriver common_low follower_collector
               cascode_high cascode_low decouple_cascode decouple_common spiral} {
     if {[cellname list exists $cell] eq 0} { error "layout: no cell $cell after reading the kit's cells and PCells" }
 }
@@ -317,9 +317,9 @@ name vf metal2 60.5 50.0
 
 # R3 from cm up to vcc, C2 from vcc to cm
 place common_high 144.0 73.0
-rect via1 144.1 72.57 145.9 72.87
-rect metal1 144.0 75.215 146.0 77.3
-rect via1 144.1 76.1 145.9 77.3
+rect via1 144.1 72.57 146.9 72.87
+rect metal1 144.0 75.42 147.0 77.3
+rect via1 144.1 76.1 146.9 77.3
 place decouple_common 131.0 52.0
 rect metal5 131.0 70.0 133.0 74.0
 stack metal5 131.0 72.5 133.0 74.0
@@ -327,6 +327,15 @@ rect metal6 139.0 69.0 142.0 77.5
 rect via5 139.2 75.6 141.8 77.3
 rect metal5 139.0 75.6 142.0 77.5
 stack metal5 139.0 76.0 142.0 77.5
+
+# R6 from cm down to vss
+place common_low 141.0 10.0
+rect metal1 141.0 $rail 142.5 9.9
+rect metal1 141.0 20.2 142.5 21.0
+rect metal3 141.2 20.2 142.2 74.0
+stack metal3 141.2 20.2 142.2 21.0
+rect metal2 141.2 72.5 148.0 74.0
+rect via2 141.2 72.5 142.2 74.0
 
 # vcas: R8 from vcc, R9 to vss, C1 to vss, over metal4 to the cascodes' gates
 place cascode_low 152.0 10.0

@@ -13,8 +13,9 @@ DEVICES = {
     "tail_predriver": ("nmos", {"w": "168u", "l": "0.5u", "ng": 42}),  # M6
     "cascode": ("nmosHV", {"w": "40u", "l": "0.45u", "ng": 8}),  # M2 and M3, the followers' 2.5 V drop
     "load_mux": ("rppd", {"w": "1.5u", "l": "1.405u", "b": 0}),  # R1 and R2, 1.404u in the schematic
-    "common_high": ("rppd", {"w": "2u", "l": "2.085u", "b": 0}),  # R3
+    "common_high": ("rppd", {"w": "3u", "l": "2.29u", "b": 0}),  # R3
     "load_predriver": ("rppd", {"w": "4u", "l": "1.535u", "b": 0}),  # R4 and R5, 1.533u in the schematic
+    "common_low": ("rppd", {"w": "1.5u", "l": "10.12u", "b": 0}),  # R6
     "follower_collector": ("rppd", {"w": "2u", "l": "0.6u", "b": 0}),  # R10
     "cascode_high": ("rppd", {"w": "0.5u", "l": "38.65u", "b": 0}),  # R8, 38.651u in the schematic
     "cascode_low": ("rppd", {"w": "0.5u", "l": "54.22u", "b": 0}),  # R9

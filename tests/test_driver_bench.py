@@ -4,9 +4,11 @@ import sys
 import tomllib
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from minpex import netlist
+from minpex.netlist import Device
 
 ROOT = Path(__file__).resolve().parent.parent
 SPEC = importlib.util.spec_from_file_location("driver_bench", ROOT / "benches/driver.py")
@@ -73,6 +75,83 @@ def test_transient_saves_every_watched_node(tmp_path):
     assert {f"v({node})" for node in netlist.stress_nodes(devices)} <= saved
     assert {"v(txp)", "v(txn)", "v(xdrv.em)", "v(xdrv.ep)", "v(xdrv.eo)"} <= saved
     assert "write run.raw" in text and "write run_linear.raw" in text
+
+
+def pwl_points(line):
+    words = line[line.index("pwl(") + 4:line.rindex(")")].split()
+    return [(float(time.rstrip("p")) * 1e-12, level) for time, level in zip(words[0::2], words[1::2])]
+
+
+def test_idle_run_drives_pd_through_both_edges(tmp_path):
+    header, cells = tmp_path / "header.spice", tmp_path / "cells.spice"
+    idle = driver.deck(header, cells, (7, 7), driver.transient("idle", set(), idle=True), idle=True)
+    lines = idle.splitlines()
+    assert "xbias iref pd nb_clk nb nb_mux nb_rt nb_ser vcc vdd 0 bias" in lines
+    assert "rpd pds pd 1k" in lines
+
+    # pd rises once the pattern has run, and falls with the pattern still to run for the wake
+    source = next(line for line in lines if line.startswith("vpd "))
+    points = pwl_points(source)
+    assert [level for _, level in points] == ["0", "0", "{vdd}", "{vdd}", "0"]
+    times = [time for time, _ in points]
+    assert times[1] == pytest.approx(driver.START + len(driver.PATTERN) * driver.UI)
+    assert times[2] - times[1] == pytest.approx(50e-12)
+    assert times[3] - times[2] >= 3e-9 and times[4] - times[3] == pytest.approx(50e-12)
+    stop = next(float(line.split()[2].rstrip("n")) * 1e-9 for line in lines if line.startswith("tran "))
+    assert stop - times[4] >= 10e-9
+    data = pwl_points(next(line for line in lines if line.startswith("vmain_ap ")))
+    assert max(time for time, _ in data) > times[4] + 5e-9
+    clock = pwl_points(next(line for line in lines if line.startswith("vckp ")))
+    assert max(time for time, _ in clock) >= stop - 2 * driver.UI
+
+    # the other runs hold pd low through the same resistor
+    other = driver.deck(header, cells, (0, 0), driver.transient("ffe_off", set())).splitlines()
+    assert "vpd pds 0 0" in other and "rpd pds pd 1k" in other
+    assert "xbias iref pd nb_clk nb nb_mux nb_rt nb_ser vcc vdd 0 bias" in other
+    assert not any("pwl(" in line for line in other if line.startswith("vpd "))
+
+
+TIME = np.arange(0, 10e-9, 0.5e-9)
+NPN = [Device("xq1", "npn13G2", ("c", "b", "e", "0"))]
+
+
+def npn_wave(peaks):
+    """Emitter and base at 0 V, collector at 0.7 V with the given (time, volts) peaks."""
+    collector = np.full(len(TIME), 0.7)
+    for time, volts in peaks:
+        collector[np.argmin(abs(TIME - time))] = volts
+    return {"time": TIME, "v(c)": collector, "v(b)": np.zeros(len(TIME)), "v(e)": np.zeros(len(TIME))}
+
+
+@pytest.mark.parametrize("early, late", [(1.26, 1.12), (1.12, 1.26)])
+def test_window_stress_counts_only_its_window(early, late):
+    wave = npn_wave([(2e-9, early), (6e-9, late)])
+    found = driver.window_stress(wave, NPN, 4e-9)
+    assert found.ratio == pytest.approx(late / 1.4)
+    assert found.time == pytest.approx(6e-9) and found.pair == "ce" and found.device == "xq1"
+    whole = driver.window_stress(wave, NPN, 0.0)
+    assert whole.ratio == pytest.approx(max(early, late) / 1.4)
+    assert whole.time == pytest.approx(2e-9 if early > late else 6e-9)
+    assert driver.window_stress(wave, NPN, 0.0, 4e-9).ratio == pytest.approx(early / 1.4)
+
+
+def test_window_keeps_every_vector_on_its_time_points():
+    wave = npn_wave([(6e-9, 1.3)])
+    part = driver.window(wave, 1.9e-9, 3.1e-9)
+    assert list(part["time"]) == pytest.approx([2e-9, 2.5e-9, 3e-9])
+    assert set(part) == set(wave) and all(len(values) == 3 for values in part.values())
+
+
+def test_window_stress_fails_on_missing_or_empty_input():
+    wave = npn_wave([(6e-9, 1.3)])
+    with pytest.raises(driver.BenchError):
+        driver.window(wave, 20e-9)
+    del wave["v(e)"]
+    with pytest.raises(ValueError):
+        driver.window_stress(wave, NPN, 0.0)
+    garbled = npn_wave([(6e-9, float("nan"))])
+    with pytest.raises(ValueError):
+        driver.window_stress(garbled, NPN, 0.0)
 
 
 def run_bench(environment, tmp_path):

@@ -2,7 +2,7 @@
 
 The driver's pairs had their collectors on the line, so the main pair's Vce was the predriver's shift below VCC plus one Vbe less the line's drop, and the predriver's off device saw two Vbe less the same shift. The two add to about three Vbe, 2.75 to 2.8 V at 0 °C against twice the 1.4 V rating, and no shift gave both devices margin. The block benches showed it: the main pair reached 1.403 V at `fast_slowpassive` in `mux_pdrv_tb` (stress 1.002) and 1.384 V at `slow_cold` in `ffe_drv_tb`.
 
-Each output side now has a common-base cascode (Q9 to Q12, 2 x 8 emitters a side, as the main pair) between the pairs and the line. Its base (vcb) sits about 0.25 V below VCC on an rppd divider of 3 and 37 kΩ, held to VCC by a 0.6 pF cap_cmim. The pairs' Vce is then the shift less that drop, whatever Vbe does, so the shift could rise to about 0.75 V. In `mux_pdrv` that came from R3 alone: R3 went to 306 Ω (2 µm wide) and R6, the 1.8 kΩ bleed that lifted the shift with 1 mA the pair did not switch, was removed, which also saves about 1 mA a predriver.
+Each output side now has a common-base cascode (Q9 to Q12, 2 x 8 emitters a side, as the main pair) between the pairs and the line. Its base (vcb) sits about 0.25 V below VCC on an rppd divider of 3 and 37 kΩ, held to VCC by a 0.6 pF cap_cmim. The pairs' Vce is then the shift less that drop, whatever Vbe does, so the shift could rise to about 0.75 V. In `mux_pdrv` R3 went from 158 to 222 Ω (3 µm wide for its 3.4 mA), with R6 kept (see "mux_pdrv: predriver Vce while the bias falls and recovers" for why it stays).
 
 Schematic with the drawn `mux_pdrv`, `mux_pdrv_tb` at typical, `slow_cold` and `fast_slowpassive`:
 
