@@ -114,3 +114,11 @@ test: deps netlists layout
 
 clean:
 	rm -rf build
+
+# each npn13G2's dtemp from its mean power in a shorter typical lane run, written into cells/*.sch. The power
+# run leaves the PRBS rows unmeasured, so signoff's status is ignored and tools/dtemp.py checks the raw file,
+# which signoff's emptied run folder can't hold from an earlier run
+.PHONY: dtemp
+dtemp: deps netlists layout
+	-LANE_POWER=1 signoff sim signoff/lane.toml lane --corner typical --out build/dtemp-lane
+	$(PYTHON) tools/dtemp.py --raw build/dtemp-lane/spec/lane/typical/lane_prbs.raw --cells cells

@@ -38,9 +38,6 @@ IDLE_SETTLE = 8e-9
 WAKE = 20e-9
 IDLE_BITS = [PATTERN[bit % len(PATTERN)] for bit in range(round((IDLE_STOP + WAKE - START) / UI))]
 
-# the design's own target, with margin under the stress row's 1.0
-STRESS_TARGET = 0.95
-
 # output pairs of ffe_drv: collector pairs, base pairs and emitter node (net names inside the cell)
 PAIRS = {
     "main": (("xdrv.ctn", "main_p"), ("xdrv.ctp", "main_n"), "xdrv.em"),
@@ -366,8 +363,7 @@ def main():
     print(f"# worst stress: {worst.device} {worst.pair} {worst.volts:.3f} V at {worst.time * 1e9:.3f} ns in {where}")
     print(f"# worst stress from the rise of pd: {idle_worst.device} {idle_worst.pair} {idle_worst.volts:.3f} V "
           f"at {idle_worst.time * 1e9:.3f} ns in {IDLE_RUN}, {idle_window}")
-    verdict = "met" if worst.ratio <= STRESS_TARGET else "not met"
-    print(f"# stress {worst.ratio:.3f} against the design's {STRESS_TARGET}: {verdict}")
+    print(measure.stress_target_line(worst.ratio))
 
 
 if __name__ == "__main__":

@@ -40,6 +40,11 @@ IDLE_STOP = 24e-9
 IDLE_RUN = 40e-9
 IDLE_SETTLE = 4e-9
 
+# Power run (LANE_POWER=1): the run stops POWER_UI UIs after POWER_START and writes only that PRBS stretch,
+# with every npn13G2's own dissipation, to lane_prbs.raw, which it keeps for tools/dtemp.py. No PRBS compare.
+POWER_START = 15e-9
+POWER_UI = 100
+
 # first rising edge of ck312 at the typical corner; data words change half a word period away from it
 FIRST_CAPTURE_EDGE = 3.68e-9
 
@@ -289,6 +294,32 @@ def idle_figures(time_axis, wave, devices, volts, cpu_per_ui):
     print(f"cpu_s_per_bit = {cpu_per_ui:.3f}")
     print(f"# worst stress: {stress.device} {stress.pair} {stress.volts:.3f} V at {stress.time * 1e9:.3f} ns, "
           f"pd high from {IDLE_START * 1e9:g} to {IDLE_STOP * 1e9:g} ns")
+    print(measure.stress_target_line(stress.ratio))
+
+
+def power_vectors(devices):
+    """The kit's VBIC instance inside each npn13G2 subcircuit reports its own dissipation as p."""
+    return [f"@q.{device.name}.qnpn13g2[p]" for device in devices if device.kind == "npn13G2"]
+
+
+def power_figures(time_axis, wave, devices, registers, cpu_per_ui):
+    vectors = power_vectors(devices)
+    missing = [name for name in vectors if name not in wave]
+    if missing:
+        raise BenchError(f"the raw file lacks {len(missing)} of {len(vectors)} npn13G2 powers, first {missing[0]}")
+    if time_axis[-1] - time_axis[0] < 0.9 * POWER_UI * UI:
+        raise BenchError(f"the power run covers {(time_axis[-1] - time_axis[0]) * 1e9:.2f} ns only")
+    start, stop = time_axis[0], time_axis[-1]
+    total = sum(measure.time_average(time_axis, wave[name], start, stop) for name in vectors)
+    far = wave["v(fp)"] - wave["v(fn)"]
+    print(f"npn_count = {len(vectors)}")
+    print(f"npn_power_mw = {total * 1e3:.3f}")
+    print(f"vcc_ma = {-measure.time_average(time_axis, wave['i(vvcc)'], start, stop) * 1e3:.3f}")
+    print(f"far_end_swing_mv = {(np.percentile(far, 95) - np.percentile(far, 5)) * 1e3:.1f}")
+    for name in ("pre", "post", "duty"):
+        print(f"{name}_code = {registers[name]}")
+    print(f"cpu_s_per_bit = {cpu_per_ui:.3f}")
+    print(f"# npn13G2 powers from {start * 1e9:.2f} to {stop * 1e9:.2f} ns kept in lane_prbs.raw for tools/dtemp.py")
 
 
 def main():
@@ -320,6 +351,9 @@ def main():
     # so a slip in the logic's bit order shows as errors
     idle = os.environ.get("LANE_IDLE") == "1"
     stop_time = IDLE_RUN if idle else STOP
+    power = os.environ.get("LANE_POWER") == "1"
+    if power:
+        stop_time = POWER_START + POWER_UI * UI
     words = int(stop_time / WORD_PERIOD) + 2
     if len(trained.words) < min(words, int(STOP / WORD_PERIOD) + 2):
         raise BenchError(f"the logic gave {len(trained.words)} ser_data words, fewer than the {words} the run needs")
@@ -331,13 +365,17 @@ def main():
     probes = ["v(fp)", "v(fn)", "v(xlane.ck312)", "v(word)", "v(txp)", "v(txn)",
               "i(vvcc)", "i(vvdd)", *(f"i(v{net})" for net in SUPPLIES)]
     saves = probes + [f"v({node})" for node in nodes]
+    analysis = f"tran {STEP} {stop_time}"
+    if power:
+        saves = ["v(fp)", "v(fn)", "i(vvcc)", "i(vvdd)", *power_vectors(devices)]
+        analysis = f"tran {STEP} {stop_time} {POWER_START}"
 
     body = [*includes, *word_sources(logic_bits, volts["vdd"]), top_line,
             *bench_lines(volts, (IDLE_START, IDLE_STOP) if idle else None)]
     run_deck = folder / "lane_prbs.sp"
     cpu = 0.0
     for attempt, optran_step in enumerate(OPTRAN_STEPS):
-        write_deck(run_deck, body, saves, f"tran {STEP} {stop_time}", folder / "lane_prbs.raw", optran_step)
+        write_deck(run_deck, body, saves, analysis, folder / "lane_prbs.raw", optran_step)
         started = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
         try:
             cpu += run_ngspice(folder, run_deck, folder / "lane_prbs.raw")
@@ -353,6 +391,9 @@ def main():
     time_axis = wave["time"]
     if idle:
         idle_figures(time_axis, wave, devices, volts, cpu / (stop_time / UI))
+        return
+    if power:
+        power_figures(time_axis, wave, devices, registers, cpu / (stop_time / UI))
         return
     far = wave["v(fp)"] - wave["v(fn)"]
     rising = capture_check(time_axis, wave["v(xlane.ck312)"], volts["vdd"])
@@ -392,6 +433,7 @@ def main():
     print(f"stress_ratio = {stress.ratio:.3f}")
     print(f"cpu_s_per_bit = {cpu / (STOP / UI):.3f}")
     print(f"# worst stress: {stress.device} {stress.pair} {stress.volts:.3f} V at {stress.time * 1e9:.3f} ns")
+    print(measure.stress_target_line(stress.ratio))
 
     # the model at the same codes, against the transistor lane's far-end eye
     try:

@@ -64,13 +64,13 @@ C {sg13g2_pr/cap_cmim.sym} 900 -500 0 0 {name=C1 model=cap_cmim w=10e-6 l=10e-6 
 C {lab_pin.sym} 900 -530 2 0 {name=l31 lab=vcc}
 C {lab_pin.sym} 900 -470 0 0 {name=l32 lab=vcb}
 T {150 fF holds vcb to vcc at the cascodes' base current steps} 930 -545 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 1100 -560 0 0 {name=Q5 model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0 dtemp=8"}
+C {sg13g2_pr/npn13G2.sym} 1100 -560 0 0 {name=Q5 model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0 dtemp=8.5"}
 C {lab_pin.sym} 1120 -590 2 0 {name=l33 lab=vcc}
 C {lab_pin.sym} 1080 -560 0 0 {name=l34 lab=cp}
 C {lab_pin.sym} 1120 -530 2 0 {name=l35 lab=outp}
 C {lab_pin.sym} 1120 -560 2 0 {name=l36 lab=vss}
 T {follower, 0.70 mA, one emitter} 1130 -605 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 1500 -560 0 0 {name=Q6 model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0 dtemp=8"}
+C {sg13g2_pr/npn13G2.sym} 1500 -560 0 0 {name=Q6 model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0 dtemp=8.5"}
 C {lab_pin.sym} 1520 -590 2 0 {name=l37 lab=vcc}
 C {lab_pin.sym} 1480 -560 0 0 {name=l38 lab=cn}
 C {lab_pin.sym} 1520 -530 2 0 {name=l39 lab=outn}
@@ -110,3 +110,4 @@ C {lab_pin.sym} 1960 -370 0 0 {name=l60 lab=vss}
 T {self-heating off for the solver; dtemp holds each device at its own dissipation, about 11 K/mW at one emitter} -300 0 0 0 0.2 0.2 {}
 T {the kit HBT model hits NaN in its self-heating limiter at the first iteration without a starting point} -300 30 0 0 0.2 0.2 {}
 C {code_shown.sym} -300 60 0 0 {name=s1 only_toplevel=false value=".nodeset v(xn)=1.45 v(xp)=1.45 v(tail)=0.78 v(vcb)=2.3 v(outp)=1.45 v(outn)=1.45"}
+T {dtemp written by tools/dtemp.py from a typical lane run (LANE_POWER=1): Rth(Nx) of the kit's model times each npn13G2's mean power, rounded to 0.5 K, with self-heating off} -20 -700 0 0 0.2 0.2 {}

@@ -19,13 +19,13 @@ T {860 ohm, 0.30 V swing at 0.35 mA} 30 -605 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 300 -560 0 0 {name=R2 w=0.5e-6 l=1.38e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 300 -590 2 0 {name=l3 lab=vcc}
 C {lab_pin.sym} 300 -530 0 0 {name=l4 lab=cp}
-C {sg13g2_pr/npn13G2.sym} -20 -440 0 0 {name=Q3 model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0 dtemp=2"}
+C {sg13g2_pr/npn13G2.sym} -20 -440 0 0 {name=Q3 model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0 dtemp=1.5"}
 C {lab_pin.sym} 0 -470 2 0 {name=l5 lab=cn}
 C {lab_pin.sym} -40 -440 0 0 {name=l6 lab=vcb}
 C {lab_pin.sym} 0 -410 2 0 {name=l7 lab=xn}
 C {lab_pin.sym} 0 -440 2 0 {name=l8 lab=vss}
 T {cascode, base on vcb} 10 -485 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 280 -440 0 0 {name=Q4 model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0 dtemp=2"}
+C {sg13g2_pr/npn13G2.sym} 280 -440 0 0 {name=Q4 model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0 dtemp=1.5"}
 C {lab_pin.sym} 300 -470 2 0 {name=l9 lab=cp}
 C {lab_pin.sym} 260 -440 0 0 {name=l10 lab=vcb}
 C {lab_pin.sym} 300 -410 2 0 {name=l11 lab=xp}
@@ -35,13 +35,13 @@ C {sg13g2_pr/rppd.sym} 130 -340 0 0 {name=R3 w=0.5e-6 l=19.189e-6 model=rppd bod
 C {lab_pin.sym} 130 -370 2 0 {name=l13 lab=xn}
 C {lab_pin.sym} 130 -310 0 0 {name=l14 lab=xp}
 T {10 kohm, keeps the off cascode conducting a few uA} 160 -385 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} -20 -260 0 0 {name=Q1 model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0 dtemp=1"}
+C {sg13g2_pr/npn13G2.sym} -20 -260 0 0 {name=Q1 model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0 dtemp=1.5"}
 C {lab_pin.sym} 0 -290 2 0 {name=l15 lab=xn}
 C {lab_pin.sym} -40 -260 0 0 {name=l16 lab=inp}
 C {lab_pin.sym} 0 -230 2 0 {name=l17 lab=tail}
 C {lab_pin.sym} 0 -260 2 0 {name=l18 lab=vss}
 T {0.35 mA switched} 10 -305 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 280 -260 0 0 {name=Q2 model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0 dtemp=1"}
+C {sg13g2_pr/npn13G2.sym} 280 -260 0 0 {name=Q2 model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0 dtemp=1.5"}
 C {lab_pin.sym} 300 -290 2 0 {name=l19 lab=xp}
 C {lab_pin.sym} 260 -260 0 0 {name=l20 lab=inn}
 C {lab_pin.sym} 300 -230 2 0 {name=l21 lab=tail}
@@ -110,3 +110,4 @@ C {lab_pin.sym} 1960 -370 0 0 {name=l60 lab=vss}
 T {self-heating off for the solver; dtemp holds each device at its own dissipation, about 11 K/mW at one emitter} -300 0 0 0 0.2 0.2 {}
 T {the kit HBT model hits NaN in its self-heating limiter at the first iteration without a starting point} -300 30 0 0 0.2 0.2 {}
 C {code_shown.sym} -300 60 0 0 {name=s1 only_toplevel=false value=".nodeset v(xn)=1.45 v(xp)=1.45 v(tail)=0.78 v(vcb)=2.3 v(outp)=1.45 v(outn)=1.45"}
+T {dtemp written by tools/dtemp.py from a typical lane run (LANE_POWER=1): Rth(Nx) of the kit's model times each npn13G2's mean power, rounded to 0.5 K, with self-heating off} -20 -700 0 0 0.2 0.2 {}

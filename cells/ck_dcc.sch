@@ -74,7 +74,7 @@ C {sg13g2_pr/cap_cmim.sym} 500 -560 0 0 {name=C2 model=cap_cmim w=2.8e-6 l=2.8e-
 C {lab_pin.sym} 500 -590 2 0 {name=l29 lab=ap}
 C {lab_pin.sym} 500 -530 0 0 {name=l30 lab=an}
 T {about 12 fF across the collectors} 530 -605 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 280 -520 0 0 {name=Q3 model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0 dtemp=3"}
+C {sg13g2_pr/npn13G2.sym} 280 -520 0 0 {name=Q3 model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0 dtemp=2"}
 C {lab_pin.sym} 300 -550 2 0 {name=l31 lab=an}
 C {lab_pin.sym} 260 -520 0 0 {name=l32 lab=vcb}
 C {lab_pin.sym} 300 -490 2 0 {name=l33 lab=xn}
@@ -94,7 +94,7 @@ C {lab_pin.sym} 300 -390 2 0 {name=l41 lab=xn}
 C {lab_pin.sym} 260 -360 0 0 {name=l42 lab=ckinp}
 C {lab_pin.sym} 300 -330 2 0 {name=l43 lab=ta}
 C {lab_pin.sym} 300 -360 2 0 {name=l44 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 680 -360 0 0 {name=Q2 model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0 dtemp=2"}
+C {sg13g2_pr/npn13G2.sym} 680 -360 0 0 {name=Q2 model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0 dtemp=2.5"}
 C {lab_pin.sym} 700 -390 2 0 {name=l45 lab=xp}
 C {lab_pin.sym} 660 -360 0 0 {name=l46 lab=ckinn}
 C {lab_pin.sym} 700 -330 2 0 {name=l47 lab=ta}
@@ -107,7 +107,7 @@ C {lab_pin.sym} 500 -240 2 0 {name=l52 lab=vss}
 T {12 units, 0.6 mA, 0.3 V swing} 510 -285 0 0 0.2 0.2 {}
 T {offset: each half unit on dp lowers an, each on dn lowers ap; dn carries the sign} 1200 -820 0 0 0.3 0.3 {}
 T {so the differential offset follows the signed code, about 7.7 mV a code} 1200 -790 0 0 0.3 0.3 {}
-C {sg13g2_pr/npn13G2.sym} 1100 -700 0 0 {name=Q9 model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0 dtemp=0"}
+C {sg13g2_pr/npn13G2.sym} 1100 -700 0 0 {name=Q9 model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0 dtemp=0.5"}
 C {lab_pin.sym} 1120 -730 2 0 {name=l53 lab=vcc}
 C {lab_pin.sym} 1080 -700 0 0 {name=l54 lab=vcc}
 C {lab_pin.sym} 1120 -670 2 0 {name=l55 lab=g1}
@@ -213,13 +213,13 @@ T {500 ohm, 0.3 V swing} 2730 -805 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 3100 -760 0 0 {name=R10 w=1e-6 l=1.664e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 3100 -790 2 0 {name=l129 lab=vcc}
 C {lab_pin.sym} 3100 -730 0 0 {name=l130 lab=bp}
-C {sg13g2_pr/npn13G2.sym} 2680 -600 0 0 {name=Q5 model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0 dtemp=3"}
+C {sg13g2_pr/npn13G2.sym} 2680 -600 0 0 {name=Q5 model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0 dtemp=2"}
 C {lab_pin.sym} 2700 -630 2 0 {name=l131 lab=bn}
 C {lab_pin.sym} 2660 -600 0 0 {name=l132 lab=ap}
 C {lab_pin.sym} 2700 -570 2 0 {name=l133 lab=eb}
 C {lab_pin.sym} 2700 -600 2 0 {name=l134 lab=vss}
 T {data-level input, no cascode needed} 2710 -645 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 3080 -600 0 0 {name=Q6 model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0 dtemp=3"}
+C {sg13g2_pr/npn13G2.sym} 3080 -600 0 0 {name=Q6 model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0 dtemp=2.5"}
 C {lab_pin.sym} 3100 -630 2 0 {name=l135 lab=bp}
 C {lab_pin.sym} 3060 -600 0 0 {name=l136 lab=an}
 C {lab_pin.sym} 3100 -570 2 0 {name=l137 lab=eb}
@@ -234,13 +234,13 @@ C {lab_pin.sym} 2860 -380 0 0 {name=l142 lab=nb}
 C {lab_pin.sym} 2900 -350 2 0 {name=l143 lab=vss}
 C {lab_pin.sym} 2900 -380 2 0 {name=l144 lab=vss}
 T {12 units, 0.6 mA} 2910 -425 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 3600 -700 0 0 {name=Q7 model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0 dtemp=6"}
+C {sg13g2_pr/npn13G2.sym} 3600 -700 0 0 {name=Q7 model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0 dtemp=7.5"}
 C {lab_pin.sym} 3620 -730 2 0 {name=l145 lab=vcc}
 C {lab_pin.sym} 3580 -700 0 0 {name=l146 lab=bp}
 C {lab_pin.sym} 3620 -670 2 0 {name=l147 lab=ckp}
 C {lab_pin.sym} 3620 -700 2 0 {name=l148 lab=vss}
 T {follower, 0.6 mA} 3630 -745 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 4000 -700 0 0 {name=Q8 model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0 dtemp=6"}
+C {sg13g2_pr/npn13G2.sym} 4000 -700 0 0 {name=Q8 model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0 dtemp=7.5"}
 C {lab_pin.sym} 4020 -730 2 0 {name=l149 lab=vcc}
 C {lab_pin.sym} 3980 -700 0 0 {name=l150 lab=bn}
 C {lab_pin.sym} 4020 -670 2 0 {name=l151 lab=ckn}
@@ -293,3 +293,4 @@ T {150 fF holds vcb to vcc} 1030 -945 0 0 0.2 0.2 {}
 T {self-heating off for the solver; dtemp holds each npn at its own dissipation, about 11 K/mW at one emitter} -700 -30 0 0 0.2 0.2 {}
 T {the kit HBT model hits NaN in its self-heating limiter at the first iteration without a starting point} -700 0 0 0 0.2 0.2 {}
 C {code_shown.sym} -700 30 0 0 {name=s1 only_toplevel=false value=".nodeset v(xn)=1.45 v(xp)=1.45 v(ta)=0.8 v(eb)=1.6 v(vcb)=2.3"}
+T {dtemp written by tools/dtemp.py from a typical lane run (LANE_POWER=1): Rth(Nx) of the kit's model times each npn13G2's mean power, rounded to 0.5 K, with self-heating off} -620 -1260 0 0 0.2 0.2 {}

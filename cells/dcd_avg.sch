@@ -27,7 +27,7 @@ C {lab_pin.sym} -40 -640 0 0 {name=l6 lab=csp}
 C {lab_pin.sym} 0 -610 2 0 {name=l7 lab=xp}
 C {lab_pin.sym} 0 -640 2 0 {name=l8 lab=vss}
 T {steering quad, static, about 0.15 V forward base-collector while on} 10 -685 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 180 -640 0 0 {name=Q4 model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0 dtemp=1"}
+C {sg13g2_pr/npn13G2.sym} 180 -640 0 0 {name=Q4 model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0 dtemp=0"}
 C {lab_pin.sym} 200 -670 2 0 {name=l9 lab=selp}
 C {lab_pin.sym} 160 -640 0 0 {name=l10 lab=csn}
 C {lab_pin.sym} 200 -610 2 0 {name=l11 lab=xp}
@@ -37,18 +37,18 @@ C {lab_pin.sym} 400 -670 2 0 {name=l13 lab=selp}
 C {lab_pin.sym} 360 -640 0 0 {name=l14 lab=csp}
 C {lab_pin.sym} 400 -610 2 0 {name=l15 lab=xn}
 C {lab_pin.sym} 400 -640 2 0 {name=l16 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 580 -640 0 0 {name=Q6 model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0 dtemp=1"}
+C {sg13g2_pr/npn13G2.sym} 580 -640 0 0 {name=Q6 model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0 dtemp=0"}
 C {lab_pin.sym} 600 -670 2 0 {name=l17 lab=seln}
 C {lab_pin.sym} 560 -640 0 0 {name=l18 lab=csn}
 C {lab_pin.sym} 600 -610 2 0 {name=l19 lab=xn}
 C {lab_pin.sym} 600 -640 2 0 {name=l20 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 80 -460 0 0 {name=Q1 model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0 dtemp=1"}
+C {sg13g2_pr/npn13G2.sym} 80 -460 0 0 {name=Q1 model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0 dtemp=1.5"}
 C {lab_pin.sym} 100 -490 2 0 {name=l21 lab=xp}
 C {lab_pin.sym} 60 -460 0 0 {name=l22 lab=ckp}
 C {lab_pin.sym} 100 -430 2 0 {name=l23 lab=tail}
 C {lab_pin.sym} 100 -460 2 0 {name=l24 lab=vss}
 T {one emitter at 0.3 mA switches fully on the 0.3 V clock and loads the buffer little} 110 -505 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 480 -460 0 0 {name=Q2 model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0 dtemp=1"}
+C {sg13g2_pr/npn13G2.sym} 480 -460 0 0 {name=Q2 model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0 dtemp=1.5"}
 C {lab_pin.sym} 500 -490 2 0 {name=l25 lab=xn}
 C {lab_pin.sym} 460 -460 0 0 {name=l26 lab=ckn}
 C {lab_pin.sym} 500 -430 2 0 {name=l27 lab=tail}
@@ -151,3 +151,4 @@ C {sg13g2_pr/rppd.sym} 1300 60 0 0 {name=R13 w=0.5e-6 l=115.33e-6 model=rppd bod
 C {lab_pin.sym} 1300 30 2 0 {name=l85 lab=avn}
 C {lab_pin.sym} 1300 90 0 0 {name=l86 lab=vss}
 T {self-heating off for the solver, dtemp holds each npn at its own dissipation (about 0.1 mW, 11 K/mW at one emitter)} -300 250 0 0 0.2 0.2 {}
+T {dtemp written by tools/dtemp.py from a typical lane run (LANE_POWER=1): Rth(Nx) of the kit's model times each npn13G2's mean power, rounded to 0.5 K, with self-heating off} -20 -780 0 0 0.2 0.2 {}

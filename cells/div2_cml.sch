@@ -21,28 +21,28 @@ T {750 ohm, 0.30 V swing} -170 -605 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 200 -560 0 0 {name=R2 w=0.5e-6 l=1.187e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 200 -590 2 0 {name=l12 lab=vcc}
 C {lab_pin.sym} 200 -530 0 0 {name=l13 lab=mn}
-C {sg13g2_pr/npn13G2.sym} -220 -400 0 0 {name=Q3 model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0 dtemp=2"}
+C {sg13g2_pr/npn13G2.sym} -220 -400 0 0 {name=Q3 model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0 dtemp=1"}
 C {lab_pin.sym} -200 -430 2 0 {name=l14 lab=mn}
 C {lab_pin.sym} -240 -400 0 0 {name=l15 lab=yn}
 C {lab_pin.sym} -200 -370 2 0 {name=l16 lab=d1}
 C {lab_pin.sym} -200 -400 2 0 {name=l17 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 0 -400 0 0 {name=Q4 model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0 dtemp=2"}
+C {sg13g2_pr/npn13G2.sym} 0 -400 0 0 {name=Q4 model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0 dtemp=1"}
 C {lab_pin.sym} 20 -430 2 0 {name=l18 lab=mp}
 C {lab_pin.sym} -20 -400 0 0 {name=l19 lab=yp}
 C {lab_pin.sym} 20 -370 2 0 {name=l20 lab=d1}
 C {lab_pin.sym} 20 -400 2 0 {name=l21 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 220 -400 0 0 {name=Q5 model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0 dtemp=2"}
+C {sg13g2_pr/npn13G2.sym} 220 -400 0 0 {name=Q5 model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0 dtemp=0"}
 C {lab_pin.sym} 240 -430 2 0 {name=l22 lab=mp}
 C {lab_pin.sym} 200 -400 0 0 {name=l23 lab=rstp}
 C {lab_pin.sym} 240 -370 2 0 {name=l24 lab=d1}
 C {lab_pin.sym} 240 -400 2 0 {name=l25 lab=vss}
 T {reset, beats yp and yn by 0.08 V} 250 -445 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 440 -400 0 0 {name=Q6 model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0 dtemp=2"}
+C {sg13g2_pr/npn13G2.sym} 440 -400 0 0 {name=Q6 model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0 dtemp=0.5"}
 C {lab_pin.sym} 460 -430 2 0 {name=l26 lab=mn}
 C {lab_pin.sym} 420 -400 0 0 {name=l27 lab=mp}
 C {lab_pin.sym} 460 -370 2 0 {name=l28 lab=h1}
 C {lab_pin.sym} 460 -400 2 0 {name=l29 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 660 -400 0 0 {name=Q7 model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0 dtemp=2"}
+C {sg13g2_pr/npn13G2.sym} 660 -400 0 0 {name=Q7 model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0 dtemp=0.5"}
 C {lab_pin.sym} 680 -430 2 0 {name=l30 lab=mp}
 C {lab_pin.sym} 640 -400 0 0 {name=l31 lab=mn}
 C {lab_pin.sym} 680 -370 2 0 {name=l32 lab=h1}
@@ -74,22 +74,22 @@ C {lab_pin.sym} 1000 -530 0 0 {name=l49 lab=yp}
 C {sg13g2_pr/rppd.sym} 1400 -560 0 0 {name=R5 w=0.5e-6 l=1.187e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1400 -590 2 0 {name=l50 lab=x2}
 C {lab_pin.sym} 1400 -530 0 0 {name=l51 lab=yn}
-C {sg13g2_pr/npn13G2.sym} 980 -400 0 0 {name=Q10 model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0 dtemp=2"}
+C {sg13g2_pr/npn13G2.sym} 980 -400 0 0 {name=Q10 model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0 dtemp=0.5"}
 C {lab_pin.sym} 1000 -430 2 0 {name=l52 lab=yn}
 C {lab_pin.sym} 960 -400 0 0 {name=l53 lab=mp}
 C {lab_pin.sym} 1000 -370 2 0 {name=l54 lab=d2}
 C {lab_pin.sym} 1000 -400 2 0 {name=l55 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 1200 -400 0 0 {name=Q11 model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0 dtemp=2"}
+C {sg13g2_pr/npn13G2.sym} 1200 -400 0 0 {name=Q11 model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0 dtemp=0.5"}
 C {lab_pin.sym} 1220 -430 2 0 {name=l56 lab=yp}
 C {lab_pin.sym} 1180 -400 0 0 {name=l57 lab=mn}
 C {lab_pin.sym} 1220 -370 2 0 {name=l58 lab=d2}
 C {lab_pin.sym} 1220 -400 2 0 {name=l59 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 1640 -400 0 0 {name=Q12 model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0 dtemp=2"}
+C {sg13g2_pr/npn13G2.sym} 1640 -400 0 0 {name=Q12 model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0 dtemp=0.5"}
 C {lab_pin.sym} 1660 -430 2 0 {name=l60 lab=yn}
 C {lab_pin.sym} 1620 -400 0 0 {name=l61 lab=yp}
 C {lab_pin.sym} 1660 -370 2 0 {name=l62 lab=h2}
 C {lab_pin.sym} 1660 -400 2 0 {name=l63 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 1860 -400 0 0 {name=Q13 model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0 dtemp=2"}
+C {sg13g2_pr/npn13G2.sym} 1860 -400 0 0 {name=Q13 model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0 dtemp=0.5"}
 C {lab_pin.sym} 1880 -430 2 0 {name=l64 lab=yp}
 C {lab_pin.sym} 1840 -400 0 0 {name=l65 lab=yn}
 C {lab_pin.sym} 1880 -370 2 0 {name=l66 lab=h2}
@@ -116,13 +116,13 @@ T {0.3 V off the follower, whose Vce reaches 1.4 V in the clock glitches} 2350 -
 C {sg13g2_pr/rppd.sym} 2620 -620 0 0 {name=R9 w=0.5e-6 l=1.187e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2620 -650 2 0 {name=l82 lab=vcc}
 C {lab_pin.sym} 2620 -590 0 0 {name=l83 lab=fn}
-C {sg13g2_pr/npn13G2.sym} 2300 -500 0 0 {name=Q14 model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0 dtemp=3"}
+C {sg13g2_pr/npn13G2.sym} 2300 -500 0 0 {name=Q14 model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0 dtemp=3.5"}
 C {lab_pin.sym} 2320 -530 2 0 {name=l84 lab=fp}
 C {lab_pin.sym} 2280 -500 0 0 {name=l85 lab=yp}
 C {lab_pin.sym} 2320 -470 2 0 {name=l86 lab=qp}
 C {lab_pin.sym} 2320 -500 2 0 {name=l87 lab=vss}
 T {follower, 0.4 mA} 2330 -545 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 2600 -500 0 0 {name=Q15 model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0 dtemp=3"}
+C {sg13g2_pr/npn13G2.sym} 2600 -500 0 0 {name=Q15 model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0 dtemp=3.5"}
 C {lab_pin.sym} 2620 -530 2 0 {name=l88 lab=fn}
 C {lab_pin.sym} 2580 -500 0 0 {name=l89 lab=yn}
 C {lab_pin.sym} 2620 -470 2 0 {name=l90 lab=qn}
@@ -162,3 +162,4 @@ C {lab_pin.sym} 2060 -610 0 0 {name=l111 lab=vss}
 T {self-heating off for the solver; dtemp holds each npn at its own dissipation, about 11 K/mW at one emitter} -600 -30 0 0 0.2 0.2 {}
 T {starting point in the reset state; without it the kit HBT model hits NaN in its self-heating limiter} -600 0 0 0 0.2 0.2 {}
 C {code_shown.sym} -600 30 0 0 {name=s1 only_toplevel=false value=".nodeset v(d1)=1.6 v(h1)=1.6 v(d2)=1.6 v(h2)=1.6 v(mp)=2.2 v(mn)=2.5 v(yp)=2.12 v(yn)=2.42"}
+T {dtemp written by tools/dtemp.py from a typical lane run (LANE_POWER=1): Rth(Nx) of the kit's model times each npn13G2's mean power, rounded to 0.5 K, with self-heating off} -220 -640 0 0 0.2 0.2 {}

@@ -32,33 +32,33 @@ C {capa.sym} 500 -700 0 0 {name=Cw2 m=1 value=10f}
 C {lab_pin.sym} 500 -730 0 0 {name=l41 lab=txn}
 C {lab_pin.sym} 500 -670 0 0 {name=l42 lab=vss}
 T {100 um to the pads} 460 -760 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 0 -600 0 0 {name=Q1 model=npn13G2 spiceprefix=X Nx=8 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0 dtemp=1"}
+C {sg13g2_pr/npn13G2.sym} 0 -600 0 0 {name=Q1 model=npn13G2 spiceprefix=X Nx=8 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0 dtemp=2"}
 C {lab_pin.sym} 20 -630 2 0 {name=l43 lab=ctn}
 C {lab_pin.sym} -20 -600 0 0 {name=l44 lab=mainp}
 C {lab_pin.sym} 20 -570 2 0 {name=l45 lab=em}
 C {lab_pin.sym} 20 -600 2 0 {name=l46 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 150 -600 0 0 {name=Q2 model=npn13G2 spiceprefix=X Nx=8 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0 dtemp=1"}
+C {sg13g2_pr/npn13G2.sym} 150 -600 0 0 {name=Q2 model=npn13G2 spiceprefix=X Nx=8 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0 dtemp=2"}
 C {lab_pin.sym} 170 -630 2 0 {name=l47 lab=ctn}
 C {lab_pin.sym} 130 -600 0 0 {name=l48 lab=mainp}
 C {lab_pin.sym} 170 -570 2 0 {name=l49 lab=em}
 C {lab_pin.sym} 170 -600 2 0 {name=l50 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 300 -600 0 0 {name=Q3 model=npn13G2 spiceprefix=X Nx=8 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0 dtemp=1"}
+C {sg13g2_pr/npn13G2.sym} 300 -600 0 0 {name=Q3 model=npn13G2 spiceprefix=X Nx=8 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0 dtemp=2.5"}
 C {lab_pin.sym} 320 -630 2 0 {name=l51 lab=ctp}
 C {lab_pin.sym} 280 -600 0 0 {name=l52 lab=mainn}
 C {lab_pin.sym} 320 -570 2 0 {name=l53 lab=em}
 C {lab_pin.sym} 320 -600 2 0 {name=l54 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 450 -600 0 0 {name=Q4 model=npn13G2 spiceprefix=X Nx=8 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0 dtemp=1"}
+C {sg13g2_pr/npn13G2.sym} 450 -600 0 0 {name=Q4 model=npn13G2 spiceprefix=X Nx=8 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0 dtemp=2.5"}
 C {lab_pin.sym} 470 -630 2 0 {name=l55 lab=ctp}
 C {lab_pin.sym} 430 -600 0 0 {name=l56 lab=mainn}
 C {lab_pin.sym} 470 -570 2 0 {name=l57 lab=em}
 C {lab_pin.sym} 470 -600 2 0 {name=l58 lab=vss}
 T {main, 2 x 8 emitters a side, 1 mA each at 16 mA; collectors on the cascodes} -40 -680 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 700 -600 0 0 {name=Q5 model=npn13G2 spiceprefix=X Nx=4 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0 dtemp=1"}
+C {sg13g2_pr/npn13G2.sym} 700 -600 0 0 {name=Q5 model=npn13G2 spiceprefix=X Nx=4 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0 dtemp=0"}
 C {lab_pin.sym} 720 -630 2 0 {name=l59 lab=ctp}
 C {lab_pin.sym} 680 -600 0 0 {name=l60 lab=prep}
 C {lab_pin.sym} 720 -570 2 0 {name=l61 lab=ep}
 C {lab_pin.sym} 720 -600 2 0 {name=l62 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 850 -600 0 0 {name=Q6 model=npn13G2 spiceprefix=X Nx=4 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0 dtemp=1"}
+C {sg13g2_pr/npn13G2.sym} 850 -600 0 0 {name=Q6 model=npn13G2 spiceprefix=X Nx=4 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0 dtemp=0"}
 C {lab_pin.sym} 870 -630 2 0 {name=l63 lab=ctn}
 C {lab_pin.sym} 830 -600 0 0 {name=l64 lab=pren}
 C {lab_pin.sym} 870 -570 2 0 {name=l65 lab=ep}
@@ -115,22 +115,22 @@ C {lab_pin.sym} 620 380 2 0 {name=l99 lab=vss}
 C {lab_pin.sym} 620 350 2 0 {name=l100 lab=vss}
 T {units 22 to 31, always main: ten unit switches with the gate on vg} 660 190 0 0 0.2 0.2 {}
 T {their ten unit sources, 100 bias units for 5 mA} 660 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 0 -1100 0 0 {name=Q9 model=npn13G2 spiceprefix=X Nx=8 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0 dtemp=1"}
+C {sg13g2_pr/npn13G2.sym} 0 -1100 0 0 {name=Q9 model=npn13G2 spiceprefix=X Nx=8 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0 dtemp=4.5"}
 C {lab_pin.sym} 20 -1130 2 0 {name=l101 lab=txp}
 C {lab_pin.sym} -20 -1100 0 0 {name=l102 lab=vcb}
 C {lab_pin.sym} 20 -1070 2 0 {name=l103 lab=ctp}
 C {lab_pin.sym} 20 -1100 2 0 {name=l104 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 150 -1100 0 0 {name=Q10 model=npn13G2 spiceprefix=X Nx=8 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0 dtemp=1"}
+C {sg13g2_pr/npn13G2.sym} 150 -1100 0 0 {name=Q10 model=npn13G2 spiceprefix=X Nx=8 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0 dtemp=4.5"}
 C {lab_pin.sym} 170 -1130 2 0 {name=l105 lab=txp}
 C {lab_pin.sym} 130 -1100 0 0 {name=l106 lab=vcb}
 C {lab_pin.sym} 170 -1070 2 0 {name=l107 lab=ctp}
 C {lab_pin.sym} 170 -1100 2 0 {name=l108 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 300 -1100 0 0 {name=Q11 model=npn13G2 spiceprefix=X Nx=8 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0 dtemp=1"}
+C {sg13g2_pr/npn13G2.sym} 300 -1100 0 0 {name=Q11 model=npn13G2 spiceprefix=X Nx=8 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0 dtemp=4"}
 C {lab_pin.sym} 320 -1130 2 0 {name=l109 lab=txn}
 C {lab_pin.sym} 280 -1100 0 0 {name=l110 lab=vcb}
 C {lab_pin.sym} 320 -1070 2 0 {name=l111 lab=ctn}
 C {lab_pin.sym} 320 -1100 2 0 {name=l112 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 450 -1100 0 0 {name=Q12 model=npn13G2 spiceprefix=X Nx=8 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0 dtemp=1"}
+C {sg13g2_pr/npn13G2.sym} 450 -1100 0 0 {name=Q12 model=npn13G2 spiceprefix=X Nx=8 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0 dtemp=4"}
 C {lab_pin.sym} 470 -1130 2 0 {name=l113 lab=txn}
 C {lab_pin.sym} 430 -1100 0 0 {name=l114 lab=vcb}
 C {lab_pin.sym} 470 -1070 2 0 {name=l115 lab=ctn}
@@ -192,3 +192,4 @@ C {sg13g2_pr/cap_cmim.sym} 2300 -1100 0 0 {name=C6 model=cap_cmim w=6e-6 l=6e-6 
 C {lab_pin.sym} 2300 -1130 0 0 {name=l153 lab=vcc}
 C {lab_pin.sym} 2300 -1070 0 0 {name=l154 lab=postn}
 T {55 fF on each pre and post input: the rest of the main pair's diffusion capacitance, which unbiased emitters can't give} 1960 -1180 0 0 0.2 0.2 {}
+T {dtemp written by tools/dtemp.py from a typical lane run (LANE_POWER=1): Rth(Nx) of the kit's model times each npn13G2's mean power, rounded to 0.5 K, with self-heating off} 0 -1440 0 0 0.2 0.2 {}

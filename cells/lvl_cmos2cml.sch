@@ -27,13 +27,13 @@ C {capa.sym} 700 0 0 0 {name=Cw2 m=1 value=5f footprint=1206 device="wire load"}
 C {lab_pin.sym} 700 -30 0 0 {name=l14 lab=outn}
 C {lab_pin.sym} 700 30 0 0 {name=l15 lab=vss}
 T {50 um of wire} 735 -55 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 0 200 0 0 {name=Q1 model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
+C {sg13g2_pr/npn13G2.sym} 0 200 0 0 {name=Q1 model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0 dtemp=2"}
 C {lab_pin.sym} 20 170 2 0 {name=l16 lab=outn}
 C {lab_pin.sym} -20 200 0 0 {name=l17 lab=ncas}
 C {lab_pin.sym} 20 230 2 0 {name=l18 lab=e1}
 C {lab_pin.sym} 20 200 2 0 {name=l19 lab=vss}
 T {Nx=1, 0.33 mA} 35 145 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 250 200 0 0 {name=Q2 model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
+C {sg13g2_pr/npn13G2.sym} 250 200 0 0 {name=Q2 model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0 dtemp=2"}
 C {lab_pin.sym} 270 170 2 0 {name=l20 lab=outp}
 C {lab_pin.sym} 230 200 0 0 {name=l21 lab=ncas}
 C {lab_pin.sym} 270 230 2 0 {name=l22 lab=e2}
@@ -79,7 +79,7 @@ C {sg13g2_pr/rhigh.sym} 950 0 0 0 {name=R7 w=0.5e-6 l=9.4e-6 model=rhigh body=vs
 C {lab_pin.sym} 950 -30 0 0 {name=l44 lab=vcc}
 C {lab_pin.sym} 950 30 0 0 {name=l45 lab=ncas}
 T {28 kohm} 985 -55 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 950 200 0 0 {name=Q3 model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
+C {sg13g2_pr/npn13G2.sym} 950 200 0 0 {name=Q3 model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0 dtemp=0"}
 C {lab_pin.sym} 970 170 2 0 {name=l46 lab=ncas}
 C {lab_pin.sym} 930 200 0 0 {name=l47 lab=ncas}
 C {lab_pin.sym} 970 230 2 0 {name=l48 lab=nx}
@@ -105,3 +105,4 @@ C {lab_pin.sym} 1330 200 0 0 {name=l59 lab=in}
 C {lab_pin.sym} 1370 230 2 0 {name=l60 lab=vss}
 C {lab_pin.sym} 1370 200 2 0 {name=l61 lab=vss}
 T {1.5 um, inb lags in by 30 to 70 ps, set by the edge of in and not by this size} 1385 145 0 0 0.2 0.2 {}
+T {dtemp written by tools/dtemp.py from a typical lane run (LANE_POWER=1): Rth(Nx) of the kit's model times each npn13G2's mean power, rounded to 0.5 K, with self-heating off} 0 60 0 0 0.2 0.2 {}

@@ -87,12 +87,12 @@ C {lab_pin.sym} 1470 -50 2 0 {name=l63 lab=vss}
 T {idle clamps: hold the tails near VCC / 2 with nb at 0 V, so lv drains stay under 1.5 V and Vce under 1.4 V; 4 emitters on the predriver tail to keep it lower} 240 -20 0 0 0.2 0.2 {}
 T {20 units of 50 uA} 240 -220 0 0 0.2 0.2 {}
 T {clock pair 2 emitters} 440 -370 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 800 -600 0 0 {name=Q7 model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0 dtemp=7"}
+C {sg13g2_pr/npn13G2.sym} 800 -600 0 0 {name=Q7 model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0 dtemp=6.5"}
 C {lab_pin.sym} 820 -630 2 0 {name=l68 lab=vf}
 C {lab_pin.sym} 780 -600 0 0 {name=l69 lab=mxp}
 C {lab_pin.sym} 820 -570 2 0 {name=l70 lab=fp}
 C {lab_pin.sym} 820 -600 2 0 {name=l71 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 1100 -600 0 0 {name=Q8 model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0 dtemp=7"}
+C {sg13g2_pr/npn13G2.sym} 1100 -600 0 0 {name=Q8 model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0 dtemp=6"}
 C {lab_pin.sym} 1120 -630 2 0 {name=l72 lab=vf}
 C {lab_pin.sym} 1080 -600 0 0 {name=l73 lab=mxn}
 C {lab_pin.sym} 1120 -570 2 0 {name=l74 lab=fn}
@@ -137,12 +137,12 @@ C {sg13g2_pr/rppd.sym} 1600 -700 0 0 {name=R5 w=4.0e-6 l=1.533e-6 model=rppd bod
 C {lab_pin.sym} 1600 -730 0 0 {name=l100 lab=plb}
 C {lab_pin.sym} 1600 -670 0 0 {name=l101 lab=outp}
 T {128 ohm with the spiral} 1660 -760 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 1400 -500 0 0 {name=Q9 model=npn13G2 spiceprefix=X Nx=4 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0 dtemp=3"}
+C {sg13g2_pr/npn13G2.sym} 1400 -500 0 0 {name=Q9 model=npn13G2 spiceprefix=X Nx=4 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0 dtemp=2.5"}
 C {lab_pin.sym} 1420 -530 2 0 {name=l102 lab=outn}
 C {lab_pin.sym} 1380 -500 0 0 {name=l103 lab=fp}
 C {lab_pin.sym} 1420 -470 2 0 {name=l104 lab=tp}
 C {lab_pin.sym} 1420 -500 2 0 {name=l105 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 1600 -500 0 0 {name=Q10 model=npn13G2 spiceprefix=X Nx=4 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0 dtemp=3"}
+C {sg13g2_pr/npn13G2.sym} 1600 -500 0 0 {name=Q10 model=npn13G2 spiceprefix=X Nx=4 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0 dtemp=2.5"}
 C {lab_pin.sym} 1620 -530 2 0 {name=l106 lab=outp}
 C {lab_pin.sym} 1580 -500 0 0 {name=l107 lab=fn}
 C {lab_pin.sym} 1620 -470 2 0 {name=l108 lab=tp}
@@ -176,3 +176,4 @@ C {sg13g2_pr/rppd.sym} 1300 -200 0 0 {name=R6 w=1.5e-6 l=10.12e-6 model=rppd bod
 C {lab_pin.sym} 1300 -230 0 0 {name=l118 lab=cm}
 C {lab_pin.sym} 1300 -170 0 0 {name=l119 lab=vss}
 T {1.8 kohm, 1.5 um for 1 mA: a floor of about 0.2 V under the shift that no bias current sets, which holds the off device's Vce while the bias comes back after idle and the pair already switches} 1340 -160 0 0 0.2 0.2 {}
+T {dtemp written by tools/dtemp.py from a typical lane run (LANE_POWER=1): Rth(Nx) of the kit's model times each npn13G2's mean power, rounded to 0.5 K, with self-heating off} -100 -740 0 0 0.2 0.2 {}

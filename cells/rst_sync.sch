@@ -23,13 +23,13 @@ T {1 kohm, 0.3 V at 0.3 mA} 35 -55 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 250 0 0 0 {name=R2 w=1e-6 l=3.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 250 -30 0 0 {name=l14 lab=vcc}
 C {lab_pin.sym} 250 30 0 0 {name=l15 lab=lvp}
-C {sg13g2_pr/npn13G2.sym} 0 200 0 0 {name=Q1 model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
+C {sg13g2_pr/npn13G2.sym} 0 200 0 0 {name=Q1 model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0 dtemp=4"}
 C {lab_pin.sym} 20 170 2 0 {name=l16 lab=lvn}
 C {lab_pin.sym} -20 200 0 0 {name=l17 lab=ncas}
 C {lab_pin.sym} 20 230 2 0 {name=l18 lab=e1}
 C {lab_pin.sym} 20 200 2 0 {name=l19 lab=vss}
 T {Nx=1, 0.3 mA} 35 145 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 250 200 0 0 {name=Q2 model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
+C {sg13g2_pr/npn13G2.sym} 250 200 0 0 {name=Q2 model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0 dtemp=0"}
 C {lab_pin.sym} 270 170 2 0 {name=l20 lab=lvp}
 C {lab_pin.sym} 230 200 0 0 {name=l21 lab=ncas}
 C {lab_pin.sym} 270 230 2 0 {name=l22 lab=e2}
@@ -67,7 +67,7 @@ C {lab_pin.sym} 700 680 0 0 {name=l43 lab=vss}
 C {sg13g2_pr/rhigh.sym} 950 0 0 0 {name=R7 w=0.5e-6 l=9.4e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 950 -30 0 0 {name=l44 lab=vcc}
 C {lab_pin.sym} 950 30 0 0 {name=l45 lab=ncas}
-C {sg13g2_pr/npn13G2.sym} 950 200 0 0 {name=Q3 model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
+C {sg13g2_pr/npn13G2.sym} 950 200 0 0 {name=Q3 model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0 dtemp=0"}
 C {lab_pin.sym} 970 170 2 0 {name=l46 lab=ncas}
 C {lab_pin.sym} 930 200 0 0 {name=l47 lab=ncas}
 C {lab_pin.sym} 970 230 2 0 {name=l48 lab=nx}
@@ -106,32 +106,32 @@ T {750 ohm, 0.3 V at 0.4 mA} 35 1045 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 250 1100 0 0 {name=Rm2 w=1e-6 l=2.63e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 250 1070 0 0 {name=l66 lab=vcc}
 C {lab_pin.sym} 250 1130 0 0 {name=l67 lab=mp}
-C {sg13g2_pr/npn13G2.sym} 0 1300 0 0 {name=Qm1 model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
+C {sg13g2_pr/npn13G2.sym} 0 1300 0 0 {name=Qm1 model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0 dtemp=0"}
 C {lab_pin.sym} 20 1270 2 0 {name=l68 lab=mn}
 C {lab_pin.sym} -20 1300 0 0 {name=l69 lab=lvn}
 C {lab_pin.sym} 20 1330 2 0 {name=l70 lab=med}
 C {lab_pin.sym} 20 1300 2 0 {name=l71 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 250 1300 0 0 {name=Qm2 model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
+C {sg13g2_pr/npn13G2.sym} 250 1300 0 0 {name=Qm2 model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0 dtemp=1.5"}
 C {lab_pin.sym} 270 1270 2 0 {name=l72 lab=mp}
 C {lab_pin.sym} 230 1300 0 0 {name=l73 lab=lvp}
 C {lab_pin.sym} 270 1330 2 0 {name=l74 lab=med}
 C {lab_pin.sym} 270 1300 2 0 {name=l75 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 500 1300 0 0 {name=Qm3 model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
+C {sg13g2_pr/npn13G2.sym} 500 1300 0 0 {name=Qm3 model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0 dtemp=0"}
 C {lab_pin.sym} 520 1270 2 0 {name=l76 lab=mn}
 C {lab_pin.sym} 480 1300 0 0 {name=l77 lab=mp}
 C {lab_pin.sym} 520 1330 2 0 {name=l78 lab=meh}
 C {lab_pin.sym} 520 1300 2 0 {name=l79 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 750 1300 0 0 {name=Qm4 model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
+C {sg13g2_pr/npn13G2.sym} 750 1300 0 0 {name=Qm4 model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0 dtemp=1"}
 C {lab_pin.sym} 770 1270 2 0 {name=l80 lab=mp}
 C {lab_pin.sym} 730 1300 0 0 {name=l81 lab=mn}
 C {lab_pin.sym} 770 1330 2 0 {name=l82 lab=meh}
 C {lab_pin.sym} 770 1300 2 0 {name=l83 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 125 1500 0 0 {name=Qm5 model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
+C {sg13g2_pr/npn13G2.sym} 125 1500 0 0 {name=Qm5 model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0 dtemp=2"}
 C {lab_pin.sym} 145 1470 2 0 {name=l84 lab=med}
 C {lab_pin.sym} 105 1500 0 0 {name=l85 lab=ckn}
 C {lab_pin.sym} 145 1530 2 0 {name=l86 lab=mt}
 C {lab_pin.sym} 145 1500 2 0 {name=l87 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 625 1500 0 0 {name=Qm6 model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
+C {sg13g2_pr/npn13G2.sym} 625 1500 0 0 {name=Qm6 model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0 dtemp=2"}
 C {lab_pin.sym} 645 1470 2 0 {name=l88 lab=meh}
 C {lab_pin.sym} 605 1500 0 0 {name=l89 lab=ckp}
 C {lab_pin.sym} 645 1530 2 0 {name=l90 lab=mt}
@@ -158,32 +158,32 @@ T {750 ohm, 0.3 V at 0.4 mA} 35 1945 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 250 2000 0 0 {name=Rs2 w=1e-6 l=2.63e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 250 1970 0 0 {name=l102 lab=vcc}
 C {lab_pin.sym} 250 2030 0 0 {name=l103 lab=rstp}
-C {sg13g2_pr/npn13G2.sym} 0 2200 0 0 {name=Qs1 model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
+C {sg13g2_pr/npn13G2.sym} 0 2200 0 0 {name=Qs1 model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0 dtemp=0"}
 C {lab_pin.sym} 20 2170 2 0 {name=l104 lab=rstn}
 C {lab_pin.sym} -20 2200 0 0 {name=l105 lab=mp}
 C {lab_pin.sym} 20 2230 2 0 {name=l106 lab=sed}
 C {lab_pin.sym} 20 2200 2 0 {name=l107 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 250 2200 0 0 {name=Qs2 model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
+C {sg13g2_pr/npn13G2.sym} 250 2200 0 0 {name=Qs2 model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0 dtemp=1.5"}
 C {lab_pin.sym} 270 2170 2 0 {name=l108 lab=rstp}
 C {lab_pin.sym} 230 2200 0 0 {name=l109 lab=mn}
 C {lab_pin.sym} 270 2230 2 0 {name=l110 lab=sed}
 C {lab_pin.sym} 270 2200 2 0 {name=l111 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 500 2200 0 0 {name=Qs3 model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
+C {sg13g2_pr/npn13G2.sym} 500 2200 0 0 {name=Qs3 model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0 dtemp=0"}
 C {lab_pin.sym} 520 2170 2 0 {name=l112 lab=rstn}
 C {lab_pin.sym} 480 2200 0 0 {name=l113 lab=rstp}
 C {lab_pin.sym} 520 2230 2 0 {name=l114 lab=seh}
 C {lab_pin.sym} 520 2200 2 0 {name=l115 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 750 2200 0 0 {name=Qs4 model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
+C {sg13g2_pr/npn13G2.sym} 750 2200 0 0 {name=Qs4 model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0 dtemp=1"}
 C {lab_pin.sym} 770 2170 2 0 {name=l116 lab=rstp}
 C {lab_pin.sym} 730 2200 0 0 {name=l117 lab=rstn}
 C {lab_pin.sym} 770 2230 2 0 {name=l118 lab=seh}
 C {lab_pin.sym} 770 2200 2 0 {name=l119 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 125 2400 0 0 {name=Qs5 model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
+C {sg13g2_pr/npn13G2.sym} 125 2400 0 0 {name=Qs5 model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0 dtemp=2"}
 C {lab_pin.sym} 145 2370 2 0 {name=l120 lab=sed}
 C {lab_pin.sym} 105 2400 0 0 {name=l121 lab=ckp}
 C {lab_pin.sym} 145 2430 2 0 {name=l122 lab=st}
 C {lab_pin.sym} 145 2400 2 0 {name=l123 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 625 2400 0 0 {name=Qs6 model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
+C {sg13g2_pr/npn13G2.sym} 625 2400 0 0 {name=Qs6 model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0 dtemp=2"}
 C {lab_pin.sym} 645 2370 2 0 {name=l124 lab=seh}
 C {lab_pin.sym} 605 2400 0 0 {name=l125 lab=ckn}
 C {lab_pin.sym} 645 2430 2 0 {name=l126 lab=st}
@@ -219,3 +219,4 @@ C {capa.sym} 800 2900 0 0 {name=Cw7 m=1 value=20f footprint=1206 device="wire lo
 C {lab_pin.sym} 800 2870 0 0 {name=l146 lab=rtspc_n}
 C {lab_pin.sym} 800 2930 0 0 {name=l147 lab=vss}
 T {200 um to the three div2_tspc} 835 2845 0 0 0.2 0.2 {}
+T {dtemp written by tools/dtemp.py from a typical lane run (LANE_POWER=1): Rth(Nx) of the kit's model times each npn13G2's mean power, rounded to 0.5 K, with self-heating off} 0 60 0 0 0.2 0.2 {}

@@ -75,12 +75,15 @@ Cells
      - ap an bp bn ckp ckn outp outn nb vcc vss
      - 5 GHz 2:1 mux (q = a while ckp > ckn), emitter followers and predriver,
        spirals in the mux and predriver loads; output high level between
-       VCC − 0.65 V and VCC − 0.4 V
+       VCC − 0.85 V and VCC − 0.69 V over the seven corners, 0.75 V below VCC at
+       typical
    * - ``ffe_drv``
      - prep pren mainp mainn postp postn txp txn pre0 … pre6 post0 … post14 nb vcc vdd vss
      - three current-steering pairs, 32 units of 0.5 mA; unit k < 7 goes to pre
        when ``pre<k>`` is high, units 7 to 21 go to post when ``post<k−7>`` is high,
-       every other unit to main; pre and post outputs crossed; rppd 50 Ω
+       every other unit to main; pre and post outputs crossed; a common-base
+       cascode a side between the pairs and the line, its base 0.25 V below VCC;
+       pre and post inputs padded to the main pair's load; rppd 50 Ω
        terminations to VCC, 12 µm wide
    * - ``ffe_unit``
      - code main tap nb vg vss
@@ -94,7 +97,8 @@ Cells
      - ckinp ckinn ckp ckn dc0 dc1 dc2 dc3 dc4 dc5 nb vcc vdd vss
      - first clock buffer with 100 Ω differential termination; signed duty
        offset from the two's-complement code dc5…dc0, about 0.7 ps of high time a
-       step, ±20 ps in all; clock-level output
+       step, ±20 ps in all; input centre tap biased on chip through 5 kΩ at about
+       VCC − 1.0 V; clock-level output
    * - ``ck_buf``
      - inp inn outp outn nb vcc vss
      - 5 GHz clock buffer, clock level in and out; 1.3 mA tail, 0.7 mA followers
@@ -119,7 +123,8 @@ Cells
        and d1 during the high phase after it
    * - ``lvl_cmos2cml``
      - in outp outn nb vcc vdd vss
-     - CMOS input to data level, lv NMOS pair with npn cascodes and rppd loads
+     - CMOS input to data level, lv NMOS pair (one gate on the input, one on an
+       inverted copy) with npn cascodes and rppd loads
    * - ``rst_sync``
      - rst_n ckp ckn ck1g25 rstp rstn rtspc_n nb vcc vdd vss
      - ``rst_n`` level-shifted and retimed by two CML latches on the 5 GHz clock

@@ -318,3 +318,96 @@ Each row names the run that covers it.
        only on a failed simulation or a missing file.
      - the duty fault (``tests/faults/dcd_chop_one_net.patch``, a chopper that
        swaps one of its two output nets), run by ``signoff run``
+
+Review of the built lane
+------------------------
+
+The built lane was reviewed once more at the edges of its operating range, with
+the crossed corners of ``doc/crossed_corners.rst`` (A1 to A6). Figures are from
+the schematic with the drawn ``mux_pdrv`` extracted wherever a bench holds it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - A1
+     - The driver's pairs had their collectors on the line, so the main pair's
+       Vce and the predriver's off device together needed about three Vbe less
+       0.2 V, 2.75 to 2.8 V at 0 °C against twice 1.4 V. The main pair reached
+       1.403 V at ``fast_slowpassive`` (``mux_pdrv_tb``) and 1.384 V at
+       ``slow_cold`` (``ffe_drv_tb``), and the predriver 1.396 V in
+       ``make lane-idle`` at the fast corner.
+     - serious
+     - A common-base cascode a side (2 x 8 emitters) between the pairs and the
+       line, its base 0.25 V below VCC on an rppd divider held by 0.6 pF to VCC.
+       The predriver's shift rose to about 0.75 V (R3 222 Ω with R6's 0.97 mA),
+       and R10 (113 Ω) under the followers' collectors takes 0.16 V off their
+       Vce, since the mux output dips at every clock crossing.
+     - ``mux_pdrv_tb`` and ``ffe_drv_tb`` at the four crossed corners (largest
+       stress 0.949, the follower at ``fast_slowpassive``); ``driver`` bench
+       and ``driver_stress`` row at every corner; ``device_stress`` row of the
+       lane at every corner
+   * - A2
+     - One predriver serves pairs of 16, 8 and 4 emitters a side, so the pre and
+       post predrivers were lightly loaded: 35% and 31% overshoot on a data
+       step against 5.8% for main, and the pre tap 0.04 V above main.
+     - moderate
+     - 16 dummy emitters on each pre input and 8 on each post input, emitter
+       and collector on the cascode's emitter, plus 55 fF of cap_cmim on each,
+       for the main pair's diffusion capacitance that unbiased junctions lack.
+       The mux output's 45% is a glitch at each clock crossing, not a step
+       overshoot (``doc/notes/mux_pdrv-follower.md``).
+     - ``mux_pdrv_tb``, three predrivers into one driver: overshoot 5.5%
+       (main), 2.8% (pre) and 2.6% (post) at typical, and at every crossed
+       corner in ``doc/crossed_corners.rst``
+   * - A3
+     - The 5 GHz input's common mode was set only by the source. AC-coupled
+       from a ground-referenced source the pins sat at 0 V and the first
+       buffer swung 0.04 mV at typical, and no range was stated.
+     - serious
+     - The centre tap is fed through 5 kΩ from about VCC − Vbe − 0.25 V (a
+       diode-connected npn13G2 on 25 µA from ``nb``), with 1.4 pF of cap_cmim.
+       The pin table states 1.1 to 1.5 V DC-coupled, and AC coupling onto the
+       on-chip bias.
+     - ``clock_input`` bench with its ``clock_input_failures`` and
+       ``clock_input_swing`` rows at every corner: 1.1 to 1.5 V and
+       AC-coupled, no failing point and at least 294 mV a side at the seven
+       corners
+   * - A4
+     - Self-heating was off in every npn13G2 with a ``dtemp`` that was wrong
+       or missing: 1 K on the driver's main pair against 4 to 4.5 K of mean
+       rise in a typical lane, and none on the 42 devices of ``latch_cml``,
+       ``mux2_cml``, ``latch_cml_pk``, ``lvl_cmos2cml`` and ``rst_sync``.
+     - moderate
+     - ``make dtemp`` runs a shorter typical lane that saves each npn13G2's
+       own dissipation, and ``tools/dtemp.py`` writes the kit's thermal
+       resistance times that mean power into the cells. ``mux2_cml_tb`` now
+       ramps its supplies from zero, since it did not start with the new values.
+     - ``tests/test_dtemp.py``; every block bench once with self-heating on at
+       typical (``doc/notes/self-heating-bound.md``): at most 0.8 ps of duty
+       shift in ``ck_dcc``, 8.6 mV of ``latch_cml_pk`` eye and 0.7 mV of
+       driver swing
+   * - A5
+     - ``lvl_cmos2cml``'s tail hung from a 0.72 VDD reference with the input
+       low, 0.19 V at ``slow_cold``, so outp swung 31 to 48 mV less than outn.
+     - moderate
+     - M2 is driven from an inverter on the input inside the cell, the
+       divider is gone and the pair is 10 µm. The tail sits at 0.41 V or more
+       in both states.
+     - ``lvl_cmos2cml_tb`` at the seven corners: outp and outn within 0.03 mV,
+       largest stress 0.949 at ``fast_slowpassive``
+   * - A6
+     - Stress through idle and both ``pd`` edges was checked only by
+       ``make lane-idle``, outside CI (0.997 at the fast corner).
+     - serious
+     - The driver bench's pre 7, post 7 case runs on into idle and back, with
+       ``pd`` through 1 kΩ, and its ``stress_ratio`` covers that run. It
+       caught a first cascoded predriver without R6, whose shift fell with
+       the returning bias (1.449 V at typical, 1.505 V at fast).
+     - ``driver`` bench and the ``driver_stress`` row at every corner
+       (0.872 at typical and 0.899 at fast)

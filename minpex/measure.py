@@ -1,3 +1,4 @@
+import math
 from collections import namedtuple
 
 import numpy as np
@@ -13,6 +14,8 @@ Stress = namedtuple("Stress", "ratio device pair time volts top")
 # sg13_hv: 3.3 V, SG13G2 Process Specification, sections 2.4 (HV-NMOS) and 2.5 (HV-PMOS).
 NPN_VCE = 1.4
 NPN_VEB = 1.0
+# the design's own stress target, printed beside the figure; a row holds the figure to 1.0
+STRESS_TARGET = 0.95
 RATINGS = {"sg13_lv_nmos": 1.5, "sg13_lv_pmos": 1.5, "sg13_hv_nmos": 3.3, "sg13_hv_pmos": 3.3}
 MOS_PAIRS = ("dg", "ds", "db", "gs", "gb", "sb")
 
@@ -216,6 +219,14 @@ def high_time(time, wave, period, start, stop):
     if above:
         total += stop - last
     return total / periods
+
+
+def stress_target_line(ratio):
+    """Comment line that sets a stress ratio against the design's own target."""
+    if not math.isfinite(ratio):
+        raise ValueError(f"stress ratio {ratio} is not a number")
+    verdict = "met" if ratio <= STRESS_TARGET else "not met"
+    return f"# stress {ratio:.3f} against the design's {STRESS_TARGET}: {verdict}"
 
 
 def stress(time, voltages, devices, top=5):

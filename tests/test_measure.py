@@ -620,3 +620,13 @@ def test_high_time_bad_input():
         measure.high_time(time, np.sin(2 * np.pi * time / period), period, 2 * period, 20 * period)
     with pytest.raises(ValueError):
         measure.high_time(time[:5], np.ones(4), period, 0, period)
+
+
+@pytest.mark.parametrize("ratio, verdict", [(0.949, "met"), (0.951, "not met"), (1.02, "not met")])
+def test_stress_target_line(ratio, verdict):
+    assert measure.stress_target_line(ratio) == f"# stress {ratio:.3f} against the design's 0.95: {verdict}"
+
+
+def test_stress_target_line_needs_a_number():
+    with pytest.raises(ValueError):
+        measure.stress_target_line(float("nan"))

@@ -22,8 +22,7 @@ BENCHES = ROOT / "benches/blocks"
 TABLE = ROOT / "doc/crossed_corners.rst"
 CORNERS = ["slow_cold", "fast_hot_low", "slow_fastpassive", "fast_slowpassive"]
 TAG = "crossed"
-# the design's own stress target, printed beside each figure; a ratio over 1 fails the bench
-TARGET = 0.95
+TARGET = measure.STRESS_TARGET
 
 VCE = measure.NPN_VCE
 VBE_REVERSE = measure.NPN_VEB

@@ -4,12 +4,13 @@ mux2_cml block testbench
 .include cells/latch_cml.spice
 .include cells/bias.spice
 
-vcc vcc 0 {vcc}
-vdd vdd 0 {vdd}
-iref vcc iref 100u
+* supplies and reference ramp from zero, as in the clock-tree bench
+vcc vcc 0 pwl(0 0 0.8n {vcc})
+vdd vdd 0 pwl(0 0 0.8n {vdd})
+iref vcc iref pwl(0 0 0.8n 100u)
 
 * idle (pd high, tails off) until 1 ns, then awake; the bias settles before the test starts at 120 ns
-vpd pd 0 pwl(0 {vdd} 1n {vdd} 1.2n 0)
+vpd pd 0 pwl(0 0 0.8n {vdd} 1n {vdd} 1.2n 0)
 xbias iref pd nb_clk nb_drv nb_mux nb_rt nb vcc vdd 0 bias
 
 * 2.5 GHz clock at the data level, brought to the clock level by an emitter follower
@@ -23,7 +24,7 @@ xrfp ckp 0 0 rppd w=1u l=16u
 xrfn ckn 0 0 rppd w=1u l=16u
 
 * a device counts as conducting above the Vbe of one emitter at 40 uA, a tenth of the tail
-ion vcc von 40u
+ion vcc von pwl(0 0 0.8n 40u)
 xqon von von 0 0 npn13G2 Nx=1 selft=0
 
 * two 2.5 Gb/s PRBS5 streams from 750 ohm data-level sources, each changing while the other is passed:
@@ -64,7 +65,7 @@ xl qp qn ckp ckn lp ln nb vcc 0 latch_cml
 set num_threads=1
 * operating point by a 50 ns transient with the sources held: Newton iteration and gmin stepping
 * fail on these latches at some corners
-optran 0 0 0 10p 50n 0
+optran 0 0 0 1p 50p 0
 tran 2p 136400p 0 2p
 
 * idle: tails off, clock on; the tail node sits on the drain of the lv tail device with its gate at 0 V
