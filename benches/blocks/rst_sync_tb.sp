@@ -3,7 +3,7 @@
 .include cells/rst_sync.spice
 .include cells/div2_tspc.spice
 
-.param trel=6n
+.param trel=6n tidle=1
 
 * supplies
 Vdd vdd 0 {vdd}
@@ -11,7 +11,7 @@ Vcc vcc 0 {vcc}
 Vss vss 0 0
 
 * tail bias, two diode-connected units on 100 uA
-Iref vcc nb 100u
+Iref vcc nb pwl(0 100u {tidle} 100u {tidle+200p} 0)
 Xnb nb nb vss vss sg13_lv_nmos w=4u l=0.5u ng=1 m=2
 
 * 5 GHz clock, clock level, 50 ohm a side
@@ -158,15 +158,18 @@ let level_drain = vecmax(v(xdut.e1))
 echo sink_drain_max = $&sink_drain $&sink_drain_master
 echo level_drain_max = $&level_drain
 
-* idle: tails off with rst_n low
-alter Iref = 0
-tran 5p 3n
-let idle_level_drain = vecmax(v(xdut.e1)) 
-let idle_level_drain2 = vecmax(v(xdut.e2))
-let idle_level_vce = vecmax(v(xdut.lvn) - v(xdut.e1))
-let idle_level_vce2 = vecmax(v(xdut.lvp) - v(xdut.e2))
-let idle_sink_drain = vecmax(v(xdut.st))
-let idle_sink_drain2 = vecmax(v(xdut.mt))
+* idle: tails off with rst_n low. The reference falls to zero within the run, since an operating point
+* found with the tails already off did not converge at fast_hot_low.
+alterparam tidle = 0.5n
+reset
+tran 5p 3.5n
+let window = time ge 1.5n
+let idle_level_drain = vecmax(v(xdut.e1) * window)
+let idle_level_drain2 = vecmax(v(xdut.e2) * window)
+let idle_level_vce = vecmax((v(xdut.lvn) - v(xdut.e1)) * window)
+let idle_level_vce2 = vecmax((v(xdut.lvp) - v(xdut.e2)) * window)
+let idle_sink_drain = vecmax(v(xdut.st) * window)
+let idle_sink_drain2 = vecmax(v(xdut.mt) * window)
 echo idle_level_drain_max = $&idle_level_drain $&idle_level_drain2
 echo idle_level_vce_max = $&idle_level_vce $&idle_level_vce2
 echo idle_sink_drain_max = $&idle_sink_drain $&idle_sink_drain2
