@@ -97,8 +97,7 @@ Cells
      - ckinp ckinn ckp ckn dc0 dc1 dc2 dc3 dc4 dc5 nb vcc vdd vss
      - first clock buffer with 100 Ω differential termination; signed duty
        offset from the two's-complement code dc5…dc0, about 0.7 ps of high time a
-       step, ±20 ps in all; input centre tap biased on chip through 5 kΩ at about
-       VCC − 1.0 V; clock-level output
+       step, ±20 ps in all; clock-level output
    * - ``ck_buf``
      - inp inn outp outn nb vcc vss
      - 5 GHz clock buffer, clock level in and out; 1.3 mA tail, 0.7 mA followers

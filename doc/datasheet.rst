@@ -60,10 +60,9 @@ Pins
    * - ``ckinp``, ``ckinn``
      - in
      - CML
-     - 5 GHz clock, terminated by 100 Ω differential in ``ck_dcc``. A DC-coupled
-       source must hold its common mode between 1.1 and 1.5 V. AC coupling is
-       allowed, and the centre tap then sits at the on-chip bias of about
-       VCC − 1.0 V (1.49 V typical, 1.33 to 1.61 V over the corners), fed through 5 kΩ
+     - 5 GHz clock, terminated by 100 Ω differential in ``ck_dcc``. The source
+       must hold its common mode between 1.1 and 1.5 V (DC-coupled). The centre
+       tap has no on-chip bias, so an AC-coupled source needs one outside
    * - ``rst_n``
      - in
      - VDD

@@ -17,3 +17,9 @@ The bench sweeps a DC-coupled source from 1.1 to 1.5 V and adds the AC-coupled p
 | fast_slowpassive | 1.547 | 361.8 | 0.681 | 0.255 | 0.242 |
 
 At slow_cold the 1.5 V DC-coupled point forward-biases Q1's base-collector junction by 0.405 V, close to the 0.41 V that the clock path keeps to elsewhere, while its Vce stays at 0.515 V.
+
+## Taken out again
+
+With the bias in the cell, `signoff run signoff/lane.toml` in a clean clone failed the duty row: the worst of six mismatch samples was 0.0315 UI at typical, 0.0488 UI at slow (sample 4, over the 0.04 UI limit) and 0.0355 UI at fast. The same tree with `ck_dcc` back to its earlier schematic gave 0.0131, 0.0283 and 0.0135 UI (`signoff sim signoff/lane.toml duty` at typical, slow and fast), so the rise follows the bias network and not the driver's changes made at the same time. Five of the six typical samples rose, which a new draw of the mismatch alone would not explain. In sample 4 at slow the clock at the final muxes came out 1.43 ps short of half a period, and the final mux and the main tap's predriver roughly tripled that on the way to the pads (0.0143 UI at the clock, 0.026 at the mux output, 0.055 at the predriver output, 0.049 at the pads). Removing the pre and post padding, shorting R10 or moving the cascode base by 0.1 V either way moved the pad figure by less than 0.003 UI.
+
+The cause inside the bias network was not found, so the cell is back to its earlier schematic and the bench (`benches/clock_input.sp`) is kept, out of CI, for the next attempt. On the earlier schematic its AC-coupled point fails, as it did before.
