@@ -9,7 +9,8 @@ of 0.5 mA are steered between the pre, main and post pairs, with rppd 50 Ω
 back-terminations to VCC. The 5 GHz retiming latches, the final muxes and the
 predrivers carry a stacked spiral in series with each load resistor.
 
-Every figure below is from the schematic lane (no block is drawn yet), run by
+Every figure below is from the schematic lane with the last CML mux and
+predriver (``mux_pdrv``) simulated from their Magic extraction, run by
 ``signoff`` through the bench named in the table.
 
 Operating conditions
@@ -128,8 +129,8 @@ Results
 The lane and driver figures, with the run that made each, are in the table of
 ``README.md``. The lane's current by block group over its compared window is
 below, from the same runs of the lane bench (schematic lane with the final muxes
-and predrivers extracted), with the driver's supply current in the driver bench
-beside it.
+and predrivers extracted, the clean-clone CI run of 8b7296e), with the driver's
+supply current in the driver bench beside it.
 
 .. list-table::
    :header-rows: 1
@@ -140,20 +141,20 @@ beside it.
      - Fast
    * - VCC, clock path, duty detector and bias
      - 19.8 mA
-     - 18.9 mA
+     - 19.0 mA
      - 20.9 mA
    * - VCC, CML serialiser and level converters
-     - 18.0 mA
+     - 18.1 mA
      - 17.4 mA
-     - 19.2 mA
+     - 19.3 mA
    * - VCC, 5 GHz retiming latches
      - 11.1 mA
      - 10.7 mA
      - 11.8 mA
    * - VCC, final muxes and predrivers
-     - 17.1 mA
-     - 16.0 mA
-     - 18.7 mA
+     - 16.8 mA
+     - 15.7 mA
+     - 18.3 mA
    * - VCC, driver and pads
      - 16.1 mA
      - 14.8 mA
@@ -163,21 +164,57 @@ beside it.
      - 0.9 mA
      - 1.4 mA
    * - VDD, CMOS serialiser
-     - 0.7 mA
      - 0.6 mA
-     - 0.8 mA
+     - 0.6 mA
+     - 0.7 mA
    * - Driver and pads, driver bench
      - 16.2 mA
      - 14.9 mA
-     - 17.5 mA
+     - 17.6 mA
    * - Energy, both supplies
-     - 20.8 pJ/bit
-     - 18.7 pJ/bit
-     - 23.4 pJ/bit
+     - 20.7 pJ/bit
+     - 18.6 pJ/bit
+     - 23.3 pJ/bit
 
 Each group has its own bias diode, so the driver carries the same current in the
 lane as in the driver bench, within 0.7%. The driver's current follows the corner
 because its tail nodes follow the ``vg`` divider from VCC.
+
+Output stage
+~~~~~~~~~~~~
+
+Each side of the line is fed through a common-base cascode (2 x 8 emitters) whose
+base sits about 0.25 V below VCC on an rppd divider, held to VCC by 0.6 pF. The
+pairs' Vce is then the predriver's shift less that drop, about 0.75 V less 0.25 V,
+whatever Vbe does, and the predriver's off device keeps two Vbe less the shift.
+The predriver's shift comes from its 2.4 mA and R6's 0.97 mA in R3 (222 Ω), and R6
+leaves a floor of about 0.2 V while the bias comes back after idle. The pre and
+post inputs carry unbiased dummy emitters and 55 fF of cap_cmim, so that their
+predrivers see about the main pair's load. The figures below are from the driver
+bench of the clean-clone CI run (extracted predrivers, schematic driver).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Typical
+     - Slow
+     - Fast
+   * - Main pair Vce, lowest and highest
+     - 0.41 to 0.77 V
+     - 0.33 to 0.70 V
+     - 0.42 to 0.78 V
+   * - Largest stress, idle and both ``pd`` edges included
+     - 0.873
+     - 0.862
+     - 0.899
+   * - Driver current in idle
+     - 0.13 mA
+     - 0.25 mA
+     - 0.14 mA
+
+The main pair's lowest Vce, 0.33 V at the slow corner, is reached at each
+crossing, where its common emitter dips while the cascode's emitter sits low.
 
 Logic
 -----
@@ -382,9 +419,11 @@ The idle currents below come from ``make lane-idle``, which runs the whole
 transistor lane (final muxes and predrivers extracted) with ``pd`` high from 14
 to 24 ns of a 40 ns run and averages the last 6 ns of idle. The clock path keeps
 most of its running current, so idle saves the data path and the driver only.
-The largest device stress over the run, both ``pd`` edges included, is 0.957,
-0.890 and 0.997 at typical, slow and fast, the last at the pre tap's predriver
-npn (1.396 V Vce, 12.7 ns after the wake).
+That run was made before the driver's cascodes and was not repeated. The driver
+bench now runs its pre 7, post 7 case through idle and both ``pd`` edges at every
+corner, and the ``driver_stress`` row holds its stress to 1.0. The predrivers'
+shift keeps a floor of about 0.2 V from R6 while the bias comes back after a
+wake, since their off devices' Vce peaks then.
 
 .. list-table::
    :header-rows: 1
@@ -518,7 +557,9 @@ Drawn block
 
 The last CML mux, its emitter followers and its predriver, with four spirals,
 are drawn by ``layout/mux_pdrv.tcl`` in Magic from the kit's npn13G2 cells and
-PCells (``make layout``), 11 098 µm² in all. ``signoff run
+PCells (``make layout``), 11 098 µm² in all. The predriver's common resistor R3
+is 3 µm wide for its 3.4 mA, and R10 (113 Ω) under the emitter followers'
+collectors takes 0.16 V off their Vce. ``signoff run
 signoff/mux_pdrv.toml`` finds no DRC error in the block or the spiral, and the
 swing row on the extracted block, through the driver and pads at FFE off, is met
 at every corner. LVS can't judge the spirals, which neither Magic nor the kit's
@@ -535,11 +576,11 @@ lane, the driver, the duty and the model benches simulate this extraction.
      - Slow
      - Fast
    * - Swing at 1010, FFE off, extracted block (``final`` bench)
-     - 839 mVppd
-     - 807 mVppd
-     - 861 mVppd
+     - 840 mVppd
+     - 785 mVppd
+     - 869 mVppd
    * - Wiring capacitance of the block, extracted
-     - 355 fF
+     - 356 fF
      -
      -
 

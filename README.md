@@ -5,7 +5,8 @@ IHP SG13G2. The fast path is npn13G2 current-mode logic at 2.5 V, and the slow
 serialiser stages, bias switches and control are sg13_lv CMOS at 1.2 V. The lane
 takes 32 bits at 312.5 MHz, narrows them in a TSPC mux tree to eight streams,
 finishes the serialisation in CML at half rate from a 5 GHz clock, and drives a
-three-tap FFE with rppd back-terminations. Its 5 GHz retiming latches, final
+three-tap FFE with rppd back-terminations through a common-base cascode on each
+output side. Its 5 GHz retiming latches, final
 muxes and predrivers are inductively peaked: a small stacked spiral (Metal2 to
 Metal5) sits in series with each load resistor.
 
@@ -23,7 +24,7 @@ The lane is simulated as transistors from its xschem schematics, except the last
 CML mux and predriver with their spirals (`mux_pdrv`), which are drawn in Magic
 and simulated from their extraction in every bench that holds them. Each figure
 below comes from `signoff run signoff/lane.toml` (and `signoff/mux_pdrv.toml` for
-the drawn block) in `.ci/run` on a clean clone of commit 291ca1d, 2026-12-21, at
+the drawn block) in `.ci/run` on a clean clone of commit 8b7296e, 2026-12-21, at
 the corner named, with the bench named in the table. The model's figures are
 estimates from the statistical eye built from that corner's block simulations,
 with 0.5 ps rms random jitter and 1 mV rms noise at the far end assumed. The
@@ -34,21 +35,22 @@ misses stands in `signoff/pending` with its reason.
 | --- | --- | --- | --- | --- | --- |
 | PRBS7 bit errors, far end | `lane` | 0 | 0 | 0 | 0 |
 | PRBS7 bits compared | `lane` | ≥ 127 | 127 | 127 | 127 |
-| Far-end eye height | `lane` | ≥ 50 mV | 189.7 | 178.1 | 195.7 |
-| Far-end eye width | `lane` | ≥ 0.40 UI (0.50 stretch) | 0.865 | 0.855 | 0.870 |
-| Energy, both supplies | `lane` | ≤ 25 pJ/bit at typical | 20.8 | 18.7 | 23.4 |
-| Device stress | `lane` | ≤ 1.0 | 0.943 | 0.890 | 0.978 |
-| Crossing split at the near-end pads | `lane` | under 5 ps | 1.03 ps | 0.06 ps | 0.60 ps |
-| Model against transistors, far-end eye height | `lane` | ≤ 20% | 0.01 | 3.14 | 0.39 |
-| Swing, FFE off | `driver` | ≥ 600 mVppd | 836 | 809 | 862 |
-| De-emphasis, largest (post 14) | `driver` | ≥ 9 dB (12 stretch) | 15.2 | 15.2 | 14.9 |
-| De-emphasis, FFE off | `driver` | −0.5 to 0.5 dB | 0.25 | 0.33 | 0.11 |
-| Return loss, 10 MHz to 5 GHz | `driver` | ≥ 8 dB | 12.5 | 11.4 | 13.2 |
-| Duty error at the pads, worst of 6 mismatch samples | `duty` | ≤ 0.04 UI | 0.0095 | 0.0259 | 0.0126 |
-| Far-end eye height, model | `blocks` | ≥ 50 mV | 189.6 | 183.7 | 196.5 |
-| Far-end eye width, model | `blocks` | ≥ 0.40 UI | 0.870 | 0.880 | 0.875 |
-| Eye height at a 1e-12 estimate, model | `blocks` | ≥ 50 mV (stretch) | 176.7 | 170.7 | 183.4 |
-| Eye width at a 1e-12 estimate, model | `blocks` | ≥ 0.40 UI (stretch) | 0.800 | 0.805 | 0.805 |
+| Far-end eye height | `lane` | ≥ 50 mV | 182.3 | 169.6 | 190.5 |
+| Far-end eye width | `lane` | ≥ 0.40 UI (0.50 stretch) | 0.835 | 0.825 | 0.845 |
+| Energy, both supplies | `lane` | ≤ 25 pJ/bit at typical | 20.73 | 18.63 | 23.34 |
+| Device stress (design's own target 0.95) | `lane` | ≤ 1.0 | 0.943 | 0.890 | 0.978 |
+| Crossing split at the near-end pads | `lane` | under 5 ps | 1.65 ps | 1.59 ps | 1.14 ps |
+| Model against transistors, far-end eye height | `lane` | ≤ 20% | 3.71 | 5.53 | 3.25 |
+| Swing, FFE off | `driver` | ≥ 600 mVppd | 833 | 784 | 864 |
+| De-emphasis, largest (post 14) | `driver` | ≥ 9 dB (12 stretch) | 15.1 | 19.6 | 13.6 |
+| De-emphasis, FFE off | `driver` | −0.5 to 0.5 dB | 0.13 | 0.28 | 0.02 |
+| Return loss, 10 MHz to 5 GHz | `driver` | ≥ 8 dB | 14.1 | 13.2 | 14.4 |
+| Device stress through idle and both `pd` edges (design's own target 0.95) | `driver` | ≤ 1.0 (own row) | 0.873 | 0.862 | 0.899 |
+| Duty error at the pads, worst of 6 mismatch samples | `duty` | ≤ 0.04 UI | 0.0131 | 0.0283 | 0.0135 |
+| Far-end eye height, model | `blocks` | ≥ 50 mV | 189.0 | 178.9 | 196.7 |
+| Far-end eye width, model | `blocks` | ≥ 0.40 UI | 0.860 | 0.850 | 0.870 |
+| Eye height at a 1e-12 estimate, model | `blocks` | ≥ 50 mV (stretch) | 175.6 | 165.7 | 183.3 |
+| Eye width at a 1e-12 estimate, model | `blocks` | ≥ 0.40 UI (stretch) | 0.785 | 0.780 | 0.790 |
 | Failed checks of the logic bench | `logic` | 0 | 0 | | |
 | Cases of the logic bench | `logic` | ≥ 8 | 11 | | |
 | Wake from idle to checker lock, model | `logic` | ≤ 20 µs | 4.94 | | |
@@ -59,12 +61,12 @@ misses stands in `signoff/pending` with its reason.
 | Hold slack, worst of slow and fast | `flow` | ≥ 0 ns | +0.057 | | |
 | Derate | `flow` | ≥ 5% | 5 | | |
 | Fastest logic clock | `flow` | ≥ 312.5 MHz | 312.5 | | |
-| Swing at 1010, extracted `mux_pdrv` | `final` (`signoff/mux_pdrv.toml`) | ≥ 600 mVppd | 839 | 807 | 861 |
+| Swing at 1010, extracted `mux_pdrv` | `final` (`signoff/mux_pdrv.toml`) | ≥ 600 mVppd | 840 | 785 | 869 |
 
 The lane bench first builds the model from the corner's block simulations and
 runs `lane_ctrl` in Icarus, closed around it, from reset to checker lock. The
 transistor lane then runs on the codes that the logic found (pre 0, post 10 and
-duty codes 14, 12 and 14 at typical, slow and fast) with its 32 serialiser inputs
+duty codes 14, 13 and 14 at typical, slow and fast) with its 32 serialiser inputs
 driven by twelve `ser_data` words of the logic after lock, through PWL sources of
 200 Ω with 50 ps edges, each word centred on the first TSPC stage's capture
 edge. The far end is compared with PRBS7 itself, so a slip in the logic's bit
@@ -87,13 +89,18 @@ pattern into 100 Ω. The duty error is half the difference between alternate UIs
 at the pads. The closed loop as one transient is `make duty-loop`
 (`doc/duty_loop.rst`).
 
-`make lane-idle` runs the whole lane through idle and both `pd` edges at the
-three corners (device stress 0.957, 0.890 and 0.997). Each block bench has also
-run at the four crossed corners (slow and cold, fast and hot at low supply, and
-transistors against passives of the other extreme) by `make crossed`, with the
-results in `doc/crossed_corners.rst`. The lane's current by block group, the
-register map, the training sequence and the margin scan are in the datasheet
-(`doc/datasheet.rst`).
+The driver bench runs its pre 7, post 7 case on into idle and back, with `pd`
+through 1 kΩ, and its stress figure covers both `pd` edges. The lane bench, the
+driver bench and every block bench print their stress against the design's own
+target of 0.95 beside the rows' 1.0. `make lane-idle` runs the whole lane through
+idle and gave 0.957, 0.890 and 0.997 at the three corners with the driver as it
+was before its cascodes, and was not run again. Every block bench has also run
+at the four crossed corners (slow and cold, fast and hot at low supply, and
+transistors against passives of the other extreme) by `make crossed`: each works
+at each corner, with the largest stress 0.966 (`mux2_tspc` at fast transistors
+and slow passives), and the table is `doc/crossed_corners.rst`. The lane's
+current by block group, the register map, the training sequence and the margin
+scan are in the datasheet (`doc/datasheet.rst`).
 
 `signoff run signoff/mux_pdrv.toml` judges the drawn block alone: no DRC error,
 and the swing row met at every corner. Its LVS can't judge the spirals, and that
@@ -101,29 +108,30 @@ item stands in `signoff/pending` with the checks that stand in for it.
 
 ### Release
 
-`signoff run --release` was run on both configurations in a clean clone of
-commit 7ef6c4e, 2026-12-21. `signoff/lane.toml` ends in SIGNOFF PASS: every row,
-stretch rows included, and its three faults pass (52 minutes).
-`signoff/mux_pdrv.toml` ends in SIGNOFF FAIL, since a release allows nothing
-open and its LVS items stand in `signoff/pending` with `tool:` reasons. The lane
-is therefore not released. The project's own open rows (the lane's CPU time,
-CI's time, the predriver at fast transistors with slow passives, and the closed
-duty loop) are in `signoff/pending` too.
+`signoff run --release` was last run on both configurations in a clean clone of
+commit 7ef6c4e, before the driver's cascodes, and was not run again.
+`signoff/lane.toml` then ended in SIGNOFF PASS and `signoff/mux_pdrv.toml` in
+SIGNOFF FAIL, since a release allows nothing open and its LVS items stand in
+`signoff/pending` with `tool:` reasons. The lane is therefore not released. The
+project's own open items (the lane's CPU time, CI's time, the clock input's
+bias, the closed duty loop and the drawn driver) are in `signoff/pending` too.
 
 ## CPU time
 
-Each bench runs one corner on one core. A lane run costs 4.2 (typical), 3.8 (slow)
-and 5.1 (fast) CPU seconds a UI of its transient in CI, where every core is busy,
-against a target of 2.5, and stands in `signoff/pending` for that. Before its
-transient it builds the model from the corner's blocks and trains the logic in
-Icarus (about 2.5 CPU minutes), and its operating point, a 60 ns `optran`
-transient, takes about 2 more. The transient's step sits at its 5 ps limit almost
-everywhere. The attempts to bring the cost down are in `doc/notes/lane-cpu.md`.
+Each bench runs one corner on one core. In the clean-clone run above a lane run
+cost 1.70 (typical), 1.58 (slow) and 2.07 (fast) CPU seconds a UI of its
+transient, within the 2.5 aimed at, against 4.2, 3.8 and 5.1 in the run of commit
+291ca1d, when every core was busy for most of CI. The figure follows the load on
+the machine as much as the deck. Before its transient the lane bench builds the
+model from the corner's blocks and trains the logic in Icarus (about 2.5 CPU
+minutes), and its operating point, a 60 ns `optran` transient, takes about 2 more.
+The transient's step sits at its 5 ps limit almost everywhere. The attempts to
+bring the cost down are in `doc/notes/lane-cpu.md`.
 
 | Bench | Corners | CPU minutes a corner | In CI |
 | --- | --- | --- | --- |
-| `lane` (model, training, transistor lane, comparison) | typical, slow, fast | 25 to 33 | yes |
-| `driver` | typical, slow, fast | 5 to 6 | yes |
+| `lane` (model, training, transistor lane, comparison) | typical, slow, fast | 14 to 17 | yes |
+| `driver` (three patterns, idle and wake, impedance) | typical, slow, fast | 6 to 7.5 | yes |
 | `duty` | typical, slow, fast, 6 mismatch samples each | 1.5 a sample, up to 3 where the start is retried | yes, and again under its fault |
 | `blocks` (model and training) | typical, slow, fast | about 2.5 | yes, and again under the model fault |
 | `logic` | none (typical blocks) | about 3 | yes, and again under the logic fault |
@@ -135,15 +143,16 @@ everywhere. The attempts to bring the cost down are in `doc/notes/lane-cpu.md`.
 | `make lane-idle` (the lane through idle) | typical, slow, fast | about 30 | no |
 | `make clocks` (duty sweep, 15 runs, and the reset-release bench) | three, and typical | about 45 | no |
 | `make blocks` (every block bench) | three | about 80 | no |
-| `make crossed` (every block bench at the four crossed corners) | four | about 200 | no |
+| `make crossed` (every block bench at the four crossed corners) | four | about 170 | no |
+| `make dtemp` (a 100 UI typical lane that saves each npn13G2's power, then `tools/dtemp.py`) | typical | about 20 | no |
 | `make duty-loop` (the closed duty loop, one transient of 2.1 µs) | typical | about 160 | no |
 
 CI runs the bench and corner pairs side by side, so the specification rows of
 `signoff run signoff/lane.toml` take about as long as the slowest lane run, and
 the faults rerun their rows after them. A whole `.ci/run` in a clean clone of
-291ca1d took 57 minutes on this machine (8 cores, 224 CPU minutes), above the 30
-it aims at: 38 minutes for the specification rows, 17 for the three faults, and
-about 2 for the tests and the drawn block's configuration.
+8b7296e took 25 minutes on this machine (8 cores, 96 CPU minutes), within the 30
+it aims at: 18 minutes for the specification rows, 7 for the three faults, and
+under 1 each for the tests and the drawn block's configuration.
 
 ## Set-up
 

@@ -63,3 +63,5 @@ Q3 of `ck_dcc`, both after `optran`'s source stepping and with `uic`, so the lan
 The whole lane costs the figures in the README's CPU table. The remaining levers are fewer
 devices (a leaner TSPC cell) and fewer equations, which the kit's models set at three internal
 nodes a MOS device. The CPU target stays in `signoff/pending` with its measured value.
+
+In the clean-clone CI run of 8b7296e the lane's transient cost 1.70, 1.58 and 2.07 CPU seconds a UI at typical, slow and fast, within the 2.5 aimed at, with the whole `.ci/run` at 96 CPU minutes against 224 in the run of 291ca1d. The deck changed little between the two (cascodes in the driver, a resistor under the final muxes' followers), so most of the difference is the load on the machine while the lanes ran.
