@@ -97,8 +97,10 @@ idle and gave 0.957, 0.890 and 0.997 at the three corners with the driver as it
 was before its cascodes, and was not run again. Every block bench has also run
 at the four crossed corners (slow and cold, fast and hot at low supply, and
 transistors against passives of the other extreme) by `make crossed`: each works
-at each corner, with the largest stress 0.966 (`mux2_tspc` at fast transistors
-and slow passives), and the table is `doc/crossed_corners.rst`. The lane's
+at each corner, and the table is `doc/crossed_corners.rst`. Two stay above the
+design's 0.95 at fast transistors and slow passives, `mux2_tspc` (0.966) and
+`latch_cml` (0.951), and so does the lane at the fast corner (0.978, an NMOS of
+`rst_sync`'s level converter 2 ns into the start). The lane's
 current by block group, the register map, the training sequence and the margin
 scan are in the datasheet (`doc/datasheet.rst`).
 
