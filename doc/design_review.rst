@@ -323,8 +323,9 @@ Review of the built lane
 ------------------------
 
 The built lane was reviewed once more at the edges of its operating range, with
-the crossed corners of ``doc/crossed_corners.rst`` (A1 to A6). Figures are from
-the schematic with the drawn ``mux_pdrv`` extracted wherever a bench holds it.
+the crossed corners of ``doc/crossed_corners.rst`` (A1 to A6). Block-bench
+figures are from the schematic netlists. The driver, duty and lane benches
+simulate the extracted ``mux_pdrv``.
 
 .. list-table::
    :header-rows: 1

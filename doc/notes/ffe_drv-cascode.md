@@ -4,17 +4,17 @@ The driver's pairs had their collectors on the line, so the main pair's Vce was 
 
 Each output side now has a common-base cascode (Q9 to Q12, 2 x 8 emitters a side, as the main pair) between the pairs and the line. Its base (vcb) sits about 0.25 V below VCC on an rppd divider of 3 and 37 kΩ, held to VCC by a 0.6 pF cap_cmim. The pairs' Vce is then the shift less that drop, whatever Vbe does, so the shift could rise to about 0.75 V. In `mux_pdrv` R3 went from 158 to 222 Ω (3 µm wide for its 3.4 mA), with R6 kept (see "mux_pdrv: predriver Vce while the bias falls and recovers" for why it stays).
 
-Schematic with the drawn `mux_pdrv`, `mux_pdrv_tb` at typical, `slow_cold` and `fast_slowpassive`:
+`mux_pdrv_tb` on the schematic netlists, typical before the `dtemp` values of `make dtemp` were written, `slow_cold` and `fast_slowpassive` from `make crossed` after:
 
 | Figure | typical | slow_cold | fast_slowpassive |
 | --- | --- | --- | --- |
-| predriver high level below VCC, V | 0.750 | 0.759 | 0.856 |
-| predriver pair Vce, largest, V | 1.013 | 1.060 | 0.997 |
-| main pair Vce, largest, V | 0.792 | 0.775 | 0.858 |
-| cascode Vce, largest, V | 0.883 | 0.922 | 0.927 |
-| lowest unit drain in the driver, V | 0.465 | 0.341 | 0.552 |
-| 1010 swing at the line, mVppd | 910 | 881 | 1037 |
+| predriver high level below VCC, V | 0.762 | 0.754 | 0.847 |
+| predriver pair Vce, largest, V | 0.997 | 1.063 | 1.005 |
+| main pair Vce, largest, V | 0.806 | 0.771 | 0.849 |
+| cascode Vce, largest, V | 0.883 | 0.921 | 0.927 |
+| lowest unit drain in the driver, V | 0.465 | 0.345 | 0.558 |
+| 1010 swing at the line, mVppd | 915 | 883 | 1042 |
 
 The largest device in the bench is now the emitter follower Q7 (see "mux_pdrv: follower Vce at each clock edge"). The lowest unit drain, 0.34 V at `slow_cold`, is where the hv switch and the unit source share what the shift leaves below the main pair's emitters.
 
-The signoff bench `final` (extracted `mux_pdrv` into the driver at FFE off) gives 837, 785 and 864 mVppd at typical, slow and fast, against 839, 807 and 861 before. The 22 mV lost at the slow corner is the cascode's low side: at 100 °C its base-collector junction is about 0.35 V forward while the line sits low.
+The signoff bench `final` (extracted `mux_pdrv` into the driver at FFE off) gives 840, 785 and 869 mVppd at typical, slow and fast in the clean-clone CI run of 8b7296e, against 839, 807 and 861 before. The 22 mV lost at the slow corner is the cascode's low side: at 100 °C its base-collector junction is about 0.35 V forward while the line sits low.

@@ -56,8 +56,7 @@ The `mux2_cml` bench at `selft=0` with the new `dtemp` values did not start: its
 the supplies held at their full values, stopped at once with "Transient solution failed". A copy of the
 bench whose supplies, reference and `pd` ramp from zero over 0.8 ns, with the all-zero `optran` start of the
 clock-tree bench, ran at `selft=0` with the old and the new values and at `selft=1`, and gave the same
-figures as the held start after 120 ns. The committed bench must get that ramped start before the new
-values are written into the cells.
+figures as the held start after 120 ns. The committed bench now has that ramped start, and `make dtemp` wrote the new values after it.
 
 ## Reading
 
