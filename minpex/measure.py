@@ -221,11 +221,15 @@ def high_time(time, wave, period, start, stop):
     return total / periods
 
 
-def stress_target_line(ratio):
-    """Comment line that sets a stress ratio against the design's own target."""
+def meets_stress_target(ratio):
     if not math.isfinite(ratio):
         raise ValueError(f"stress ratio {ratio} is not a number")
-    verdict = "met" if ratio <= STRESS_TARGET else "not met"
+    return ratio <= STRESS_TARGET
+
+
+def stress_target_line(ratio):
+    """Comment line that sets a stress ratio against the design's own target."""
+    verdict = "met" if meets_stress_target(ratio) else "not met"
     return f"# stress {ratio:.3f} against the design's {STRESS_TARGET}: {verdict}"
 
 
