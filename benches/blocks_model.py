@@ -251,7 +251,8 @@ def duty_path(folder, header, cells, volts, centre):
     highs = {}
     for segment in segments:
         levels[segment["chop"]][segment["code"]] = segment["level"]
-        highs.setdefault(segment["code"], []).append(segment["mux_high"])
+        # the predriver's 1010 high time, which the detector reads and the driver passes to the pads
+        highs.setdefault(segment["code"], []).append(segment["detector_high"])
     high = {code: float(np.mean(values)) for code, values in highs.items()}
     return link.DutyPath(high, levels, float(offset)), common
 
@@ -323,7 +324,7 @@ def figures(folder, header, cells, corner, plot=None):
         model_flip_code_chop1=flips[1],
         detector_centre_code=path.centre(),
         training_us=result.training_us,
-        mux_high_ps=lane_model.high_time * 1e12,
+        tap_high_ps=lane_model.high_time * 1e12,
         mux_ps_per_code=(path.high[second] - path.high[first]) / (second - first) * 1e12,
         cmp_offset_mv=path.offset * 1e3,
         source_ohms_low=float(np.abs(source_impedance[0])),

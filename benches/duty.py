@@ -27,8 +27,11 @@ HIGHEST_CODE = 31
 # probe codes either side of the corner's centring code; V is taken as linear in code between them
 PROBE_SPAN = 6
 
-# probe segments: settling, then a window of whole clock periods at the end of each
+# probe segments: settling, then a window of whole clock periods at the end of each. The first segment is
+# longer by LEAD: from the operating point, the retime chains take about 0.4 ns to bring the static 1010 through
+# to the tapped predriver, whose first 200 ps period was 178 ps high (slow corner, schematic).
 SEGMENT = 0.7e-9
+LEAD = 0.4e-9
 WINDOW = 2 * PERIOD
 SOURCE_EDGE = 50e-12
 LOGIC_SOURCE = "1k"
@@ -67,8 +70,8 @@ OPTRAN_STEPS = ("100p", "150p", "70p", "200p")
 DETECTOR = {"selp": "xclk.xdcd.selp", "seln": "xclk.xdcd.seln", "ap": "xclk.xdcd.ap", "an": "xclk.xdcd.an",
             "avp": "xclk.avp", "avn": "xclk.avn"}
 CLOCKS = ["cklp", "ckln", "ckmp", "ckmn"]
-# the clock that xdcd reads in spice/clock_tree.sp, the final muxes' own
-TAP = ("ckmp", "ckmn")
+# what xdcd reads in spice/lane.sp: the main tap's predriver output, a 1010 while the logic calibrates
+TAP = ("mainp", "mainn")
 
 
 # search and midpoint, as the logic's duty loop does them
@@ -141,11 +144,11 @@ def code_points(schedule, vdd):
 
 
 def stepped(values, segment):
-    """PWL points holding values[k] from k*segment, with SOURCE_EDGE edges."""
+    """PWL points holding values[k] from LEAD + k*segment (values[0] from zero), with SOURCE_EDGE edges."""
     points = [(0.0, values[0])]
     for index in range(1, len(values)):
         if values[index] != values[index - 1]:
-            change = index * segment
+            change = LEAD + index * segment
             points += [(change, values[index - 1]), (change + SOURCE_EDGE, values[index])]
     return points
 
@@ -168,7 +171,7 @@ def clock_path_lines(header, cells, volts, code_bits, chop, odd_change=0.0):
         lines += [f"vdc{bit} dcs{bit} 0 {pwl(points)}", f"rdc{bit} dcs{bit} dc{bit} {LOGIC_SOURCE}"]
     lines += [f"vchop chops 0 {pwl(chop)}", f"rchop chops chop {LOGIC_SOURCE}",
               "vstrobe strobes 0 0", f"rstrobe strobes strobe {LOGIC_SOURCE}", "cdec dec 0 5f", ""]
-    lines += ["xclk ckp ckn dc0 dc1 dc2 dc3 dc4 dc5 rstb chop strobe dec",
+    lines += ["xclk ckp ckn dc0 dc1 dc2 dc3 dc4 dc5 rstb chop strobe dec mainp mainn",
               "+ cklp ckln ckmp ckmn ck2ap ck2an ck2bp ck2bn ck1ap ck1an ck1bp ck1bn",
               "+ ck625 ck312 clk_gear clk_word nb_clk vcc vdd vss clock_tree", ""]
 
@@ -299,10 +302,11 @@ def comparator_offset(folder, header, cells, volts, common):
 def probe(folder, header, cells, volts, schedule):
     """Selector output means and both clocks' high times in each segment, and the averager's ratios."""
     bits, chop = code_points(schedule, volts["vdd"])
-    body = clock_path_lines(header, cells, volts, bits, chop)
-    saves = [f"v({net})" for net in CLOCKS] + [f"v({node})" for node in DETECTOR.values()]
+    # the driver loads the tapped predriver as in the lane; the duty code it is given names only its tap nets
+    body = clock_path_lines(header, cells, volts, bits, chop) + driver_lines(schedule[0][0])
+    saves = [f"v({net})" for net in (*CLOCKS, *TAP)] + [f"v({node})" for node in DETECTOR.values()]
     deck, raw = folder / "duty_probe.sp", folder / "duty_probe.raw"
-    cpu = simulate(folder, deck, body, saves, len(schedule) * SEGMENT, raw)
+    cpu = simulate(folder, deck, body, saves, LEAD + len(schedule) * SEGMENT, raw)
 
     wave = rawfile.read(raw)
     time = wave["time"]
@@ -310,7 +314,7 @@ def probe(folder, header, cells, volts, schedule):
     ratios = {side: node[f"av{side}"][0] / node[f"sel{side}"][0] for side in "pn"}
     segments = []
     for index, (code, chop_state) in enumerate(schedule):
-        stop_at = (index + 1) * SEGMENT
+        stop_at = LEAD + (index + 1) * SEGMENT
         start_at = stop_at - WINDOW
         means = {side: measure.time_average(time, node[f"sel{side}"], start_at, stop_at) for side in "pn"}
         segments.append(dict(
@@ -327,7 +331,7 @@ def final(folder, header, cells, volts, code):
     """Clock path, final muxes, driver and pads at one duty code with the chopper at rest."""
     bits = [[(0.0, level)] for level in code_levels(code, volts["vdd"])]
     body = clock_path_lines(header, cells, volts, bits, [(0.0, 0.0)], ODD_CHANGE) + driver_lines(code)
-    saves = ["v(txp)", "v(txn)", *(f"v({net})" for net in CLOCKS), *(f"v({node})" for node in DETECTOR.values())]
+    saves = ["v(txp)", "v(txn)", *(f"v({net})" for net in (*CLOCKS, *TAP)), *(f"v({node})" for node in DETECTOR.values())]
     deck, raw = folder / "duty_final.sp", folder / "duty_final.raw"
     stop = FINAL_SETTLE + FINAL_WINDOW
     cpu = simulate(folder, deck, body, saves, stop, raw)
@@ -340,6 +344,7 @@ def final(folder, header, cells, volts, code):
         duty_error=duty_error(time, wave["v(txp)"] - wave["v(txn)"], start, stop),
         ripple=ripple(time, detector, start, stop),
         mux_high=high_time(time, wave["v(ckmp)"] - wave["v(ckmn)"], start, stop),
+        tap_high=high_time(time, wave[f"v({TAP[0]})"] - wave[f"v({TAP[1]})"], start, stop),
         cpu=cpu)
     raw.unlink()
     return result
@@ -405,6 +410,8 @@ def main():
             print(f"{name}_code{probe_code}_ps = {high * 1e12:.2f}".replace("code-", "code_m"))
     print(f"mux_high_expected_ps = {detector_levels(highs['mux_high'], code) * 1e12:.2f}")
     print(f"mux_high_ps = {result['mux_high'] * 1e12:.2f}")
+    print(f"tap_high_expected_ps = {detector_levels(highs['detector_high'], code) * 1e12:.2f}")
+    print(f"tap_high_ps = {result['tap_high'] * 1e12:.2f}")
     print(f"duty_error_ui = {result['duty_error']:.4f}")
     print(f"cpu_s_comparator = {cpu_comparator:.1f}")
     print(f"cpu_s_probe = {found['cpu']:.1f}")

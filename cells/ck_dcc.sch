@@ -18,7 +18,7 @@ C {ipin.sym} -700 -300 0 0 {name=p11 lab=nb}
 C {iopin.sym} -700 -280 0 0 {name=p12 lab=vcc}
 C {iopin.sym} -700 -260 0 0 {name=p13 lab=vdd}
 C {iopin.sym} -700 -240 0 0 {name=p14 lab=vss}
-T {100 ohm termination, centre tap held by C1} -300 -700 0 0 0.3 0.3 {}
+T {100 ohm termination, centre tap held by C1 and biased from cr} -300 -700 0 0 0.3 0.3 {}
 C {sg13g2_pr/rppd.sym} -200 -560 0 0 {name=R1 w=4e-6 l=0.501e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -200 -590 2 0 {name=l15 lab=ckinp}
 C {lab_pin.sym} -200 -530 0 0 {name=l16 lab=cm}
@@ -26,9 +26,35 @@ T {50 ohm, 4 um for 3 mA peak} -170 -605 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} -200 -440 0 0 {name=R2 w=4e-6 l=0.501e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -200 -470 2 0 {name=l17 lab=cm}
 C {lab_pin.sym} -200 -410 0 0 {name=l18 lab=ckinn}
-C {sg13g2_pr/cap_cmim.sym} -60 -440 0 0 {name=C1 model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -60 -440 0 0 {name=C1 model=cap_cmim w=30e-6 l=30e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} -60 -470 2 0 {name=l19 lab=cm}
 C {lab_pin.sym} -60 -410 0 0 {name=l20 lab=vss}
+T {1.4 pF, 23 ohm at 5 GHz} -30 -485 0 0 0.2 0.2 {}
+T {centre-tap bias at vcc - Vbe - 0.25 V, between the tail's headroom and Q1's base-collector} -700 -1200 0 0 0.3 0.3 {}
+C {sg13g2_pr/npn13G2.sym} -620 -1120 0 0 {name=Q10 model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0 dtemp=0"}
+C {lab_pin.sym} -600 -1150 2 0 {name=l206 lab=vcc}
+C {lab_pin.sym} -640 -1120 0 0 {name=l207 lab=vcc}
+C {lab_pin.sym} -600 -1090 2 0 {name=l208 lab=cd}
+C {lab_pin.sym} -600 -1120 2 0 {name=l209 lab=vss}
+T {diode, 25 uA} -590 -1165 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} -600 -1020 0 0 {name=R16 w=0.5e-6 l=18.962e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -600 -1050 2 0 {name=l210 lab=cd}
+C {lab_pin.sym} -600 -990 0 0 {name=l211 lab=cr}
+T {10 kohm, 0.25 V at 25 uA} -570 -1065 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} -600 -920 0 0 {name=R17 w=0.5e-6 l=61.27e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -600 -950 2 0 {name=l212 lab=cr}
+C {lab_pin.sym} -600 -890 0 0 {name=l213 lab=cs}
+T {32 kohm, puts cs near 0.6 V for the lv sink} -570 -965 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -620 -820 0 0 {name=M22 l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -600 -850 2 0 {name=l214 lab=cs}
+C {lab_pin.sym} -640 -820 0 0 {name=l215 lab=nb}
+C {lab_pin.sym} -600 -790 2 0 {name=l216 lab=vss}
+C {lab_pin.sym} -600 -820 2 0 {name=l217 lab=vss}
+T {1 half unit, 25 uA} -590 -865 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} -400 -920 0 0 {name=R18 w=0.5e-6 l=9.346e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -400 -950 2 0 {name=l218 lab=cr}
+C {lab_pin.sym} -400 -890 0 0 {name=l219 lab=cm}
+T {5 kohm, so a dc-coupled source's 25 ohm sets the common mode} -370 -965 0 0 0.2 0.2 {}
 T {input stage, its collector time constant sets the duty step} 200 -820 0 0 0.3 0.3 {}
 C {sg13g2_pr/rppd.sym} 300 -760 0 0 {name=R3 w=1e-6 l=1.277e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 300 -790 2 0 {name=l21 lab=vcc}

@@ -97,7 +97,8 @@ Cells
      - ckinp ckinn ckp ckn dc0 dc1 dc2 dc3 dc4 dc5 nb vcc vdd vss
      - first clock buffer with 100 Ω differential termination; signed duty
        offset from the two's-complement code dc5…dc0, about 0.7 ps of high time a
-       step, ±20 ps in all; clock-level output
+       step, ±20 ps in all; input centre tap biased on chip through 5 kΩ at about
+       VCC − 1.0 V; clock-level output
    * - ``ck_buf``
      - inp inn outp outn nb vcc vss
      - 5 GHz clock buffer, clock level in and out; 1.3 mA tail, 0.7 mA followers
@@ -131,8 +132,9 @@ Cells
        CMOS 1.25 GHz clock later
    * - ``dcd_avg``
      - ckp ckn chop avp avn nb vcc vdd vss
-     - duty detector front end: npn pair on the final muxes' clock under a
-       four-transistor chopper (``chop`` high swaps the clock), 1 kΩ loads, then
+     - duty detector front end: npn pair on the main tap's predriver output, which
+       carries 1010 while the logic calibrates, under a four-transistor chopper
+       (``chop`` high swaps its input), 1 kΩ loads, then
        on each side 29 kΩ, 400 fF, 110 kΩ and 225 fF with 59.4 kΩ to vss, so the
        average reaches the comparator at 0.298 of the chopper's output, near 0.7 V
    * - ``cmp_sa``

@@ -61,9 +61,10 @@ Pins
    * - ``ckinp``, ``ckinn``
      - in
      - CML
-     - 5 GHz clock, terminated by 100 Ω differential in ``ck_dcc``. The source
-       must hold its common mode between 1.1 and 1.5 V (DC-coupled). The centre
-       tap has no on-chip bias, so an AC-coupled source needs one outside
+     - 5 GHz clock, terminated by 100 Ω differential in ``ck_dcc``. A DC-coupled
+       source must hold its common mode between 1.1 and 1.5 V. AC coupling is
+       allowed, and the centre tap then sits at the on-chip bias of about
+       VCC − 1.0 V (1.49 V typical, 1.33 to 1.61 V over the corners), fed through 5 kΩ
    * - ``rst_n``
      - in
      - VDD
@@ -492,7 +493,10 @@ capture edge. The run below took 17 minutes.
 Duty-cycle detector
 -------------------
 
-The detector reads the final muxes' clock (``ckmp``, ``ckmn``) through a CML
+The detector reads the main tap's predriver output (``mainp``, ``mainn``), which
+carries 1010 while the logic calibrates or rechecks the duty code, so the final
+mux and the predriver, whose mismatch moves the high time by about 1.9 ps rms
+(doc/notes/duty-detector-tap.md), lie inside the loop. It reads it through a CML
 chopper, averages it in a two-pole RC network, and divides the average to about
 0.7 V for the StrongARM comparator. The poles lie near 7.6 and 13 ns with the
 30 fF load of the detector's bench, and move to about 8.5 and 17 ns by hand

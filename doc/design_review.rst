@@ -367,17 +367,24 @@ simulate the extracted ``mux_pdrv``.
        (main), 2.8% (pre) and 2.6% (post) at typical, and at every crossed
        corner in ``doc/crossed_corners.rst``
    * - A3
-     - The 5 GHz input's common mode is set only by the source. AC-coupled
-       from a ground-referenced source the pins sit at 0 V and the first
-       buffer swings 0.04 mV at typical (``benches/clock_input.sp``).
+     - The 5 GHz input's common mode was set only by the source. AC-coupled
+       from a ground-referenced source the pins sat at 0 V and the first
+       buffer swung 0.04 mV at typical, and no range was stated.
      - serious
-     - Not repaired. The pin table states the DC-coupled range, 1.1 to 1.5 V,
-       from a sweep of the schematic. A centre-tap bias through 5 kΩ from
-       about VCC − Vbe − 0.25 V passed that bench at the seven corners, but
-       with it the duty row's worst sample rose from 0.0131 to 0.0315 UI at
-       typical, 0.0135 to 0.0355 at fast and 0.0283 to 0.0488 at slow, over the
-       limit, so it was taken out (``doc/notes/ck_dcc-input-bias.md``).
-     - ``clock_input`` in ``signoff/pending``
+     - The centre tap is fed through 5 kΩ from about VCC − Vbe − 0.25 V (a
+       diode-connected npn13G2 on 25 µA from ``nb``), with 1.4 pF of cap_cmim.
+       The pin table states 1.1 to 1.5 V DC-coupled, and AC coupling onto the
+       on-chip bias. The bias first pushed the duty row to 0.0488 UI at slow:
+       a new mismatch draw of the final mux and predriver, which lay outside
+       the duty loop (about 1.9 ps rms of high time). The detector now reads
+       the main tap's predriver, which carries 1010 while the logic calibrates
+       (doc/notes/duty-detector-tap.md).
+     - ``clock_input`` bench with its ``clock_input_failures`` and
+       ``clock_input_swing`` rows at every corner: 1.1 to 1.5 V and
+       AC-coupled, no failing point and at least 294 mV a side at the seven
+       corners; duty row with the bias in place, 0.0173 / 0.0198 / 0.0219 UI
+       worst of six samples (``signoff sim`` at the three corners); logic
+       bench case ``case_duty_pattern``
    * - A4
      - Self-heating was off in every npn13G2 with a ``dtemp`` that was wrong
        or missing: 1 K on the driver's main pair against 4 to 4.5 K of mean

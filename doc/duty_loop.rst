@@ -16,6 +16,10 @@ reverse with the polarity and cancel in the midpoint to within half a code.
 ``make duty-loop`` runs this loop closed around the transistor clock path as one transient at
 the typical corner. It is a recorded target and is not part of CI.
 
+The lane's detector now reads the main tap's predriver output, which carries 1010 while the logic
+calibrates (doc/notes/duty-detector-tap.md). The recorded run below was made with the detector on the
+final muxes' clock, and the deck still holds it there; it has not been run with the new tap.
+
 Testbench
 ---------
 

@@ -273,8 +273,14 @@ module lane_ctrl #(
         .post_units(ffe_post_units)
     );
 
-    // PRBS7 while training, tx_word once trained if the mode asks for it
+    // 1010 while the duty loop calibrates or rechecks, since the detector reads the main tap's predriver
+    // output; PRBS7 otherwise while training, tx_word once trained if the mode asks for it. The line sends
+    // word[0] first, and the even bits reach the final muxes' even inputs.
+    localparam logic [63:0] CLOCK_WORD = {32{2'b01}};
     logic [63:0] prbs_word;
+    logic        send_clock;
+
+    assign send_clock = state == STATE_DUTY || state == STATE_WAKE_DUTY;
 
     lane_prbs_gen generator (
         .clk(clk_word),
@@ -287,7 +293,7 @@ module lane_ctrl #(
         .rst_word_n(rst_word_n),
         .clk_gear(clk_gear),
         .rst_gear_n(rst_gear_n),
-        .word((trained && mode_tx_data) ? tx_word : prbs_word),
+        .word(send_clock ? CLOCK_WORD : ((trained && mode_tx_data) ? tx_word : prbs_word)),
         .ser_data(ser_data)
     );
 

@@ -1,6 +1,7 @@
-* clock tree: first buffer with duty offset, 5 GHz buffers, cml and tspc dividers, reset release
+* clock tree: first buffer with duty offset, 5 GHz buffers, cml and tspc dividers, reset release, and the duty
+* detector, whose input dtp/dtn the lane ties to the main tap's predriver output
 
-.subckt clock_tree ckinp ckinn dc0 dc1 dc2 dc3 dc4 dc5 rst_n dcc_chop dcc_strobe dcc_dec
+.subckt clock_tree ckinp ckinn dc0 dc1 dc2 dc3 dc4 dc5 rst_n dcc_chop dcc_strobe dcc_dec dtp dtn
 + cklp ckln ckmp ckmn ck2ap ck2an ck2bp ck2bn ck1ap ck1an ck1bp ck1bn
 + ck625 ck312 clk_gear clk_word nb vcc vdd vss
 
@@ -9,8 +10,10 @@ xdcc ckinp ckinn k5p k5n dc0 dc1 dc2 dc3 dc4 dc5 nb vcc vdd vss ck_dcc
 xb5l k5p k5n cklp ckln nb vcc vss ck_buf
 xb5m k5p k5n ckmp ckmn nb vcc vss ck_buf
 
-* duty detector on the final muxes' clock, read by the comparator in the 1.2 V domain
-xdcd ckmp ckmn dcc_chop avp avn nb vcc vdd vss dcd_avg
+* duty detector on the main tap's predriver output, which carries 1010 while the logic calibrates: the final mux
+* and predriver (mismatch of about 1.9 ps rms in high time, doc/notes/duty-detector-tap.md) lie inside the loop.
+* The comparator reads it in the 1.2 V domain.
+xdcd dtp dtn dcc_chop avp avn nb vcc vdd vss dcd_avg
 xcmp avp avn dcc_strobe dcc_dec vdd vss cmp_sa
 
 * reset release on the 5 GHz clock

@@ -11,7 +11,7 @@
 * supplies are split by block group so the bench can report each group's current
 xbias iref pd nb_clk nb_drv nb_mux nb_rt nb_ser vcc_clk vdd_clk vss bias
 
-xclk ckinp ckinn dc0 dc1 dc2 dc3 dc4 dc5 rst_n dcc_chop dcc_strobe dcc_dec
+xclk ckinp ckinn dc0 dc1 dc2 dc3 dc4 dc5 rst_n dcc_chop dcc_strobe dcc_dec mainp mainn
 + cklp ckln ckmp ckmn ck2ap ck2an ck2bp ck2bn ck1ap ck1an ck1bp ck1bn
 + ck625 ck312 clk_gear clk_word nb_clk vcc_clk vdd_clk vss clock_tree
 

@@ -194,11 +194,14 @@ def test_ripple_is_the_largest_peak_to_peak_of_a_period():
 
 def test_probe_code_and_chop_waveforms():
     bits, chop = duty.code_points([(8, 0), (8, 1), (20, 1), (20, 0)], 1.2)
-    segment, edge = duty.SEGMENT, duty.SOURCE_EDGE
-    assert chop == [(0.0, 0.0), (segment, 0.0), (segment + edge, 1.2), (3 * segment, 1.2), (3 * segment + edge, 0.0)]
+    segment, edge, lead = duty.SEGMENT, duty.SOURCE_EDGE, duty.LEAD
+    assert lead > 0
+    first = lead + segment
+    assert chop == [(0.0, 0.0), (first, 0.0), (first + edge, 1.2), (lead + 3 * segment, 1.2),
+                    (lead + 3 * segment + edge, 0.0)]
     # 8 = 001000 and 20 = 010100 change bits 2, 3 and 4 once, between the second and third segments
     assert [len(points) for points in bits] == [1, 1, 3, 3, 3, 1]
-    assert bits[3] == [(0.0, 1.2), (2 * segment, 1.2), (2 * segment + edge, 0.0)]
+    assert bits[3] == [(0.0, 1.2), (lead + 2 * segment, 1.2), (lead + 2 * segment + edge, 0.0)]
 
 
 def test_clock_is_the_lane_bench_clock():

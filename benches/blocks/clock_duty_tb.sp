@@ -68,7 +68,8 @@ rc3 c3 dc3 1k
 rc4 c4 dc4 1k
 rc5 c5 dc5 1k
 
-xclk ckinp ckinn dc0 dc1 dc2 dc3 dc4 dc5 rstb 0 0 dec
+* the detector reads the main tap's predriver, which sends 1010 here as in the lane's calibration
+xclk ckinp ckinn dc0 dc1 dc2 dc3 dc4 dc5 rstb 0 0 dec mainp mainn
 + cklp ckln ckmp ckmn ck2ap ck2an ck2bp ck2bn ck1ap ck1an ck1bp ck1bn
 + ck625 ck312 clk_gear clk_word nb_clk vcck vdd 0 clock_tree
 

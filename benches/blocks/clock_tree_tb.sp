@@ -36,15 +36,17 @@ vdc dcs 0 0
 rdca dcs dca 1k
 rdcb dcs dcb 1k
 
+* the detector, idle here, reads each tree's final muxes' clock in place of a predriver
+
 * releases 73 ps apart
 vrsta rsa 0 pwl(0 0 {t0+1.000n} 0 {t0+1.050n} {vdd})
 vrstb rsb 0 pwl(0 0 {t0+1.073n} 0 {t0+1.123n} {vdd})
 rrsta rsa rsta 100
 rrstb rsb rstb 100
 
-xa inap inan dca dca dca dca dca dca rsta 0 0 deca cklpa cklna ckmpa ckmna ck2apa ck2ana ck2bpa ck2bna ck1apa ck1ana ck1bpa ck1bna
+xa inap inan dca dca dca dca dca dca rsta 0 0 deca ckmpa ckmna cklpa cklna ckmpa ckmna ck2apa ck2ana ck2bpa ck2bna ck1apa ck1ana ck1bpa ck1bna
 + ck625a ck312a geara worda nb_clk vcc vdd 0 clock_tree
-xb inbp inbn dcb dcb dcb dcb dcb dcb rstb 0 0 decb cklpb cklnb ckmpb ckmnb ck2apb ck2anb ck2bpb ck2bnb ck1apb ck1anb ck1bpb ck1bnb
+xb inbp inbn dcb dcb dcb dcb dcb dcb rstb 0 0 decb ckmpb ckmnb cklpb cklnb ckmpb ckmnb ck2apb ck2anb ck2bpb ck2bnb ck1apb ck1anb ck1bpb ck1bnb
 + ck625b ck312b gearb wordb nb_clk vcc vdd 0 clock_tree
 
 * lumped loads of the serialiser and flip-flops on each clock

@@ -435,6 +435,29 @@ module lane_ctrl_tb;
         check(!trained, "never trained");
     endtask
 
+    // the detector reads the main tap's predriver, so the line carries 1010 through the whole duty step
+    task automatic case_duty_pattern;
+        integer words;
+        integer other;
+        cases_run = cases_run + 1;
+        detector.configure(5.3, 2.0, -1);
+        retrain(32'h0);
+        wait (dut.state == STATE_DUTY);
+        // two clk_word cycles through the gearbox's registers
+        wait_words(2);
+        words = 0;
+        other = 0;
+        while (dut.state == STATE_DUTY) begin
+            @(negedge clk_gear);
+            if (dut.state == STATE_DUTY) begin
+                words = words + 1;
+                if (ser_data != 32'h5555_5555) other = other + 1;
+            end
+        end
+        check(words > 100 && other == 0,
+              $sformatf("1010 on ser_data through the duty step: %0d of %0d words differ", other, words));
+    endtask
+
     task automatic case_lock_timeout;
         integer words;
         logic [31:0] status;
@@ -512,6 +535,7 @@ module lane_ctrl_tb;
         case_idle_wake(6.0, wake_us);
         case_wake_range_end();
         case_stuck_comparator();
+        case_duty_pattern();
         case_lock_timeout();
         case_scan(-5, 3, 1'b0);
         case_scan(-20, 15, 1'b1);

@@ -22,4 +22,8 @@ At slow_cold the 1.5 V DC-coupled point forward-biases Q1's base-collector junct
 
 With the bias in the cell, `signoff run signoff/lane.toml` in a clean clone failed the duty row: the worst of six mismatch samples was 0.0315 UI at typical, 0.0488 UI at slow (sample 4, over the 0.04 UI limit) and 0.0355 UI at fast. The same tree with `ck_dcc` back to its earlier schematic gave 0.0131, 0.0283 and 0.0135 UI (`signoff sim signoff/lane.toml duty` at typical, slow and fast), so the rise follows the bias network and not the driver's changes made at the same time. Five of the six typical samples rose, which a new draw of the mismatch alone would not explain. In sample 4 at slow the clock at the final muxes came out 1.43 ps short of half a period, and the final mux and the main tap's predriver roughly tripled that on the way to the pads (0.0143 UI at the clock, 0.026 at the mux output, 0.055 at the predriver output, 0.049 at the pads). Removing the pre and post padding, shorting R10 or moving the cascode base by 0.1 V either way moved the pad figure by less than 0.003 UI.
 
-The cause inside the bias network was not found, so the cell is back to its earlier schematic and the bench (`benches/clock_input.sp`) is kept, out of CI, for the next attempt. On the earlier schematic its AC-coupled point fails, as it did before.
+The cause inside the bias network was not found, so the cell went back to its earlier schematic and the bench (`benches/clock_input.sp`) was kept out of CI. On the earlier schematic its AC-coupled point fails, as it did before.
+
+## Back in
+
+The rise was a new mismatch draw of the data path after the detector's tap, not an effect of the bias network (doc/notes/duty-detector-tap.md). The detector now reads the main tap's predriver, and the bias network is back in the cell as described above, with the bench and its two rows in `signoff/lane.toml`.

@@ -10,3 +10,5 @@ would centre the latches' clock and not the one that sets the UI widths at the p
 nets. In the detector's bench the added load delays the tapped buffer's output by 0.6 to 1.0 ps,
 slows its falling edge by 2.0 to 2.5 ps and moves its high time by under 0.1 ps (`dcd_avg_tb`,
 seven corners, schematic).
+
+Later the detector moved again, to the main tap's predriver output, which carries 1010 while the logic calibrates. The final mux and predriver then lie inside the loop (doc/notes/duty-detector-tap.md).
