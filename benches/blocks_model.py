@@ -289,6 +289,7 @@ class Trained:
     trained: bool
     words: list
     figures: dict
+    lane_model: model.Lane = None
 
 
 
@@ -315,6 +316,7 @@ def figures(folder, header, cells, corner, plot=None):
         ber_eye_width_ui=noisy.width,
         trained=int(result.trained),
         cal_fail=int(result.cal_fail),
+        logic_trained=int(result.trained and not result.cal_fail),
         pre_code=pre,
         post_code=post,
         duty_code=code,
@@ -345,7 +347,7 @@ def figures(folder, header, cells, corner, plot=None):
         title = (f"far-end bathtub, model from the blocks (mux_pdrv extracted), {corner} corner, trained codes\n"
                  f"{model.RANDOM_JITTER * 1e12:g} ps rms jitter, {model.VOLTAGE_NOISE * 1e3:g} mV rms noise assumed")
         model.bathtub_plot(plot, phases[centre], bathtub[centre], model.BER_TARGET, title)
-    return Trained(pre, post, code, result.trained, list(result.words), figures_found)
+    return Trained(pre, post, code, result.trained, list(result.words), figures_found, lane_model)
 
 
 def run_folder():
@@ -362,16 +364,24 @@ def trained_lane(plot=None):
     return figures(folder, header, cells, os.environ.get("SIGNOFF_CORNER", "unknown"), plot)
 
 
-def compare(transistor_height_mv, plot=None, trained=None):
+def compare(transistor_height_mv, plot=None, trained=None, window=None):
     """The model at the signoff run's corner against the transistor lane's far-end eye height.
 
     Returns model_error_pct and the model's figures at the trained codes. trained is what trained_lane gave,
     when the lane bench has already built the model; otherwise the blocks are simulated in the run's folder.
+    window, (prbs7 phase, UI parity) of the transistor lane's 127 compared bits, puts the model's eye over
+    the same bits for the comparison; without it the model's eye over both parities is compared.
     """
     found = trained if trained is not None else trained_lane(plot)
     result = dict(found.figures)
+    if window is not None:
+        if found.lane_model is None:
+            raise BenchError("the trained model carries no lane for an eye over the lane's window")
+        eye = found.lane_model.window_eye(*window)
+        result["model_window_eye_height_mv"] = eye.height * 1e3
     if transistor_height_mv is not None:
-        result["model_error_pct"] = model.model_error_pct(result["model_eye_height_mv"], transistor_height_mv)
+        height = result["model_window_eye_height_mv" if window is not None else "model_eye_height_mv"]
+        result["model_error_pct"] = model.model_error_pct(height, transistor_height_mv)
     return result.get("model_error_pct"), result
 
 

@@ -403,6 +403,11 @@ def main():
     print(f"flip_code_chop1 = {flips[1]}")
     print(f"duty_code = {code}")
     print(f"range_end = {int(range_end)}")
+    if not np.isfinite(offset):
+        print(f"# the comparator never flips: it decides {'high' if offset > 0 else 'low'} at +-{SEARCH_SPAN * 1e3:g} mV")
+    if range_end:
+        print(f"# the logic would raise cal_fail: flip codes {flips[0]} and {flips[1]}; the pads are run at code {code}, "
+              f"where the search stopped")
     print(f"detector_at_code_mv = {predicted * 1e3:.3f}")
     print(f"ripple_mv = {result['ripple'] * 1e3:.3f}")
     for name, values in highs.items():

@@ -246,7 +246,7 @@ def receive(time_axis, far, sent):
         raise BenchError(f"fewer bits than asked: the sent sequence reaches the far end at {first_data * 1e9:.2f} ns, "
                          f"so {COMPARED} bits after {SETTLE_UI} settling UIs don't fit before {stop * 1e9:.2f} ns")
     return dict(errors=errors, runner_up=runner_up, start=first_sample - UI / 2, bits=bits, eye=eye,
-                first_data=first_data)
+                first_data=first_data, compared=len(received), shift=shift)
 
 
 def capture_check(time_axis, capture, vdd):
@@ -415,7 +415,7 @@ def main():
     print(f"bits_sent = {bits_sent}")
     print(f"window_start_ns = {start * 1e9:.3f}")
     print(f"first_data_ns = {result['first_data'] * 1e9:.3f}")
-    print(f"bits_checked = {COMPARED}")
+    print(f"bits_checked = {result['compared']}")
     print(f"bit_errors = {result['errors']}")
     print(f"next_alignment_errors = {result['runner_up']}")
     print(f"eye_height_mv = {eye.height * 1e3:.2f}")
@@ -437,11 +437,14 @@ def main():
 
     # the model at the same codes, against the transistor lane's far-end eye
     try:
-        error_pct, predicted = blocks_model.compare(eye.height * 1e3, trained=trained)
+        window = (prbs.prbs7_phase(result["bits"]), result["shift"] % 2)
+        error_pct, predicted = blocks_model.compare(eye.height * 1e3, trained=trained, window=window)
     except (blocks_model.BenchError, blocks_model.model.ModelError) as error:
         raise BenchError(f"model: {error}") from error
     print(f"model_error_pct = {error_pct:.2f}")
-    print(f"# model: eye height {predicted['model_eye_height_mv']:.2f} mV, width {predicted['model_eye_width_ui']:.3f} UI")
+    print(f"# model over the same {COMPARED} bits (PRBS7 index {window[0]}, UI parity {window[1]}): eye height "
+          f"{predicted['model_window_eye_height_mv']:.2f} mV; over both parities {predicted['model_eye_height_mv']:.2f} mV, "
+          f"width {predicted['model_eye_width_ui']:.3f} UI")
 
     title = f"far-end eye, {corner} corner, {COMPARED} bits\nschematic lane, final muxes and predrivers extracted"
     for path in [folder / "eye.png"] + ([Path(args.plot)] if args.plot else []):

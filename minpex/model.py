@@ -244,6 +244,25 @@ def prbs_eye(steps, high_time, cursor, offset=0.0, periods=6, ui=UI):
     return Eye(found.height, found.width, found.phase), (time, volts, compared, start)
 
 
+def window_eye(steps, high_time, cursor, phase, parity, offset=0.0, ui=UI):
+    """PRBS7 eye without noise over one period of 127 bits that begins at prbs7 index `phase` on a UI of the
+    given parity, as the transistor lane's bench compares one period at one parity."""
+    delay = int(cursor // ui)
+    if not 0 <= delay < PRBS7_PERIOD - 2:
+        raise ModelError(f"main cursor at {cursor * 1e9:.3f} ns is outside the model's reach")
+    if not 0 <= phase < PRBS7_PERIOD or parity not in (0, 1):
+        raise ModelError(f"PRBS7 phase {phase} or UI parity {parity} is out of range")
+    bits = np.tile(prbs.prbs7(PRBS7_PERIOD), 7)
+    # three periods of ISI memory ahead; of phase and phase + 127, the one whose UI has the parity asked for
+    first = 3 * PRBS7_PERIOD + phase
+    first += PRBS7_PERIOD if first % 2 != parity else 0
+    compared = bits[first:first + PRBS7_PERIOD]
+    time, volts = waveform(steps, bits, high_time, offset, ui, start=first - 2)
+    start = boundaries(bits.size, high_time, ui)[first] + delay * ui
+    found = measure.eye(time, volts, compared, start, ui)
+    return Eye(found.height, found.width, found.phase)
+
+
 def samples(time, volts, bits, start, ui=UI, steps=200):
     """Values and slopes of every bit at phases from -1 to 2 UI, shaped (phases, bits)."""
     phases = np.arange(-steps, 2 * steps) / steps
@@ -378,3 +397,13 @@ class Lane:
         clean, (time, volts, bits, start) = prbs_eye(steps, self.high_time, cursor, self.offset * dc_gain)
         noisy, bathtub = ber_eye(time, volts, bits, start, target=target, voltage_noise=voltage_noise, jitter=jitter)
         return clean, noisy, bathtub
+
+    def window_eye(self, phase, parity):
+        """Eye without noise over the 127 bits from prbs7 index `phase` on a UI of the given parity."""
+        pulses, dc_gain = self.far_pulses()
+        if "main" not in pulses:
+            raise ModelError("the model needs the main tap's pulse")
+        main = pulses["main"]
+        cursor = float(main.time[np.argmax(main.volts)])
+        steps = {tap: step(response) for tap, response in pulses.items()}
+        return window_eye(steps, self.high_time, cursor, phase, parity, self.offset * dc_gain)

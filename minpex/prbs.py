@@ -21,6 +21,19 @@ def prbs7(count, state=0x7F):
     return bits
 
 
+def prbs7_phase(bits):
+    """Index into prbs7(127) at which a window of at least seven PRBS7 bits begins."""
+    bits = _bits(bits)
+    if bits.size < 7:
+        raise ValueError(f"{bits.size} bits are too few to place in PRBS7 (7 at least)")
+    period = prbs7(127)
+    repeated = np.tile(period, bits.size // 127 + 2)
+    for phase in range(127):
+        if np.array_equal(repeated[phase:phase + bits.size], bits):
+            return phase
+    raise ValueError("the bits are not a window of PRBS7")
+
+
 def pack(bits, order="lsb"):
     """Pack bits into 32-bit words, the first bit in bit 0 ("lsb") or bit 31 ("msb")."""
     bits = _bits(bits)

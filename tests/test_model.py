@@ -243,3 +243,34 @@ def test_comparison_needs_a_signoff_run(monkeypatch):
         monkeypatch.delenv(name, raising=False)
     with pytest.raises(blocks_model.BenchError, match="run through signoff"):
         blocks_model.compare(187.3)
+
+
+# eye over one period at one parity
+
+def window_of(pulses, phase, parity, high_time=UI, cursor=UI / 2):
+    steps = {tap: model.step(pulse) for tap, pulse in pulses.items()}
+    return model.window_eye(steps, high_time, cursor, phase, parity)
+
+
+@pytest.mark.parametrize("phase, parity", [(0, 0), (0, 1), (40, 0), (91, 1)])
+def test_one_period_at_equal_uis_is_the_two_period_eye(phase, parity):
+    pulses = {"main": with_tail(0.4, 0.1)}
+    both, _ = eye_of(pulses)
+    one = window_of(pulses, phase, parity)
+    assert one.height == pytest.approx(both.height, abs=1e-6)
+    assert one.height == pytest.approx(0.3, abs=1e-6)
+
+
+def test_each_parity_is_no_worse_than_both():
+    pulses = {"main": with_tail(0.4, 0.1)}
+    both, _ = eye_of(pulses, high_time=UI + 8e-12)
+    even = window_of(pulses, 12, 0, high_time=UI + 8e-12)
+    odd = window_of(pulses, 12, 1, high_time=UI + 8e-12)
+    assert both.height <= min(even.height, odd.height) + 1e-9
+    assert both.width <= min(even.width, odd.width) + 1e-9
+
+
+@pytest.mark.parametrize("phase, parity", [(127, 0), (-1, 1), (3, 2)])
+def test_window_out_of_range_fails(phase, parity):
+    with pytest.raises(model.ModelError):
+        window_of({"main": trapezoid(0.4)}, phase, parity)

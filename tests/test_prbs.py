@@ -1,6 +1,7 @@
 import numpy as np
 import pytest
 
+from minpex import prbs
 from minpex.prbs import pack, prbs7, unpack
 
 
@@ -95,3 +96,21 @@ def test_pack_bad(bits, order):
 def test_unpack_bad(words):
     with pytest.raises(ValueError):
         unpack(np.array(words))
+
+
+@pytest.mark.parametrize("phase", [0, 40, 126])
+def test_prbs7_phase_finds_the_window(phase):
+    bits = np.tile(prbs.prbs7(127), 3)[phase:phase + 150]
+    assert prbs.prbs7_phase(bits) == phase
+
+
+def test_prbs7_phase_of_a_wrong_bit_fails():
+    bits = prbs.prbs7(127).copy()
+    bits[60] ^= 1
+    with pytest.raises(ValueError):
+        prbs.prbs7_phase(bits)
+
+
+def test_prbs7_phase_of_too_few_bits_fails():
+    with pytest.raises(ValueError):
+        prbs.prbs7_phase([1, 0, 1])

@@ -39,7 +39,7 @@ misses stands in `signoff/pending` with its reason.
 | Far-end eye width | `lane` | ≥ 0.40 UI (0.50 stretch) | 0.835 | 0.825 | 0.845 |
 | Energy, both supplies | `lane` | ≤ 25 pJ/bit at typical | 20.73 | 18.63 | 23.34 |
 | Device stress (design's own target 0.95) | `lane` | ≤ 1.0 | 0.943 | 0.890 | 0.978 |
-| Crossing split at the near-end pads | `lane` | ≤ 5 ps (own row) | 1.65 ps | 1.59 ps | 1.14 ps |
+| Crossing split at the near-end pads | `lane` | ≤ 4 ps (own row) | 1.65 ps | 1.59 ps | 1.14 ps |
 | Model against transistors, far-end eye height | `lane` | ≤ 20% | 3.71 | 5.53 | 3.25 |
 | Swing, FFE off | `driver` | ≥ 600 mVppd | 833 | 784 | 864 |
 | De-emphasis, largest (post 14) | `driver` | ≥ 9 dB (12 stretch) | 15.1 | 19.6 | 13.6 |
