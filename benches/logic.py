@@ -20,15 +20,20 @@ from minpex import link, model, png, training  # noqa: E402
 
 CORNER = "typical"
 CASES = ("cold_training", "far_end_order", "stuck_comparator", "offset_plus_3_sigma", "offset_minus_3_sigma",
-         "scan_centre", "scan_clipped", "tap_clamp", "wake_range_end", "idle_wake", "injected_errors")
+         "scan_centre", "scan_clipped", "tap_clamp", "wake_range_end", "idle_wake", "injected_errors",
+         "scan_idle_wake", "scan_outside", "slip")
 
 # cmp_sa's offset sigma, the largest of its six mismatch samples over the seven corners
 # (cmp_sa: offset, kickback and device stress, section Offset)
 COMPARATOR_SIGMA = 2.34e-3
 
-# Post ranges of the two scans. With this channel the error-free region is bounded inside the sweep only at
-# low post codes, so the scan that must find a centre sweeps post 2 and 3 and the clipped one post 3 and 4.
-SCANS = {"scan_centre": (2, 3), "scan_clipped": (3, 4)}
+# Post ranges of the scans, and the codes by which the detector misreads the eye's centre in each. With this
+# channel the error-free region is bounded inside the sweep only at low post codes, so the scan that must find a
+# centre sweeps post 2 and 3, and the clipped one post 4 and 5, where every region is cut. A detector that reads
+# three codes high gives the scan an offset to keep through a wake, and one that reads six codes low leaves the
+# detector's code outside the only region, which the sweep cuts.
+SCANS = {"scan_centre": dict(posts=(2, 3), misread=0), "scan_clipped": dict(posts=(4, 5), misread=0),
+         "scan_idle_wake": dict(posts=(2, 3), misread=3), "scan_outside": dict(posts=(3, 3), misread=-6)}
 SCAN_SPAN = 8
 
 WAKE_SHIFT = 4.0
@@ -38,33 +43,48 @@ ERROR_SEED = 17
 
 
 def scan_prediction(lane_link, detector, posts, pre=0, span=SCAN_SPAN):
-    """The margin scan's result by lane_scan's rules on the link: the widest run of codes that are error-free
-    both early and late (the first of equals), its post, whether it touches a sweep end, and the code set."""
+    """The margin scan's result by lane_scan's rules on the link. Each run of codes that are error-free both
+    early and late is a region, cut if it reaches a sweep end. A region the sweep didn't cut ranks ahead of a
+    cut one, then the wider, then the first. The code is the region's centre, except that a cut region keeps
+    the detector's code when it lies inside."""
     low, high = max(link.LOWEST_CODE, detector - span), min(link.HIGHEST_CODE, detector + span)
-    best = (0, 0, 0)
-    clipped = False
+    best = None
     for post in range(posts[0], min(posts[1], 14 - pre) + 1):
-        run, start = 0, low
+        runs, run, start = [], 0, low
         for code in range(low, high + 1):
-            good = all(link.error_free(lane_link, pre, post, code, phase) for phase in (link.EARLY, link.LATE))
-            if not good:
+            if all(link.error_free(lane_link, pre, post, code, phase) for phase in (link.EARLY, link.LATE)):
+                start = code if run == 0 else start
+                run += 1
+            elif run:
+                runs.append((start, run, start == low))
                 run = 0
-                continue
-            start = code if run == 0 else start
-            run += 1
-            if run > best[1]:
-                best = (start, run, post)
-                clipped = start == low or code == high
-    start, width, post = best
-    code = detector if width == 0 or clipped else start + (width - 1) // 2
-    return dict(posts=list(posts), detector=detector, region=[start, width, post], clipped=int(clipped), code=code)
+        if run:
+            runs.append((start, run, True))
+        for start, width, cut in runs:
+            if best is None or (best[3] and not cut) or (best[3] == cut and width > best[1]):
+                best = (start, width, post, cut)
+
+    if best is None:
+        return dict(posts=list(posts), detector=detector, region=[0, 0, 0], clipped=0, code=detector, offset=0)
+    start, width, post, cut = best
+    inside = start <= detector <= start + width - 1
+    code = detector if cut and inside else start + (width - 1) // 2
+    return dict(posts=list(posts), detector=detector, region=[start, width, post], clipped=int(cut), code=code,
+                offset=code - detector)
+
+
+def misread(lane_link, codes):
+    """The duty path as a detector that reads `codes` above the eye's centre sees it. The eye stays put."""
+    return lane_link.duty.moved(shift=lane_link.duty.shift + codes)
 
 
 def options(lane_link):
-    _, detector, _ = lane_link.duty.calibration()
+    scans = {}
+    for name, scan in SCANS.items():
+        _, detector, _ = misread(lane_link, scan["misread"]).calibration()
+        scans[name] = dict(scan_prediction(lane_link, detector, scan["posts"]), misread=scan["misread"])
     return dict(comparator_sigma=COMPARATOR_SIGMA, wake_shift=WAKE_SHIFT, range_end_shift=RANGE_END_SHIFT,
-                errors=ERRORS, error_seed=ERROR_SEED,
-                scans={name: scan_prediction(lane_link, detector, posts) for name, posts in SCANS.items()})
+                errors=ERRORS, error_seed=ERROR_SEED, scans=scans)
 
 
 def judge(results, failed, cases=CASES):
@@ -151,7 +171,7 @@ def main():
         if name in cold:
             print(f"# cold training {name}: {cold[name]}")
     for case in ("offset_plus_3_sigma", "offset_minus_3_sigma", "scan_centre", "scan_clipped", "wake_range_end",
-                 "injected_errors", "far_end_order"):
+                 "injected_errors", "far_end_order", "scan_idle_wake", "scan_outside", "slip"):
         if case in results:
             print(f"# {case}: {results[case]['figures']}")
     print(f"# comparator offset sigma {COMPARATOR_SIGMA * 1e3:g} mV, cmp_sa's largest over seven corners")

@@ -247,8 +247,8 @@ generator and checker serve training and test.
      - DUTY
      - [5:0]
      - 0
-     - stored duty code, two's complement, −32 to +31; loaded by calibration
-       and by the margin scan
+     - stored duty code, two's complement, −32 to +31; loaded by calibration,
+       by the margin scan, and by a wake recheck with the scan's offset
    * - 0x02
      - MODE
      - [0] scan, [1] duty_manual, [2] tx_data, [3] idle
@@ -260,18 +260,21 @@ generator and checker serve training and test.
      - [0] retrain, [1] clear
      - 0
      - write-only pulses: restart training from reset; clear ERRORS and the
-       clamped and bad_address flags
+       clamped, bad_address and lock_lost flags
    * - 0x04
      - STATUS
      - [0] trained, [1] cal_fail, [2] locked, [3] scan_clipped, [4] clamped,
-       [5] bad_address, [6] pd, [11:8] state, [15:12] state at failure
+       [5] bad_address, [6] pd, [7] lock_lost, [11:8] state, [15:12] state at
+       failure
      - 0
-     - read only
+     - read only; lock_lost is set when the checker drops lock and held until
+       cleared
    * - 0x05
      - ERRORS
      - [31:0]
      - 0
-     - checker bit errors since lock, saturating
+     - checker bit errors counted while locked since the checker started or
+       ERRORS was cleared, saturating
    * - 0x06
      - FLIP
      - [6:0] chop low, [14:8] chop high
@@ -377,10 +380,18 @@ polarity over the whole code range by six decisions, with 24 words of settling
 after every code or polarity change, and sets the code midway between the two
 flip codes. A flip code at either end of the range also ends in ``cal_fail``.
 
+Once locked, the checker drops lock after four words in a row with 16 or more
+of their 64 bits wrong. A slipped PRBS7 stream gives 27 to 37 wrong bits in
+every word, but never more than half in two words running, and random errors
+at a bit error ratio of 0.1 reach 16 in a word with a probability of 4.5e-4.
+The checker then searches again and sets STATUS.lock_lost. READY returns to
+the lock step without restarting the checker, so ERRORS keeps what it counted,
+and lock must come back within the 141-word time-out.
+
 The figures below come from the logic bench (``benches/logic.py``), which runs
 the RTL in Icarus under cocotb around the statistical model built from the
-typical corner's schematic blocks (``signoff sim signoff/lane.toml logic``). They
-are model figures.
+typical corner's schematic blocks (``signoff sim signoff/lane.toml logic``, 14
+cases, no failure). They are model figures.
 
 .. list-table::
    :header-rows: 1
@@ -388,9 +399,9 @@ are model figures.
    * - Case
      - Result
    * - Cold training from reset
-     - trained at 5.05 µs, pre 0, post 10, duty code 14; flip codes 14 and 14
+     - trained at 5.07 µs, pre 0, post 10, duty code 13; flip codes 14 and 13
    * - Comparator offset +3σ and −3σ (±7.0 mV)
-     - flip codes 5 and 23, duty code 14 either way
+     - flip codes 5 and 22, duty code 13, and 23 and 5, duty code 14
    * - Comparator stuck high or low
      - ``cal_fail`` after 326 words, within the 375-word time-out
    * - Write of pre 7, post 15
@@ -398,7 +409,11 @@ are model figures.
    * - Nine bit errors injected after lock
      - ERRORS reads 9
    * - Far-end bit order
-     - 53 349 received bits follow PRBS7 in order
+     - 32 549 received data bits follow the line in order; 652 words of 1010
+       in one block for the duty step
+   * - Received stream one bit late once trained
+     - lock dropped after 9 words, READY again 130 words later, 194 bit
+       errors counted, lock_lost set
 
 The training trace of the cold-training case is below.
 
@@ -411,10 +426,14 @@ MODE.idle raises ``pd``, which turns off the CML data path and the driver while
 the clock path, the dividers and the logic keep running, and every code is kept.
 Clearing it restores the codes, waits 2.0 µs for bias, rechecks each detector
 polarity by the full search (12 decisions), and waits for checker lock. In the
-logic bench the lane woke to checker lock in 4.94 µs (model), against the
+logic bench the lane woke to checker lock in 4.95 µs (model), against the
 specification's 20 µs, with the flip codes moved by four codes during idle and
 found again. A stored code of +30 whose flip codes moved past the top of the
-range saturates at +32 and ends in ``cal_fail`` instead of wrapping.
+range saturates at +32 and ends in ``cal_fail`` instead of wrapping. After a
+margin scan the recheck loads its midpoint plus the scan's offset from the
+detector's code, held within −32 to +31. In the logic bench a detector that read
+three codes high (16) scanned to code 13 at post 3, and after a drift of four
+codes during idle the wake set 17, the new midpoint 20 less 3 (model).
 
 The idle currents below come from ``make lane-idle``, which runs the whole
 transistor lane (final muxes and predrivers extracted) with ``pd`` high from 14
@@ -452,17 +471,26 @@ Margin scan
 With MODE.scan set, the sequencer sweeps the duty code over eight codes either
 side of the detector's code for each post code of SCAN_RANGE, and counts checker
 errors with the receiver told by ``rx_phase`` to sample 0.20 UI early and then
-0.20 UI late. The error-free region must lie wholly inside the sweep. Its centre
-then becomes the duty code, with its post code. Otherwise the detector's code is
-kept and ``scan_clipped`` is set.
+0.20 UI late. A point is good when the checker stays locked and counts no error
+in either window. A window that starts without lock waits up to 141 words for
+it, and its point fails if none comes.
+
+Each run of good points at one post code is a region, and a region that reaches
+a sweep end is cut. A region that the sweep didn't cut ranks ahead of every cut
+one, then the wider region, then the first found. The centre of a bounded region
+becomes the duty code, with its post code. A cut region sets ``scan_clipped``
+and keeps the detector's code if that code lies inside it, and otherwise sets
+the centre of the part that was swept.
 
 Around the typical model (45/55 bench clock), a scan over post 2 to 3 found a
-region of ten codes from code 9 at post 3 and set code 13. At post 4 the region
-is 16 codes wide from code 6 and reaches past the sweep, so a scan over post 3 to
-4 kept the detector's code 14 and set ``scan_clipped``. In the model the region
-reaches past the ±8-code sweep from post 4 up,
-so the scan improves on the detector's code only at post codes of 3 and below. A
-scan over the reset range of post 0 to 14 was not run.
+region of ten codes from code 9 at post 3 and set code 13, the detector's code.
+At post 4 and 5 the region fills the ±8-code sweep, so a scan over them kept
+the detector's code 13 at post 4 and set ``scan_clipped``. A detector that read
+six codes low (code 7) left its code outside the only region at post 3, seven
+codes from code 9 cut by the sweep's top end, and the scan set code 12. In the
+model the region reaches past the sweep from post 4 up, so a scan over a range
+that includes post 3 chooses post 3. A scan over the reset range of post 0 to 14
+was not run.
 
 Implementation
 ~~~~~~~~~~~~~~

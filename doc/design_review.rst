@@ -418,3 +418,90 @@ simulate the extracted ``mux_pdrv``.
        the returning bias (1.449 V at typical, 1.505 V at fast).
      - ``driver`` bench and the ``driver_stress`` row at every corner
        (0.872 at typical and 0.899 at fast)
+   * - V1
+     - A failed duty calibration was printed as a passing duty error. With
+       25.5 mV behind the chopper the flip codes are −11 and 32, a range end,
+       and the pads at the code where the search stopped are about 0.030 UI
+       from centre. A comparator that never flips gives code 0.
+     - serious
+     - Rows ``duty_range_end`` (at most 0) and ``duty_comparator_flips`` (at
+       least 1) at every corner and mismatch sample. The bench still prints
+       the duty error at the code where the search stopped, with the reason
+       in a comment line.
+     - ``duty`` bench at the three corners; the chopper fault
+       (``dcd_chop_one_net.patch``) now names ``duty_range_end``, which its
+       slip fails in all six typical samples
+   * - V2
+     - The model's eye rows ignored a failed training. With the chopper fault
+       the logic ended in ``cal_fail`` at midpoint −9, and the model's eye at
+       that code (about 88 mV and 0.57 UI) passed both rows.
+     - serious
+     - The ``blocks`` bench prints ``logic_trained`` (trained and no
+       ``cal_fail``), held by the ``model_trained`` row at every corner. The
+       eye rows are printed at the codes the logic left.
+     - ``blocks`` bench at the three corners
+   * - V3
+     - The lane compared one PRBS7 period at one UI parity, the model two. At
+       the lane's 1 ps split the two halves of the model's 254 bits differ by
+       3% in eye height.
+     - moderate
+     - ``model_error_pct`` now compares the transistor eye with the model's
+       eye over the same 127 bits (PRBS7 index and UI parity of the lane's
+       window). The model's own eye rows keep both parities.
+     - ``lane`` bench at the three corners; ``test_model.py`` window cases
+   * - V4
+     - ``crossing_split_ps`` gated nothing, though the README gave it a limit.
+       With the logic's midpoint fault the logic sets code 28 instead of 14 at
+       typical, about 10 ps of split, which no lane row held.
+     - moderate
+     - Row ``crossing_split`` at most 4 ps (the duty row's 0.04 UI) at every
+       corner.
+     - ``lane`` bench at the three corners
+   * - V6
+     - ``bits_checked`` printed the constant 127.
+     - minor
+     - The count of received bits that the alignment compared is printed.
+     - ``lane`` bench; ``test_lane_bench.py`` receiver cases with a known
+       PRBS7 stream and one flipped bit
+   * - G1
+     - A wake after a margin scan reloaded the recheck's midpoint and dropped
+       the scan's code. With the detector at −4 and the eye from −5 to 3 at
+       post 11, the scan set −1, and a wake with a drift of two codes set −2
+       instead of 1, with SCAN_RESULT unchanged and no flag.
+     - serious
+     - ``lane_ctrl`` keeps the scan's offset from the detector's code, dropped
+       by reset and cold calibration, and a wake recheck loads its midpoint
+       plus that offset, held at −32 and +31. A flip code at a range end still
+       ends in ``cal_fail``.
+     - ``make logic``, ``case_scan_wake`` (duty 1 after the wake, and +31 held
+       for 30 + 3); logic bench case ``scan_idle_wake`` at typical (model):
+       scan code 13 for detector 16, 17 after a drift of four codes
+       (``doc/notes/lane_ctrl-wake-scan-offset.md``)
+   * - G2
+     - The PRBS checker never dropped lock. With the stream one bit late after
+       training it stayed locked in READY and counted 32 833 errors in about
+       1000 words, and in a scan one slip failed every later point.
+     - serious
+     - Lock drops after four words in a row with 16 or more of 64 bits wrong
+       (a slipped PRBS7 word has 27 to 37), the checker reseeds, and STATUS
+       bit 7 (lock_lost) is set until CONTROL.clear. READY returns to the lock
+       step, and a scan fails a point without lock and waits up to 141 words
+       for lock at the next window.
+     - ``make logic``, ``case_slip`` (lock dropped after 9 words, READY again,
+       193 errors; a scan with a slip still finds −5 to 3 at post 11); logic
+       bench case ``slip`` at typical (model): dropped after 9 words, READY
+       130 words later, 194 errors (``doc/notes/lane_prbs_check-lock-loss.md``)
+   * - G3
+     - A clipped region kept the detector's code even outside it. With the
+       detector at −4, the sweep from −12 to 4 and the eye from −20 to −7 at
+       post 11, the scan set −4, a point it had measured as failing, and
+       reported ``trained`` with ``scan_clipped``.
+     - moderate
+     - Regions that the sweep didn't cut rank ahead of cut ones, then the
+       wider. A cut region keeps the detector's code only inside it, else its
+       swept centre is set. ``scan_prediction`` in the logic bench follows the
+       same rules.
+     - ``make logic``, ``case_scan_outside`` (−10 at post 11, and a bounded
+       region at post 9 ahead of wider cut ones); logic bench case
+       ``scan_outside`` at typical (model): code 12 for detector 7
+       (``doc/notes/lane_scan-region-ranking.md``); ``tests/test_logic_bench.py``

@@ -9,7 +9,7 @@ module lane_ctrl #(
     parameter int SCAN_SETTLE = 24,
     parameter int SCAN_WORDS = 32,
     parameter int SCAN_SPAN = 8,
-    parameter int SCAN_TIMEOUT = 15 * (2 * SCAN_SPAN + 1) * 2 * (SCAN_SETTLE + SCAN_WORDS) + 64,
+    parameter int SCAN_TIMEOUT = 15 * (2 * SCAN_SPAN + 1) * (2 * (SCAN_SETTLE + LOCK_TIMEOUT + SCAN_WORDS) + 1) + 64,
     parameter int TIMER_BITS = 20
 ) (
     input  logic        clk_word,
@@ -90,7 +90,9 @@ module lane_ctrl #(
     logic [3:0]  scan_post;
     logic [1:0]  scan_phase;
     logic        scan_clipped_flag;
+    logic [6:0]  scan_shift;
     logic [6:0]  word_errors;
+    logic        lock_lost;
 
     lane_regs registers (
         .clk(clk_word),
@@ -118,6 +120,7 @@ module lane_ctrl #(
         .cal_fail(cal_fail),
         .locked(locked),
         .scan_clipped(scan_clipped),
+        .lock_lost(lock_lost),
         .pd(pd),
         .state(state),
         .fail_state(fail_state),
@@ -159,6 +162,7 @@ module lane_ctrl #(
         .scan_done(scan_done),
         .scan_fail(scan_fail),
         .locked(locked),
+        .lock_lost(lock_lost),
         .state(state),
         .fail_state(fail_state),
         .duty_start(duty_start),
@@ -206,7 +210,8 @@ module lane_ctrl #(
     lane_scan #(
         .SETTLE(SCAN_SETTLE),
         .WORDS(SCAN_WORDS),
-        .SPAN(SCAN_SPAN)
+        .SPAN(SCAN_SPAN),
+        .RELOCK(LOCK_TIMEOUT)
     ) margin_scan (
         .clk(clk_word),
         .rst_n(rst_word_n),
@@ -219,6 +224,7 @@ module lane_ctrl #(
         .post_first(scan_post_first),
         .post_last(scan_post_last),
         .word_errors(word_errors),
+        .locked(locked),
         .busy(scan_busy),
         .done(scan_done),
         .fail(scan_fail),
@@ -226,6 +232,7 @@ module lane_ctrl #(
         .code(scan_code),
         .post(scan_post),
         .rx_phase(scan_phase),
+        .offset(scan_shift),
         .region_start(region_start),
         .region_width(region_width),
         .region_post(region_post)
@@ -233,10 +240,30 @@ module lane_ctrl #(
 
     assign scan_clipped = scan_clipped_flag;
 
+    // The scan's offset from the detector's code is kept, and a wake recheck
+    // applies it to the midpoint that it finds, so a drift during idle moves
+    // the scan's code with the detector's. Cold calibration and reset drop it.
+    logic signed [6:0] duty_offset;
+    logic signed [7:0] woken_sum;
+    logic [5:0]        woken_code;
+
+    always_ff @(posedge clk_word or negedge rst_word_n) begin
+        if (!rst_word_n) begin
+            duty_offset <= '0;
+        end else if (state == STATE_RESET || (state == STATE_DUTY && duty_done)) begin
+            duty_offset <= '0;
+        end else if (scan_done && !scan_fail) begin
+            duty_offset <= scan_shift;
+        end
+    end
+
+    assign woken_sum = {{2{duty_loop_code[5]}}, duty_loop_code} + {duty_offset[6], duty_offset};
+    assign woken_code = (woken_sum < -8'sd32) ? 6'h20 : ((woken_sum > 8'sd31) ? 6'h1f : woken_sum[5:0]);
+
     // results back into the stored codes
     assign post_load = scan_done && !scan_fail;
     assign duty_load = (duty_done && !duty_range_end) || (scan_done && !scan_fail);
-    assign duty_value = scan_done ? scan_code : duty_loop_code;
+    assign duty_value = scan_done ? scan_code : ((state == STATE_WAKE_DUTY) ? woken_code : duty_loop_code);
 
     // code outputs; the post code is held within 14 - pre while the scan drives it
     logic [3:0] post_selected;
@@ -306,6 +333,7 @@ module lane_ctrl #(
         .clear_count(clear),
         .rx_word(rx_word),
         .locked(locked),
+        .lock_lost(lock_lost),
         .word_errors(word_errors),
         .error_count(error_count)
     );

@@ -31,6 +31,7 @@ module lane_regs (
     input  logic        cal_fail,
     input  logic        locked,
     input  logic        scan_clipped,
+    input  logic        lock_lost,
     input  logic        pd,
     input  logic [3:0]  state,
     input  logic [3:0]  fail_state,
@@ -84,6 +85,7 @@ module lane_regs (
 
     logic clamped;
     logic bad_address;
+    logic lock_dropped;
 
     // codes; an internal load wins over a bus write in the same cycle
     always_ff @(posedge clk or negedge rst_n) begin
@@ -114,7 +116,7 @@ module lane_regs (
         end
     end
 
-    // mode, scan range, control pulses and the unknown-address flag
+    // mode, scan range, control pulses and the sticky flags
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             mode_scan <= 1'b0;
@@ -126,6 +128,7 @@ module lane_regs (
             retrain <= 1'b0;
             clear <= 1'b0;
             bad_address <= 1'b0;
+            lock_dropped <= 1'b0;
         end else begin
             if (write_mode) begin
                 mode_scan <= reg_wdata[0];
@@ -147,6 +150,12 @@ module lane_regs (
             end else if (clear) begin
                 bad_address <= 1'b0;
             end
+
+            if (lock_lost) begin
+                lock_dropped <= 1'b1;
+            end else if (clear) begin
+                lock_dropped <= 1'b0;
+            end
         end
     end
 
@@ -163,7 +172,7 @@ module lane_regs (
             ADDR_DUTY: read_value[5:0] = duty_stored;
             ADDR_MODE: read_value[3:0] = {mode_idle, mode_tx_data, mode_duty_manual, mode_scan};
             ADDR_STATUS: begin
-                read_value[6:0] = {pd, bad_address, clamped, scan_clipped, locked, cal_fail, trained};
+                read_value[7:0] = {lock_dropped, pd, bad_address, clamped, scan_clipped, locked, cal_fail, trained};
                 read_value[11:8] = state;
                 read_value[15:12] = fail_state;
             end

@@ -17,6 +17,7 @@ module lane_seq #(
     input  logic       scan_done,
     input  logic       scan_fail,
     input  logic       locked,
+    input  logic       lock_lost,
     output logic [3:0] state,
     output logic [3:0] fail_state,
     output logic       duty_start,
@@ -89,7 +90,10 @@ module lane_seq #(
                 else if (reached(count, LOCK_TIMEOUT)) next_state = FAIL;
             end
 
-            READY: if (mode_idle) next_state = IDLE;
+            READY: begin
+                if (mode_idle) next_state = IDLE;
+                else if (lock_lost) next_state = LOCK;
+            end
 
             IDLE: if (!mode_idle) next_state = WAKE_BIAS;
 
@@ -142,10 +146,12 @@ module lane_seq #(
             duty_start <= entering && (next_state == DUTY || next_state == WAKE_DUTY);
             scan_start <= entering && next_state == SCAN;
 
-            // one cycle low on entry to a lock step restarts the checker
+            // one cycle low on entry to a lock step restarts the checker. After a
+            // loss of lock in READY the checker is already searching, and its error
+            // count is kept.
             check_run <= (next_state == SCAN_LOCK || next_state == SCAN
                           || next_state == LOCK || next_state == READY)
-                         && !(entering && (next_state == SCAN_LOCK || next_state == LOCK));
+                         && !(entering && (next_state == SCAN_LOCK || next_state == LOCK) && state != READY);
 
             pd <= next_state == RESET || next_state == IDLE;
             trained <= next_state == READY;

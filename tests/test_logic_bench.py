@@ -45,7 +45,8 @@ def region_link(regions):
 @pytest.mark.parametrize("regions, posts, expected", [
     ({2: (10, 14), 3: (9, 17)}, (2, 3), ([9, 9, 3], 0, 13)),
     ({2: (10, 14), 3: (11, 15)}, (2, 3), ([10, 5, 2], 0, 12)),
-    ({3: (9, 17), 4: (3, 20)}, (3, 4), ([6, 15, 4], 1, 14)),
+    ({3: (9, 17), 4: (3, 20)}, (3, 4), ([9, 9, 3], 0, 13)),
+    ({3: (3, 20), 4: (9, 17)}, (3, 4), ([9, 9, 4], 0, 13)),
     ({3: (9, 25)}, (3, 3), ([9, 14, 3], 1, 14)),
     ({5: (30, 2), 6: (30, 2)}, (5, 6), ([0, 0, 0], 0, 14)),
 ])
@@ -54,6 +55,31 @@ def test_scan_prediction(monkeypatch, regions, posts, expected):
     monkeypatch.setattr(link, "error_free", region_link(regions))
     found = logic.scan_prediction(None, 14, posts)
     assert (found["region"], found["clipped"], found["code"]) == expected
+
+
+def test_scan_prediction_moves_into_a_cut_region(monkeypatch):
+    # the region 6 to 11 is cut at the sweep's low end and leaves the detector's 14 outside
+    monkeypatch.setattr(link, "error_free", region_link({3: (0, 11)}))
+    found = logic.scan_prediction(None, 14, (3, 3))
+    assert (found["region"], found["clipped"], found["code"], found["offset"]) == ([6, 6, 3], 1, 8, -6)
+    monkeypatch.setattr(link, "error_free", region_link({3: (17, 30)}))
+    found = logic.scan_prediction(None, 14, (3, 3))
+    assert (found["region"], found["clipped"], found["code"], found["offset"]) == ([17, 6, 3], 1, 19, 5)
+
+
+def test_scan_prediction_ranks_a_bounded_run_ahead_within_a_post(monkeypatch):
+    # at post 3 a cut run 6 to 12 and a bounded run 15 to 17; the bounded one wins though narrower
+    def error_free(_, pre, post, code, phase):
+        return 6 <= code <= 12 or 15 <= code <= 17
+    monkeypatch.setattr(link, "error_free", error_free)
+    found = logic.scan_prediction(None, 14, (3, 3))
+    assert (found["region"], found["clipped"], found["code"]) == ([15, 3, 3], 0, 16)
+
+
+def test_scan_prediction_keeps_the_first_of_equal_cut_regions(monkeypatch):
+    monkeypatch.setattr(link, "error_free", region_link({3: (0, 40), 4: (0, 40)}))
+    found = logic.scan_prediction(None, 14, (3, 4))
+    assert (found["region"], found["clipped"], found["code"], found["offset"]) == ([6, 17, 3], 1, 14, 0)
 
 
 def test_scan_prediction_saturates_at_the_range_end(monkeypatch):

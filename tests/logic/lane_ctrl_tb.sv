@@ -16,8 +16,12 @@ module lane_ctrl_tb;
     localparam logic [5:0] SCAN_RESULT = 6'h08;
 
     localparam logic [3:0] STATE_DUTY = 4'd2;
+    localparam logic [3:0] STATE_SCAN = 4'd4;
     localparam logic [3:0] STATE_LOCK = 4'd5;
+    localparam logic [3:0] STATE_READY = 4'd6;
     localparam logic [3:0] STATE_WAKE_DUTY = 4'd9;
+
+    localparam int STATUS_LOCK_LOST = 7;
 
     localparam int DUTY_TIMEOUT = 375;
     localparam int LOCK_TIMEOUT = 141;
@@ -516,6 +520,139 @@ module lane_ctrl_tb;
                  low, high, detector_code, signed6(duty_code), ffe_post, signed6(result[5:0]), result[14:8], scan_clipped);
     endtask
 
+    // scan, then the detector and the eye drift by the same codes while idle
+    task automatic scan_idle_wake(input real centre, input real offset, input integer low, input integer high, input real drift,
+                                  input integer expected_scan, input integer expected_wake);
+        integer waited;
+        logic [31:0] scanned;
+        logic [31:0] woken;
+        logic [31:0] taps;
+        cases_run = cases_run + 1;
+        detector.configure(centre, offset, -1);
+        receiver.configure_eye(low, high, 11);
+        reg_write(SCAN_RANGE, 32'h0c08);
+        retrain(32'h1);
+        wait_outcome(40000, waited);
+        reg_read(SCAN_RESULT, scanned);
+        check(trained && signed6(duty_code) == expected_scan && ffe_post == 4'd11,
+              $sformatf("scan trained at duty %0d post %0d, expected %0d post 11", signed6(duty_code), ffe_post,
+                        expected_scan));
+
+        reg_write(MODE, 32'h9);
+        wait_words(10);
+        detector.configure(centre + drift, offset, -1);
+        receiver.configure_eye(low + integer'(drift), high + integer'(drift), 11);
+        reg_write(MODE, 32'h1);
+        wait_outcome(4000, waited);
+        reg_read(SCAN_RESULT, woken);
+        reg_read(TAPS, taps);
+        check(trained && !cal_fail, $sformatf("wake after the scan reaches trained in %0d words", waited));
+        check(signed6(duty_code) == expected_wake,
+              $sformatf("duty %0d after wake, expected %0d (the scan's offset on the moved midpoint)",
+                        signed6(duty_code), expected_wake));
+        check(taps[11:8] == 4'd11 && ffe_post == 4'd11, "the scan's post kept through the wake");
+        check(woken == scanned, "scan result unchanged by the wake");
+        $display("scan and wake: detector %0.1f, eye %0d to %0d, drift %0.1f: duty %0d, then %0d after wake",
+                 centre, low, high, drift, expected_scan, signed6(duty_code));
+    endtask
+
+    task automatic case_scan_wake;
+        // detector midpoint -4 and scan centre -1, then both up two codes
+        scan_idle_wake(-4.0, 3.0, -5, 3, 2.0, -1, 1);
+        // region cut at the top of the range: scan code 29 for midpoint 26, then 30 + 3 held at +31
+        scan_idle_wake(25.5, 0.0, 27, 40, 4.0, 29, 31);
+    endtask
+
+    task automatic case_slip;
+        integer waited;
+        integer words;
+        logic [31:0] status;
+        logic [31:0] count;
+        logic [31:0] result;
+        logic        left_ready;
+        cases_run = cases_run + 1;
+
+        // trained, then one bit late for good. The slip reaches the checker's
+        // count four words later, and lock drops after four words counted.
+        detector.configure(3.0, 2.0, -1);
+        receiver.configure_eye(-32, 31, 10);
+        retrain(32'h0);
+        wait_outcome(4000, waited);
+        reg_write(CONTROL, 32'h2);
+        wait_words(8);
+        reg_read(STATUS, status);
+        check(trained && locked && !status[STATUS_LOCK_LOST], "trained and locked, no loss of lock flagged");
+        receiver.slip();
+        words = 0;
+        while (locked && words < 20) begin
+            @(posedge clk_word);
+            words = words + 1;
+        end
+        check(!locked && words <= 10, $sformatf("lock dropped %0d words after the slip", words));
+        left_ready = 1'b0;
+        repeat (1000) begin
+            @(posedge clk_word);
+            if (dut.state != STATE_READY) left_ready = 1'b1;
+        end
+        reg_read(STATUS, status);
+        reg_read(ERRORS, count);
+        check(left_ready && trained && locked && dut.state == STATE_READY,
+              "READY left for the lock step and reached again");
+        check(status[STATUS_LOCK_LOST], "loss of lock flagged");
+        check(count > 0 && count <= 6 * 64, $sformatf("%0d bit errors counted across the slip", count));
+        reg_write(CONTROL, 32'h2);
+        reg_read(STATUS, status);
+        check(!status[STATUS_LOCK_LOST], "clear drops the flag");
+        $display("slip when trained: lock dropped after %0d words, %0d bit errors counted", words, count);
+
+        // a slip at the first point of a scan fails that point only
+        detector.configure(-4.0, 3.0, -1);
+        receiver.configure_eye(-5, 3, 11);
+        reg_write(SCAN_RANGE, 32'h0c08);
+        retrain(32'h1);
+        wait (dut.state == STATE_SCAN);
+        wait_words(40);
+        receiver.slip();
+        wait_outcome(60000, waited);
+        reg_read(SCAN_RESULT, result);
+        reg_read(STATUS, status);
+        check(trained && status[STATUS_LOCK_LOST], "scan with a slip ends trained, loss of lock flagged");
+        check(signed6(duty_code) == -1 && ffe_post == 4'd11 && signed6(result[5:0]) == -5 && result[14:8] == 7'd9,
+              $sformatf("scan with a slip: duty %0d post %0d, region from %0d width %0d", signed6(duty_code),
+                        ffe_post, signed6(result[5:0]), result[14:8]));
+    endtask
+
+    task automatic scan_region(input integer low, input integer high, input logic expect_clip,
+                               input integer expected_code, input integer expected_post,
+                               input integer expected_start, input integer expected_width);
+        integer waited;
+        logic [31:0] result;
+        detector.configure(-4.0, 3.0, -1);
+        receiver.configure_eye(low, high, 11);
+        reg_write(SCAN_RANGE, 32'h0c08);
+        retrain(32'h1);
+        wait_outcome(40000, waited);
+        reg_read(SCAN_RESULT, result);
+        check(trained && scan_clipped == expect_clip, $sformatf("eye %0d to %0d: trained, clipped %0d", low, high,
+                                                                scan_clipped));
+        check(signed6(duty_code) == expected_code && ffe_post == expected_post,
+              $sformatf("eye %0d to %0d: duty %0d post %0d, expected %0d post %0d", low, high, signed6(duty_code),
+                        ffe_post, expected_code, expected_post));
+        check(signed6(result[5:0]) == expected_start && result[14:8] == expected_width,
+              $sformatf("eye %0d to %0d: region from %0d width %0d", low, high, signed6(result[5:0]),
+                        result[14:8]));
+        check(!receiver.eye_error(2'd1, duty_code, ffe_post) && !receiver.eye_error(2'd2, duty_code, ffe_post),
+              "the code set is error-free early and late");
+    endtask
+
+    task automatic case_scan_outside;
+        cases_run = cases_run + 1;
+        // cut at the sweep's low end with the detector's -4 above it: centre of -12 to -7
+        scan_region(-20, -7, 1'b1, -10, 11, -12, 6);
+        // the region bounded at post 9 ranks ahead of wider cut ones
+        scan_region(-13, -3, 1'b0, -8, 9, -11, 7);
+    endtask
+
     real wake_us;
 
     initial begin
@@ -539,6 +676,9 @@ module lane_ctrl_tb;
         case_lock_timeout();
         case_scan(-5, 3, 1'b0);
         case_scan(-20, 15, 1'b1);
+        case_scan_wake();
+        case_scan_outside();
+        case_slip();
 
         $display("early_strobes = %0d", detector.early_strobes);
         $display("wake_us = %0.3f", wake_us);

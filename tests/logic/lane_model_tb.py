@@ -18,10 +18,13 @@ RESET_NS = 20.0
 TAPS, DUTY, MODE, CONTROL, STATUS, ERRORS, FLIP, SCAN_RANGE, SCAN_RESULT = range(9)
 MODE_SCAN, MODE_DUTY_MANUAL, MODE_IDLE = 0x1, 0x2, 0x8
 RETRAIN, CLEAR = 0x1, 0x2
-STATUS_CLAMPED = 4
+STATUS_CLAMPED, STATUS_LOCK_LOST = 4, 7
 
 # sequencer states
-STATE_DUTY, STATE_SCAN, STATE_WAKE_DUTY = 2, 4, 9
+STATE_DUTY, STATE_SCAN, STATE_LOCK, STATE_READY, STATE_WAKE_DUTY = 2, 4, 5, 6, 9
+
+# the word that the logic sends while the duty loop calibrates, bit 0 first
+CLOCK_WORD = 0x5555_5555
 
 OUTCOME_WORDS = 4000
 LOCKED_WORDS = 12
@@ -71,11 +74,12 @@ class Lane:
     on the averager's value at the clk_word edge that raised the strobe.
     """
 
-    def __init__(self, dut, lane_link, stuck=None):
+    def __init__(self, dut, lane_link, stuck=None, misread=0):
         self.dut = dut
         self.link = lane_link
+        self.misread = misread
         self.receiver = link.Receiver(lane_link)
-        self.averager = link.Averager(lane_link.duty, stuck=stuck)
+        self.averager = link.Averager(self.detector_path(), stuck=stuck)
         self.detector_state = (0, 0)
         self.pending = np.zeros(0, dtype=np.uint8)
         self.line = []
@@ -90,12 +94,21 @@ class Lane:
         self.lock_seen_ns = None
         self.unit_mismatches = 0
 
+    def detector_path(self):
+        """The duty path as the detector sees it, `misread` codes above the eye's centre."""
+        duty = self.link.duty
+        return duty.moved(shift=duty.shift + self.misread) if self.misread else duty
+
     def drift(self, shift=None, offset=None):
         """The duty path drifts, as the clock path may while the lane is idle."""
         self.link = self.link.moved(shift, offset)
         self.receiver.link = self.link
-        self.averager.duty = self.link.duty
+        self.averager.duty = self.detector_path()
         self.averager.change(self.time_ns * 1e-9, *self.detector_state)
+
+    def slip(self):
+        """Every bit from here on reaches rx_word one bit late."""
+        self.pending = np.concatenate((np.zeros(1, dtype=np.uint8), self.pending))
 
     async def clocks(self):
         dut = self.dut
@@ -330,18 +343,31 @@ async def far_end_order(dut):
     lane, _ = await trained_lane(dut, record, lane_link)
     await lane.words(64)
 
+    # the generator runs on through the duty step, whose words carry 1010 instead
     line = np.array(lane.line, dtype=np.uint8)
     first = int(np.flatnonzero(line)[0]) // 32 * 32 if line.any() else 0
-    expected = prbs.prbs7(line.size - first)
-    record.check(np.array_equal(line[first:], expected), f"ser_data stream of {line.size - first} bits is PRBS7 "
-                 f"from its first word, bit 0 first")
+    words = line[first:first + (line.size - first) // 32 * 32].reshape(-1, 32)
+    clock = np.flatnonzero(words @ (1 << np.arange(32, dtype=np.int64)) == CLOCK_WORD)
+    expected = prbs.prbs7(words.size).reshape(-1, 32)
+    data = np.ones(len(words), dtype=bool)
+    data[clock] = False
+    one_block = clock.size > 100 and clock[-1] - clock[0] + 1 == clock.size
+    record.check(one_block, f"{clock.size} words of 1010 in one block for the duty step")
+    record.check(np.array_equal(words[data], expected[data]), f"ser_data stream of {words.size} bits is PRBS7 "
+                 f"from its first word outside the duty step, bit 0 first")
+
+    # the receiver may miss 1010 bits at the codes that the duty search tries, and those bits carry no data
     received = np.array(lane.received, dtype=np.uint8)[PRBS_SETTLE_BITS:]
-    start = lane.sent_at_power_up + PRBS_SETTLE_BITS - first
-    reference = prbs.prbs7(start + received.size)[start:]
-    wrong = int(np.count_nonzero(received != reference))
-    record.check(received.size > 1000 and wrong == 0,
-                 f"{received.size} bits at the far end follow PRBS7 in order with {wrong} wrong")
-    record.figures = dict(far_end_bits=int(received.size), far_end_wrong=wrong)
+    start = lane.sent_at_power_up + PRBS_SETTLE_BITS
+    reference = line[start:start + received.size]
+    compared = np.ones(reference.size, dtype=bool)
+    if clock.size:
+        compared[max(first + clock[0] * 32 - start, 0):max(first + (clock[-1] + 3) * 32 - start, 0)] = False
+    wrong = int(np.count_nonzero((received[:reference.size] != reference)[compared]))
+    record.check(reference.size == received.size and np.count_nonzero(compared) > 1000 and wrong == 0,
+                 f"{np.count_nonzero(compared)} data bits at the far end follow the line in order with {wrong} wrong")
+    record.figures = dict(far_end_bits=int(np.count_nonzero(compared)), far_end_wrong=wrong,
+                          clock_words=int(clock.size))
     record.save(options)
 
 
@@ -395,13 +421,10 @@ async def offset_minus_3_sigma(dut):
     await offset_case(dut, "offset_minus_3_sigma", -1)
 
 
-async def scan_case(dut, name):
-    """Margin scan from the detector's code over the posts of options["scans"][name], against the region that
-    the link predicts by the scan's own rules."""
-    options = settings()
-    expected = options["scans"][name]
-    record = Record(name)
-    lane = Lane(dut, loaded(options))
+async def scanned_lane(dut, record, expected):
+    """Margin scan from the detector's code over expected["posts"], checked against the region that the link
+    predicts by the scan's own rules."""
+    lane = Lane(dut, loaded(settings()), misread=expected["misread"])
     await lane.start()
     first, last = expected["posts"]
     await lane.write(SCAN_RANGE, first | last << 8)
@@ -433,11 +456,23 @@ async def scan_case(dut, name):
                  f"{expected['region'][0]} at post {expected['region'][2]}")
     record.check(found["clipped"] == expected["clipped"], f"scan_clipped {found['clipped']}, "
                  f"the link's {int(expected['clipped'])}")
-    record.check(found["duty_code"] == expected["code"] and abs(found["duty_code"] - detector) <= 1,
-                 f"duty code {found['duty_code']} after the scan, the link's {expected['code']}, "
-                 f"detector's {detector}")
+    # a detector that reads the eye's centre leaves the scan within one code of it
+    near = expected["misread"] != 0 or detector is not None and abs(found["duty_code"] - detector) <= 1
+    record.check(found["duty_code"] == expected["code"] and near, f"duty code {found['duty_code']} after the "
+                 f"scan, the link's {expected['code']}, detector's {detector}")
     record.check(found["post"] == expected["region"][2] and lane.codes()[1] == found["post"],
                  f"post {found['post']} stored and {lane.codes()[1]} at the output")
+    good = all(link.error_free(lane.link, lane.codes()[0], lane.codes()[1], lane.codes()[2], phase)
+               for phase in (link.EARLY, link.LATE))
+    record.check(good, f"the link is error-free early and late at duty code {lane.codes()[2]}, post "
+                 f"{lane.codes()[1]}")
+    return lane, found, result
+
+
+async def scan_case(dut, name):
+    options = settings()
+    record = Record(name)
+    _, found, _ = await scanned_lane(dut, record, options["scans"][name])
     record.figures = found
     record.save(options)
 
@@ -450,6 +485,85 @@ async def scan_centre(dut):
 @cocotb.test()
 async def scan_clipped(dut):
     await scan_case(dut, "scan_clipped")
+
+
+@cocotb.test()
+async def scan_outside(dut):
+    await scan_case(dut, "scan_outside")
+
+
+@cocotb.test()
+async def scan_idle_wake(dut):
+    """A scan with a detector that misreads the eye's centre, then idle, a drift of the duty path and a wake:
+    the wake's recheck moves the code by the drift and keeps the scan's offset from the detector's code."""
+    options = settings()
+    expected = options["scans"]["scan_idle_wake"]
+    record = Record("scan_idle_wake")
+    lane, scanned, result = await scanned_lane(dut, record, expected)
+    before = lane.codes()
+    await lane.write(MODE, MODE_SCAN | MODE_IDLE)
+    await lane.words(10)
+    lane.drift(shift=lane.link.duty.shift + float(options["wake_shift"]))
+    await lane.write(MODE, MODE_SCAN)
+    waited = await lane.outcome()
+    _, midpoint, _ = lane.detector_path().calibration()
+    wanted = min(max(midpoint + expected["offset"], link.LOWEST_CODE), link.HIGHEST_CODE)
+    code = lane.codes()[2]
+    record.check(int(dut.trained.value) and int(dut.locked.value) and not int(dut.cal_fail.value),
+                 f"wake reaches trained and checker lock in {waited} words")
+    record.check(code == wanted, f"duty code {code} after wake, the recheck's midpoint {midpoint} with the "
+                 f"scan's offset {expected['offset']:+d}")
+    record.check(lane.codes()[:2] == before[:2], f"taps {lane.codes()[:2]} kept through the wake")
+    after = await lane.read(SCAN_RESULT)
+    record.check(after == result and int(dut.scan_clipped.value) == scanned["clipped"],
+                 "the scan's result registers and scan_clipped unchanged by the wake")
+    good = all(link.error_free(lane.link, *lane.codes(), phase) for phase in (link.EARLY, link.LATE))
+    record.check(good, f"the drifted link is error-free early and late at duty code {code}")
+    record.figures = dict(scanned, duty_after=code, midpoint_after=midpoint, offset=expected["offset"])
+    record.save(options)
+
+
+@cocotb.test()
+async def slip(dut):
+    """The received stream falls one bit late for good once the lane is trained."""
+    options = settings()
+    record = Record("slip")
+    lane_link = loaded(options)
+    lane, _ = await trained_lane(dut, record, lane_link)
+    await lane.write(CONTROL, CLEAR)
+    await lane.words(40)
+    status = await lane.read(STATUS)
+    record.check(not status >> STATUS_LOCK_LOST & 1, "no loss of lock flagged before the slip")
+
+    lane.slip()
+    dropped = 0
+    while int(dut.locked.value) and dropped < 40:
+        await RisingEdge(dut.clk_word)
+        dropped += 1
+    record.check(not int(dut.locked.value) and dropped <= 10, f"lock dropped {dropped} words after the slip")
+    states = set()
+    relocked = 0
+    while relocked < 1000:
+        await RisingEdge(dut.clk_word)
+        relocked += 1
+        states.add(int(dut.state.value))
+        if int(dut.trained.value) and int(dut.locked.value):
+            break
+    status = await lane.read(STATUS)
+    count = await lane.read(ERRORS)
+    record.check(STATE_LOCK in states and int(dut.trained.value) and int(dut.state.value) == STATE_READY,
+                 f"back in READY through the lock step {relocked} words after the drop")
+    record.check(status >> STATUS_LOCK_LOST & 1, "the loss of lock is flagged")
+    record.check(0 < count <= 6 * 64, f"{count} bit errors counted across the slip")
+    await lane.words(1000)
+    later = await lane.read(ERRORS)
+    record.check(later == count and int(dut.locked.value) and int(dut.state.value) == STATE_READY,
+                 f"1000 words on: locked in READY, errors {later}")
+    await lane.write(CONTROL, CLEAR)
+    status = await lane.read(STATUS)
+    record.check(not status >> STATUS_LOCK_LOST & 1, "clear drops the flag")
+    record.figures = dict(drop_words=dropped, relock_words=relocked, errors=count)
+    record.save(options)
 
 
 @cocotb.test()

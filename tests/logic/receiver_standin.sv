@@ -19,15 +19,22 @@ module receiver_standin (
     logic [63:0] inject_mask = '0;
     integer early_seen = 0;
     integer late_seen = 0;
+    integer late_bits = 0;
 
     logic [31:0] first_half = '0;
     logic        second = 1'b0;
     logic [63:0] assembled = '0;
+    logic [63:0] previous = '0;
 
     task automatic configure_eye(input integer low, input integer high, input integer post);
         low_edge = low;
         high_edge = high;
         best_post = post;
+    endtask
+
+    // from now on every bit comes one bit later, as after a slip in the receiver
+    task automatic slip;
+        late_bits = late_bits + 1;
     endtask
 
     task automatic inject(input integer words, input logic [63:0] mask);
@@ -55,18 +62,25 @@ module receiver_standin (
         second <= ~second;
     end
 
+    function automatic logic [63:0] line_word;
+        logic [127:0] both;
+        both = {assembled, previous} >> (64 - late_bits);
+        return both[63:0];
+    endfunction
+
     always @(posedge clk_word) begin
+        previous <= assembled;
         if (rx_phase == 2'd1) early_seen = early_seen + 1;
         if (rx_phase == 2'd2) late_seen = late_seen + 1;
         if (pd || dead) begin
             rx_word <= '0;
         end else if (inject_words > 0) begin
-            rx_word <= assembled ^ inject_mask;
+            rx_word <= line_word() ^ inject_mask;
             inject_words = inject_words - 1;
         end else if (eye_error(rx_phase, duty_code, ffe_post)) begin
-            rx_word <= assembled ^ 64'h20;
+            rx_word <= line_word() ^ 64'h20;
         end else begin
-            rx_word <= assembled;
+            rx_word <= line_word();
         end
     end
 
