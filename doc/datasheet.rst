@@ -510,9 +510,11 @@ capture edge. The run below took 17 minutes.
    * - Detailed-route violations
      - 0
    * - Worst setup slack, slow library
-     - +0.500 ns (gearbox, ``word_toggle`` to ``ser_data[7]``)
+     - +0.2147 ns (``rst_n`` recovery at the ``clk_gear`` reset synchroniser),
+       +0.90 ns across the gearbox (``word_toggle`` to ``upper_half[18]``)
    * - Worst hold slack, fast library
-     - +0.057 ns
+     - +0.0315 ns (``locked`` output), +0.18 ns across the gearbox
+       (``word_toggle`` to ``toggle_seen``)
    * - Derate
      - 5%
    * - Fastest clock

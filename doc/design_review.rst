@@ -505,3 +505,19 @@ simulate the extracted ``mux_pdrv``.
        region at post 9 ahead of wider cut ones); logic bench case
        ``scan_outside`` at typical (model): code 12 for detector 7
        (``doc/notes/lane_scan-region-ranking.md``); ``tests/test_logic_bench.py``
+   * - G4
+     - The flow's SDC declared ``clk_word`` as generated from the
+       ``clk_gear`` port with aligned edges, so the gearbox crossing was timed
+       without skew. Both clocks leave one t2q edge, ``clk_gear`` through
+       sg13g2_buf_16 and ``clk_word`` through the next TSPC divider and
+       sg13g2_buf_4, and ``clk_word`` lags by 97 ps at fast to 185 ps at slow
+       (schematic). The crossing showed +0.500 ns of setup at slow.
+     - moderate
+     - ``clock_tree_tb`` measures each clock's insertion from that t2q edge in
+       both trees. The SDC declares both clocks on the edge, each with source
+       latency early from the fast figure and late from the slow one
+       (``clk_gear`` 113 and 219 ps, ``clk_word`` 210 and 404 ps), and
+       ``clk_word`` as a clock of its own (doc/notes/flow-clock-skew.md).
+     - ``clock_tree_tb`` at typical, slow and fast (131, 185 and 97 ps);
+       ``flow`` bench: 0 route violations, setup +0.2147 ns (slow) and hold
+       +0.0315 ns (fast), the crossing +0.90 and +0.18 ns

@@ -1,8 +1,19 @@
 source /opt/signoff/sdc.tcl
 
-# clk_gear and clk_word leave one divider chain with their rising edges aligned
+# Both clocks start at the rising edge of the 312.5 MHz TSPC divider's output
+# (t2q), clk_gear through sg13g2_buf_16 and clk_word through the next divider
+# and sg13g2_buf_4, so every clk_word rise lags a clk_gear rise of the same
+# edge. The clocks are declared on that edge, and each one's insertion from it
+# is source latency, early from the fast corner and late from the slow one
+# (clock_tree_tb, schematic: clk_gear 113 and 219 ps, clk_word 210 and 404 ps).
+# clk_word is a clock of its own because no path joins the two ports, and as a
+# generated clock of clk_gear OpenSTA warns of that once the tree is built.
 create_clock -name clk_gear -period 3.2 [get_ports clk_gear]
-create_generated_clock -name clk_word -source [get_ports clk_gear] -divide_by 2 [get_ports clk_word]
+create_clock -name clk_word -period 6.4 [get_ports clk_word]
+set_clock_latency -source -early 0.113 [get_clocks clk_gear]
+set_clock_latency -source -late 0.219 [get_clocks clk_gear]
+set_clock_latency -source -early 0.210 [get_clocks clk_word]
+set_clock_latency -source -late 0.404 [get_clocks clk_word]
 set_clock_uncertainty -setup 0.10 [all_clocks]
 set_clock_uncertainty -hold 0.05 [all_clocks]
 

@@ -108,6 +108,28 @@ let gear_shift_ps = (gear_b-gear_a)*1e12
 let gear_to_word_a_ps = (word_a-gear_a)*1e12
 let gear_to_word_b_ps = (word_b-gear_b)*1e12
 print word_shift_ps gear_shift_ps gear_to_word_a_ps gear_to_word_b_ps
+
+* each clock's insertion from the t2q rise that launches the run's last clk_word rise, at half the supply.
+* That t2q rise is sought from half a t2q period ahead of the clk_word rise.
+meas tran supply find v(vdd) at=75n
+let half = supply/2
+meas tran word_last_a when v(worda)=$&half rise=last
+meas tran word_last_b when v(wordb)=$&half rise=last
+let search_a = word_last_a-1.6e-9
+let search_b = word_last_b-1.6e-9
+meas tran t2_a when v(xa.t2q)=$&half rise=1 td=$&search_a
+meas tran t2_b when v(xb.t2q)=$&half rise=1 td=$&search_b
+meas tran gear_next_a when v(geara)=$&half rise=1 td=$&t2_a
+meas tran gear_next_b when v(gearb)=$&half rise=1 td=$&t2_b
+meas tran word_next_a when v(worda)=$&half rise=1 td=$&t2_a
+meas tran word_next_b when v(wordb)=$&half rise=1 td=$&t2_b
+let gear_delay_a_ps = (gear_next_a-t2_a)*1e12
+let gear_delay_b_ps = (gear_next_b-t2_b)*1e12
+let word_delay_a_ps = (word_next_a-t2_a)*1e12
+let word_delay_b_ps = (word_next_b-t2_b)*1e12
+let word_minus_gear_a_ps = word_delay_a_ps-gear_delay_a_ps
+let word_minus_gear_b_ps = word_delay_b_ps-gear_delay_b_ps
+print gear_delay_a_ps gear_delay_b_ps word_delay_a_ps word_delay_b_ps word_minus_gear_a_ps word_minus_gear_b_ps
 quit
 .endc
 .end
