@@ -21,19 +21,23 @@ from minpex import link, model, png, training  # noqa: E402
 CORNER = "typical"
 CASES = ("cold_training", "far_end_order", "stuck_comparator", "offset_plus_3_sigma", "offset_minus_3_sigma",
          "scan_centre", "scan_clipped", "tap_clamp", "wake_range_end", "idle_wake", "injected_errors",
-         "scan_idle_wake", "scan_outside", "slip")
+         "scan_idle_wake", "scan_outside", "slip", "scan_training")
 
 # cmp_sa's offset sigma, the largest of its six mismatch samples over the seven corners
 # (cmp_sa: offset, kickback and device stress, section Offset)
 COMPARATOR_SIGMA = 2.34e-3
 
 # Post ranges of the scans, and the codes by which the detector misreads the eye's centre in each. With this
-# channel the error-free region is bounded inside the sweep only at low post codes, so the scan that must find a
-# centre sweeps post 2 and 3, and the clipped one post 4 and 5, where every region is cut. A detector that reads
-# three codes high gives the scan an offset to keep through a wake, and one that reads six codes low leaves the
-# detector's code outside the only region, which the sweep cuts.
-SCANS = {"scan_centre": dict(posts=(2, 3), misread=0), "scan_clipped": dict(posts=(4, 5), misread=0),
-         "scan_idle_wake": dict(posts=(2, 3), misread=3), "scan_outside": dict(posts=(3, 3), misread=-6)}
+# channel the error-free region is bounded inside the sweep only up to post 3, and from post 4 up it fills the
+# sweep. The centred scan sweeps post 2 and 3. The clipped one sweeps post 3 to 5, where the cut regions of
+# post 4 and 5 outrank the bounded one at post 3 and tie with each other, so the post nearest the stored 10
+# wins. A detector that reads three codes high gives the scan an offset to keep through a wake, and one that
+# reads six codes low leaves its code outside the widest region, which the sweep cuts at post 3 and which
+# outranks the narrower bounded one at post 2. Training in margin-scan mode sweeps the posts of
+# training.SCAN_POSTS.
+SCANS = {"scan_centre": dict(posts=(2, 3), misread=0), "scan_clipped": dict(posts=(3, 5), misread=0),
+         "scan_idle_wake": dict(posts=(2, 3), misread=3), "scan_outside": dict(posts=(2, 3), misread=-6),
+         "scan_training": dict(posts=training.SCAN_POSTS, misread=0)}
 SCAN_SPAN = 8
 
 WAKE_SHIFT = 4.0
@@ -42,11 +46,14 @@ ERRORS = 9
 ERROR_SEED = 17
 
 
-def scan_prediction(lane_link, detector, posts, pre=0, span=SCAN_SPAN):
-    """The margin scan's result by lane_scan's rules on the link. Each run of codes that are error-free both
-    early and late is a region, cut if it reaches a sweep end. A region the sweep didn't cut ranks ahead of a
-    cut one, then the wider, then the first. The code is the region's centre, except that a cut region keeps
-    the detector's code when it lies inside."""
+def scan_prediction(lane_link, detector, posts, pre=0, stored=training.RESET_POST, span=SCAN_SPAN):
+    """The margin scan's result by lane_scan's rules on the link, with `stored` the TAPS register's post.
+
+    Each run of codes that are error-free both early and late is a region, cut if it reaches a sweep end.
+    The wider region ranks first. At equal widths a region the sweep didn't cut ranks ahead of a cut one, and
+    of cut ones the post nearest the stored post, then the lower post. Of regions that still tie the first
+    found is kept. The code is a bounded region's centre. A cut region keeps the detector's code when it lies
+    inside, and otherwise takes the centre of the part swept."""
     low, high = max(link.LOWEST_CODE, detector - span), min(link.HIGHEST_CODE, detector + span)
     best = None
     for post in range(posts[0], min(posts[1], 14 - pre) + 1):
@@ -61,16 +68,29 @@ def scan_prediction(lane_link, detector, posts, pre=0, span=SCAN_SPAN):
         if run:
             runs.append((start, run, True))
         for start, width, cut in runs:
-            if best is None or (best[3] and not cut) or (best[3] == cut and width > best[1]):
-                best = (start, width, post, cut)
+            if best is None or outranks((width, cut, post), best[1:], stored):
+                best = (start, width, cut, post)
 
     if best is None:
         return dict(posts=list(posts), detector=detector, region=[0, 0, 0], clipped=0, code=detector, offset=0)
-    start, width, post, cut = best
+    start, width, cut, post = best
     inside = start <= detector <= start + width - 1
     code = detector if cut and inside else start + (width - 1) // 2
     return dict(posts=list(posts), detector=detector, region=[start, width, post], clipped=int(cut), code=code,
                 offset=code - detector)
+
+
+def outranks(region, best, stored):
+    """Whether a region (width, cut, post) found later ranks ahead of the best one so far."""
+    width, cut, post = region
+    best_width, best_cut, best_post = best
+    if width != best_width:
+        return width > best_width
+    if cut != best_cut:
+        return best_cut
+    if not cut:
+        return False
+    return (abs(post - stored), post) < (abs(best_post - stored), best_post)
 
 
 def misread(lane_link, codes):
@@ -171,7 +191,7 @@ def main():
         if name in cold:
             print(f"# cold training {name}: {cold[name]}")
     for case in ("offset_plus_3_sigma", "offset_minus_3_sigma", "scan_centre", "scan_clipped", "wake_range_end",
-                 "injected_errors", "far_end_order", "scan_idle_wake", "scan_outside", "slip"):
+                 "injected_errors", "far_end_order", "scan_idle_wake", "scan_outside", "slip", "scan_training"):
         if case in results:
             print(f"# {case}: {results[case]['figures']}")
     print(f"# comparator offset sigma {COMPARATOR_SIGMA * 1e3:g} mV, cmp_sa's largest over seven corners")

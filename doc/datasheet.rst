@@ -242,7 +242,7 @@ generator and checker serve training and test.
      - [2:0] pre, [11:8] post
      - pre 0, post 10
      - tap units; a write is clamped to pre + post ≤ 14 (post first, pre takes
-       what is left) and sets STATUS.clamped
+       what is left) and sets STATUS.clamped; the margin scan loads post
    * - 0x01
      - DUTY
      - [5:0]
@@ -379,6 +379,9 @@ duty calibration and 141 words for lock. Calibration searches each detector
 polarity over the whole code range by six decisions, with 24 words of settling
 after every code or polarity change, and sets the code midway between the two
 flip codes. A flip code at either end of the range also ends in ``cal_fail``.
+While it calibrates, and while a wake rechecks the code, the logic sends 1010
+(every even bit one) in place of PRBS7, because the detector reads the main
+tap's predriver output. The PRBS7 generator runs on meanwhile.
 
 Once locked, the checker drops lock after four words in a row with 16 or more
 of their 64 bits wrong. A slipped PRBS7 stream gives 27 to 37 wrong bits in
@@ -476,21 +479,65 @@ in either window. A window that starts without lock waits up to 141 words for
 it, and its point fails if none comes.
 
 Each run of good points at one post code is a region, and a region that reaches
-a sweep end is cut. A region that the sweep didn't cut ranks ahead of every cut
-one, then the wider region, then the first found. The centre of a bounded region
-becomes the duty code, with its post code. A cut region sets ``scan_clipped``
-and keeps the detector's code if that code lies inside it, and otherwise sets
-the centre of the part that was swept.
+a sweep end is cut. Because a cut region's true width can only exceed its
+measured width, regions rank by measured width. At equal widths a bounded region
+ranks ahead of a cut one, and of equal cut regions the one at the post code
+nearest the stored post (TAPS) ranks first, then the lower post. Regions that
+still tie keep the first found. The chosen post code is stored. A bounded region
+sets its centre as the duty code. A cut region sets ``scan_clipped`` and keeps
+the detector's code if that code lies inside it, and otherwise sets the centre
+of the part that was swept.
 
-Around the typical model (45/55 bench clock), a scan over post 2 to 3 found a
-region of ten codes from code 9 at post 3 and set code 13, the detector's code.
-At post 4 and 5 the region fills the ±8-code sweep, so a scan over them kept
-the detector's code 13 at post 4 and set ``scan_clipped``. A detector that read
-six codes low (code 7) left its code outside the only region at post 3, seven
-codes from code 9 cut by the sweep's top end, and the scan set code 12. In the
-model the region reaches past the sweep from post 4 up, so a scan over a range
-that includes post 3 chooses post 3. A scan over the reset range of post 0 to 14
-was not run.
+The logic bench's scans around the model of the typical blocks (``mux_pdrv`` and
+its spiral extracted, the other blocks schematic, 45/55 bench clock, detector
+code 13, sweep 5 to 21) gave the results below. The
+error-free region is bounded in the sweep at post 2 and 3 only, and from post 4
+up it fills the sweep.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Posts
+     - Detector
+     - Region
+     - Duty code
+     - ``scan_clipped``
+   * - ``scan_centre``
+     - 2 to 3
+     - 13
+     - 10 codes from 9 at post 3
+     - 13
+     - 0
+   * - ``scan_clipped``
+     - 3 to 5
+     - 13
+     - 17 codes from 5 at post 5
+     - 13
+     - 1
+   * - ``scan_outside``
+     - 2 to 3
+     - 7 (reads six codes low)
+     - 7 codes from 9 at post 3
+     - 12
+     - 1
+   * - ``scan_training``
+     - 6 to 14
+     - 13
+     - 17 codes from 5 at post 10
+     - 13
+     - 1
+
+In ``scan_clipped`` the cut regions at post 4 and 5 outrank the bounded 10 codes
+at post 3, and post 5 lies nearest the stored post 10. In ``scan_outside`` the
+region at post 3 is cut by the sweep's top end and outranks the bounded 2 codes
+at post 2, and the detector's code lies outside it. ``scan_training`` trains
+from reset in scan mode over post 6 to 14 and keeps post 10, since every post
+fills the sweep. The model benches (``blocks`` and ``lane``) train this way. In
+the ``blocks`` bench (model, blocks as above) the scan kept pre 0,
+post 10 and the detector's code at every corner (13 at typical and slow, 14 at
+fast), each in a cut region of 17 codes, and training took 116.6 µs against
+5.07 µs for cold training.
 
 Implementation
 ~~~~~~~~~~~~~~

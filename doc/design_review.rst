@@ -495,16 +495,23 @@ simulate the extracted ``mux_pdrv``.
      - A clipped region kept the detector's code even outside it. With the
        detector at −4, the sweep from −12 to 4 and the eye from −20 to −7 at
        post 11, the scan set −4, a point it had measured as failing, and
-       reported ``trained`` with ``scan_clipped``.
+       reported ``trained`` with ``scan_clipped``. Its repair then ranked
+       bounded regions ahead of wider cut ones, so around the typical model a
+       scan over post 3 and 4 chose 10 codes at post 3 over the 17 that fill
+       the sweep at post 4.
      - moderate
-     - Regions that the sweep didn't cut rank ahead of cut ones, then the
-       wider. A cut region keeps the detector's code only inside it, else its
-       swept centre is set. ``scan_prediction`` in the logic bench follows the
-       same rules.
-     - ``make logic``, ``case_scan_outside`` (−10 at post 11, and a bounded
-       region at post 9 ahead of wider cut ones); logic bench case
-       ``scan_outside`` at typical (model): code 12 for detector 7
-       (``doc/notes/lane_scan-region-ranking.md``); ``tests/test_logic_bench.py``
+     - Regions rank by measured width, since a cut region is at least as wide
+       as measured. At equal widths a bounded region ranks first, and of equal
+       cut regions the post nearest the stored post, then the lower post. A
+       bounded region sets its centre, and a cut one sets ``scan_clipped`` and
+       keeps the detector's code only inside it, else its swept centre.
+       ``scan_prediction`` in the logic bench follows the same rules.
+     - ``make logic``, ``case_scan`` (equal cut regions by the stored post)
+       and ``case_scan_outside`` (−10 at post 11, 10 cut codes ahead of 7
+       bounded, equal widths); logic bench at typical (model):
+       ``scan_clipped`` post 5 of 3 to 5, ``scan_outside`` code 12 for
+       detector 7 (``doc/notes/lane_scan-region-ranking.md``);
+       ``tests/test_logic_bench.py``
    * - G4
      - The flow's SDC declared ``clk_word`` as generated from the
        ``clk_gear`` port with aligned edges, so the gearbox crossing was timed

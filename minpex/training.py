@@ -22,13 +22,24 @@ class TrainingError(Exception):
     pass
 
 
+# The margin scan in training sweeps four posts either side of the reset post, up to the 14 that pre 0
+# leaves. Around the typical model the region fills the sweep from post 4 up and is 10 codes at post 3, so
+# lower posts could not win there and would add about 12 us of scan each.
+RESET_POST = 10
+SCAN_POSTS = (6, 14)
+
+# the testbench's case for each way of training
+CASES = {"scan": "scan_training", "cold": "cold_training"}
+
+
 @dataclasses.dataclass
 class Training:
-    """Cold training from reset with the registers' reset values.
+    """Training from reset, by the margin scan over SCAN_POSTS or cold with the registers' reset taps.
 
     codes: (ffe_pre, ffe_post, duty_code) at the outputs once trained, duty_code signed. flips: flip codes of
     the plain and chopped polarities. trace: time in ns against codes and checker errors. words: ser_data words
-    on consecutive clk_gear edges after checker lock, bit 0 first on the line.
+    on consecutive clk_gear edges after checker lock, bit 0 first on the line. region: the scan's error-free
+    region as (first code, width, post), all zero after cold training.
     """
 
     codes: tuple
@@ -40,6 +51,8 @@ class Training:
     training_us: float
     trace: dict
     words: list
+    mode: str = "cold"
+    region: tuple = (0, 0, 0)
 
 
 def sources():
@@ -100,25 +113,34 @@ def failed_cases(xml):
     return failed
 
 
-def training(result):
-    """A Training from the cold-training case's result."""
+def training(result, mode="cold"):
+    """A Training from the result of the case that trained in `mode`."""
+    if mode not in CASES:
+        raise TrainingError(f"no training mode {mode}; the modes are {', '.join(CASES)}")
     try:
         figures = result["figures"]
+        region = (0, 0, 0)
+        if mode == "scan":
+            region = tuple(int(figures[name]) for name in ("region_start", "region_width", "region_post"))
         return Training(codes=tuple(figures["codes"]), trained=bool(figures["trained"]),
                         cal_fail=bool(figures["cal_fail"]), locked=bool(figures["locked"]),
                         scan_clipped=bool(figures["scan_clipped"]), flips=tuple(figures["flips"]),
                         training_us=float(figures["training_us"]), trace=result["trace"],
-                        words=[int(word) for word in result["words"]])
+                        words=[int(word) for word in result["words"]], mode=mode, region=region)
     except (KeyError, TypeError, ValueError) as error:
-        raise TrainingError(f"the cold-training case reported no {error}") from error
+        raise TrainingError(f"the {CASES[mode]} case reported no {error}") from error
 
 
-def train(lane_link, folder):
-    """Cold training from reset with the registers' reset values, in folder."""
-    results, failed = simulate(lane_link, folder, ["cold_training"])
-    if "cold_training" in failed or "cold_training" not in results:
-        raise TrainingError(f"the cold-training case did not finish; see {Path(folder) / 'sim.log'}")
-    return training(results["cold_training"])
+def train(lane_link, folder, mode="scan"):
+    """Training from reset in folder: the margin scan over SCAN_POSTS, or cold training with mode "cold"."""
+    if mode not in CASES:
+        raise TrainingError(f"no training mode {mode}; the modes are {', '.join(CASES)}")
+    case = CASES[mode]
+    options = dict(scans={"scan_training": dict(posts=SCAN_POSTS)})
+    results, failed = simulate(lane_link, folder, [case], options)
+    if case in failed or case not in results:
+        raise TrainingError(f"the {case} case did not finish; see {Path(folder) / 'sim.log'}")
+    return training(results[case], mode)
 
 
 def environment_settings():

@@ -70,14 +70,20 @@ module lane_scan #(
     assign code_wide = {code[5], code};
 
     // A run of good points ends at a failing point or at the sweep's high end,
-    // and only then is it known whether the sweep cut it. Regions the sweep
-    // didn't cut rank ahead of cut ones, and the wider region next.
+    // and only then is it known whether the sweep cut it. The wider region
+    // ranks first, since a cut region is at least as wide as measured. At
+    // equal widths a bounded region ranks ahead of a cut one, and of equal
+    // cut regions the one nearest the stored post. Posts are swept upwards and
+    // a tie keeps the earlier region, so the lower post wins what is left.
     logic [6:0]        grown_width;
     logic signed [6:0] grown_start;
     logic              run_ends;
     logic signed [6:0] ended_start;
     logic [6:0]        ended_width;
     logic              ended_cut;
+    logic [3:0]        ended_distance;
+    logic [3:0]        best_distance;
+    logic              ended_nearer;
     logic              ended_better;
 
     assign grown_width = run_width + 7'd1;
@@ -86,8 +92,11 @@ module lane_scan #(
     assign ended_start = point_error ? run_start : grown_start;
     assign ended_width = point_error ? run_width : grown_width;
     assign ended_cut = !point_error || run_start == low_code;
-    assign ended_better = region_width == '0 || (best_clipped && !ended_cut)
-                          || (best_clipped == ended_cut && ended_width > region_width);
+    assign ended_distance = (post > post_stored) ? post - post_stored : post_stored - post;
+    assign best_distance = (region_post > post_stored) ? region_post - post_stored : post_stored - region_post;
+    assign ended_nearer = best_clipped && (!ended_cut || ended_distance < best_distance);
+    assign ended_better = region_width == '0 || ended_width > region_width
+                          || (ended_width == region_width && ended_nearer);
 
     // code chosen in the best region: its centre if the sweep bounds it, else
     // the detector's code if it lies inside, else the centre of what was swept

@@ -45,8 +45,8 @@ def region_link(regions):
 @pytest.mark.parametrize("regions, posts, expected", [
     ({2: (10, 14), 3: (9, 17)}, (2, 3), ([9, 9, 3], 0, 13)),
     ({2: (10, 14), 3: (11, 15)}, (2, 3), ([10, 5, 2], 0, 12)),
-    ({3: (9, 17), 4: (3, 20)}, (3, 4), ([9, 9, 3], 0, 13)),
-    ({3: (3, 20), 4: (9, 17)}, (3, 4), ([9, 9, 4], 0, 13)),
+    ({3: (9, 17), 4: (3, 20)}, (3, 4), ([6, 15, 4], 1, 14)),
+    ({3: (3, 20), 4: (9, 17)}, (3, 4), ([6, 15, 3], 1, 14)),
     ({3: (9, 25)}, (3, 3), ([9, 14, 3], 1, 14)),
     ({5: (30, 2), 6: (30, 2)}, (5, 6), ([0, 0, 0], 0, 14)),
 ])
@@ -67,19 +67,47 @@ def test_scan_prediction_moves_into_a_cut_region(monkeypatch):
     assert (found["region"], found["clipped"], found["code"], found["offset"]) == ([17, 6, 3], 1, 19, 5)
 
 
-def test_scan_prediction_ranks_a_bounded_run_ahead_within_a_post(monkeypatch):
-    # at post 3 a cut run 6 to 12 and a bounded run 15 to 17; the bounded one wins though narrower
+def test_scan_prediction_ranks_a_wider_cut_run_ahead_within_a_post(monkeypatch):
+    # at post 3 a cut run 6 to 12 and a bounded run 15 to 17; the cut one is wider and leaves 14 outside
     def error_free(_, pre, post, code, phase):
         return 6 <= code <= 12 or 15 <= code <= 17
     monkeypatch.setattr(link, "error_free", error_free)
     found = logic.scan_prediction(None, 14, (3, 3))
-    assert (found["region"], found["clipped"], found["code"]) == ([15, 3, 3], 0, 16)
+    assert (found["region"], found["clipped"], found["code"]) == ([6, 7, 3], 1, 9)
 
 
-def test_scan_prediction_keeps_the_first_of_equal_cut_regions(monkeypatch):
-    monkeypatch.setattr(link, "error_free", region_link({3: (0, 40), 4: (0, 40)}))
+def test_scan_prediction_keeps_the_first_of_two_cut_runs_within_a_post(monkeypatch):
+    def error_free(_, pre, post, code, phase):
+        return code <= 9 or code >= 19
+    monkeypatch.setattr(link, "error_free", error_free)
+    found = logic.scan_prediction(None, 14, (3, 3))
+    assert (found["region"], found["clipped"], found["code"]) == ([6, 4, 3], 1, 7)
+
+
+@pytest.mark.parametrize("regions, expected", [
+    ({3: (0, 12), 4: (10, 16)}, ([10, 7, 4], 0, 13)),
+    ({3: (10, 16), 4: (0, 12)}, ([10, 7, 3], 0, 13)),
+])
+def test_scan_prediction_ranks_a_bounded_region_ahead_at_equal_width(monkeypatch, regions, expected):
+    # 7 codes cut at the sweep's low end against 7 bounded ones, in both orders
+    monkeypatch.setattr(link, "error_free", region_link(regions))
     found = logic.scan_prediction(None, 14, (3, 4))
-    assert (found["region"], found["clipped"], found["code"], found["offset"]) == ([6, 17, 3], 1, 14, 0)
+    assert (found["region"], found["clipped"], found["code"]) == expected
+
+
+@pytest.mark.parametrize("posts, stored, post", [
+    ((3, 4), 10, 4),
+    ((3, 4), 3, 3),
+    ((9, 11), 12, 11),
+    ((9, 11), 10, 9),
+    ((9, 11), 0, 9),
+])
+def test_scan_prediction_ranks_equal_cut_regions_by_the_stored_post(monkeypatch, posts, stored, post):
+    # every post fills the sweep but post 10, which has no good code
+    monkeypatch.setattr(link, "error_free", region_link({code: (40, -40) if code == 10 else (0, 40)
+                                                         for code in range(16)}))
+    found = logic.scan_prediction(None, 14, posts, stored=stored)
+    assert (found["region"], found["clipped"], found["code"]) == ([6, 17, post], 1, 14)
 
 
 def test_scan_prediction_saturates_at_the_range_end(monkeypatch):
@@ -119,6 +147,45 @@ def test_cold_training_result():
     found = training.training({"figures": figures, "trace": {"time_ns": [0.0]}, "words": [3, 4]})
     assert found.codes == (0, 10, 14) and found.flips == (14, 15) and found.words == [3, 4]
     assert found.trained and not found.cal_fail
+
+
+def test_scan_training_result():
+    figures = dict(codes=[0, 10, 13], trained=1, cal_fail=0, locked=1, scan_clipped=1, flips=[14, 13],
+                   training_us=120.5, region_start=5, region_width=17, region_post=10)
+    found = training.training({"figures": figures, "trace": {}, "words": [3]}, "scan")
+    assert found.mode == "scan" and found.region == (5, 17, 10) and found.scan_clipped
+    assert training.training({"figures": figures, "trace": {}, "words": [3]}).region == (0, 0, 0)
+
+
+def test_scan_training_result_missing_the_region():
+    figures = dict(codes=[0, 10, 13], trained=1, cal_fail=0, locked=1, scan_clipped=1, flips=[14, 13],
+                   training_us=120.5, region_start=5, region_width=17)
+    with pytest.raises(training.TrainingError, match="region_post"):
+        training.training({"figures": figures, "trace": {}, "words": []}, "scan")
+
+
+@pytest.mark.parametrize("mode, case", [("scan", "scan_training"), ("cold", "cold_training")])
+def test_train_runs_the_case_of_its_mode(monkeypatch, tmp_path, mode, case):
+    figures = dict(codes=[0, 9, 12], trained=1, cal_fail=0, locked=1, scan_clipped=0, flips=[14, 13],
+                   training_us=9.0, region_start=8, region_width=9, region_post=9)
+    calls = []
+
+    def simulate(lane_link, folder, cases, options=None):
+        calls.append((list(cases), options))
+        return {case: {"figures": figures, "trace": {}, "words": [1, 2]}}, []
+    monkeypatch.setattr(training, "simulate", simulate)
+    found = training.train(None, tmp_path, mode) if mode == "cold" else training.train(None, tmp_path)
+    assert calls[0][0] == [case] and calls[0][1]["scans"]["scan_training"]["posts"] == training.SCAN_POSTS
+    assert found.codes == (0, 9, 12) and found.mode == mode
+    assert found.region == ((8, 9, 9) if mode == "scan" else (0, 0, 0))
+
+
+def test_train_fails_on_a_failed_case_or_an_unknown_mode(monkeypatch, tmp_path):
+    monkeypatch.setattr(training, "simulate", lambda *arguments: ({}, ["scan_training"]))
+    with pytest.raises(training.TrainingError, match="did not finish"):
+        training.train(None, tmp_path)
+    with pytest.raises(training.TrainingError, match="no training mode"):
+        training.train(None, tmp_path, "warm")
 
 
 def test_testbench_outside_a_run(monkeypatch):

@@ -169,6 +169,13 @@ module lane_ctrl_tb;
         end
     endtask
 
+    // a new stored post code, with the stored pre code kept
+    task automatic store_post(input logic [3:0] post);
+        logic [31:0] taps;
+        reg_read(TAPS, taps);
+        reg_write(TAPS, {20'd0, post, 5'd0, taps[2:0]});
+    endtask
+
     task automatic retrain(input logic [31:0] mode);
         reg_write(MODE, mode);
         reg_write(CONTROL, 32'h3);
@@ -482,7 +489,9 @@ module lane_ctrl_tb;
         receiver.dead = 1'b0;
     endtask
 
-    task automatic case_scan(input integer low, input integer high, input logic expect_clip);
+    // a scan over post 8 to 12, which the stored pre code of 3 ends at 11
+    task automatic case_scan(input integer low, input integer high, input logic expect_clip, input logic [3:0] stored,
+                             input integer closed, input logic [3:0] expected_post);
         integer waited;
         integer early;
         integer late;
@@ -493,6 +502,8 @@ module lane_ctrl_tb;
         cases_run = cases_run + 1;
         detector.configure(-4.0, 3.0, -1);
         receiver.configure_eye(low, high, 11);
+        if (closed >= 0) receiver.configure_post(closed, 40, -40);
+        store_post(stored);
         reg_write(SCAN_RANGE, 32'h0c08);
         early = receiver.early_seen;
         late = receiver.late_seen;
@@ -507,13 +518,16 @@ module lane_ctrl_tb;
         check(rx_phase == 2'd0, "receiver back at the centre");
         if (expect_clip) begin
             check(scan_clipped, "clipped region flagged");
-            check(taps[11:8] == 4'd8, "equal regions keep the lowest post");
+            check(taps[11:8] == expected_post && ffe_post == expected_post,
+                  $sformatf("equal cut regions: post %0d chosen with post %0d stored, expected %0d", taps[11:8],
+                            stored, expected_post));
             check(signed6(duty_code) == detector_code,
                   $sformatf("detector code %0d kept, output %0d", detector_code, signed6(duty_code)));
         end else begin
             expected = (low + high) >>> 1;
             check(!scan_clipped, "region inside the sweep not flagged");
-            check(taps[11:8] == 4'd11 && ffe_post == 4'd11, $sformatf("scan chose post %0d", taps[11:8]));
+            check(taps[11:8] == expected_post && ffe_post == expected_post,
+                  $sformatf("scan chose post %0d, expected %0d", taps[11:8], expected_post));
             check(signed6(duty_code) == expected, $sformatf("scan centre %0d, expected %0d", signed6(duty_code), expected));
         end
         $display("scan eye %0d to %0d: detector %0d, code %0d, post %0d, region from %0d width %0d, clipped %0d",
@@ -622,13 +636,17 @@ module lane_ctrl_tb;
                         ffe_post, signed6(result[5:0]), result[14:8]));
     endtask
 
-    task automatic scan_region(input integer low, input integer high, input logic expect_clip,
-                               input integer expected_code, input integer expected_post,
+    // the eye from low to high at post best, and at post own from own_low to own_high
+    task automatic scan_region(input integer low, input integer high, input integer best, input integer own,
+                               input integer own_low, input integer own_high, input logic [3:0] stored,
+                               input logic expect_clip, input integer expected_code, input integer expected_post,
                                input integer expected_start, input integer expected_width);
         integer waited;
         logic [31:0] result;
         detector.configure(-4.0, 3.0, -1);
-        receiver.configure_eye(low, high, 11);
+        receiver.configure_eye(low, high, best);
+        if (own >= 0) receiver.configure_post(own, own_low, own_high);
+        store_post(stored);
         reg_write(SCAN_RANGE, 32'h0c08);
         retrain(32'h1);
         wait_outcome(40000, waited);
@@ -648,9 +666,11 @@ module lane_ctrl_tb;
     task automatic case_scan_outside;
         cases_run = cases_run + 1;
         // cut at the sweep's low end with the detector's -4 above it: centre of -12 to -7
-        scan_region(-20, -7, 1'b1, -10, 11, -12, 6);
-        // the region bounded at post 9 ranks ahead of wider cut ones
-        scan_region(-13, -3, 1'b0, -8, 9, -11, 7);
+        scan_region(-20, -7, 11, -1, 0, 0, 4'd10, 1'b1, -10, 11, -12, 6);
+        // the 10 codes cut at post 11 rank ahead of the 7 bounded at post 9, and keep the detector's -4
+        scan_region(-13, -3, 11, -1, 0, 0, 4'd10, 1'b1, -4, 11, -12, 10);
+        // 7 bounded codes at post 11 rank ahead of 7 cut ones at post 10, the stored post
+        scan_region(-14, -6, 10, 11, -3, 3, 4'd10, 1'b0, 0, 11, -3, 7);
     endtask
 
     real wake_us;
@@ -674,8 +694,10 @@ module lane_ctrl_tb;
         case_stuck_comparator();
         case_duty_pattern();
         case_lock_timeout();
-        case_scan(-5, 3, 1'b0);
-        case_scan(-20, 15, 1'b1);
+        case_scan(-5, 3, 1'b0, 4'd10, -1, 4'd11);
+        // equal cut regions at every post: the one nearest the stored post, and the lower of two as near
+        case_scan(-20, 15, 1'b1, 4'd9, -1, 4'd9);
+        case_scan(-20, 15, 1'b1, 4'd10, 10, 4'd9);
         case_scan_wake();
         case_scan_outside();
         case_slip();

@@ -336,6 +336,77 @@ async def cold_training(dut):
 
 
 @cocotb.test()
+async def scan_training(dut):
+    """Training from reset in margin-scan mode, with SCAN_RANGE and MODE written while the bias settles."""
+    options = settings()
+    record = Record("scan_training")
+    expected = options["scans"]["scan_training"]
+    lane_link = loaded(options)
+    lane = Lane(dut, lane_link)
+    lane.tracing = True
+    await lane.start()
+    first, last = expected["posts"]
+    await lane.write(SCAN_RANGE, first | last << 8)
+    await lane.write(MODE, MODE_SCAN)
+    record.check(int(dut.state.value) < STATE_DUTY, f"range and mode written before calibration, in step "
+                 f"{int(dut.state.value)}")
+
+    # words are taken from the lock that lasts into training, not from one during the scan
+    detector = None
+    waited = 0
+    limit = int(dut.SCAN_TIMEOUT.value) + OUTCOME_WORDS
+    while not (int(dut.trained.value) or int(dut.cal_fail.value)) and waited < limit:
+        await RisingEdge(dut.clk_word)
+        waited += 1
+        if detector is None and int(dut.state.value) == STATE_SCAN:
+            detector = signed(dut.duty_stored.value, 6)
+        if not int(dut.locked.value):
+            lane.lock_seen_ns = None
+            lane.words_after_lock = None
+    trained_ns = lane.time_ns
+    status = lane.status()
+    waited = 0
+    while (lane.words_after_lock is None or len(lane.words_after_lock) < LOCKED_WORDS) and waited < OUTCOME_WORDS:
+        await RisingEdge(dut.clk_word)
+        waited += 1
+    await lane.words(8)
+    flips = await lane.flips()
+    result = await lane.read(SCAN_RESULT)
+    taps = await lane.read(TAPS)
+    region = (signed(result & 0x3F, 6), result >> 8 & 0x7F, result >> 16 & 0xF)
+    codes = lane.codes()
+
+    plain, midpoint, _ = lane_link.duty.calibration()
+    record.check(status["trained"] and not status["cal_fail"], f"training in scan mode reaches trained in "
+                 f"{(trained_ns - lane.released_ns) / 1e3:.1f} us")
+    record.check(status["locked"], "checker locked once trained")
+    record.check(flips == (plain[0], plain[1]) and detector == midpoint,
+                 f"flip codes {flips[0]} and {flips[1]} and scan around {detector}, the duty path's "
+                 f"{plain[0]}, {plain[1]} and {midpoint}")
+    record.check(first <= region[2] <= last and codes[1] == region[2] and taps >> 8 & 0xF == region[2],
+                 f"post {codes[1]} at the output and {taps >> 8 & 0xF} stored, the region's {region[2]}")
+    record.check(region[1] > 0 and region[0] <= codes[2] < region[0] + region[1],
+                 f"duty code {codes[2]} inside the region of {region[1]} codes from {region[0]}")
+    if "region" in expected:
+        record.check(list(region) == list(expected["region"]) and status["scan_clipped"] == expected["clipped"]
+                     and codes[2] == expected["code"], f"region {list(region)}, clipped {status['scan_clipped']} "
+                     f"and code {codes[2]}, the link's {expected['region']}, {expected['clipped']} and "
+                     f"{expected['code']}")
+    good = all(link.error_free(lane.link, *codes, phase) for phase in (link.EARLY, link.LATE))
+    record.check(good, f"the link is error-free early and late at codes {list(codes)}")
+    record.check(lane.averager.early == 0, f"{lane.averager.early} strobes came before the averager settled")
+    record.check(lane.unit_mismatches == 0, f"thermometer units differed from the binary taps in "
+                 f"{lane.unit_mismatches} words")
+
+    record.figures = dict(codes=list(codes), flips=list(flips), training_us=(trained_ns - lane.released_ns) / 1e3,
+                          detector_code=detector, region_start=region[0], region_width=region[1],
+                          region_post=region[2], **status)
+    trace = dict(lane.trace, time_ns=[round(time - lane.released_ns, 3) for time in lane.trace["time_ns"]])
+    record.extra = dict(trace=trace, words=lane.words_after_lock or [])
+    record.save(options)
+
+
+@cocotb.test()
 async def far_end_order(dut):
     options = settings()
     record = Record("far_end_order")

@@ -14,6 +14,9 @@ module receiver_standin (
     integer low_edge = -32;
     integer high_edge = 31;
     integer best_post = 10;
+    integer own_post = -1;
+    integer own_low = 0;
+    integer own_high = 0;
     logic   dead = 1'b0;
     integer inject_words = 0;
     logic [63:0] inject_mask = '0;
@@ -30,6 +33,14 @@ module receiver_standin (
         low_edge = low;
         high_edge = high;
         best_post = post;
+        own_post = -1;
+    endtask
+
+    // one post code with an eye of its own, which the closing doesn't move
+    task automatic configure_post(input integer post, input integer low, input integer high);
+        own_post = post;
+        own_low = low;
+        own_high = high;
     endtask
 
     // from now on every bit comes one bit later, as after a slip in the receiver
@@ -50,6 +61,11 @@ module receiver_standin (
         integer closing;
         value = code[5] ? integer'(code) - 64 : integer'(code);
         closing = (integer'(post) > best_post) ? integer'(post) - best_post : best_post - integer'(post);
+        if (integer'(post) == own_post) begin
+            if (phase == 2'd1) return value < own_low;
+            if (phase == 2'd2) return value > own_high;
+            return 1'b0;
+        end
         if (phase == 2'd1) return value < low_edge + closing;
         if (phase == 2'd2) return value > high_edge - closing;
         return 1'b0;
