@@ -11,7 +11,8 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from minpex import measure, netlist, rawfile  # noqa: E402
+from minpex import bench, clock_path, measure, netlist, rawfile  # noqa: E402
+from minpex.bench import BenchError, nodeset_lines, settled_nodes  # noqa: E402
 
 UI = 100e-12
 EDGE = 20e-12
@@ -46,24 +47,6 @@ PAIRS = {
 }
 
 
-class BenchError(Exception):
-    pass
-
-
-def settled_nodes(path):
-    """Circuit node voltages at the last point of a sweep, without the simulator's own device nodes."""
-    voltages = {name[2:-1]: float(values[-1]) for name, values in rawfile.read(path).items()
-                if name.startswith("v(") and "#" not in name and not name.startswith("v(n.") and name != "v(v-sweep)"}
-    if not voltages or not np.isfinite(list(voltages.values())).all():
-        raise BenchError(f"{path} holds no finite node voltages")
-    return voltages
-
-
-def nodeset_lines(voltages):
-    pairs = [f"v({node})={value:.6g}" for node, value in voltages.items()]
-    return [".nodeset " + " ".join(pairs[:6])] + ["+ " + " ".join(pairs[k:k + 6]) for k in range(6, len(pairs), 6)]
-
-
 # decks
 
 def _levels(bits, start, high, low, mid, period):
@@ -74,17 +57,6 @@ def _levels(bits, start, high, low, mid, period):
         if bits[k] != bits[k - 1]:
             t = start + k * period
             points += [(t - EDGE / 2, level(bits[k - 1])), (t + EDGE / 2, level(bits[k]))]
-    return " ".join(f"{t * 1e12:.0f}p {{{v}}}" for t, v in points)
-
-
-def _clock(stop, invert):
-    high, low = "vcc-0.88", "vcc-1.18"
-    first, second = (low, high) if invert else (high, low)
-    points = [(0.0, "vcc-1.03"), (40e-12, "vcc-1.03"), (60e-12, second)]
-    t = START
-    while t < stop:
-        points += [(t - EDGE / 2, second), (t + EDGE / 2, first), (t + UI - EDGE / 2, first), (t + UI + EDGE / 2, second)]
-        t += 2 * UI
     return " ".join(f"{t * 1e12:.0f}p {{{v}}}" for t, v in points)
 
 
@@ -130,8 +102,9 @@ def run_bits(idle):
     return IDLE_BITS if idle else PATTERN
 
 
-def deck(header, cells, codes, analysis, static=False, idle=False):
-    """One bench deck with `codes` (pre units, post units) and the given analysis lines."""
+def deck(header, cells, codes, analysis, clock=None, static=False, idle=False):
+    """One bench deck with `codes` (pre units, post units) and the given analysis lines. The final muxes take
+    the corner's clock (measure.Clock) unless the deck is static."""
     bits = run_bits(idle)
     stop = START + len(bits) * UI
     lines = [
@@ -148,10 +121,11 @@ def deck(header, cells, codes, analysis, static=False, idle=False):
         "",
     ]
     if static:
-        lines += ["vckp sckp 0 {vcc-1.03}", "vckn sckn 0 {vcc-1.03}"]
+        lines += ["vckp sckp 0 {vcc-1.03}", "vckn sckn 0 {vcc-1.03}", "rckp sckp ckp 100", "rckn sckn ckn 100"]
+    elif clock is None:
+        raise BenchError("a running deck needs the corner's clock")
     else:
-        lines += [f"vckp sckp 0 pwl({_clock(stop, False)})", f"vckn sckn 0 pwl({_clock(stop, True)})"]
-    lines += ["rckp sckp ckp 100", "rckn sckn ckn 100"]
+        lines += bench.clock_lines(clock, START, stop)
     for name, offset in TAPS.items():
         lines += static_sources(name) if static else tap_sources(name, offset, bits)
         lines.append(f"x{name} {name}_ap {name}_an {name}_bp {name}_bn ckp ckn {name}_p {name}_n nb_mux vcc 0 mux_pdrv")
@@ -276,10 +250,10 @@ def window_stress(wave, devices, start, stop=np.inf):
     return measure.stress(part["time"], part, devices)
 
 
-def transient_run(folder, header, cells, name, codes, devices, idle=False):
+def transient_run(folder, header, cells, clock, name, codes, devices, idle=False):
     """Figures' waveforms of one transient on the 1 ps grid, the stress of every watched device,
     and for a run through idle the stress from the rise of pd on."""
-    text = deck(header, cells, codes, transient(name, netlist.stress_nodes(devices), idle), idle=idle)
+    text = deck(header, cells, codes, transient(name, netlist.stress_nodes(devices), idle), clock, idle=idle)
     raw, linear = run(folder, name, text, [f"{name}.raw", f"{name}_linear.raw"])
     wave = rawfile.read(raw)
 
@@ -291,13 +265,13 @@ def transient_run(folder, header, cells, name, codes, devices, idle=False):
     return rawfile.read(linear), found, idle_found
 
 
-def bench_figures(folder, header, cells):
+def bench_figures(folder, header, cells, clock):
     figures = {}
     ranges = {}
     overstress = {}
-    devices = watched_devices(cells, deck(header, cells, (0, 0), []))
+    devices = watched_devices(cells, deck(header, cells, (0, 0), [], clock))
 
-    wave, overstress["ffe_off"], _ = transient_run(folder, header, cells, "ffe_off", (0, 0), devices)
+    wave, overstress["ffe_off"], _ = transient_run(folder, header, cells, clock, "ffe_off", (0, 0), devices)
     time, diff = wave["time"], wave["v(txp)"] - wave["v(txn)"]
     start, stop = (START + bit * UI for bit in SWING_BITS)
     figures["swing_mvppd"] = 1000 * measure.peak_to_peak(time, diff, start + 2 * UI, stop)
@@ -308,12 +282,13 @@ def bench_figures(folder, header, cells):
     figures["deemph_min_db"] = measure.deemphasis_db(time, diff, UI, LONG_RUN)
     ranges["off"] = vce_extremes(wave)
 
-    wave, overstress["post14"], _ = transient_run(folder, header, cells, "post14", (0, 14), devices)
+    wave, overstress["post14"], _ = transient_run(folder, header, cells, clock, "post14", (0, 14), devices)
     figures["deemph_max_db"] = measure.deemphasis_db(wave["time"], wave["v(txp)"] - wave["v(txn)"], UI, LONG_RUN)
     ranges["post14"] = vce_extremes(wave)
 
     # every pre unit steered, for the pre pair's stress figures, then idle and the wake
-    wave, overstress[IDLE_RUN], idle_stress = transient_run(folder, header, cells, IDLE_RUN, (7, 7), devices, idle=True)
+    wave, overstress[IDLE_RUN], idle_stress = transient_run(folder, header, cells, clock, IDLE_RUN, (7, 7),
+                                                            devices, idle=True)
     ranges[IDLE_RUN] = vce_extremes(window(wave, 0.0, IDLE_START))
     idle_current = measure.time_average(wave["time"], wave["i(vvcc_drv)"], IDLE_START + IDLE_SETTLE, IDLE_STOP)
 
@@ -337,6 +312,7 @@ def bench_figures(folder, header, cells):
     figures["stress_ratio"] = overstress[worst].ratio
     figures["idle_stress_ratio"] = idle_stress.ratio
     figures["idle_driver_current_ma"] = 1000 * idle_current
+    figures.update(bench.clock_figures(clock))
     return figures, (worst, overstress[worst]), idle_stress
 
 
@@ -353,7 +329,11 @@ def main():
         folder = Path(paths["SIGNOFF_DIR"]).resolve()
         folder.mkdir(parents=True, exist_ok=True)
         spiceinit(folder)
-        figures, (run_name, worst), idle_worst = bench_figures(folder, header, cells)
+
+        # the final muxes' clock at this corner, from the clock path at its centring code
+        code = bench.centring_code(os.environ.get("SIGNOFF_CORNER", "unknown"))
+        clock, _ = clock_path.final_mux_clock(folder, header, cells, bench.corner_volts(header), code)
+        figures, (run_name, worst), idle_worst = bench_figures(folder, header, cells, clock)
     except (BenchError, ValueError, FileNotFoundError) as error:
         sys.exit(f"driver bench at {os.environ.get('SIGNOFF_CORNER', 'unknown corner')}: {error}")
     for name, value in figures.items():
@@ -364,6 +344,7 @@ def main():
     print(f"# worst stress from the rise of pd: {idle_worst.device} {idle_worst.pair} {idle_worst.volts:.3f} V "
           f"at {idle_worst.time * 1e9:.3f} ns in {IDLE_RUN}, {idle_window}")
     print(measure.stress_target_line(worst.ratio))
+    print(bench.clock_comment(clock, code))
 
 
 if __name__ == "__main__":

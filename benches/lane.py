@@ -3,9 +3,7 @@
 
 import argparse
 import os
-import re
 import resource
-import subprocess
 import sys
 from pathlib import Path
 
@@ -14,24 +12,16 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from minpex import measure, netlist, png, prbs, rawfile  # noqa: E402
+from minpex import blocks, measure, model, netlist, png, prbs, rawfile  # noqa: E402
+from minpex.bench import (DATA_EDGE, SUPPLIES, UI, BenchError, bench_lines, code_nets, corner_volts,  # noqa: E402
+                          environment, run_ngspice, spiceinit)
 
-# The duty code of each corner that centres the final muxes' clock in the clock-path sweep of `make clocks`.
-# The model bench probes the detector around it, and the duty bench starts its probe there. The lane itself
-# runs on the codes that the logic finds around the model.
-DUTY_CODES = {"typical": 14, "slow": 13, "fast": 14}
-
-UI = 100e-12
-CLOCK_PERIOD = 2 * UI
 WORD_PERIOD = 32 * UI
-RESET_RELEASE = 1.0e-9
 COMPARED = 127
 PRBS7_PERIOD = 127
 SETTLE_UI = 100
 STOP = 35e-9
 STEP = 5e-12
-DATA_EDGE = 50e-12
-CLOCK_DUTY = 0.45
 
 # Idle run (make lane-idle, LANE_IDLE=1): pd high from IDLE_START to IDLE_STOP in a run of IDLE_RUN, for the
 # stress through both pd edges and the supply currents in idle. The PRBS compare is left out.
@@ -49,43 +39,6 @@ POWER_UI = 100
 FIRST_CAPTURE_EDGE = 3.68e-9
 
 LEVELS = ["spice/clock_tree.sp", "spice/serializer.sp", "spice/lane.sp"]
-SUPPLIES = {"vcc_clk": "vcc", "vcc_ser": "vcc", "vcc_rt": "vcc", "vcc_mux": "vcc", "vcc_drv": "vcc",
-            "vdd_clk": "vdd", "vdd_ser": "vdd"}
-
-
-class BenchError(Exception):
-    pass
-
-
-def environment():
-    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"]
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        raise BenchError(f"{', '.join(missing)} not set; run through signoff")
-    header, cells, folder = (Path(os.environ[name]) for name in names)
-    for path in (header, cells):
-        if not path.is_file():
-            raise BenchError(f"missing {path}")
-    return header, cells, folder
-
-
-def corner_volts(header):
-    text = header.read_text()
-    values = {}
-    for name in ("vdd", "vcc"):
-        found = re.findall(rf"(?im)^\.param\b.*?\b{name}\s*=\s*([\d.eE+-]+)", text)
-        if not found:
-            raise BenchError(f"the header sets no {name}")
-        values[name] = float(found[-1])
-    return values
-
-
-def code_nets(registers):
-    pre = ["vdd" if bit < registers["pre"] else "vss" for bit in range(7)]
-    post = ["vdd" if bit < registers["post"] else "vss" for bit in range(15)]
-    duty = registers["duty"] & 0x3F
-    dc = ["vdd" if duty >> bit & 1 else "vss" for bit in range(6)]
-    return pre, post, dc
 
 
 def word_sources(bits, vdd):
@@ -116,64 +69,6 @@ def lane_instance(registers):
             "vcc_clk vcc_ser vcc_rt vcc_mux vcc_drv vdd_clk vdd_ser vss lane")
 
 
-def clock_harmonics(duty, swing=0.6):
-    """First and third harmonic amplitudes of a square wave of swing volts peak to peak a side, and the offset
-    a side that gives the differential clock its duty cycle (high fraction of ckp - ckn)."""
-    first = 2 * swing / np.pi
-    third = first / 3
-    phase = np.linspace(0, 2 * np.pi, 20001)[:-1]
-    wave = first * np.sin(phase) + third * np.sin(3 * phase)
-    low, high = -first, first
-    for _ in range(60):
-        offset = (low + high) / 2
-        if np.mean(wave - offset > 0) > duty:
-            low = offset
-        else:
-            high = offset
-    return (low + high) / 2, first, third
-
-
-def bench_lines(volts, idle=None):
-    offset, first, third = clock_harmonics(CLOCK_DUTY)
-    if idle:
-        low, high = idle
-        pd = f"vpd pds 0 pwl(0 0 {low:g} 0 {low + DATA_EDGE:g} {volts['vdd']} {high:g} {volts['vdd']} {high + DATA_EDGE:g} 0)"
-    else:
-        pd = "vpd pds 0 0"
-    return [
-        "* supplies, one ammeter a block group",
-        f"vvcc vcc 0 {volts['vcc']}",
-        f"vvdd vdd 0 {volts['vdd']}",
-        "vvss vss 0 0",
-        *(f"v{net} {source} {net} 0" for net, source in SUPPLIES.items()),
-        "vrx vrx 0 {vcc}",
-        "",
-        "* 5 GHz clock, 45/55, 50 ohm a side, 1.2 Vppd open circuit around 1.5 V",
-        "* as a square wave's first and third harmonics, whose edges set no breakpoints; the clock starts low,",
-        "* a quarter period before its first rise, so the operating point sees a clear differential input",
-        f"vckp cksp ckp3 sin({1.5 - offset:.5f} {first:.5f} {1 / CLOCK_PERIOD:g} 0 0 -90)",
-        f"vckp3 ckp3 0 sin(0 {third:.5f} {3 / CLOCK_PERIOD:g} 0 0 -270)",
-        f"vckn cksn ckn3 sin({1.5 + offset:.5f} {-first:.5f} {1 / CLOCK_PERIOD:g} 0 0 -90)",
-        f"vckn3 ckn3 0 sin(0 {-third:.5f} {3 / CLOCK_PERIOD:g} 0 0 -270)",
-        "rckp cksp ckp 50",
-        "rckn cksn ckn 50",
-        "",
-        "* reset, reference current, idle",
-        f"vrst rsts 0 pwl(0 0 {RESET_RELEASE} 0 {RESET_RELEASE + 50e-12} {volts['vdd']})",
-        "rrst rsts rstb 100",
-        "* a dc current source reads zero after optran, so the reference is a flat pwl",
-        "iref vdd iref pwl(0 100u 1 100u)",
-        pd,
-        "rpd pds pd 1k",
-        "",
-        "* channel, far-end pads and the bench receiver's termination",
-        "xch txp txn fp fn channel",
-        "xfpp fp vrx vss pad_esd",
-        "xfpn fn vrx vss pad_esd",
-        "rterm fp fn 100",
-    ]
-
-
 def devices_to_watch(cells_text, level_text, top_line):
     """Every kit device of the lane. The kit's standard cells come first, so the cells' own text wins."""
     kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
@@ -196,27 +91,6 @@ def write_deck(path, body, saves, analysis, raw, optran_step=OPTRAN_STEPS[0]):
     lines += ["save " + " ".join(saves[index:index + 50]) for index in range(0, len(saves), 50)]
     lines += [analysis, f"write {raw.name}", "quit", ".endc", ".end"]
     path.write_text("\n".join(lines) + "\n")
-
-
-def run_ngspice(folder, deck, raw):
-    log = folder / (deck.stem + ".log")
-    env = dict(os.environ, SPICE_USERINIT_DIR=str(folder))
-    started = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    with open(log, "w") as output:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=env, stdout=output, stderr=subprocess.STDOUT)
-    spent = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - started
-    text = log.read_text()
-    if done.returncode or re.search(r"(?im)^(error|fatal)|timestep too small|simulation\(s\) aborted|op failed", text):
-        raise BenchError(f"ngspice failed on {deck.name}; see {log}")
-    if not raw.is_file():
-        raise BenchError(f"ngspice wrote no {raw.name}")
-    return spent
-
-
-def spiceinit(folder):
-    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/osdi"
-    lines = ["set num_threads=1", "set ng_nomodcheck", *(f"osdi '{path}'" for path in sorted(kit.glob("*.osdi")))]
-    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
 def receive(time_axis, far, sent):
@@ -336,10 +210,9 @@ def main():
     includes = [f'.include "{header}"', f'.include "{cells}"', *(f'.include "{ROOT / path}"' for path in LEVELS),
                 f'.include "{ROOT / "models/channel.spice"}"']
     # the logic trained around this corner's model gives the codes and the data words
-    import blocks_model
     try:
-        trained = blocks_model.trained_lane()
-    except (blocks_model.BenchError, blocks_model.model.ModelError) as error:
+        trained = blocks.trained_lane()
+    except (BenchError, model.ModelError) as error:
         raise BenchError(f"model: {error}") from error
     if not trained.trained:
         raise BenchError(f"the logic did not train around the model (codes pre {trained.pre}, post {trained.post}, "
@@ -438,8 +311,8 @@ def main():
     # the model at the same codes, against the transistor lane's far-end eye
     try:
         window = (prbs.prbs7_phase(result["bits"]), result["shift"] % 2)
-        error_pct, predicted = blocks_model.compare(eye.height * 1e3, trained=trained, window=window)
-    except (blocks_model.BenchError, blocks_model.model.ModelError) as error:
+        error_pct, predicted = blocks.compare(eye.height * 1e3, trained=trained, window=window)
+    except (BenchError, model.ModelError) as error:
         raise BenchError(f"model: {error}") from error
     print(f"model_error_pct = {error_pct:.2f}")
     print(f"# model over the same {COMPARED} bits (PRBS7 index {window[0]}, UI parity {window[1]}): eye height "

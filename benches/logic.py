@@ -11,12 +11,9 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-sys.path.insert(0, str(ROOT / "benches"))
 
-import blocks_model  # noqa: E402
-import lane  # noqa: E402
-from lane import BenchError, corner_volts  # noqa: E402
-from minpex import link, model, png, training  # noqa: E402
+from minpex import bench, blocks, link, model, png, training  # noqa: E402
+from minpex.bench import BenchError, corner_volts  # noqa: E402
 
 CORNER = "typical"
 CASES = ("cold_training", "far_end_order", "stuck_comparator", "offset_plus_3_sigma", "offset_minus_3_sigma",
@@ -167,11 +164,11 @@ def main():
     parser.add_argument("--plot", help="also write the cold-training trace PNG here")
     args = parser.parse_args()
 
-    header, cells, folder = blocks_model.run_folder()
+    header, cells, folder = blocks.run_folder()
     corner = os.environ.get("SIGNOFF_CORNER", CORNER)
-    if corner not in lane.DUTY_CODES:
+    if corner not in bench.DUTY_CODES:
         raise BenchError(f"no duty code for corner {corner}")
-    lane_link, _ = blocks_model.build(folder, header, cells, corner_volts(header), lane.DUTY_CODES[corner])
+    lane_link, _ = blocks.build(folder, header, cells, corner_volts(header), bench.DUTY_CODES[corner])
     simulated = resource.getrusage(resource.RUSAGE_CHILDREN)
     try:
         results, failed = training.simulate(lane_link, folder / "logic", CASES, options(lane_link))

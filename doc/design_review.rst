@@ -457,12 +457,46 @@ simulate the extracted ``mux_pdrv``.
      - Row ``crossing_split`` at most 4 ps (the duty row's 0.04 UI) at every
        corner.
      - ``lane`` bench at the three corners
-   * - V6
+   * - V5
+     - The model's pulse deck and the driver bench drove the final muxes with
+       the typical corner's clock at every corner: levels of VCC − 0.88 and
+       VCC − 1.18 V and 35 ps (model) or 20 ps (driver) edges. At slow the
+       clock path's own clock sits 54 to 63 mV lower with 25 ps edges.
+     - moderate
+     - Both benches measure ckmp and ckmn in a 1.2 ns run of the clock path at
+       the corner's centring code and drive a 50% PWL clock with that common
+       mode, swing and 20 to 80% edge (``clock_high_v``, ``clock_low_v``,
+       ``clock_edge_ps``). The model's eye at slow moved by 0.03 mV, so the
+       clock does not explain the model's 6% over the lane there.
+     - ``driver`` and ``blocks`` benches at the three corners;
+       ``test_measure.py`` clock cases (doc/notes/model-clock-levels.md)
      - ``bits_checked`` printed the constant 127.
      - minor
      - The count of received bits that the alignment compared is printed.
      - ``lane`` bench; ``test_lane_bench.py`` receiver cases with a known
        PRBS7 stream and one flipped bit
+   * - V7
+     - Only the duty code was found. The lane ran on pre 0 and post 10, the
+       registers' reset values, which cold training keeps.
+     - moderate
+     - The model's training (``minpex/training.py``) runs a margin scan from
+       reset over post 6 to 14 (``scan_training``), and the ``blocks`` and
+       ``lane`` benches take pre, post and duty from it. Every post from 4 up
+       is error-free over the whole sweep, so the scan keeps the stored post
+       10 and the detector's duty code.
+     - ``blocks`` and ``lane`` benches at the three corners (model): pre 0,
+       post 10, duty 13, 13 and 14, each region cut at 17 codes
+   * - V8
+     - The benches imported each other in a circle (``lane.py``,
+       ``blocks_model.py``, ``duty.py``) for the corner's volts, the code
+       nets, the sources and the environment.
+     - style
+     - The shared deck pieces are in ``minpex/bench.py``, the clock-path deck
+       and the duty probe in ``minpex/clock_path.py``, and the model's block
+       runs and training in ``minpex/blocks.py``. Each bench imports only
+       ``minpex``. The duty bench's decks and figures at slow were unchanged
+       by the move.
+     - ``tests/test_bench.py`` fails if a bench imports another
    * - G1
      - A wake after a margin scan reloaded the recheck's midpoint and dropped
        the scan's code. With the detector at −4 and the eye from −5 to 3 at

@@ -4,6 +4,7 @@ from collections import namedtuple
 import numpy as np
 
 Alignment = namedtuple("Alignment", "shift errors runner_up")
+Clock = namedtuple("Clock", "high low rise fall")
 Eye = namedtuple("Eye", "height phase width")
 Energy = namedtuple("Energy", "total supplies")
 Overstress = namedtuple("Overstress", "ratio device pair time volts")
@@ -219,6 +220,48 @@ def high_time(time, wave, period, start, stop):
     if above:
         total += stop - last
     return total / periods
+
+
+def clock(time, positive, negative, start, stop):
+    """Levels of each side of a differential clock over [start, stop], and its edges' 20-80% times.
+
+    high and low are (positive side, negative side), each side read midway between two crossings of the
+    differential, high where that side is above the other. rise and fall are the mean 20-80% times of the
+    differential's rising and falling edges, taken between its own high and low levels.
+    """
+    time, positive = _trace(time, positive)
+    negative = _samples(negative, time, "negative side")
+    differential = positive - negative
+    crossings, signs = edges(time, differential)
+    inside = (crossings >= start) & (crossings <= stop)
+    crossings, signs = crossings[inside], signs[inside]
+    if len(crossings) < 5:
+        raise ValueError(f"the clock crosses {len(crossings)} times from {start * 1e9:.3f} to {stop * 1e9:.3f} ns, "
+                         "too few for its levels and edges")
+
+    middles = (crossings[:-1] + crossings[1:]) / 2
+    above = signs[:-1] > 0
+    sides = np.interp(middles, time, positive), np.interp(middles, time, negative)
+    high = (float(sides[0][above].mean()), float(sides[1][~above].mean()))
+    low = (float(sides[0][~above].mean()), float(sides[1][above].mean()))
+    top, bottom = (sides[0] - sides[1])[above].mean(), (sides[0] - sides[1])[~above].mean()
+    if not top > 0 > bottom:
+        raise ValueError("the clock's sides do not swap between its crossings")
+
+    times = {}
+    for name, sign, first, second in (("rise", 1, 0.2, 0.8), ("fall", -1, 0.8, 0.2)):
+        before, before_signs = edges(time, differential, bottom + first * (top - bottom))
+        after, after_signs = edges(time, differential, bottom + second * (top - bottom))
+        before, after = before[before_signs == sign], after[after_signs == sign]
+        spans = []
+        for crossing in crossings[signs == sign]:
+            leaving, reaching = before[before <= crossing], after[after >= crossing]
+            if len(leaving) and len(reaching):
+                spans.append(reaching[0] - leaving[-1])
+        if not spans:
+            raise ValueError(f"no whole {'rising' if sign > 0 else 'falling'} edge of the clock in the window")
+        times[name] = float(np.mean(spans))
+    return Clock(high, low, times["rise"], times["fall"])
 
 
 def meets_stress_target(ratio):

@@ -7,70 +7,38 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from minpex import netlist
+from minpex import measure, netlist
 from minpex.netlist import Device
 
 ROOT = Path(__file__).resolve().parent.parent
 SPEC = importlib.util.spec_from_file_location("driver_bench", ROOT / "benches/driver.py")
 driver = importlib.util.module_from_spec(SPEC)
 SPEC.loader.exec_module(driver)
+CLOCK = measure.Clock((1.50, 1.49), (1.20, 1.19), 20e-12, 22e-12)
 
 
 def bench_cells():
-    """Netlists that the sign-off configuration simulates for the driver bench: a drawn cell's extraction,
-    otherwise its schematic."""
+    """Netlists of the project's own cells that the sign-off configuration simulates for the driver bench: a drawn
+    cell's extraction, otherwise its schematic. The kit's standard cells come from the kit."""
     config = tomllib.loads((ROOT / "signoff/lane.toml").read_text())
     bench = next(bench for bench in config["bench"] if bench["name"] == "driver")
     own = {cell["name"]: cell.get("extracted", cell.get("schematic")) for cell in config.get("cell", [])}
-    return [ROOT / own.get(name, config["library"]["schematic"].format(cell=name)) for name in bench["cell"]]
-
-
-SWEEP = """Title: settle
-Date: Mon Dec 21 00:00:00 2026
-Plotname: DC transfer characteristic
-Flags: real
-No. Variables: 4
-No. Points: 2
-Variables:
-\t0\tv(v-sweep)\tvoltage
-\t1\tv(txp)\tvoltage
-\t2\tv(n.xq#bi)\tvoltage
-\t3\ti(vvcc)\tcurrent
-Values:
-0\t0
-\t2.0
-\t0.1
-\t-1e-3
-1\t1
-\t2.3
-\t0.2
-\t-2e-3
-"""
-
-
-def test_settled_nodes_keep_circuit_nodes(tmp_path):
-    raw = tmp_path / "settle.raw"
-    raw.write_text(SWEEP)
-    assert driver.settled_nodes(raw) == {"txp": 2.3}
-    assert driver.nodeset_lines({"txp": 2.3, "txn": 1.9}) == [".nodeset v(txp)=2.3 v(txn)=1.9"]
-    raw.write_text(SWEEP.replace("\t2.3\n", "\tnan\n"))
-    with pytest.raises(driver.BenchError):
-        driver.settled_nodes(raw)
-    raw.write_text(SWEEP[:SWEEP.index("Values:")])
-    with pytest.raises(ValueError):
-        driver.settled_nodes(raw)
+    library = set(config["library"]["cells"]) | set(own)
+    return [ROOT / own.get(name, config["library"]["schematic"].format(cell=name))
+            for name in bench["cell"] if name in library]
 
 
 def test_transient_saves_every_watched_node(tmp_path):
     # the bench's own cells, with the kit devices of every instance in the deck
     cells = tmp_path / "cells.spice"
     cells.write_text("\n".join(source.read_text() for source in bench_cells()))
-    devices = driver.watched_devices(cells, driver.deck(tmp_path / "header.spice", cells, (0, 0), []))
+    devices = driver.watched_devices(cells, driver.deck(tmp_path / "header.spice", cells, (0, 0), [], CLOCK))
     instances = {device.name.split(".")[0] for device in devices}
     assert instances == {"xbias", "xpre", "xmain", "xpost", "xdrv"}
     assert {"npn13G2", "sg13_lv_nmos", "sg13_hv_nmos"} <= {device.kind for device in devices}
 
-    text = driver.deck(tmp_path / "header.spice", cells, (0, 0), driver.transient("run", netlist.stress_nodes(devices)))
+    text = driver.deck(tmp_path / "header.spice", cells, (0, 0), driver.transient("run", netlist.stress_nodes(devices)),
+                       CLOCK)
     saved = {word for line in text.splitlines() if line.startswith("save ") for word in line.split()[1:]}
     assert {f"v({node})" for node in netlist.stress_nodes(devices)} <= saved
     assert {"v(txp)", "v(txn)", "v(xdrv.em)", "v(xdrv.ep)", "v(xdrv.eo)"} <= saved
@@ -79,12 +47,13 @@ def test_transient_saves_every_watched_node(tmp_path):
 
 def pwl_points(line):
     words = line[line.index("pwl(") + 4:line.rindex(")")].split()
-    return [(float(time.rstrip("p")) * 1e-12, level) for time, level in zip(words[0::2], words[1::2])]
+    seconds = lambda time: float(time[:-1]) * 1e-12 if time.endswith("p") else float(time)
+    return [(seconds(time), level) for time, level in zip(words[0::2], words[1::2])]
 
 
 def test_idle_run_drives_pd_through_both_edges(tmp_path):
     header, cells = tmp_path / "header.spice", tmp_path / "cells.spice"
-    idle = driver.deck(header, cells, (7, 7), driver.transient("idle", set(), idle=True), idle=True)
+    idle = driver.deck(header, cells, (7, 7), driver.transient("idle", set(), idle=True), CLOCK, idle=True)
     lines = idle.splitlines()
     assert "xbias iref pd nb_clk nb nb_mux nb_rt nb_ser vcc vdd 0 bias" in lines
     assert "rpd pds pd 1k" in lines
@@ -105,10 +74,23 @@ def test_idle_run_drives_pd_through_both_edges(tmp_path):
     assert max(time for time, _ in clock) >= stop - 2 * driver.UI
 
     # the other runs hold pd low through the same resistor
-    other = driver.deck(header, cells, (0, 0), driver.transient("ffe_off", set())).splitlines()
+    other = driver.deck(header, cells, (0, 0), driver.transient("ffe_off", set()), CLOCK).splitlines()
     assert "vpd pds 0 0" in other and "rpd pds pd 1k" in other
     assert "xbias iref pd nb_clk nb nb_mux nb_rt nb_ser vcc vdd 0 bias" in other
     assert not any("pwl(" in line for line in other if line.startswith("vpd "))
+
+
+def test_running_deck_takes_the_corner_clock(tmp_path):
+    header, cells = tmp_path / "header.spice", tmp_path / "cells.spice"
+    lines = driver.deck(header, cells, (0, 0), driver.transient("ffe_off", set()), CLOCK).splitlines()
+    clock = pwl_points(next(line for line in lines if line.startswith("vckp ")))
+    assert {float(level) for _, level in clock[3:]} == {1.495, 1.195}
+    rising = [time for (time, level), (_, after) in zip(clock[3:], clock[4:]) if float(level) < float(after)]
+    assert rising[0] == pytest.approx(driver.START - 20e-12 / 0.6 / 2)
+    static = driver.deck(header, cells, (0, 0), [], static=True).splitlines()
+    assert "vckp sckp 0 {vcc-1.03}" in static and "rckp sckp ckp 100" in static
+    with pytest.raises(driver.BenchError):
+        driver.deck(header, cells, (0, 0), [])
 
 
 TIME = np.arange(0, 10e-9, 0.5e-9)

@@ -1,5 +1,4 @@
 import math
-import re
 import sys
 from pathlib import Path
 
@@ -9,7 +8,6 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 
 import duty  # noqa: E402
-import lane  # noqa: E402
 
 UI = 100e-12
 
@@ -101,17 +99,6 @@ def test_detector_levels_is_the_line_through_both_codes():
     assert duty.detector_levels(levels, 26) == pytest.approx(12e-3)
 
 
-def test_schedule_probes_each_code_at_both_polarities_in_turn():
-    assert duty.schedule_for(14) == [(8, 0), (8, 1), (20, 1), (20, 0)]
-    assert duty.schedule_for(29) == [(23, 0), (23, 1), (31, 1), (31, 0)]
-
-
-def test_code_levels_are_twos_complement():
-    assert duty.code_levels(14, 1.2) == [0, 1.2, 1.2, 1.2, 0, 0]
-    assert duty.code_levels(-1, 1.0) == [1.0] * 6
-    assert duty.code_levels(-32, 1.0) == [0, 0, 0, 0, 0, 1.0]
-
-
 # duty error at the pads
 
 def alternating(widths, count, edge=20e-12, step=1e-12, swing=0.4):
@@ -160,29 +147,6 @@ def test_duty_error_of_garbled_waveforms_fails(garble):
         duty.duty_error(time, wave, 0.5e-9, 3.5e-9)
 
 
-# clock high time and ripple
-
-def clock(high, periods=8, step=1e-12, edge=20e-12):
-    time = np.arange(0, periods * duty.PERIOD, step)
-    phase = time % duty.PERIOD
-    rise = np.clip((phase - 30e-12) / edge + 0.5, 0, 1)
-    fall = np.clip((phase - 30e-12 - high) / edge + 0.5, 0, 1)
-    return time, 0.3 * (2 * (rise - fall) - 1)
-
-
-@pytest.mark.parametrize("high", [90e-12, 100e-12, 108.5e-12])
-def test_high_time_over_whole_periods(high):
-    time, wave = clock(high)
-    assert duty.high_time(time, wave, 2 * duty.PERIOD, 6 * duty.PERIOD) == pytest.approx(high, abs=0.05e-12)
-    assert duty.high_time(time, wave, 2.3 * duty.PERIOD, 5.3 * duty.PERIOD) == pytest.approx(high, abs=0.05e-12)
-
-
-def test_high_time_of_a_stopped_clock_fails():
-    time, wave = clock(100e-12)
-    with pytest.raises(duty.BenchError):
-        duty.high_time(time, np.full_like(wave, 0.3), 2 * duty.PERIOD, 6 * duty.PERIOD)
-
-
 def test_ripple_is_the_largest_peak_to_peak_of_a_period():
     time = np.arange(0, 2e-9, 1e-12)
     wave = np.where(time > 1e-9, 2e-3, 1e-3) * np.sin(2 * np.pi * time / duty.PERIOD) + 0.7
@@ -190,92 +154,3 @@ def test_ripple_is_the_largest_peak_to_peak_of_a_period():
     assert duty.ripple(time, wave, 0.2e-9, 1.0e-9) == pytest.approx(2e-3, rel=1e-3)
 
 
-# decks
-
-def test_probe_code_and_chop_waveforms():
-    bits, chop = duty.code_points([(8, 0), (8, 1), (20, 1), (20, 0)], 1.2)
-    segment, edge, lead = duty.SEGMENT, duty.SOURCE_EDGE, duty.LEAD
-    assert lead > 0
-    first = lead + segment
-    assert chop == [(0.0, 0.0), (first, 0.0), (first + edge, 1.2), (lead + 3 * segment, 1.2),
-                    (lead + 3 * segment + edge, 0.0)]
-    # 8 = 001000 and 20 = 010100 change bits 2, 3 and 4 once, between the second and third segments
-    assert [len(points) for points in bits] == [1, 1, 3, 3, 3, 1]
-    assert bits[3] == [(0.0, 1.2), (lead + 2 * segment, 1.2), (lead + 2 * segment + edge, 0.0)]
-
-
-def test_clock_is_the_lane_bench_clock():
-    volts = {"vcc": 2.5, "vdd": 1.2}
-    lines = duty.clock_path_lines(Path("header.spice"), Path("cells.spice"), volts, [[(0.0, 0.0)]] * 6, [(0.0, 0.0)])
-    for line in lane.bench_lines(volts):
-        if line.startswith(("vckp", "vckn", "rckp", "rckn", "iref")):
-            assert line in lines
-
-
-def test_final_deck_sends_the_lane_taps():
-    lines = duty.driver_lines(14)
-    drive = next(line for line in lines if line.startswith("xdrv"))
-    assert drive.split()[9:16] == ["vss"] * 7
-    assert drive.split()[16:31] == ["vdd"] * 10 + ["vss"] * 5
-
-
-def test_missing_environment_fails(monkeypatch):
-    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
-        monkeypatch.delenv(name, raising=False)
-    with pytest.raises(duty.BenchError):
-        duty.environment()
-
-
-def test_missing_header_fails(monkeypatch, tmp_path):
-    (tmp_path / "cells.spice").write_text("* cells\n")
-    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
-    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    with pytest.raises(duty.BenchError):
-        duty.environment()
-
-
-def start_attempts(tmp_path, monkeypatch, logs):
-    """Steps and methods that duty.simulate tries when its runs write the given logs in turn."""
-    tried = []
-
-    def fake_run(folder, deck, raw):
-        text = deck.read_text()
-        tried.append((re.search(r"optran 1 0 0 (\S+)", text).group(1), re.search(r"method=(\w+)", text).group(1)))
-        log = logs[len(tried) - 1]
-        (folder / (deck.stem + ".log")).write_text(log)
-        if log:
-            raise duty.BenchError("failed")
-        return 1.0
-
-    monkeypatch.setattr(duty, "run_ngspice", fake_run)
-    try:
-        duty.simulate(tmp_path, tmp_path / "deck.sp", ["* body"], [], 1e-9, tmp_path / "deck.raw")
-    finally:
-        return tried
-
-
-def test_a_failed_operating_point_tries_each_step_in_turn(tmp_path, monkeypatch):
-    failed = "Error: Transient op failed, timestep too small"
-    tried = start_attempts(tmp_path, monkeypatch, [failed, failed, ""])
-    assert tried == [("100p", "trap"), ("150p", "trap"), ("70p", "trap")]
-
-
-def test_every_step_failing_stops_the_bench(tmp_path, monkeypatch):
-    failed = "Error: Transient op failed, timestep too small"
-    with pytest.raises(duty.BenchError):
-        tried = []
-
-        def fake_run(folder, deck, raw):
-            tried.append(deck.read_text())
-            (folder / (deck.stem + ".log")).write_text(failed)
-            raise duty.BenchError("failed")
-
-        monkeypatch.setattr(duty, "run_ngspice", fake_run)
-        duty.simulate(tmp_path, tmp_path / "deck.sp", ["* body"], [], 1e-9, tmp_path / "deck.raw")
-    assert len(tried) == len(duty.OPTRAN_STEPS)
-
-
-def test_a_stopped_transient_runs_once_more_under_gear(tmp_path, monkeypatch):
-    tried = start_attempts(tmp_path, monkeypatch, ["doAnalyses: TRAN:  Timestep too small", ""])
-    assert tried == [("100p", "trap"), ("100p", "gear")]

@@ -9,38 +9,6 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 import lane  # noqa: E402
 
 
-def high_fraction(duty):
-    offset, first, third = lane.clock_harmonics(duty)
-    phase = np.linspace(0, 2 * np.pi, 100001)[:-1]
-    differential = 2 * (first * np.sin(phase) + third * np.sin(3 * phase) - offset)
-    return np.mean(differential > 0), offset
-
-
-@pytest.mark.parametrize("duty", [0.45, 0.5, 0.55])
-def test_clock_duty(duty):
-    fraction, _ = high_fraction(duty)
-    assert fraction == pytest.approx(duty, abs=2e-4)
-
-
-def test_clock_offset_sign():
-    assert high_fraction(0.45)[1] > 0
-    assert high_fraction(0.55)[1] < 0
-    assert high_fraction(0.5)[1] == pytest.approx(0, abs=1e-6)
-
-
-def test_clock_amplitudes():
-    _, first, third = lane.clock_harmonics(0.5, swing=0.6)
-    assert first == pytest.approx(0.38197, abs=1e-5)
-    assert third == pytest.approx(first / 3)
-
-
-def test_clock_lines_match_block_bench():
-    lines = "\n".join(lane.bench_lines({"vcc": 2.5, "vdd": 1.2}))
-    deck = (Path(__file__).resolve().parents[1] / "benches/blocks/clock_duty_tb.sp").read_text()
-    for value in ("1.38244", "0.38197", "0.12732", "1.61756"):
-        assert value in lines and value in deck
-
-
 # bench receiver
 
 def nrz(bits, ui=lane.UI, step=1e-12, edge=20e-12):

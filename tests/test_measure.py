@@ -630,3 +630,77 @@ def test_stress_target_line(ratio, verdict):
 def test_stress_target_line_needs_a_number():
     with pytest.raises(ValueError):
         measure.stress_target_line(float("nan"))
+
+
+# differential clock
+
+def clock_wave(high=(1.62, 1.60), low=(1.31, 1.30), rise=30e-12, fall=42e-12, first=150e-12, periods=8,
+               step=0.25e-12):
+    """Both sides of a 5 GHz clock with linear ramps: the positive side rises over `rise` at first + k*200 ps
+    and falls over `fall` 100 ps later, and the negative side does the opposite at the same instants."""
+    time = np.arange(0, periods * 2 * UI, step)
+    corners, positive, negative = [0.0], [low[0]], [high[1]]
+    edge = first
+    while edge < time[-1]:
+        corners += [edge - rise / 2, edge + rise / 2, edge + UI - fall / 2, edge + UI + fall / 2]
+        positive += [low[0], high[0], high[0], low[0]]
+        negative += [high[1], low[1], low[1], high[1]]
+        edge += 2 * UI
+    return time, np.interp(time, corners, positive), np.interp(time, corners, negative)
+
+
+def test_clock_gives_back_its_levels_and_edges():
+    time, positive, negative = clock_wave()
+    found = measure.clock(time, positive, negative, 0.4e-9, 1.5e-9)
+    assert found.high == pytest.approx((1.62, 1.60), rel=1e-3)
+    assert found.low == pytest.approx((1.31, 1.30), rel=1e-3)
+    # a linear ramp spends 60% of its time between 20% and 80%
+    assert found.rise == pytest.approx(0.6 * 30e-12, rel=0.01)
+    assert found.fall == pytest.approx(0.6 * 42e-12, rel=0.01)
+
+
+def test_clock_with_its_sides_swapped():
+    time, positive, negative = clock_wave()
+    found = measure.clock(time, negative, positive, 0.4e-9, 1.5e-9)
+    assert found.high == pytest.approx((1.60, 1.62), rel=1e-3)
+    assert found.low == pytest.approx((1.30, 1.31), rel=1e-3)
+    assert found.rise == pytest.approx(0.6 * 42e-12, rel=0.01)
+    assert found.fall == pytest.approx(0.6 * 30e-12, rel=0.01)
+
+
+def test_inverted_clock_keeps_high_above_low():
+    # from 200 ps on, the positive side starts high and falls first
+    time, positive, negative = clock_wave()
+    shift = int(round(2 * UI / (time[1] - time[0])))
+    time, positive, negative = time[:-shift], positive[shift:], negative[shift:]
+    assert positive[0] > negative[0]
+    found = measure.clock(time, positive, negative, 0.3e-9, 1.4e-9)
+    assert found.high[0] > found.low[0] and found.high[1] > found.low[1]
+    assert found.high == pytest.approx((1.62, 1.60), rel=1e-3)
+    assert found.low == pytest.approx((1.31, 1.30), rel=1e-3)
+    assert found.rise == pytest.approx(18e-12, rel=0.01) and found.fall == pytest.approx(25.2e-12, rel=0.01)
+
+
+def test_clock_edges_on_a_coarse_time_grid():
+    time, positive, negative = clock_wave(rise=60e-12, fall=60e-12, step=5e-12)
+    found = measure.clock(time, positive, negative, 0.4e-9, 1.5e-9)
+    assert found.rise == pytest.approx(36e-12, rel=0.01) and found.fall == pytest.approx(36e-12, rel=0.01)
+
+
+@pytest.mark.parametrize("garble", ["flat", "short_window", "nan", "length", "empty"])
+def test_clock_of_a_flat_or_missing_waveform_fails(garble):
+    time, positive, negative = clock_wave()
+    start, stop = 0.4e-9, 1.5e-9
+    if garble == "flat":
+        positive = np.full_like(positive, 1.5)
+        negative = np.full_like(negative, 1.4)
+    elif garble == "short_window":
+        stop = 0.6e-9
+    elif garble == "nan":
+        negative[900] = np.nan
+    elif garble == "length":
+        negative = negative[:-1]
+    else:
+        time, positive, negative = np.array([]), np.array([]), np.array([])
+    with pytest.raises(ValueError):
+        measure.clock(time, positive, negative, start, stop)

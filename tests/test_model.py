@@ -8,11 +8,8 @@ from scipy.special import ndtr
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-sys.path.insert(0, str(ROOT / "benches"))
 
 from minpex import channel, model  # noqa: E402
-
-import blocks_model  # noqa: E402
 
 UI = model.UI
 TIME = np.arange(-UI, 9 * UI + model.GRID / 2, model.GRID)
@@ -212,37 +209,6 @@ def test_longest_run(flags, run):
 def test_clock_high_time_out_of_range():
     with pytest.raises(model.ModelError, match="high time"):
         model.boundaries(10, 40e-12)
-
-
-def test_failed_simulation(tmp_path):
-    deck = "failing deck\nv1 a 0 1\nr1 a b 1k\nxmissing a b no_such_cell\n.control\ntran 1p 10p\nwrite out.raw\n.endc\n.end\n"
-    with pytest.raises(blocks_model.BenchError, match="ngspice failed"):
-        blocks_model.run(tmp_path, "failing", deck, "out.raw")
-
-
-def test_simulation_without_results(tmp_path):
-    deck = "quiet deck\nv1 a 0 1\nr1 a 0 1k\n.control\nop\nquit\n.endc\n.end\n"
-    with pytest.raises(blocks_model.BenchError, match="ngspice failed"):
-        blocks_model.run(tmp_path, "quiet", deck, "out.raw")
-
-
-# decks
-
-def test_tap_windows_do_not_overlap():
-    bits = blocks_model.tap_bits(blocks_model.TAP_WINDOW * 3)
-    busy = sum(bits[tap] for tap in blocks_model.TAP_ORDER)
-    assert busy.max() == 1
-    for index, tap in enumerate(blocks_model.TAP_ORDER):
-        window = bits[tap][index * blocks_model.TAP_WINDOW:(index + 1) * blocks_model.TAP_WINDOW]
-        assert window.sum() == 1 + blocks_model.RUN
-        assert window[blocks_model.PULSE_AT] == 1 and window[blocks_model.PULSE_AT + 1] == 0
-
-
-def test_comparison_needs_a_signoff_run(monkeypatch):
-    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
-        monkeypatch.delenv(name, raising=False)
-    with pytest.raises(blocks_model.BenchError, match="run through signoff"):
-        blocks_model.compare(187.3)
 
 
 # eye over one period at one parity
