@@ -470,6 +470,7 @@ simulate the extracted ``mux_pdrv``.
        clock does not explain the model's 6% over the lane there.
      - ``driver`` and ``blocks`` benches at the three corners;
        ``test_measure.py`` clock cases (doc/notes/model-clock-levels.md)
+   * - V6
      - ``bits_checked`` printed the constant 127.
      - minor
      - The count of received bits that the alignment compared is printed.

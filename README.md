@@ -64,9 +64,12 @@ misses stands in `signoff/pending` with its reason.
 | Swing at 1010, extracted `mux_pdrv` | `final` (`signoff/mux_pdrv.toml`) | ≥ 600 mVppd | 840 | 785 | 869 |
 
 The lane bench first builds the model from the corner's block simulations and
-runs `lane_ctrl` in Icarus, closed around it, from reset to checker lock. The
-transistor lane then runs on the codes that the logic found (pre 0, post 10 and
-duty codes 14, 13 and 14 at typical, slow and fast) with its 32 serialiser inputs
+runs `lane_ctrl` in Icarus, closed around it, from reset through the duty
+calibration and a margin scan over post 6 to 14 to checker lock. The transistor
+lane then runs on the codes that the logic found (pre 0, post 10 and duty codes
+13, 13 and 14 at typical, slow and fast). At every corner each post from 4 up is
+error-free over the scan's whole 17-code sweep, so the scan keeps the stored post
+and the detector's duty code. The lane's 32 serialiser inputs are
 driven by twelve `ser_data` words of the logic after lock, through PWL sources of
 200 Ω with 50 ps edges, each word centred on the first TSPC stage's capture
 edge. The far end is compared with PRBS7 itself, so a slip in the logic's bit
@@ -80,14 +83,18 @@ error rate. The eye of the slow corner is `doc/eye_slow.png`, the model's
 bathtub `doc/bathtub.png`, the training trace `doc/training_trace.png`, the
 channel's loss `doc/channel_loss.png`, and the drawn block `doc/layout.png`.
 
-The duty row is judged by `benches/duty.py` on six mismatch samples a corner. For
-each sample it measures the detector's input at two codes in both chopper
-polarities on the clock path with its real loads, finds the comparator's own
-offset, takes the flip code of each polarity as the logic's search would, and
-runs the clock path, final muxes, driver and pads at the midpoint code on a 1010
-pattern into 100 Ω. The duty error is half the difference between alternate UIs
-at the pads. The closed loop as one transient is `make duty-loop`
-(`doc/duty_loop.rst`).
+The duty detector reads the main tap's predriver output, and the logic sends
+1010 while it calibrates, so the final mux and predriver lie inside the loop
+(`doc/notes/duty-detector-tap.md`). The duty row is judged by `benches/duty.py`
+on six mismatch samples a corner. For each sample it measures the detector's
+input at two codes in both chopper polarities, with the clock path, retime
+chains, final muxes and driver sending a static 1010, finds the comparator's
+own offset, takes the flip code of each polarity as the logic's search would,
+and runs the same path with the pads at the midpoint code into 100 Ω. The duty
+error is half the difference between alternate UIs at the pads. A flip code at a
+range end or a comparator that never flips fails its own row, as the logic
+would raise `cal_fail` there. The closed loop as one transient is
+`make duty-loop` (`doc/duty_loop.rst`).
 
 The driver bench runs its pre 7, post 7 case on into idle and back, with `pd`
 through 1 kΩ, and its stress figure covers both `pd` edges. The lane bench, the
@@ -115,8 +122,8 @@ commit 7ef6c4e, before the driver's cascodes, and was not run again.
 `signoff/lane.toml` then ended in SIGNOFF PASS and `signoff/mux_pdrv.toml` in
 SIGNOFF FAIL, since a release allows nothing open and its LVS items stand in
 `signoff/pending` with `tool:` reasons. The lane is therefore not released. The
-project's own open items (the lane's CPU time, CI's time, the clock input's
-bias, the closed duty loop and the drawn driver) are in `signoff/pending` too.
+project's own open items (the closed duty loop and the drawn driver) are in
+`signoff/pending` too.
 
 ## CPU time
 
@@ -198,7 +205,7 @@ machine lacks them, and the Python packages of `requirements.txt`.
 | `rtl/` | `lane_ctrl` and its modules, synthesisable SystemVerilog |
 | `flow/` | the logic's ORFS configuration, constraints and run script |
 | `models/` | generated models of the spiral and the channel (with their generators in `minpex/`) |
-| `minpex/` | spiral calculation, channel, statistical model, bit-level link, training harness, PRBS, measurements |
+| `minpex/` | spiral calculation, channel, statistical model, bit-level link, training harness, PRBS, measurements, and the benches' shared decks (`bench.py`, `clock_path.py`, `blocks.py`) |
 | `benches/` | sign-off benches (`lane.py`, `driver.py`, `duty.py`, `blocks_model.py`, `logic.py`, `final.sp`) and block testbenches (`blocks/`) |
 | `signoff/` | configurations, the locked limits, and the pending list |
 | `doc/` | datasheet, leaf-cell ports, design review, crossed corners, notes on failed attempts |
