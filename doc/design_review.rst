@@ -563,3 +563,35 @@ simulate the extracted ``mux_pdrv``.
      - ``clock_tree_tb`` at typical, slow and fast (131, 185 and 97 ps);
        ``flow`` bench: 0 route violations, setup +0.2147 ns (slow) and hold
        +0.0315 ns (fast), the crossing +0.90 and +0.18 ns
+   * - N1
+     - A short across two turns of a placed spiral passed every check. The
+       block's netlist takes each coil from the cut view, where only its ends
+       are drawn, the device view's LVS reads the coil as a wire, and the
+       continuity test draws the spiral cell alone. L1's Metal5 lead filled
+       onto the next turn (``spiral_strap.patch``) gives DRC 0 and the same
+       nets.
+     - serious
+     - ``layout/spiral_in_place.py`` flattens the drawn block and requires
+       each placed spiral's Metal2 to Metal5 and vias to equal its segment
+       list (a 0.5 µm ring may hold only its leads), its labels on their end
+       squares, and its resistance on a mesh of the drawn shapes within 3 % of
+       the Grover model's. In place each coil also couples 2.4 to 2.9 fF to
+       its own rail and lead, which the model leaves out
+       (doc/notes/spiral-in-place.md).
+     - ``tests/test_spiral_in_place.py`` on the built and a freshly drawn
+       block (extracted layout: 11.150 Ω against 11.310 Ω for all four
+       spirals, 9.700 Ω with the strap); ``[[fault]]`` ``spiral_strap`` in
+       ``signoff run signoff/mux_pdrv.toml``
+   * - N2
+     - The ``tool:`` rows of ``mux_pdrv:lvs`` said more than the logs. The
+       spiral's row had the deck find no port labels, yet its log counts the
+       Metal2 and Metal5 labels (10/25 and 67/25, where Magic writes them)
+       and their pins. Its netlist holds no circuit for a cell without a
+       device, so signoff finds no net under them.
+     - minor
+     - The labels stay as drawn, since they are already on the purpose that
+       the deck reads. Both rows give only what the logs show and name the
+       checks that stand in, now with N1 (doc/notes/spiral-lvs-labels.md).
+     - ``signoff run signoff/mux_pdrv.toml``: OPEN with only the two
+       ``tool:`` rows, DRC 0, ``final_swing_1010`` 785.2 mV at slow
+       (extracted), both faults caught
