@@ -24,7 +24,7 @@ The lane is simulated as transistors from its xschem schematics, except the last
 CML mux and predriver with their spirals (`mux_pdrv`), which are drawn in Magic
 and simulated from their extraction in every bench that holds them. Each figure
 below comes from `signoff run signoff/lane.toml` (and `signoff/mux_pdrv.toml` for
-the drawn block) in `.ci/run` on a clean clone of commit 8b7296e, 2026-12-21, at
+the drawn block) in `.ci/run` on a clean clone of commit f4b9d7b, 2026-12-22, at
 the corner named, with the bench named in the table. The model's figures are
 estimates from the statistical eye built from that corner's block simulations,
 with 0.5 ps rms random jitter and 1 mV rms noise at the far end assumed. The
@@ -35,33 +35,38 @@ misses stands in `signoff/pending` with its reason.
 | --- | --- | --- | --- | --- | --- |
 | PRBS7 bit errors, far end | `lane` | 0 | 0 | 0 | 0 |
 | PRBS7 bits compared | `lane` | ≥ 127 | 127 | 127 | 127 |
-| Far-end eye height | `lane` | ≥ 50 mV | 182.3 | 169.6 | 190.5 |
-| Far-end eye width | `lane` | ≥ 0.40 UI (0.50 stretch) | 0.835 | 0.825 | 0.845 |
-| Energy, both supplies | `lane` | ≤ 25 pJ/bit at typical | 20.73 | 18.63 | 23.34 |
+| Far-end eye height | `lane` | ≥ 50 mV | 183.3 | 169.8 | 191.1 |
+| Far-end eye width | `lane` | ≥ 0.40 UI (0.50 stretch) | 0.840 | 0.825 | 0.845 |
+| Energy, both supplies | `lane` | ≤ 25 pJ/bit at typical | 20.73 | | |
 | Device stress (design's own target 0.95) | `lane` | ≤ 1.0 | 0.943 | 0.890 | 0.978 |
-| Crossing split at the near-end pads | `lane` | ≤ 4 ps (own row) | 1.65 ps | 1.59 ps | 1.14 ps |
-| Model against transistors, far-end eye height | `lane` | ≤ 20% | 3.71 | 5.53 | 3.25 |
-| Swing, FFE off | `driver` | ≥ 600 mVppd | 833 | 784 | 864 |
+| Crossing split at the near-end pads | `lane` | ≤ 4 ps (own row) | 1.78 ps | 1.31 ps | 1.01 ps |
+| Model against transistors, far-end eye height over the same 127 bits | `lane` | ≤ 20% | 4.53 | 5.99 | 2.67 |
+| Swing, FFE off | `driver` | ≥ 600 mVppd | 833 | 783 | 865 |
 | De-emphasis, largest (post 14) | `driver` | ≥ 9 dB (12 stretch) | 15.1 | 19.6 | 13.6 |
-| De-emphasis, FFE off | `driver` | −0.5 to 0.5 dB | 0.13 | 0.28 | 0.02 |
+| De-emphasis, FFE off | `driver` | −0.5 to 0.5 dB | 0.11 | 0.26 | 0.02 |
 | Return loss, 10 MHz to 5 GHz | `driver` | ≥ 8 dB | 14.1 | 13.2 | 14.4 |
-| Device stress through idle and both `pd` edges (design's own target 0.95) | `driver` | ≤ 1.0 (own row) | 0.873 | 0.862 | 0.899 |
-| Duty error at the pads, worst of 6 mismatch samples | `duty` | ≤ 0.04 UI | 0.0131 | 0.0283 | 0.0135 |
-| Far-end eye height, model | `blocks` | ≥ 50 mV | 189.0 | 178.9 | 196.7 |
-| Far-end eye width, model | `blocks` | ≥ 0.40 UI | 0.860 | 0.850 | 0.870 |
-| Eye height at a 1e-12 estimate, model | `blocks` | ≥ 50 mV (stretch) | 175.6 | 165.7 | 183.3 |
-| Eye width at a 1e-12 estimate, model | `blocks` | ≥ 0.40 UI (stretch) | 0.785 | 0.780 | 0.790 |
+| Device stress through idle and both `pd` edges (design's own target 0.95) | `driver` | ≤ 1.0 (own row) | 0.873 | 0.823 | 0.899 |
+| Duty error at the pads, worst of 6 mismatch samples | `duty` | ≤ 0.04 UI | 0.0173 | 0.0198 | 0.0219 |
+| Duty flip code at a range end, any of 6 samples | `duty` | 0 (own row) | 0 | 0 | 0 |
+| Comparator flips within its span, every one of 6 samples | `duty` | 1 (own row) | 1 | 1 | 1 |
+| Clock input points failing, 1.1 to 1.5 V and AC-coupled | `clock_input` | 0 (own row) | 0 | 0 | 0 |
+| Clock input's smallest swing a side | `clock_input` | ≥ 250 mV (own row) | 328 | 332 | 322 |
+| Logic trained around the model, no `cal_fail` | `blocks` | 1 (own row) | 1 | 1 | 1 |
+| Far-end eye height, model | `blocks` | ≥ 50 mV | 190.8 | 180.0 | 195.7 |
+| Far-end eye width, model | `blocks` | ≥ 0.40 UI | 0.865 | 0.855 | 0.865 |
+| Eye height at a 1e-12 estimate, model | `blocks` | ≥ 50 mV (stretch) | 177.3 | 166.6 | 182.3 |
+| Eye width at a 1e-12 estimate, model | `blocks` | ≥ 0.40 UI (stretch) | 0.790 | 0.785 | 0.790 |
 | Failed checks of the logic bench | `logic` | 0 | 0 | | |
-| Cases of the logic bench | `logic` | ≥ 8 | 11 | | |
-| Wake from idle to checker lock, model | `logic` | ≤ 20 µs | 4.94 | | |
+| Cases of the logic bench | `logic` | ≥ 8 | 15 | | |
+| Wake from idle to checker lock, model | `logic` | ≤ 20 µs | 4.95 | | |
 | Logic output bits unknown after reset | `reset` | 0 | 0 | | |
 | Logic output bits examined | `reset` | ≥ 80 | 108 | | |
 | Detailed-route violations | `flow` | 0 | 0 | | |
-| Setup slack, worst of slow and fast | `flow` | ≥ 0 ns | +0.500 | | |
-| Hold slack, worst of slow and fast | `flow` | ≥ 0 ns | +0.057 | | |
+| Setup slack, worst of slow and fast | `flow` | ≥ 0 ns | +0.079 | | |
+| Hold slack, worst of slow and fast | `flow` | ≥ 0 ns | +0.042 | | |
 | Derate | `flow` | ≥ 5% | 5 | | |
 | Fastest logic clock | `flow` | ≥ 312.5 MHz | 312.5 | | |
-| Swing at 1010, extracted `mux_pdrv` | `final` (`signoff/mux_pdrv.toml`) | ≥ 600 mVppd | 840 | 785 | 869 |
+| Swing at 1010, extracted `mux_pdrv` | `final` (`signoff/mux_pdrv.toml`) | ≥ 600 mVppd | MUXT | MUXS | MUXF |
 
 The lane bench first builds the model from the corner's block simulations and
 runs `lane_ctrl` in Icarus, closed around it, from reset through the duty
