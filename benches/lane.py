@@ -2,6 +2,7 @@
 """Lane bench: PRBS7 through the transistor lane, pads and channel to a bench receiver."""
 
 import argparse
+import math
 import os
 import resource
 import sys
@@ -12,7 +13,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from minpex import blocks, measure, model, netlist, png, prbs, rawfile  # noqa: E402
+from minpex import blocks, channel, measure, model, netlist, png, prbs, rawfile  # noqa: E402
 from minpex.bench import (DATA_EDGE, SUPPLIES, UI, BenchError, bench_lines, code_nets, corner_volts,  # noqa: E402
                           environment, run_ngspice, spiceinit)
 
@@ -20,8 +21,14 @@ WORD_PERIOD = 32 * UI
 COMPARED = 127
 PRBS7_PERIOD = 127
 SETTLE_UI = 100
-STOP = 35e-9
 STEP = 5e-12
+CHANNEL = ROOT / "models/channel.spice"
+
+# The PRBS run ends when the sent sequence has crossed the channel and SETTLE_UI and COMPARED UIs more have
+# passed. PIPELINE is the typical schematic lane's first_data_ns (11.374 ns) less its 14 dB channel's far-end
+# delay, and RUN_MARGIN_UI covers the slow corner's start, 0.8 ns later, and the receiver's sampling phase.
+PIPELINE = 9.31e-9
+RUN_MARGIN_UI = 9
 
 # Idle run (make lane-idle, LANE_IDLE=1): pd high from IDLE_START to IDLE_STOP in a run of IDLE_RUN, for the
 # stress through both pd edges and the supply currents in idle. The PRBS compare is left out.
@@ -39,6 +46,19 @@ POWER_UI = 100
 FIRST_CAPTURE_EDGE = 3.68e-9
 
 LEVELS = ["spice/clock_tree.sp", "spice/serializer.sp", "spice/lane.sp"]
+
+
+def run_stop(channel_delay):
+    """End of the PRBS run for a channel of channel_delay (s), rounded up to a whole UI."""
+    if not (math.isfinite(channel_delay) and channel_delay > 0):
+        raise BenchError(f"the channel's far-end delay of {channel_delay!r} s is not a positive time")
+    needed = PIPELINE + channel_delay + (SETTLE_UI + COMPARED + RUN_MARGIN_UI) * UI
+    return math.ceil(round(needed / UI, 6)) * UI
+
+
+def run_words(stop_time):
+    """ser_data words whose change comes before stop_time, and one more."""
+    return int((stop_time - FIRST_CAPTURE_EDGE + WORD_PERIOD / 2) / WORD_PERIOD) + 2
 
 
 def word_sources(bits, vdd):
@@ -208,7 +228,7 @@ def main():
 
     level_text = "\n".join((ROOT / path).read_text() for path in LEVELS)
     includes = [f'.include "{header}"', f'.include "{cells}"', *(f'.include "{ROOT / path}"' for path in LEVELS),
-                f'.include "{ROOT / "models/channel.spice"}"']
+                f'.include "{CHANNEL}"']
     # the logic trained around this corner's model gives the codes and the data words
     try:
         trained = blocks.trained_lane()
@@ -223,12 +243,13 @@ def main():
     # ser_data of lane_ctrl in Icarus drives the serialiser, and the far end is compared with PRBS7 itself,
     # so a slip in the logic's bit order shows as errors
     idle = os.environ.get("LANE_IDLE") == "1"
-    stop_time = IDLE_RUN if idle else STOP
+    prbs_stop = run_stop(channel.header_delay(CHANNEL))
+    stop_time = IDLE_RUN if idle else prbs_stop
     power = os.environ.get("LANE_POWER") == "1"
     if power:
         stop_time = POWER_START + POWER_UI * UI
-    words = int(stop_time / WORD_PERIOD) + 2
-    if len(trained.words) < min(words, int(STOP / WORD_PERIOD) + 2):
+    words = run_words(stop_time)
+    if len(trained.words) < min(words, run_words(prbs_stop)):
         raise BenchError(f"the logic gave {len(trained.words)} ser_data words, fewer than the {words} the run needs")
     # the idle run checks stress only, so its data may repeat
     logic_bits = prbs.unpack(np.resize(np.array(trained.words, dtype=np.int64), words), "lsb")
@@ -304,7 +325,9 @@ def main():
         print(f"current_{net}_ma = {current * 1e3:.3f}")
     print(f"driver_current_ma = {groups['vcc_drv'] * 1e3:.3f}")
     print(f"stress_ratio = {stress.ratio:.3f}")
-    print(f"cpu_s_per_bit = {cpu / (STOP / UI):.3f}")
+    print(f"cpu_s_per_bit = {cpu / (stop_time / UI):.3f}")
+    print(f"# run of {stop_time * 1e9:.1f} ns for the channel's far-end delay of "
+          f"{channel.header_delay(CHANNEL) * 1e9:.4f} ns")
     print(f"# worst stress: {stress.device} {stress.pair} {stress.volts:.3f} V at {stress.time * 1e9:.3f} ns")
     print(measure.stress_target_line(stress.ratio))
 

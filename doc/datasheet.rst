@@ -675,5 +675,18 @@ dielectric constant 4.2, loss tangent 0.022, skin resistance growing as √f). I
 loses 14.0 dB at 5 GHz between 100 Ω terminations, and 14.2 dB with the 200 fF
 pads at both ends. ngspice simulates it as a vector fit of each mode with the
 delay taken out and a lossless line behind it (``python3 -m minpex.channel``).
+Its far-end pulse peaks 2.06 ns after the source pulse and stays within 1% of
+its peak from 15 UI after that.
+
+Boards of the same material from 6 to 24 dB at 5 GHz (128.6 to 514.3 mm) are
+generated with the same subcircuit name and ports by ``python3 -m
+minpex.channel --loss-db 18`` or ``--length-mm 400``, into ``--output`` or else
+into ``models/channel.spice``, which the lane bench includes. The header of the
+file gives the board's loss, length, far-end delay and fit figures, and the lane
+bench sets the length of its run from that delay. A loss or length outside the range, or a fit
+whose largest gain exceeds 1.001 up to 200 GHz, is refused and no file is
+written. Over the range the fit is within 4.0e-3 of each mode's terms, and its
+ngspice pulse response is within 0.15% of the FFT of Sdd21. The 24 dB board
+(514.3 mm) peaks 3.54 ns after the source pulse and settles within 1% in 33 UI.
 
 .. image:: channel_loss.png

@@ -595,3 +595,24 @@ simulate the extracted ``mux_pdrv``.
      - ``signoff run signoff/mux_pdrv.toml``: OPEN with only the two
        ``tool:`` rows, DRC 0, ``final_swing_1010`` 785.2 mV at slow
        (extracted), both faults caught
+   * - B1
+     - The channel generator fitted the 14 dB board alone. Boards of the same
+       material failed its passivity check (largest gain 1.001) at 12 dB and
+       below and at 22 and 24 dB (1.0108 at 6 dB, 1.0016 at 24 dB), below
+       10 MHz, where the fit grid had no point above DC. The lane bench ran a
+       fixed 35 ns, so the 20 dB board left 99 settling UIs and the bench
+       stopped on too few bits.
+     - serious
+     - The fit grid starts at 1 kHz, the phase delay taken out is that of
+       200 GHz, and the fit starts from 10 real and 6 complex poles.
+       ``python3 -m minpex.channel --loss-db`` or ``--length-mm`` writes any
+       board from 6 to 24 dB with its far-end delay in the header, and refuses
+       other boards and a fit that is not passive. The lane bench's run lasts
+       the lane's pipeline and that delay, then 100 settling, 127 compared and
+       9 margin UIs, 35 ns for the 14 dB board
+       (doc/notes/channel-board-range.md).
+     - ``tests/test_channel.py`` board cases, 6 to 24 dB in 2 dB steps:
+       largest gain at most 1.00008, fit error at most 4.0e-3, ngspice pulse
+       within 0.15% of the FFT; ``lane`` bench at typical (schematic), 14 dB
+       board: 127 bits, no error, eye 183.1 mV (183.3 mV before); 20 dB board
+       in a 35.9 ns run: 127 bits, no error, 108 settling UIs

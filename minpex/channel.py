@@ -4,6 +4,7 @@ import argparse
 import dataclasses
 import math
 import pathlib
+import re
 import sys
 
 import numpy as np
@@ -204,6 +205,49 @@ def tuned_skin(trace=TRACE, target_db=14.0, frequency=5e9):
     return brentq(excess, 1e-3, 1e4, xtol=1e-6)
 
 
+# boards of the same material, set by their loss at LOSS_FREQUENCY or their length
+
+LOSS_FREQUENCY = 5e9
+LOSS_RANGE = (6.0, 24.0)  # dB, trace alone
+
+
+class ChannelError(ValueError):
+    pass
+
+
+def length_for_loss(loss_db, trace=TRACE):
+    """The length of trace that loses loss_db at LOSS_FREQUENCY."""
+
+    def excess(length):
+        return insertion_loss(LOSS_FREQUENCY, dataclasses.replace(trace, length=length)) - loss_db
+
+    return brentq(excess, 1e-3, 5.0, xtol=1e-9)
+
+
+def length_range(trace=TRACE):
+    return tuple(length_for_loss(loss, trace) for loss in LOSS_RANGE)
+
+
+def board(loss_db=None, length=None, trace=TRACE):
+    """trace with the length that gives loss_db, or with length (m); neither gives trace itself."""
+    if loss_db is not None and length is not None:
+        raise ChannelError("give the loss or the length, not both")
+    low, high = LOSS_RANGE
+    if loss_db is not None:
+        if not (isinstance(loss_db, (int, float)) and low <= loss_db <= high):
+            raise ChannelError(f"a loss of {loss_db} dB at {LOSS_FREQUENCY / 1e9:g} GHz is outside the fitted range, "
+                               f"{low:g} to {high:g} dB")
+        return dataclasses.replace(trace, length=length_for_loss(loss_db, trace))
+    if length is not None:
+        shortest, longest = length_range(trace)
+        # the allowance keeps the range's own ends, found by brentq, inside it
+        if not (isinstance(length, (int, float)) and shortest * (1 - 1e-6) <= length <= longest * (1 + 1e-6)):
+            raise ChannelError(f"a length of {length * 1e3:g} mm is outside the fitted range, {shortest * 1e3:.2f} "
+                               f"to {longest * 1e3:.2f} mm ({low:g} to {high:g} dB at {LOSS_FREQUENCY / 1e9:g} GHz)")
+        return dataclasses.replace(trace, length=length)
+    return trace
+
+
 def pulse_response(trace=TRACE, pad_capacitance=0.0, amplitude=1.0, unit_interval=100e-12,
                    edge=20e-12, start=100e-12, duration=20e-9, step=0.5e-12):
     """Far-end differential voltage for one trapezoidal pulse, by FFT of Sdd21.
@@ -233,11 +277,43 @@ def pulse_response(trace=TRACE, pad_capacitance=0.0, amplitude=1.0, unit_interva
     return time, np.fft.irfft(0.5 * transfer * source / step, count)
 
 
+def pulse_peak(time, volts):
+    if len(time) != len(volts) or len(time) < 3 or not np.all(np.isfinite(volts)):
+        raise ValueError("pulse response is empty or not finite")
+    index = int(np.argmax(volts))
+    if not 0 < index < len(volts) - 1 or volts[index] <= 0:
+        raise ValueError("pulse response has no positive peak inside the record")
+    return index
+
+
+def memory_ui(time, volts, unit_interval=100e-12, fraction=0.01):
+    """UIs from the pulse's peak after which it stays within fraction of the peak."""
+    index = pulse_peak(time, volts)
+    above = np.flatnonzero(np.abs(volts[index:]) > fraction * volts[index])
+    if above[-1] == len(volts) - index - 1:
+        raise ValueError("pulse response has not settled by the end of the record")
+    return int(math.ceil((time[index + above[-1]] - time[index]) / unit_interval))
+
+
+PULSE_START = 100e-12
+PULSE_WIDTH = 100e-12
+PULSE_EDGE = 20e-12
+
+
+def far_end(trace=TRACE):
+    """Far-end delay (peak of the pulse response after the source pulse's centre, s) and memory (UI) of trace."""
+    time, volts = pulse_response(trace, unit_interval=PULSE_WIDTH, edge=PULSE_EDGE, start=PULSE_START)
+    centre = PULSE_START + 0.5 * (PULSE_EDGE + PULSE_WIDTH)
+    return time[pulse_peak(time, volts)] - centre, memory_ui(time, volts, PULSE_WIDTH)
+
+
 # ngspice macromodel
 
-DELAY_FREQUENCY = 100e9
+DELAY_FREQUENCY = 200e9
 REFERENCE_FREQUENCY = 20e9
-FIT_BAND = (1e6, 60e9)
+FIT_BAND = (1e3, 60e9)
+PASSIVE_GAIN = 1.001
+FIT_ERROR_LIMIT = 5e-3
 STATE_CAPACITANCE = 1e-12
 DELAY_LINE_OHMS = 50.0
 
@@ -285,7 +361,7 @@ def mode_terms(frequency, trace, sign, reference, delay):
     return reflection, (s11 - reflection) * advance ** 2, s21 * advance
 
 
-def fit_modes(trace=TRACE, real_poles=8, complex_poles=4):
+def fit_modes(trace=TRACE, real_poles=10, complex_poles=6):
     """Vector fit of each mode's A, B and C with the delay taken out."""
     f = np.concatenate([[0.0], np.logspace(math.log10(FIT_BAND[0]), math.log10(FIT_BAND[1]), 400)])
     fits = []
@@ -293,8 +369,9 @@ def fit_modes(trace=TRACE, real_poles=8, complex_poles=4):
         impedance, gamma = mode_line(np.array([REFERENCE_FREQUENCY, DELAY_FREQUENCY]), trace, sign)
         reference = float(impedance[0].real)
 
-        # taking out the phase delay of a lower frequency leaves C with phase
-        # advance at the top of the band, which no stable fit can follow
+        # the phase delay falls with frequency, so C keeps a phase advance below
+        # DELAY_FREQUENCY, which no stable fit follows; even the shortest board
+        # must pass almost nothing there
         delay = float(gamma[1].imag * trace.length / (2 * np.pi * DELAY_FREQUENCY))
 
         # the fitter takes a network, so the three terms ride in the entries of
@@ -313,6 +390,9 @@ def fit_modes(trace=TRACE, real_poles=8, complex_poles=4):
     return fits
 
 
+GAIN_TOP = 200e9
+
+
 def evaluate_fit(fit, frequency):
     """Fitted A, B and C of one mode."""
     s = 2j * np.pi * np.asarray(frequency, dtype=float)
@@ -327,7 +407,7 @@ def evaluate_fit(fit, frequency):
     return terms
 
 
-def largest_gain(fit, top=200e9, points=40000):
+def largest_gain(fit, top=GAIN_TOP, points=40000):
     """Largest singular value of the fitted mode's scattering matrix from DC to top."""
     f = np.concatenate([np.logspace(0, 7, 300), np.linspace(0, top, points + 1)[1:]])
     a_term, b_term, c_term = evaluate_fit(fit, f)
@@ -396,23 +476,44 @@ def state_gains(groups, poles, residues):
     return gains
 
 
-def header_lines(trace=TRACE):
+COMMAND = "python3 -m minpex.channel"
+
+
+def header_lines(trace=TRACE, command=COMMAND):
+    delay, memory = far_end(trace)
     return [
         "* coupled differential board trace, vector fit of each mode with the delay taken out",
-        "* generated by python3 -m minpex.channel, do not edit",
+        f"* generated by {command}, do not edit",
         f"* z_odd {trace.z_odd:g} ohm, z_even {trace.z_even:g} ohm, dk {trace.dk:g} and df {trace.df:g} "
         f"at {trace.f_ref:g} Hz, wideband Debye from {trace.debye_low:g} to {trace.debye_high:g} Hz",
         f"* r_dc {trace.r_dc:g} ohm/m, r_skin {trace.r_skin:g} ohm/m at {trace.f_ref:g} Hz growing as sqrt f, "
         f"length {trace.length:g} m",
+        f"* loss {insertion_loss(LOSS_FREQUENCY, trace):.2f} dB at {LOSS_FREQUENCY / 1e9:g} GHz, trace alone, "
+        f"length {trace.length * 1e3:.2f} mm",
+        f"* far-end delay {delay * 1e9:.4f} ns (pulse peak after the source pulse), "
+        f"within 1% of the peak {memory} UI after it",
     ]
 
 
-def spice_lines(trace=TRACE):
+def header_delay(path=SPICE_PATH):
+    """The far-end delay (s) that a generated subcircuit's header gives."""
+    path = pathlib.Path(path)
+    found = re.findall(r"(?m)^\* far-end delay ([0-9.]+) ns ", path.read_text())
+    if len(found) != 1:
+        raise ChannelError(f"{path} gives no far-end delay in its header; regenerate it with {COMMAND}")
+    return float(found[0]) * 1e-9
+
+
+def spice_lines(trace=TRACE, command=COMMAND):
     """Lines of the channel subcircuit, its element count and the mode fits."""
     fits = fit_modes(trace)
-    for fit in fits:
-        if largest_gain(fit) > 1.001:
-            raise RuntimeError(f"{fit.name} mode fit is not passive")
+    gains = [largest_gain(fit) for fit in fits]
+    for fit, gain in zip(fits, gains):
+        if gain > PASSIVE_GAIN:
+            raise ChannelError(f"the {fit.name} mode fit is not passive: its largest gain is {gain:.5f} up to "
+                               f"{GAIN_TOP / 1e9:g} GHz, above {PASSIVE_GAIN:g}")
+        if fit.error > FIT_ERROR_LIMIT:
+            raise ChannelError(f"the {fit.name} mode fit is off by {fit.error:.1e}, more than {FIT_ERROR_LIMIT:g}")
     even, odd = fits
     ends = {"near": ("inp", "inn"), "far": ("outp", "outn")}
     netlist = Netlist()
@@ -446,17 +547,18 @@ def spice_lines(trace=TRACE):
             netlist.delay(f"{prefix}_c", f"{prefix}_cd", fit.delay)
             netlist.sum_into(f"{end}_b_{fit.name}", a_gains + [(own_wave, fit.constants[0]), (f"{prefix}_cd", 1.0)])
 
-    header = header_lines(trace)
-    for fit in fits:
+    header = header_lines(trace, command)
+    for fit, gain in zip(fits, gains):
         header.append(f"* {fit.name} mode: reference {fit.reference:.4f} ohm, delay {fit.delay * 1e12:.3f} ps, "
-                      f"{len(fit.poles)} poles, largest fit error {fit.error:.1e}")
+                      f"{len(fit.poles)} poles, largest fit error {fit.error:.1e}, largest gain {gain:.5f} "
+                      f"up to {GAIN_TOP / 1e9:g} GHz")
     header.append(f"* {netlist.elements} elements")
     lines = header + ["", ".subckt channel inp inn outp outn"] + netlist.lines + [".ends channel"]
     return lines, netlist.elements, fits
 
 
-def write_spice(path=SPICE_PATH, trace=TRACE):
-    lines, elements, fits = spice_lines(trace)
+def write_spice(path=SPICE_PATH, trace=TRACE, command=COMMAND):
+    lines, elements, fits = spice_lines(trace, command)
     path = pathlib.Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text("\n".join(lines) + "\n")
@@ -491,22 +593,36 @@ def plot_loss(path, trace=TRACE, pad_capacitance=200e-15):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m minpex.channel")
+    parser = argparse.ArgumentParser(prog=COMMAND)
+    size = parser.add_mutually_exclusive_group()
+    size.add_argument("--loss-db", type=float, help=f"the board's loss at {LOSS_FREQUENCY / 1e9:g} GHz, trace alone "
+                      f"({LOSS_RANGE[0]:g} to {LOSS_RANGE[1]:g} dB; default the {TRACE.length * 1e3:g} mm trace)")
+    size.add_argument("--length-mm", type=float, help="the board's trace length instead")
     parser.add_argument("--output", default=str(SPICE_PATH), help="subcircuit file to write")
     parser.add_argument("--plot", metavar="PNG", help="write the loss plot instead of the subcircuit")
     options = parser.parse_args(argv)
 
-    if options.plot:
-        plot_loss(options.plot)
-        return 0
+    length = None if options.length_mm is None else options.length_mm * 1e-3
+    try:
+        trace = board(options.loss_db, length)
+        if options.plot:
+            plot_loss(options.plot, trace)
+            return 0
+        arguments = ["--loss-db", f"{options.loss_db:.10g}"] if options.loss_db is not None else \
+            ["--length-mm", f"{options.length_mm:.10g}"] if options.length_mm is not None else []
+        elements, fits = write_spice(options.output, trace, " ".join([COMMAND, *arguments]))
+    except ChannelError as error:
+        print(f"{COMMAND}: {error}; nothing written", file=sys.stderr)
+        return 2
 
-    elements, fits = write_spice(options.output)
+    delay, memory = far_end(trace)
     print(f"wrote {options.output}, {elements} elements")
     for fit in fits:
         print(f"{fit.name} mode: delay {fit.delay * 1e12:.3f} ps, {len(fit.poles)} poles, "
               f"fit error {fit.error:.1e}, largest gain {largest_gain(fit):.5f}")
-    print(f"loss at 5 GHz = {insertion_loss(5e9):.3f} dB trace alone, "
-          f"{insertion_loss(5e9, pad_capacitance=200e-15):.3f} dB with 200 fF a side")
+    print(f"length {trace.length * 1e3:.2f} mm, loss at 5 GHz = {insertion_loss(5e9, trace):.3f} dB trace alone, "
+          f"{insertion_loss(5e9, trace, pad_capacitance=200e-15):.3f} dB with 200 fF a side")
+    print(f"far-end delay {delay * 1e9:.4f} ns, within 1% of the pulse peak {memory} UI after it")
     return 0
 
 

@@ -10,6 +10,9 @@ import pytest
 REPO = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(REPO))
 
+sys.path.insert(0, str(REPO / "benches"))
+
+import lane  # noqa: E402
 from minpex import channel  # noqa: E402
 
 MODEL = REPO / "models" / "channel.spice"
@@ -23,11 +26,11 @@ PULSE_TOLERANCE = 0.03
 PULSE_WINDOW = 6e-9
 
 
-def run_ngspice(folder, netlist, control):
+def run_ngspice(folder, netlist, control, model=MODEL):
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not on PATH")
     folder.mkdir(parents=True, exist_ok=True)
-    shutil.copy(MODEL, folder / "channel.spice")
+    shutil.copy(model, folder / "channel.spice")
     deck = ["channel bench", ".include channel.spice", *netlist,
             ".control", "set num_threads=1", *control, "quit", ".endc", ".end"]
     (folder / "bench.sp").write_text("\n".join(deck) + "\n")
@@ -42,19 +45,21 @@ def pads(capacitance):
     return [f"Cpad{index} {node} 0 {capacitance!r}" for index, node in enumerate(channel.PORT_NAMES)]
 
 
+DIFFERENTIAL_BENCH = [
+    "Vp sp 0 dc 0 ac 0.5 pulse(0 0.5 100p 20p 20p 80p 1)",
+    "Vn sn 0 dc 0 ac -0.5 pulse(0 -0.5 100p 20p 20p 80p 1)",
+    "Rsp sp inp 50",
+    "Rsn sn inn 50",
+    "Xch inp inn outp outn channel",
+    "Rload outp outn 100",
+]
+
+
 @pytest.fixture(scope="module", params=sorted(PAD_CASES))
 def differential_run(request, tmp_path_factory):
     capacitance = PAD_CASES[request.param]
     folder = tmp_path_factory.mktemp(f"differential_{request.param}")
-    netlist = [
-        "Vp sp 0 dc 0 ac 0.5 pulse(0 0.5 100p 20p 20p 80p 1)",
-        "Vn sn 0 dc 0 ac -0.5 pulse(0 -0.5 100p 20p 20p 80p 1)",
-        "Rsp sp inp 50",
-        "Rsn sn inn 50",
-        "Xch inp inn outp outn channel",
-        "Rload outp outn 100",
-        *pads(capacitance),
-    ]
+    netlist = [*DIFFERENTIAL_BENCH, *pads(capacitance)]
     control = [
         "ac lin 1 5e9 5e9",
         "wrdata spot.txt v(outp)-v(outn)",
@@ -156,6 +161,183 @@ def test_model_file_is_generated():
     header = channel.header_lines()
     assert lines[:len(header)] == header
     assert ".subckt channel inp inn outp outn" in lines
+    assert channel.header_delay(MODEL) == pytest.approx(channel.far_end()[0], abs=1e-13)
+
+
+# boards of the same material over the fitted range, one fit and one ngspice run each
+
+BOARD_LOSSES = list(range(6, 25, 2))
+BOARD_WINDOW = 8e-9
+BOARD_PULSE_TOLERANCE = 0.01
+
+
+@pytest.fixture(scope="module", params=BOARD_LOSSES)
+def board_run(request, tmp_path_factory):
+    trace = channel.board(loss_db=request.param)
+    folder = tmp_path_factory.mktemp(f"board_{request.param}")
+    model = folder / "board.spice"
+    _, fits = channel.write_spice(model, trace)
+    run_ngspice(folder, DIFFERENTIAL_BENCH, [f"tran 0.5p {BOARD_WINDOW!r} 0 1p", "wrdata pulse.txt v(outp)-v(outn)"],
+                model)
+    return request.param, trace, fits, folder
+
+
+def test_board_length_and_loss(board_run):
+    loss, trace, _, _ = board_run
+    assert channel.insertion_loss(5e9, trace) == pytest.approx(loss, abs=1e-4)
+    assert trace.length == pytest.approx(channel.TRACE.length * loss / 14, rel=0.02)
+
+
+def test_board_fit_is_passive_and_close(board_run):
+    _, _, fits, _ = board_run
+    for fit in fits:
+        assert channel.largest_gain(fit) <= channel.PASSIVE_GAIN
+        assert fit.error <= channel.FIT_ERROR_LIMIT
+
+
+def test_board_pulse_matches_fft(board_run):
+    _, trace, _, folder = board_run
+    time, reference = channel.pulse_response(trace)
+    window = time <= BOARD_WINDOW
+    time, reference = time[window], reference[window]
+    data = np.loadtxt(folder / "pulse.txt")
+    simulated = np.interp(time, data[:, 0], data[:, 1])
+
+    assert pulse_error(simulated, reference) <= BOARD_PULSE_TOLERANCE
+    assert abs(time[np.argmax(simulated)] - time[np.argmax(reference)]) <= 2e-12
+
+    shifted = np.interp(time - 50e-12, time, reference, left=0.0)
+    for wrong in (2 * reference, -reference, shifted):
+        assert pulse_error(wrong, reference) > 3 * BOARD_PULSE_TOLERANCE
+
+
+def test_board_delay_follows_length(board_run):
+    _, trace, _, folder = board_run
+    delay, memory = channel.far_end(trace)
+    assert delay == pytest.approx(channel.header_delay(folder / "board.spice"), abs=1e-13)
+    assert delay == pytest.approx(trace.length * 6.87e-9, rel=0.03)
+    assert 5 <= memory <= 40
+
+
+# the logic bench hands the lane twelve ser_data words after lock
+LOGIC_WORDS = 12
+
+
+def test_board_fits_the_lane_run(board_run):
+    _, _, _, folder = board_run
+    delay = channel.header_delay(folder / "board.spice")
+    stop = lane.run_stop(delay)
+    assert stop - (lane.PIPELINE + delay) >= (lane.SETTLE_UI + lane.COMPARED + 2) * lane.UI
+    assert stop - (lane.PIPELINE + delay) < (lane.SETTLE_UI + lane.COMPARED + lane.RUN_MARGIN_UI + 1) * lane.UI
+    assert lane.run_words(stop) <= LOGIC_WORDS
+
+
+def test_lane_run_of_the_model_board():
+    assert lane.run_stop(channel.header_delay(MODEL)) == pytest.approx(35e-9, abs=1e-15)
+    assert lane.run_words(35e-9) == 12
+    assert lane.run_stop(channel.header_delay(MODEL) + 0.85e-9) == pytest.approx(35.9e-9, abs=1e-15)
+
+
+@pytest.mark.parametrize("delay", [0.0, -1e-9, float("nan")])
+def test_lane_run_of_a_garbled_delay(delay):
+    with pytest.raises(lane.BenchError):
+        lane.run_stop(delay)
+
+
+def test_board_ends_of_range():
+    shortest, longest = channel.length_range()
+    assert channel.insertion_loss(5e9, channel.board(length=shortest)) == pytest.approx(6.0, abs=1e-4)
+    assert channel.insertion_loss(5e9, channel.board(length=longest)) == pytest.approx(24.0, abs=1e-4)
+    assert channel.board() is channel.TRACE
+
+
+@pytest.mark.parametrize("size", [{"loss_db": 5.9}, {"loss_db": 24.1}, {"loss_db": float("nan")}, {"loss_db": "14"},
+                                  {"length": 0.12}, {"length": 0.52}, {"length": float("inf")},
+                                  {"loss_db": 14.0, "length": 0.3}])
+def test_board_out_of_range(size):
+    with pytest.raises(channel.ChannelError):
+        channel.board(**size)
+
+
+@pytest.mark.parametrize("arguments", [["--loss-db", "5"], ["--loss-db", "25"], ["--length-mm", "100"],
+                                       ["--length-mm", "600"], ["--loss-db", "nan"]])
+def test_generator_refuses_a_board_out_of_range(arguments, tmp_path, capsys):
+    output = tmp_path / "board.spice"
+    assert channel.main([*arguments, "--output", str(output)]) != 0
+    assert "outside the fitted range" in capsys.readouterr().err
+    assert not output.exists()
+
+
+def test_generator_refuses_a_non_passive_fit(tmp_path, capsys, monkeypatch):
+    fitted = channel.fit_modes
+
+    def gaining(trace=channel.TRACE):
+        fits = fitted(trace)
+        # 2% more of the through term pushes the even-mode gain at DC past 1
+        loud = dataclasses.replace(fits[0], residues=fits[0].residues * np.array([[1], [1], [1.02]]),
+                                   constants=fits[0].constants * np.array([1, 1, 1.02]))
+        return [loud, fits[1]]
+
+    monkeypatch.setattr(channel, "fit_modes", gaining)
+    output = tmp_path / "board.spice"
+    assert channel.main(["--loss-db", "14", "--output", str(output)]) != 0
+    assert "even mode fit is not passive" in capsys.readouterr().err
+    assert not output.exists()
+
+
+def test_generator_names_its_command(tmp_path):
+    output = tmp_path / "board.spice"
+    assert channel.main(["--length-mm", "300", "--output", str(output)]) == 0
+    lines = output.read_text().splitlines()
+    assert lines[1] == "* generated by python3 -m minpex.channel --length-mm 300, do not edit"
+    assert lines[2:6] == channel.header_lines()[2:6]
+
+
+def test_header_delay_missing(tmp_path):
+    garbled = tmp_path / "garbled.spice"
+    garbled.write_text("\n".join(line for line in MODEL.read_text().splitlines() if "far-end delay" not in line))
+    with pytest.raises(channel.ChannelError):
+        channel.header_delay(garbled)
+    with pytest.raises(FileNotFoundError):
+        channel.header_delay(tmp_path / "missing.spice")
+
+
+# channel memory
+
+def exponential_pulse(decay_ui, step=1e-12, duration=10e-9, peak_at=1e-9, unit_interval=100e-12):
+    time = np.arange(0, duration, step)
+    rise = np.clip(time / peak_at, 0, 1)
+    tail = np.exp(-np.clip(time - peak_at, 0, None) / (decay_ui * unit_interval))
+    return time, rise * tail
+
+
+def test_memory_of_a_known_tail():
+    # exp(-t / tau) falls to 1% after tau ln(100), 4.6 tau
+    for decay, expected in ((2, 10), (5, 24)):
+        time, volts = exponential_pulse(decay)
+        assert channel.memory_ui(time, volts) == expected
+
+
+def test_memory_counts_a_late_negative_lobe():
+    time, volts = exponential_pulse(2)
+    volts = volts - 0.05 * np.exp(-((time - 4e-9) / 50e-12) ** 2)
+    assert channel.memory_ui(time, volts) == 31
+
+
+def test_memory_of_unsettled_or_garbled_pulses():
+    time, volts = exponential_pulse(50)
+    with pytest.raises(ValueError):
+        channel.memory_ui(time, volts)
+    with pytest.raises(ValueError):
+        channel.memory_ui(time, -exponential_pulse(2)[1])
+    with pytest.raises(ValueError):
+        channel.memory_ui(time[:10], volts)
+    with pytest.raises(ValueError):
+        channel.memory_ui(time, np.full(time.shape, np.nan))
+
+
+def test_memory_of_the_boards():
+    assert channel.far_end(channel.board(loss_db=24))[1] > channel.far_end()[1]
 
 
 @pytest.mark.parametrize("frequency", [[], np.array([]), [1e9, float("nan")], [-1e9], [0.0], "garbled"])
