@@ -66,7 +66,7 @@ misses stands in `signoff/pending` with its reason.
 | Hold slack, worst of slow and fast | `flow` | ≥ 0 ns | +0.042 | | |
 | Derate | `flow` | ≥ 5% | 5 | | |
 | Fastest logic clock | `flow` | ≥ 312.5 MHz | 312.5 | | |
-| Swing at 1010, extracted `mux_pdrv` | `final` (`signoff/mux_pdrv.toml`) | ≥ 600 mVppd | MUXT | MUXS | MUXF |
+| Swing at 1010, extracted `mux_pdrv` | `final` (`signoff/mux_pdrv.toml`) | ≥ 600 mVppd | 840 | 785 | 869 |
 
 The lane bench first builds the model from the corner's block simulations and
 runs `lane_ctrl` in Icarus, closed around it, from reset through the duty
