@@ -46,9 +46,18 @@ blocks: netlists
 	@for bench in $(BLOCK_BENCHES); do for corner in typical slow fast; do \
 	  echo "== $$bench $$corner"; $(PYTHON) tools/blockrun.py benches/blocks/$$bench.sp --corner $$corner || exit 1; done; done
 
-# the duty loop closed around the transistor clock path as one transient, about 160 CPU minutes
+# the duty loop closed around the transistor clock path: both chop polarities side by side, about 45 CPU
+# minutes each, then a short run at their midpoint
 duty-loop: netlists
-	$(PYTHON) tools/blockrun.py benches/blocks/duty_loop_tb.sp --corner typical --tag loop
+	@for polarity in 0 1; do \
+	  $(PYTHON) tools/blockrun.py benches/blocks/duty_loop_tb.sp --corner typical --tag chop$$polarity \
+	    --param polarity=$$polarity >build/duty-loop-chop$$polarity.log 2>&1 & done; wait
+	@flip0=$$(sed -n 's/^duty_loop\.flip_chop0 = //p' build/duty-loop-chop0.log); \
+	flip1=$$(sed -n 's/^duty_loop\.flip_chop1 = //p' build/duty-loop-chop1.log); \
+	test -n "$$flip0" && test -n "$$flip1" || { tail -3 build/duty-loop-chop0.log build/duty-loop-chop1.log; exit 1; }; \
+	sum=$$((flip0 + flip1)); code=$$((sum >= 64 ? 31 : sum >> 1)); \
+	grep -h '^duty_loop\.' build/duty-loop-chop0.log build/duty-loop-chop1.log; \
+	$(PYTHON) tools/blockrun.py benches/blocks/duty_loop_midpoint.sp --corner typical --param code=$$code
 
 # block benches at the four crossed corners, and doc/crossed_corners.rst
 crossed: netlists

@@ -616,3 +616,15 @@ simulate the extracted ``mux_pdrv``.
        within 0.15% of the FFT; ``lane`` bench at typical (schematic), 14 dB
        board: 127 bits, no error, eye 183.1 mV (183.3 mV before); 20 dB board
        in a 35.9 ns run: 127 bits, no error, 108 settling UIs
+   * - D1
+     - The closed duty loop had stopped after 6 of its 12 decisions, since the
+       whole 2.1 µs transient needed about 160 CPU minutes, and its deck still
+       held the detector on the final muxes' clock (flip 15 with chop low).
+     - moderate
+     - The detector reads ``mainp`` and ``mainn``, loaded by ``ffe_drv`` at
+       pre 0 and post 10 with both pads and 100 Ω. Each polarity runs as its
+       own transient from code 0 (``--param polarity`` of ``blockrun``), the
+       two side by side, then a 5 ns run at the midpoint.
+     - ``make duty-loop`` at typical (schematic): flips 14 and 14, code 14,
+       predriver 100.25 ps and clock 100.23 ps high, 0.0020 UI at the pads,
+       42 CPU minutes a polarity (``doc/duty_loop.rst``)

@@ -1,3 +1,5 @@
+import argparse
+import subprocess
 import sys
 from pathlib import Path
 
@@ -55,3 +57,23 @@ def test_clean_log_passes():
 def test_a_stepping_failure_after_a_success_counts():
     text = "Note: Dynamic gmin stepping completed\nWarning: source stepping failed\n"
     assert blockrun.failures(text) == ["Warning: source stepping failed"]
+
+
+@pytest.mark.parametrize("text, line", [("polarity=1", ".param polarity=1"), ("code=-3", ".param code=-3"),
+                                        (" run_time = 5n ", ".param run_time=5n")])
+def test_parameter_becomes_a_param_line(text, line):
+    assert blockrun.parameter(text) == line
+
+
+@pytest.mark.parametrize("text", ["polarity", "=1", "code=", "1code=2", "co de=2"])
+def test_garbled_parameter_fails(text):
+    with pytest.raises(argparse.ArgumentTypeError):
+        blockrun.parameter(text)
+
+
+def test_garbled_parameter_stops_before_the_run():
+    done = subprocess.run([sys.executable, str(ROOT / "tools/blockrun.py"), "benches/blocks/duty_loop_tb.sp",
+                           "--tag", "garbled", "--param", "polarity"], capture_output=True, text=True)
+    assert done.returncode == 2
+    assert "not NAME=VALUE" in done.stderr
+    assert not (ROOT / "build/blocks/duty_loop_tb_garbled").exists()

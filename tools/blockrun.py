@@ -64,6 +64,13 @@ def failures(text):
     return bad
 
 
+def parameter(text):
+    name, equals, value = text.partition("=")
+    if not equals or not re.fullmatch(r"[a-z_][a-z0-9_]*", name.strip(), re.I) or not value.strip():
+        raise argparse.ArgumentTypeError(f"not NAME=VALUE: {text!r}")
+    return f".param {name.strip()}={value.strip()}"
+
+
 def spiceinit():
     osdi = sorted((KIT / "libs.tech/ngspice/osdi").glob("*.osdi"))
     return "\n".join(["set num_threads=1", "set ng_nomodcheck", *(f"osdi '{path}'" for path in osdi)]) + "\n"
@@ -74,6 +81,8 @@ def main():
     parser.add_argument("deck", help="benches/blocks/NAME.sp")
     parser.add_argument("--corner", default="typical", choices=sorted(CORNERS))
     parser.add_argument("--tag", default="", help="extra folder name, for runs side by side")
+    parser.add_argument("--param", action="append", type=parameter, default=[], metavar="NAME=VALUE",
+                        help="a .param for the deck, after the corner's own")
     args = parser.parse_args()
 
     deck = (ROOT / args.deck).resolve()
@@ -84,7 +93,7 @@ def main():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
     (folder / ".spiceinit").write_text(spiceinit())
-    (folder / "corner.spice").write_text(corner_text(args.corner))
+    (folder / "corner.spice").write_text(corner_text(args.corner) + "".join(line + "\n" for line in args.param))
     (folder / "cells").symlink_to(ROOT / "build/xschem")
     (folder / "models").symlink_to(ROOT / "models")
     (folder / "spice").symlink_to(ROOT / "spice")

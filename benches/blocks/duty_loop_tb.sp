@@ -1,4 +1,4 @@
-closed duty loop on the 5 GHz clock path, flip code of each chop polarity and the midpoint
+closed duty loop on the 5 GHz clock path, the flip code of one chop polarity
 .include corner.spice
 .include cells/bias.spice
 .include cells/ck_dcc.spice
@@ -8,11 +8,15 @@ closed duty loop on the 5 GHz clock path, flip code of each chop polarity and th
 .include cells/dcd_avg.spice
 .include cells/cmp_sa.spice
 .include cells/mux_pdrv.spice
+.include cells/ffe_drv.spice
+.include cells/ffe_unit.spice
+.include cells/pad_esd.spice
 .include models/spiral.spice
 
-.param settle_words=24 final_stretch=10n
+* polarity (0 or 1) comes from blockrun --param, so a run without it stops at parsing
+.param settle_words=24
 .csparam settle_words={settle_words}
-.csparam final_stretch={final_stretch}
+.csparam polarity={polarity}
 .csparam vlogic={vdd}
 
 vvcc vcc 0 {vcc}
@@ -69,8 +73,8 @@ xdcc ckinp ckinn k5p k5n dc0 dc1 dc2 dc3 dc4 dc5 nb_clk vcc vdd 0 ck_dcc
 xb5l k5p k5n cklp ckln nb_clk vcc 0 ck_buf
 xb5m k5p k5n ckmp ckmn nb_clk vcc 0 ck_buf
 
-* detector
-xdcd ckmp ckmn chop avp avn nb_clk vcc vdd 0 dcd_avg
+* detector on the main tap's predriver output, as in the lane
+xdcd mainp mainn chop avp avn nb_clk vcc vdd 0 dcd_avg
 xcmp avp avn strobe dec vdd 0 cmp_sa
 
 * The reset release and the first cml divider stand for the whole divider chain and cmos tree on
@@ -90,6 +94,13 @@ xpre dp dn dn dp ckmp ckmn prep pren nbl vcc 0 mux_pdrv
 xmain dp dn dn dp ckmp ckmn mainp mainn nbl vcc 0 mux_pdrv
 xpost dp dn dn dp ckmp ckmn postp postn nbl vcc 0 mux_pdrv
 
+* driver at the reset taps (pre 0, post 10), near-end pads and the line's 100 ohm
+xdrv prep pren mainp mainn postp postn txp txn 0 0 0 0 0 0 0
++ vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd 0 0 0 0 0 nb_drv vcc vdd 0 ffe_drv
+xpadp txp vcc 0 pad_esd
+xpadn txn vcc 0 pad_esd
+rline txp txn 100
+
 * The nine retime latches on cklp and ckln are left out for run time. Their load reaches ckmp only
 * through the input of xb5l, which its cascode keeps from seeing its output, so the wire and an
 * estimate of 60 fF of latch clock inputs a side stand in for them.
@@ -104,7 +115,7 @@ cwm2 ckmn 0 20f
 .control
 set num_threads=1
 optran 1 0 0 100p 60n 10n
-save v(ckmp) v(ckmn) v(avp) v(avn) v(dec) v(strobe) v(chop) v(dc0) v(dc5)
+save v(mainp) v(mainn) v(avp) v(avn) v(dec) v(strobe) v(chop) v(dc0) v(dc5)
 
 * logic timing in 156.25 MHz words: settle, strobe for one word, decision registered as the strobe
 * falls, next code two words later
@@ -113,15 +124,16 @@ let settle = settle_words * word
 let cycle = (settle_words + 3) * word
 let start = 2n
 let decisions = 6
-let stop_time = start + 2 * decisions * cycle + final_stretch
+let stop_time = start + decisions * cycle
 let vhigh = vlogic
 
-let flip_chop0 = 0
-let flip_chop1 = 0
-let code = 0
-let chop_state = 0
+* Each polarity's search starts at code 0 and settles 24 words before its first strobe, as the
+* logic's does, so nothing of the other polarity's search carries into it. The two polarities are
+* therefore run as separate transients side by side, each from the operating point.
+let chop_state = polarity
 let low = -32
 let high = 32
+let code = 0
 let decision = 0
 let above = 0
 let count = 0
@@ -133,118 +145,74 @@ let level = 0
 let k = 0
 let running = 0
 
-let polarity = 0
-while polarity < 2
-  let chop_state = polarity
-  let low = -32
-  let high = 32
-  let code = 0
-  let step = 0
-  while step < decisions
+* chop held for the whole run
+let level = chop_state * vhigh
+alter vchop dc = $&level
 
-    * code and chop onto the sources, two's complement
-    let bits = code
-    if code < 0
-      let bits = code + 64
-    end
-    let k = 0
-    while k < 6
-      let bit = floor(bits / 2^k) - 2 * floor(bits / 2^(k + 1))
-      let level = bit * vhigh
-      alter vc$&k dc = $&level
-      let k = k + 1
-    end
-    let level = chop_state * vhigh
-    alter vchop dc = $&level
+let step = 0
+while step < decisions
 
-    * settle, then strobe
-    let pause = now + settle
-    stop when time > $&pause
-    if running = 0
-      tran 5p $&stop_time 0 5p
-      let running = 1
-    else
-      resume
-    end
-    delete all
-    alter vstrobe dc = $&vhigh
+  * code onto the sources, two's complement
+  let bits = code
+  if code < 0
+    let bits = code + 64
+  end
+  let k = 0
+  while k < 6
+    let bit = floor(bits / 2^k) - 2 * floor(bits / 2^(k + 1))
+    let level = bit * vhigh
+    alter vc$&k dc = $&level
+    let k = k + 1
+  end
 
-    * decision read as the strobe ends
-    let pause = now + settle + word
-    stop when time > $&pause
+  * settle, then strobe
+  let pause = now + settle
+  stop when time > $&pause
+  if running = 0
+    tran 5p $&stop_time 0 5p
+    let running = 1
+  else
     resume
-    delete all
-    let decision = v(dec)[length(v(dec)) - 1] gt vhigh / 2
-    alter vstrobe dc = 0
-    let above = decision
-    if chop_state = 1
-      let above = 1 - decision
-    end
-    let count = count + 1
-    let t_ns = time[length(time) - 1] / 1n
-    echo "duty_loop.decision$&count time_ns = $&t_ns chop = $&chop_state code = $&code dec = $&decision"
-    echo "$&count $&t_ns $&chop_state $&code $&decision" >> duty_loop_decisions.txt
-    if above = 1
-      let high = code
-    else
-      let low = code
-    end
-    let code = floor((low + high) / 2)
+  end
+  delete all
+  alter vstrobe dc = $&vhigh
 
-    * next code two words after the strobe ends
-    let now = now + cycle
+  * decision read as the strobe ends
+  let pause = now + settle + word
+  stop when time > $&pause
+  resume
+  delete all
+  let decision = v(dec)[length(v(dec)) - 1] gt vhigh / 2
+  alter vstrobe dc = 0
+  let above = decision
+  if chop_state = 1
+    let above = 1 - decision
+  end
+  let count = count + 1
+  let t_ns = time[length(time) - 1] / 1n
+  echo "duty_loop.decision$&count time_ns = $&t_ns chop = $&chop_state code = $&code dec = $&decision"
+  echo "$&count $&t_ns $&chop_state $&code $&decision" >> duty_loop_decisions.txt
+  if above = 1
+    let high = code
+  else
+    let low = code
+  end
+  let code = floor((low + high) / 2)
+
+  * next code two words after the strobe ends, none after the last decision
+  let now = now + cycle
+  if step < decisions - 1
     let pause = now
     stop when time > $&pause
     resume
     delete all
-    let step = step + 1
   end
-  if polarity = 0
-    let flip_chop0 = high
-  else
-    let flip_chop1 = high
-  end
-  let polarity = polarity + 1
+  let step = step + 1
 end
-
-* midpoint, wrapped to six bits as the logic holds it, with chop back to 0
-let final_code = floor((flip_chop0 + flip_chop1) / 2)
-if final_code > 31
-  let final_code = final_code - 64
-end
-let bits = final_code
-if final_code < 0
-  let bits = final_code + 64
-end
-let k = 0
-while k < 6
-  let bit = floor(bits / 2^k) - 2 * floor(bits / 2^(k + 1))
-  let level = bit * vhigh
-  alter vc$&k dc = $&level
-  let k = k + 1
-end
-alter vchop dc = 0
-resume
 rusage everything
 
-* final muxes' clock high time over the last ns
-let tend = time[length(time) - 1]
-let window_start = tend - 1n
-let vm = v(ckmp) - v(ckmn)
-meas tran rise1 when vm=0 rise=1 from=$&window_start
-meas tran fall1 when vm=0 fall=1 from=$&rise1
-meas tran rise2 when vm=0 rise=2 from=$&window_start
-meas tran fall2 when vm=0 fall=1 from=$&rise2
-meas tran rise3 when vm=0 rise=3 from=$&window_start
-meas tran fall3 when vm=0 fall=1 from=$&rise3
-meas tran rise4 when vm=0 rise=4 from=$&window_start
-meas tran fall4 when vm=0 fall=1 from=$&rise4
-let high_ps = (fall1 - rise1 + fall2 - rise2 + fall3 - rise3 + fall4 - rise4) / 4 / 1p
-let tend_ns = tend / 1n
-echo "duty_loop.flip_chop0 = $&flip_chop0"
-echo "duty_loop.flip_chop1 = $&flip_chop1"
-echo "duty_loop.final_code = $&final_code"
-echo "duty_loop.high_time_ps = $&high_ps"
+let tend_ns = time[length(time) - 1] / 1n
+echo "duty_loop.flip_chop$&chop_state = $&high"
 echo "duty_loop.end_ns = $&tend_ns"
 quit
 .endc

@@ -98,8 +98,10 @@ own offset, takes the flip code of each polarity as the logic's search would,
 and runs the same path with the pads at the midpoint code into 100 Ω. The duty
 error is half the difference between alternate UIs at the pads. A flip code at a
 range end or a comparator that never flips fails its own row, as the logic
-would raise `cal_fail` there. The closed loop as one transient is
-`make duty-loop` (`doc/duty_loop.rst`).
+would raise `cal_fail` there. `make duty-loop` closes the logic's search
+around the transistor path (`doc/duty_loop.rst`): both polarities flipped at
+code 14 at typical, and the pads' duty error at that code was 0.0020 UI
+(schematic).
 
 The driver bench runs its pre 7, post 7 case on into idle and back, with `pd`
 through 1 kΩ, and its stress figure covers both `pd` edges. The lane bench, the
@@ -159,7 +161,7 @@ bring the cost down are in `doc/notes/lane-cpu.md`.
 | `make blocks` (every block bench) | three | about 80 | no |
 | `make crossed` (every block bench at the four crossed corners) | four | about 170 | no |
 | `make dtemp` (a 100 UI typical lane that saves each npn13G2's power, then `tools/dtemp.py`) | typical | about 20 | no |
-| `make duty-loop` (the closed duty loop, one transient of 2.1 µs) | typical | about 160 | no |
+| `make duty-loop` (the closed duty loop: each polarity's search as its own 1.03 µs transient, side by side, then the midpoint) | typical | about 42 a polarity | no |
 
 CI runs the bench and corner pairs side by side, so the specification rows of
 `signoff run signoff/lane.toml` take about as long as the slowest lane run, and
