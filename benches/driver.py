@@ -254,7 +254,14 @@ def transient_run(folder, header, cells, clock, name, codes, devices, idle=False
     """Figures' waveforms of one transient on the 1 ps grid, the stress of every watched device,
     and for a run through idle the stress from the rise of pd on."""
     text = deck(header, cells, codes, transient(name, netlist.stress_nodes(devices), idle), clock, idle=idle)
-    raw, linear = run(folder, name, text, [f"{name}.raw", f"{name}_linear.raw"])
+    # a deck whose transient stops on a too small step is run once more under Gear's method
+    try:
+        raw, linear = run(folder, name, text, [f"{name}.raw", f"{name}_linear.raw"])
+    except BenchError:
+        if "timestep too small" not in (folder / f"{name}.log").read_text().lower():
+            raise
+        print(f"# {name}.sp: the transient stopped, run again under the gear method")
+        raw, linear = run(folder, name, bench.under_gear(text), [f"{name}.raw", f"{name}_linear.raw"])
     wave = rawfile.read(raw)
 
     # Stress counts from START. Before it every input leaves its balanced start at the same instant,

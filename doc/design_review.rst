@@ -429,8 +429,9 @@ simulate the extracted ``mux_pdrv``.
        the duty error at the code where the search stopped, with the reason
        in a comment line.
      - ``duty`` bench at the three corners; the chopper fault
-       (``dcd_chop_one_net.patch``) now names ``duty_range_end``, which its
-       slip fails in all six typical samples
+       (``dcd_chop_one_net.patch``) fails ``duty_range_end`` in all six
+       typical samples and ``model_trained`` at the three corners, and
+       names the latter, the shorter bench
    * - V2
      - The model's eye rows ignored a failed training. With the chopper fault
        the logic ended in ``cal_fail`` at midpoint −9, and the model's eye at

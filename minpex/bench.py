@@ -207,3 +207,14 @@ def settled_nodes(path):
 def nodeset_lines(voltages):
     pairs = [f"v({node})={value:.6g}" for node, value in voltages.items()]
     return [".nodeset " + " ".join(pairs[:6])] + ["+ " + " ".join(pairs[k:k + 6]) for k in range(6, len(pairs), 6)]
+
+
+def under_gear(text):
+    """A deck's text with Gear's method of order two and a tighter reltol ahead of its control section, for
+    a second run of a deck whose transient stopped on a too small step. With the driver's post pair
+    uncrossed, the trapezoidal rule and plain Gear both stopped at the first data edge of the pulse deck
+    (1.1 ns, typical corner); this setting ran through."""
+    if ".control\n" not in text:
+        raise BenchError("the deck has no control section to run again under Gear's method")
+    return text.replace(".control\n", ".options method=gear maxord=2 reltol=1e-4\n.control\n", 1)
+

@@ -165,17 +165,14 @@ def run(folder, name, text, raw):
 
 def near_end_pulses(folder, header, cells, codes, clock):
     text, bits = pulse_deck(header, cells, codes, clock)
-    # A deck whose transient stops on a too small step is run once more under Gear's method, as the duty
-    # bench does: with the post tap's pair uncrossed, the main predriver stopped the trapezoidal rule at
-    # 1.125 ns (typical corner).
+    # a deck whose transient stops on a too small step is run once more under Gear's method
     try:
         raw, cpu = run(folder, "pulses", text, "pulses.raw")
     except BenchError:
         if "timestep too small" not in (folder / "pulses.log").read_text().lower():
             raise
         print("# pulses.sp: the transient stopped, run again under the gear method")
-        raw, cpu = run(folder, "pulses", text.replace(".control\n", ".options method=gear\n.control\n", 1),
-                       "pulses.raw")
+        raw, cpu = run(folder, "pulses", bench.under_gear(text), "pulses.raw")
     wave = rawfile.read(raw)
     time, near = wave["time"], wave["v(txp)"] - wave["v(txn)"]
     raw.unlink()

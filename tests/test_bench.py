@@ -171,3 +171,16 @@ def test_benches_import_no_other_bench():
                   if isinstance(node, ast.ImportFrom) and node.module}
         assert not names & benches, f"{path.name} imports {sorted(names & benches)}"
         assert 'ROOT / "benches"' not in text, path.name
+
+
+def test_under_gear_sets_the_method_ahead_of_the_control_section():
+    text = "deck\nr1 a 0 1\n.control\ntran 1p 1n\n.endc\n.end\n"
+    again = bench.under_gear(text)
+    lines = again.splitlines()
+    assert lines[lines.index(".control") - 1] == ".options method=gear maxord=2 reltol=1e-4"
+    assert again.count(".options") == 1
+
+
+def test_under_gear_of_a_deck_without_control_fails():
+    with pytest.raises(bench.BenchError):
+        bench.under_gear("deck\nr1 a 0 1\n.end\n")
