@@ -18,7 +18,8 @@ from minpex.bench import BenchError, corner_volts  # noqa: E402
 CORNER = "typical"
 CASES = ("cold_training", "far_end_order", "stuck_comparator", "offset_plus_3_sigma", "offset_minus_3_sigma",
          "scan_centre", "scan_clipped", "tap_clamp", "wake_range_end", "idle_wake", "injected_errors",
-         "scan_idle_wake", "scan_outside", "slip", "scan_training")
+         "scan_idle_wake", "scan_outside", "slip", "scan_training", "rate_half", "rate_quarter", "pattern_prbs15",
+         "pattern_prbs31", "polarity_both", "polarity_line", "polarity_check", "swing_codes", "bad_mode")
 
 # cmp_sa's offset sigma, the largest of its six mismatch samples over the seven corners
 # (cmp_sa: offset, kickback and device stress, section Offset)
@@ -188,7 +189,9 @@ def main():
         if name in cold:
             print(f"# cold training {name}: {cold[name]}")
     for case in ("offset_plus_3_sigma", "offset_minus_3_sigma", "scan_centre", "scan_clipped", "wake_range_end",
-                 "injected_errors", "far_end_order", "scan_idle_wake", "scan_outside", "slip", "scan_training"):
+                 "injected_errors", "far_end_order", "scan_idle_wake", "scan_outside", "slip", "scan_training",
+                 "rate_half", "rate_quarter", "pattern_prbs15", "pattern_prbs31", "polarity_both", "polarity_line",
+                 "polarity_check", "swing_codes", "bad_mode"):
         if case in results:
             print(f"# {case}: {results[case]['figures']}")
     print(f"# comparator offset sigma {COMPARATOR_SIGMA * 1e3:g} mV, cmp_sa's largest over seven corners")

@@ -226,8 +226,8 @@ reset is released by one synchroniser on each clock. Its outputs drive the lane'
 code pins directly: the tap codes as thermometer units (``ffe_pre_units``,
 ``ffe_post_units``, registered on the edge that updates the binary
 ``ffe_pre`` and ``ffe_post``), the duty code, and the detector's strobe and
-chopper. A 64:32 gearbox sends ``tx_word[0]`` first on the line, and a PRBS7
-generator and checker serve training and test.
+chopper. A 64:32 gearbox sends ``tx_word[0]`` first on the line, and a PRBS
+generator and checker (PRBS7, PRBS15 or PRBS31) serve training and test.
 
 .. list-table::
    :header-rows: 1
@@ -251,24 +251,28 @@ generator and checker serve training and test.
        by the margin scan, and by a wake recheck with the scan's offset
    * - 0x02
      - MODE
-     - [0] scan, [1] duty_manual, [2] tx_data, [3] idle
+     - [0] scan, [1] duty_manual, [2] tx_data, [3] idle, [5:4] rate,
+       [9:8] pattern, [12] invert_line, [13] invert_check
      - 0
      - margin scan after calibration; skip calibration and use DUTY; send
-       ``tx_word`` once trained; enter idle
+       ``tx_word`` once trained; enter idle; rate 0, 1, 2 for 10, 5 and
+       2.5 Gb/s; pattern 0, 1, 2 for PRBS7, PRBS15 and PRBS31; invert the
+       data on ``ser_data``; invert the checker's input. A write with rate 3 or
+       pattern 3 is ignored whole and sets STATUS.bad_code
    * - 0x03
      - CONTROL
      - [0] retrain, [1] clear
      - 0
      - write-only pulses: restart training from reset; clear ERRORS and the
-       clamped, bad_address and lock_lost flags
+       clamped, bad_address, lock_lost and bad_code flags
    * - 0x04
      - STATUS
      - [0] trained, [1] cal_fail, [2] locked, [3] scan_clipped, [4] clamped,
        [5] bad_address, [6] pd, [7] lock_lost, [11:8] state, [15:12] state at
-       failure
+       failure, [16] bad_code
      - 0
      - read only; lock_lost is set when the checker drops lock and held until
-       cleared
+       cleared, bad_code by a refused MODE or SWING write
    * - 0x05
      - ERRORS
      - [31:0]
@@ -290,6 +294,12 @@ generator and checker serve training and test.
      - [5:0] start, [14:8] width, [19:16] post
      - 0
      - error-free duty region found by the last scan, and its post code
+   * - 0x09
+     - SWING
+     - [2:0]
+     - 2
+     - driver swing code 0 to 3, to ``swing_code``; a write of 4 to 7 is
+       ignored and sets STATUS.bad_code
 
 A write to any other address is ignored and sets STATUS.bad_address.
 
@@ -337,6 +347,11 @@ A write to any other address is ignored and sets STATUS.bad_address.
      - ``clk_word``
      - the same tap units as thermometer codes, to the driver's ``pre`` and
        ``post`` pins
+   * - ``swing_code``
+     - 2
+     - out
+     - ``clk_word``
+     - SWING, registered like the tap codes; 2 after reset
    * - ``duty_code``
      - 6
      - out
@@ -368,6 +383,56 @@ A write to any other address is ignored and sets STATUS.bad_address.
      - ``clk_word``
      - status
 
+Modes
+~~~~~
+
+MODE.rate lowers the data rate by repeating bits, while the line, the CML data
+path and the FFE keep running at 10 Gb/s, so the FFE's taps stay one 100 ps UI
+apart. At 5 Gb/s each word carries 32 data bits and at 2.5 Gb/s 16, taken from
+the low bits of the PRBS word or of ``tx_word``, and the gearbox sends each of
+them two or four times running. The generator and the checker advance by the
+data bits of a word. ``rx_word`` carries the repeated line bits as received,
+and the checker takes one bit of each repeat at a fixed place (every second or
+fourth bit from ``rx_word[0]``). Whatever the alignment of the repeats in
+``rx_word``, every data bit is then checked once, so an error in another copy
+of a repeat is not counted. Lock takes 128 words and its loss four words in a
+row with a quarter of their data bits wrong at every rate (16, 8 and 4 bits).
+
+.. list-table::
+   :header-rows: 1
+
+   * - MODE.pattern
+     - Sequence
+     - Polynomial
+   * - 0
+     - PRBS7
+     - x^7 + x^6 + 1
+   * - 1
+     - PRBS15
+     - x^15 + x^14 + 1
+   * - 2
+     - PRBS31
+     - x^31 + x^28 + 1
+
+Each pattern runs in Fibonacci form from an all-ones register, and a new
+pattern reseeds the generator. The checker seeds its reference from the last 31
+data bits received, so a word of 16 data bits can still seed PRBS31.
+MODE.invert_line inverts the data on ``ser_data`` (PRBS and ``tx_word``) and
+MODE.invert_check inverts ``rx_word`` ahead of the checker. The 1010 that the
+duty step sends is never repeated or inverted, because the detector reads the
+main tap's predriver. A line inverted on one side only never locks and ends in
+``cal_fail`` at the lock step.
+
+A new rate or pattern written during training restarts training from reset,
+as CONTROL.retrain does. Once trained, it sends the lane back to the lock step
+with the checker restarted and ERRORS cleared. A change of polarity alone
+restarts nothing. After reset the lane sends PRBS7 at 10 Gb/s without
+inversion, word for word as before the modes were added.
+
+SWING holds the driver's swing code, which reaches ``swing_code`` on the same
+edge as the tap codes reach theirs. The driver cell takes no swing code yet, and
+code 2, the reset value, stands for its present swing.
+
 Training
 ~~~~~~~~
 
@@ -393,7 +458,7 @@ and lock must come back within the 141-word time-out.
 
 The figures below come from the logic bench (``benches/logic.py``), which runs
 the RTL in Icarus under cocotb around the statistical model built from the
-typical corner's schematic blocks (``signoff sim signoff/lane.toml logic``, 14
+typical corner's schematic blocks (``signoff sim signoff/lane.toml logic``, 24
 cases, no failure). They are model figures.
 
 .. list-table::
@@ -417,6 +482,29 @@ cases, no failure). They are model figures.
    * - Received stream one bit late once trained
      - lock dropped after 9 words, READY again 130 words later, 194 bit
        errors counted, lock_lost set
+   * - PRBS7 at 5 and 2.5 Gb/s
+     - trained at 5.03 µs in both; 4096 line bits each sent 2 or 4 times,
+       every data bit on PRBS7; 4 flips on checked bits counted as 4, 4 flips
+       beside them not counted
+   * - PRBS15 at 10 Gb/s, PRBS31 at 2.5 Gb/s
+     - trained at 5.03 and 5.04 µs; every data bit on its polynomial, 4 of 4
+       flips counted; a slip of one data bit dropped lock after 9 words and
+       READY came back 130 words later
+   * - Line and checker both inverted
+     - trained at 5.03 µs, the line is inverted PRBS7, 4 of 4 flips counted,
+       652 words of 1010 uninverted in one block for the duty step
+   * - Line or checker inverted alone
+     - ``cal_fail`` in the lock step in both
+   * - SWING written 0 to 3, then 4 to 7
+     - 2 after reset; each of 0 to 3 at ``swing_code`` one word after its
+       write; 4 to 7 refused, 3 kept, bad_code set and cleared by
+       CONTROL.clear
+   * - MODE with rate 3 or pattern 3; new rate in the duty step and new
+       pattern in the lock step; new pattern once trained
+     - both writes refused whole with bad_code set; each change restarted
+       training from reset, and PRBS31 at 5 Gb/s trained 790 words after the
+       retrain; the new pattern once trained went to the lock step and READY
+       came back after 135 words
 
 The training trace of the cold-training case is below.
 

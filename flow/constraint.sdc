@@ -22,8 +22,8 @@ set_timing_derate -late 1.05
 
 # ports
 set word_inputs [get_ports {tx_word[*] rx_word[*] dcc_dec reg_addr[*] reg_wdata[*] reg_we}]
-set word_outputs [get_ports {ffe_pre[*] ffe_post[*] ffe_pre_units[*] ffe_post_units[*] duty_code[*] dcc_strobe \
-  dcc_chop pd rx_phase[*] reg_rdata[*] trained cal_fail locked scan_clipped}]
+set word_outputs [get_ports {ffe_pre[*] ffe_post[*] ffe_pre_units[*] ffe_post_units[*] swing_code[*] duty_code[*] \
+  dcc_strobe dcc_chop pd rx_phase[*] reg_rdata[*] trained cal_fail locked scan_clipped}]
 set serial_outputs [get_ports {ser_data[*]}]
 
 set_driving_cell -lib_cell sg13g2_buf_4 -pin X [all_inputs]

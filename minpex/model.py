@@ -386,24 +386,23 @@ class Lane:
         line = line_transfer(self.source, self.pad, self.trace)
         return {tap: far_end(response, line) for tap, response in self.near.items()}, float(line[0].real)
 
-    def eyes(self, voltage_noise=VOLTAGE_NOISE, jitter=RANDOM_JITTER, target=BER_TARGET):
-        """Eye without noise, eye at the error-rate target, and the bathtub."""
+    def far_steps(self):
+        """Far-end step of each tap, the main tap's cursor and the far-end offset."""
         pulses, dc_gain = self.far_pulses()
         if "main" not in pulses:
             raise ModelError("the model needs the main tap's pulse")
         main = pulses["main"]
         cursor = float(main.time[np.argmax(main.volts)])
-        steps = {tap: step(response) for tap, response in pulses.items()}
-        clean, (time, volts, bits, start) = prbs_eye(steps, self.high_time, cursor, self.offset * dc_gain)
+        return {tap: step(response) for tap, response in pulses.items()}, cursor, self.offset * dc_gain
+
+    def eyes(self, voltage_noise=VOLTAGE_NOISE, jitter=RANDOM_JITTER, target=BER_TARGET):
+        """Eye without noise, eye at the error-rate target, and the bathtub."""
+        steps, cursor, offset = self.far_steps()
+        clean, (time, volts, bits, start) = prbs_eye(steps, self.high_time, cursor, offset)
         noisy, bathtub = ber_eye(time, volts, bits, start, target=target, voltage_noise=voltage_noise, jitter=jitter)
         return clean, noisy, bathtub
 
     def window_eye(self, phase, parity):
         """Eye without noise over the 127 bits from prbs7 index `phase` on a UI of the given parity."""
-        pulses, dc_gain = self.far_pulses()
-        if "main" not in pulses:
-            raise ModelError("the model needs the main tap's pulse")
-        main = pulses["main"]
-        cursor = float(main.time[np.argmax(main.volts)])
-        steps = {tap: step(response) for tap, response in pulses.items()}
-        return window_eye(steps, self.high_time, cursor, phase, parity, self.offset * dc_gain)
+        steps, cursor, offset = self.far_steps()
+        return window_eye(steps, self.high_time, cursor, phase, parity, offset)

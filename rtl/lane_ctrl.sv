@@ -24,6 +24,7 @@ module lane_ctrl #(
     output logic [3:0]  ffe_post,
     output logic [6:0]  ffe_pre_units,
     output logic [14:0] ffe_post_units,
+    output logic [1:0]  swing_code,
     output logic [5:0]  duty_code,
     output logic        dcc_strobe,
     output logic        dcc_chop,
@@ -74,6 +75,12 @@ module lane_ctrl #(
     logic        mode_duty_manual;
     logic        mode_tx_data;
     logic        mode_idle;
+    logic [1:0]  rate;
+    logic [1:0]  pattern;
+    logic        invert_line;
+    logic        invert_check;
+    logic        mode_change;
+    logic [1:0]  swing;
     logic [3:0]  scan_post_first;
     logic [3:0]  scan_post_last;
     logic        retrain;
@@ -112,6 +119,12 @@ module lane_ctrl #(
         .mode_duty_manual(mode_duty_manual),
         .mode_tx_data(mode_tx_data),
         .mode_idle(mode_idle),
+        .rate(rate),
+        .pattern(pattern),
+        .invert_line(invert_line),
+        .invert_check(invert_check),
+        .mode_change(mode_change),
+        .swing(swing),
         .scan_post_first(scan_post_first),
         .scan_post_last(scan_post_last),
         .retrain(retrain),
@@ -154,6 +167,7 @@ module lane_ctrl #(
         .clk(clk_word),
         .rst_n(rst_word_n),
         .retrain(retrain),
+        .mode_change(mode_change),
         .mode_scan(mode_scan),
         .mode_duty_manual(mode_duty_manual),
         .mode_idle(mode_idle),
@@ -280,6 +294,7 @@ module lane_ctrl #(
             dcc_strobe <= 1'b0;
             dcc_chop <= 1'b0;
             rx_phase <= '0;
+            swing_code <= 2'd2;
         end else begin
             ffe_pre <= tap_pre;
             ffe_post <= (post_selected > post_room) ? post_room : post_selected;
@@ -287,6 +302,7 @@ module lane_ctrl #(
             dcc_strobe <= duty_busy && duty_loop_strobe;
             dcc_chop <= duty_busy && duty_loop_chop;
             rx_phase <= scan_busy ? scan_phase : 2'd0;
+            swing_code <= swing;
         end
     end
 
@@ -301,8 +317,9 @@ module lane_ctrl #(
     );
 
     // 1010 while the duty loop calibrates or rechecks, since the detector reads the main tap's predriver
-    // output; PRBS7 otherwise while training, tx_word once trained if the mode asks for it. The line sends
-    // word[0] first, and the even bits reach the final muxes' even inputs.
+    // output; the PRBS otherwise while training, tx_word once trained if the mode asks for it. The line sends
+    // word[0] first, and the even bits reach the final muxes' even inputs. The 1010 is never repeated or
+    // inverted, so the detector sees the same line at every rate and polarity.
     localparam logic [63:0] CLOCK_WORD = {32{2'b01}};
     logic [63:0] prbs_word;
     logic        send_clock;
@@ -312,6 +329,8 @@ module lane_ctrl #(
     lane_prbs_gen generator (
         .clk(clk_word),
         .rst_n(rst_word_n),
+        .pattern(pattern),
+        .rate(rate),
         .word(prbs_word)
     );
 
@@ -320,6 +339,8 @@ module lane_ctrl #(
         .rst_word_n(rst_word_n),
         .clk_gear(clk_gear),
         .rst_gear_n(rst_gear_n),
+        .rate(send_clock ? 2'd0 : rate),
+        .invert(!send_clock && invert_line),
         .word(send_clock ? CLOCK_WORD : ((trained && mode_tx_data) ? tx_word : prbs_word)),
         .ser_data(ser_data)
     );
@@ -331,6 +352,9 @@ module lane_ctrl #(
         .rst_n(rst_word_n),
         .run(check_run && !(trained && mode_tx_data)),
         .clear_count(clear),
+        .pattern(pattern),
+        .rate(rate),
+        .invert(invert_check),
         .rx_word(rx_word),
         .locked(locked),
         .lock_lost(lock_lost),

@@ -7,6 +7,9 @@ module lane_prbs_check #(
     input  logic        rst_n,
     input  logic        run,
     input  logic        clear_count,
+    input  logic [1:0]  pattern,
+    input  logic [1:0]  rate,
+    input  logic        invert,
     input  logic [63:0] rx_word,
     output logic        locked,
     output logic        lock_lost,
@@ -14,10 +17,17 @@ module lane_prbs_check #(
     output logic [31:0] error_count
 );
 
+    localparam logic [1:0] RATE_HALF    = 2'd1;
+    localparam logic [1:0] RATE_QUARTER = 2'd2;
+    localparam logic [1:0] PRBS15       = 2'd1;
+    localparam logic [1:0] PRBS31       = 2'd2;
+
     logic [63:0] received;
-    logic [6:0]  state;
+    logic [30:0] state;
     logic [63:0] expected;
-    logic [6:0]  expected_next;
+    logic [30:0] expected_next;
+    logic [30:0] received_history;
+    logic [30:0] received_next;
     logic        seeded;
     localparam int GOOD_BITS = $clog2(LOCK_WORDS + 1);
 
@@ -30,9 +40,54 @@ module lane_prbs_check #(
     logic        losing;
 
     lane_prbs_step step (
+        .pattern(pattern),
+        .rate(rate),
         .state(state),
         .word(expected),
         .next_state(expected_next)
+    );
+
+    // data bits of the received word: at the lower rates each is sent two or
+    // four times, and one bit of each repeat is taken, at even or every fourth
+    // place. Any alignment of the repeats then gives every data bit once.
+    logic [63:0] data;
+    logic [63:0] data_mask;
+    logic [6:0]  loss_bits;
+    logic [30:0] seed_mask;
+
+    always_comb begin
+        data = '0;
+        case (rate)
+            RATE_HALF: begin
+                for (int i = 0; i < 32; i++) data[i] = received[2 * i];
+                data_mask = {32'd0, {32{1'b1}}};
+                loss_bits = 7'(LOSS_BITS / 2);
+            end
+            RATE_QUARTER: begin
+                for (int i = 0; i < 16; i++) data[i] = received[4 * i];
+                data_mask = {48'd0, {16{1'b1}}};
+                loss_bits = 7'(LOSS_BITS / 4);
+            end
+            default: begin
+                data = received;
+                data_mask = '1;
+                loss_bits = 7'(LOSS_BITS);
+            end
+        endcase
+
+        case (pattern)
+            PRBS15: seed_mask = 31'h0000_7fff;
+            PRBS31: seed_mask = 31'h7fff_ffff;
+            default: seed_mask = 31'h0000_007f;
+        endcase
+    end
+
+    // the last 31 data bits received, so a word of 16 data bits can still seed PRBS31
+    lane_prbs_advance received_advance (
+        .rate(rate),
+        .history(received_history),
+        .bits(data),
+        .next_history(received_next)
     );
 
     function automatic logic [6:0] popcount(input logic [63:0] bits);
@@ -48,15 +103,27 @@ module lane_prbs_check #(
         if (!rst_n) begin
             received <= '0;
         end else begin
-            received <= rx_word;
+            received <= invert ? ~rx_word : rx_word;
         end
     end
 
-    // A slipped stream is itself PRBS7 against the free-running reference, so
-    // every word has 27 to 37 of its 64 bits wrong, but never more than half
-    // in two words running. Lock is therefore dropped after LOSS_WORDS words in
-    // a row with LOSS_BITS or more wrong, and the search starts again.
-    assign bad_word = word_errors >= 7'(LOSS_BITS);
+    // A slipped stream is itself the same PRBS against the free-running
+    // reference, so about half of each word's data bits are wrong (27 to 37
+    // of 64 for PRBS7), but never more than half in two PRBS7 words running.
+    // Lock is therefore dropped after LOSS_WORDS words in a row with a quarter
+    // or more of their data bits wrong (LOSS_BITS of 64), and the search
+    // starts again.
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            received_history <= '0;
+        end else if (!run) begin
+            received_history <= '0;
+        end else begin
+            received_history <= received_next;
+        end
+    end
+
+    assign bad_word = word_errors >= loss_bits;
     assign losing = locked && bad_word && bad_words == BAD_BITS'(LOSS_WORDS - 1);
 
     // before lock the reference is reseeded from every received word, and a
@@ -79,12 +146,11 @@ module lane_prbs_check #(
             locked <= 1'b0;
             lock_lost <= 1'b0;
         end else if (!locked) begin
-            state <= {received[57], received[58], received[59], received[60],
-                      received[61], received[62], received[63]};
+            state <= received_next;
             seeded <= 1'b1;
             bad_words <= '0;
             lock_lost <= 1'b0;
-            if (seeded && state != '0 && received == expected) begin
+            if (seeded && (state & seed_mask) != '0 && ((data ^ expected) & data_mask) == '0) begin
                 if (good_words == GOOD_BITS'(LOCK_WORDS - 1)) begin
                     locked <= 1'b1;
                 end
@@ -115,7 +181,7 @@ module lane_prbs_check #(
             difference <= '0;
             word_errors <= '0;
         end else begin
-            difference <= locked ? received ^ expected : '0;
+            difference <= locked ? (data ^ expected) & data_mask : '0;
             word_errors <= popcount(difference);
         end
     end

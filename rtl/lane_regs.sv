@@ -21,6 +21,12 @@ module lane_regs (
     output logic        mode_duty_manual,
     output logic        mode_tx_data,
     output logic        mode_idle,
+    output logic [1:0]  rate,
+    output logic [1:0]  pattern,
+    output logic        invert_line,
+    output logic        invert_check,
+    output logic        mode_change,
+    output logic [1:0]  swing,
     output logic [3:0]  scan_post_first,
     output logic [3:0]  scan_post_last,
     output logic        retrain,
@@ -52,6 +58,12 @@ module lane_regs (
     localparam logic [5:0] ADDR_FLIP        = 6'h06;
     localparam logic [5:0] ADDR_SCAN_RANGE  = 6'h07;
     localparam logic [5:0] ADDR_SCAN_RESULT = 6'h08;
+    localparam logic [5:0] ADDR_SWING       = 6'h09;
+
+    // rate 3, pattern 3 and swing 4 to 7 are not defined
+    localparam logic [1:0] RATE_LAST    = 2'd2;
+    localparam logic [1:0] PATTERN_LAST = 2'd2;
+    localparam logic [1:0] SWING_RESET  = 2'd2;
 
     // tap clamp: post is kept up to 14 and pre takes what is left of 14
     logic [2:0] pre_written;
@@ -73,6 +85,7 @@ module lane_regs (
     logic write_mode;
     logic write_control;
     logic write_scan_range;
+    logic write_swing;
     logic write_unknown;
 
     assign write_taps = reg_we && reg_addr == ADDR_TAPS;
@@ -80,11 +93,26 @@ module lane_regs (
     assign write_mode = reg_we && reg_addr == ADDR_MODE;
     assign write_control = reg_we && reg_addr == ADDR_CONTROL;
     assign write_scan_range = reg_we && reg_addr == ADDR_SCAN_RANGE;
+    assign write_swing = reg_we && reg_addr == ADDR_SWING;
     assign write_unknown = reg_we && !(write_taps || write_duty || write_mode
-                                       || write_control || write_scan_range);
+                                       || write_control || write_scan_range || write_swing);
+
+    // a mode or swing write with a code that is not defined is dropped whole
+    logic [1:0] rate_written;
+    logic [1:0] pattern_written;
+    logic       mode_good;
+    logic       swing_good;
+    logic       write_bad_code;
+
+    assign rate_written = reg_wdata[5:4];
+    assign pattern_written = reg_wdata[9:8];
+    assign mode_good = rate_written <= RATE_LAST && pattern_written <= PATTERN_LAST;
+    assign swing_good = reg_wdata[2] == 1'b0;
+    assign write_bad_code = (write_mode && !mode_good) || (write_swing && !swing_good);
 
     logic clamped;
     logic bad_address;
+    logic bad_code;
     logic lock_dropped;
 
     // codes; an internal load wins over a bus write in the same cycle
@@ -123,18 +151,34 @@ module lane_regs (
             mode_duty_manual <= 1'b0;
             mode_tx_data <= 1'b0;
             mode_idle <= 1'b0;
+            rate <= '0;
+            pattern <= '0;
+            invert_line <= 1'b0;
+            invert_check <= 1'b0;
+            mode_change <= 1'b0;
+            swing <= SWING_RESET;
             scan_post_first <= 4'd0;
             scan_post_last <= 4'd14;
             retrain <= 1'b0;
             clear <= 1'b0;
             bad_address <= 1'b0;
+            bad_code <= 1'b0;
             lock_dropped <= 1'b0;
         end else begin
-            if (write_mode) begin
+            if (write_mode && mode_good) begin
                 mode_scan <= reg_wdata[0];
                 mode_duty_manual <= reg_wdata[1];
                 mode_tx_data <= reg_wdata[2];
                 mode_idle <= reg_wdata[3];
+                rate <= rate_written;
+                pattern <= pattern_written;
+                invert_line <= reg_wdata[12];
+                invert_check <= reg_wdata[13];
+            end
+            mode_change <= write_mode && mode_good && (rate_written != rate || pattern_written != pattern);
+
+            if (write_swing && swing_good) begin
+                swing <= reg_wdata[1:0];
             end
 
             if (write_scan_range) begin
@@ -149,6 +193,12 @@ module lane_regs (
                 bad_address <= 1'b1;
             end else if (clear) begin
                 bad_address <= 1'b0;
+            end
+
+            if (write_bad_code) begin
+                bad_code <= 1'b1;
+            end else if (clear) begin
+                bad_code <= 1'b0;
             end
 
             if (lock_lost) begin
@@ -170,11 +220,17 @@ module lane_regs (
                 read_value[11:8] = tap_post;
             end
             ADDR_DUTY: read_value[5:0] = duty_stored;
-            ADDR_MODE: read_value[3:0] = {mode_idle, mode_tx_data, mode_duty_manual, mode_scan};
+            ADDR_MODE: begin
+                read_value[3:0] = {mode_idle, mode_tx_data, mode_duty_manual, mode_scan};
+                read_value[5:4] = rate;
+                read_value[9:8] = pattern;
+                read_value[13:12] = {invert_check, invert_line};
+            end
             ADDR_STATUS: begin
                 read_value[7:0] = {lock_dropped, pd, bad_address, clamped, scan_clipped, locked, cal_fail, trained};
                 read_value[11:8] = state;
                 read_value[15:12] = fail_state;
+                read_value[16] = bad_code;
             end
             ADDR_ERRORS: read_value = error_count;
             ADDR_FLIP: begin
@@ -190,6 +246,7 @@ module lane_regs (
                 read_value[14:8] = scan_width;
                 read_value[19:16] = scan_post;
             end
+            ADDR_SWING: read_value[1:0] = swing;
             default: read_value = '0;
         endcase
     end
@@ -203,6 +260,6 @@ module lane_regs (
     end
 
     logic unused_wdata;
-    assign unused_wdata = &{1'b0, reg_wdata[31:12], reg_wdata[7:6]};
+    assign unused_wdata = &{1'b0, reg_wdata[31:14], reg_wdata[7:6]};
 
 endmodule

@@ -9,6 +9,7 @@ module lane_seq #(
     input  logic       clk,
     input  logic       rst_n,
     input  logic       retrain,
+    input  logic       mode_change,
     input  logic       mode_scan,
     input  logic       mode_duty_manual,
     input  logic       mode_idle,
@@ -111,6 +112,13 @@ module lane_seq #(
             default: next_state = FAIL;
         endcase
 
+        // a new rate or pattern restarts training from reset, and once trained
+        // it sends the lane back to the lock step with the checker restarted
+        if (mode_change) begin
+            if (state == READY && next_state == READY) next_state = LOCK;
+            else if (state != RESET && state != READY && state != IDLE && state != FAIL) next_state = RESET;
+        end
+
         if (retrain) next_state = RESET;
     end
 
@@ -151,7 +159,8 @@ module lane_seq #(
             // count is kept.
             check_run <= (next_state == SCAN_LOCK || next_state == SCAN
                           || next_state == LOCK || next_state == READY)
-                         && !(entering && (next_state == SCAN_LOCK || next_state == LOCK) && state != READY);
+                         && !(entering && (next_state == SCAN_LOCK || next_state == LOCK)
+                              && (state != READY || mode_change));
 
             pd <= next_state == RESET || next_state == IDLE;
             trained <= next_state == READY;

@@ -1,15 +1,19 @@
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
-from minpex import link, training  # noqa: E402
+from minpex import link, prbs, training  # noqa: E402
 
 import logic  # noqa: E402
+
+sys.path.insert(0, str(ROOT / "tests" / "logic"))
+import lane_model_tb  # noqa: E402
 
 CASES = ("first", "second", "third", "fourth")
 
@@ -197,3 +201,65 @@ def test_testbench_outside_a_run(monkeypatch):
 def test_empty_trace(tmp_path):
     with pytest.raises(logic.BenchError, match="empty"):
         logic.trace_plot(tmp_path / "trace.png", {"time_ns": [1.0]}, "title")
+
+
+# line bits of the modes
+
+def shift_register(count, order, tap):
+    """count bits of x^order + x^tap + 1 from an all-ones register, the newest bit at the low end."""
+    register, bits = (1 << order) - 1, []
+    for _ in range(count):
+        bit = (register >> (order - 1) ^ register >> (tap - 1)) & 1
+        register = (register << 1 | bit) & ((1 << order) - 1)
+        bits.append(bit)
+    return np.array(bits, dtype=np.uint8)
+
+
+def test_prbs7_shift_register_is_minpex_prbs7():
+    assert np.array_equal(shift_register(300, 7, 6), prbs.prbs7(300))
+
+
+@pytest.mark.parametrize("pattern, order, tap", [(0, 7, 6), (1, 15, 14), (2, 31, 28)])
+def test_each_pattern_keeps_its_own_recurrence(pattern, order, tap):
+    data = shift_register(600, order, tap)
+    assert lane_model_tb.recurrence_misses(data, pattern) == 0
+    others = [other for other in lane_model_tb.PATTERNS if other != pattern]
+    assert all(lane_model_tb.recurrence_misses(data, other) > 50 for other in others)
+    data[400] ^= 1
+    # a wrong bit breaks the recurrence at itself and at the two bits that it feeds
+    assert lane_model_tb.recurrence_misses(data, pattern) == 3
+
+
+@pytest.mark.parametrize("rate", [0, 1, 2])
+def test_line_data_takes_one_bit_of_each_repeat(rate):
+    data = shift_register(256, 15, 14)
+    line = np.repeat(data, 1 << rate)
+    found, unrepeated = lane_model_tb.line_data(line, rate)
+    assert np.array_equal(found, data) and unrepeated == 0
+    found, _ = lane_model_tb.line_data(line ^ 1, rate, inverted=True)
+    assert np.array_equal(found, data)
+    line[(1 << rate) * 40] ^= 1
+    found, unrepeated = lane_model_tb.line_data(line, rate)
+    assert unrepeated == (0 if rate == 0 else (1 << rate) - 1)
+    assert lane_model_tb.recurrence_misses(found, 1) == 3
+
+
+def test_line_data_sees_a_repeat_one_bit_out():
+    line = np.repeat(shift_register(64, 7, 6), 2)
+    _, unrepeated = lane_model_tb.line_data(np.roll(line, 1), 1)
+    assert unrepeated > 20
+
+
+def test_line_data_refuses_a_broken_or_empty_line():
+    with pytest.raises(ValueError):
+        lane_model_tb.line_data(np.zeros(30, dtype=np.uint8), 2)
+    with pytest.raises(ValueError):
+        lane_model_tb.line_data([], 0)
+    with pytest.raises(ValueError):
+        lane_model_tb.recurrence_misses(np.zeros(31, dtype=np.uint8), 2)
+
+
+def test_mode_word_fields():
+    assert lane_model_tb.mode_word() == 0
+    assert lane_model_tb.mode_word(2, 1, invert_line=True) == 0x1120
+    assert lane_model_tb.mode_word(1, 2, invert_check=True) == 0x2210

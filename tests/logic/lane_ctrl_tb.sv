@@ -14,7 +14,16 @@ module lane_ctrl_tb;
     localparam logic [5:0] FLIP = 6'h06;
     localparam logic [5:0] SCAN_RANGE = 6'h07;
     localparam logic [5:0] SCAN_RESULT = 6'h08;
+    localparam logic [5:0] SWING = 6'h09;
 
+    // MODE fields
+    localparam int RATE_SHIFT = 4;
+    localparam int PATTERN_SHIFT = 8;
+    localparam logic [31:0] INVERT_LINE = 32'h1000;
+    localparam logic [31:0] INVERT_CHECK = 32'h2000;
+    localparam int STATUS_BAD_CODE = 16;
+
+    localparam logic [3:0] STATE_RESET = 4'd0;
     localparam logic [3:0] STATE_DUTY = 4'd2;
     localparam logic [3:0] STATE_SCAN = 4'd4;
     localparam logic [3:0] STATE_LOCK = 4'd5;
@@ -40,6 +49,7 @@ module lane_ctrl_tb;
     logic [3:0]  ffe_post;
     logic [6:0]  ffe_pre_units;
     logic [14:0] ffe_post_units;
+    logic [1:0]  swing_code;
     logic [5:0]  duty_code;
     logic        dcc_strobe;
     logic        dcc_chop;
@@ -77,6 +87,7 @@ module lane_ctrl_tb;
         .ffe_post(ffe_post),
         .ffe_pre_units(ffe_pre_units),
         .ffe_post_units(ffe_post_units),
+        .swing_code(swing_code),
         .duty_code(duty_code),
         .dcc_strobe(dcc_strobe),
         .dcc_chop(dcc_chop),
@@ -673,6 +684,252 @@ module lane_ctrl_tb;
         scan_region(-14, -6, 10, 11, -3, 3, 4'd10, 1'b0, 0, 11, -3, 7);
     endtask
 
+
+    // modes
+
+    function automatic logic [31:0] mode_word(input integer rate, input integer pattern);
+        return (32'(rate) << RATE_SHIFT) | (32'(pattern) << PATTERN_SHIFT);
+    endfunction
+
+    function automatic integer pattern_order(input integer pattern);
+        return (pattern == 1) ? 15 : ((pattern == 2) ? 31 : 7);
+    endfunction
+
+    function automatic integer pattern_tap(input integer pattern);
+        return (pattern == 1) ? 14 : ((pattern == 2) ? 28 : 6);
+    endfunction
+
+    logic   line_data [0:8191];
+    integer line_count;
+
+    // ser_data on consecutive clk_gear edges: each line bit repeated 2^rate times, and the data bits, inverted
+    // if asked, following the pattern's recurrence
+    task automatic line_check(input integer rate, input integer pattern, input logic inverted, input integer words,
+                              output integer unrepeated, output integer wrong);
+        logic [31:0] value;
+        integer repeats;
+        integer order;
+        integer tap;
+        repeats = 1 << rate;
+        order = pattern_order(pattern);
+        tap = pattern_tap(pattern);
+        unrepeated = 0;
+        wrong = 0;
+        line_count = 0;
+        repeat (words) begin
+            @(negedge clk_gear);
+            value = inverted ? ~ser_data : ser_data;
+            for (int i = 0; i < 32; i += repeats) begin
+                for (int m = 1; m < repeats; m++) begin
+                    if (value[i + m] != value[i]) unrepeated = unrepeated + 1;
+                end
+                line_data[line_count] = value[i];
+                line_count = line_count + 1;
+            end
+        end
+        for (int n = order; n < line_count; n++) begin
+            if (line_data[n] != (line_data[n - order] ^ line_data[n - tap])) wrong = wrong + 1;
+        end
+    endtask
+
+    task automatic train_mode(input logic [31:0] mode, output integer waited);
+        detector.configure(3.0, 2.0, -1);
+        receiver.configure_eye(-32, 31, 10);
+        retrain(mode);
+        wait_outcome(4000, waited);
+    endtask
+
+    // one bit in each repeat is checked, so a flip of the bit beside it is not counted
+    task automatic count_injected(input integer rate, input string what);
+        logic [31:0] count;
+        logic [63:0] checked;
+        logic [63:0] beside;
+        checked = 64'h1 | (64'h1 << (1 << rate) * 5);
+        beside = (rate == 0) ? 64'h0 : (64'h2 | (64'h2 << (1 << rate) * 9));
+        reg_write(CONTROL, 32'h2);
+        wait_words(4);
+        @(negedge clk_word);
+        receiver.inject(3, checked | beside);
+        wait_words(20);
+        reg_read(ERRORS, count);
+        check(count == 6 && locked, $sformatf("%s: 6 injected errors on checked bits counted as %0d", what, count));
+    endtask
+
+    task automatic case_rate(input integer rate);
+        integer waited;
+        integer unrepeated;
+        integer wrong;
+        logic [31:0] mode;
+        cases_run = cases_run + 1;
+        train_mode(mode_word(rate, 0), waited);
+        reg_read(MODE, mode);
+        check(trained && locked && mode[5:4] == 2'(rate), $sformatf("rate %0d: trained and locked in %0d words, MODE %h",
+                                                                     rate, waited, mode));
+        line_check(rate, 0, 1'b0, 128, unrepeated, wrong);
+        check(unrepeated == 0 && wrong == 0,
+              $sformatf("rate %0d: line bits each %0d times, %0d unrepeated, %0d data bits off PRBS7", rate,
+                        1 << rate, unrepeated, wrong));
+        count_injected(rate, $sformatf("rate %0d", rate));
+        $display("rate %0d: trained after %0d words, %0d line bits checked", rate, waited, 128 * 32);
+    endtask
+
+    task automatic case_pattern(input integer pattern, input integer rate);
+        integer waited;
+        integer unrepeated;
+        integer wrong;
+        integer words;
+        logic [31:0] status;
+        logic [31:0] count;
+        cases_run = cases_run + 1;
+        train_mode(mode_word(rate, pattern), waited);
+        check(trained && locked, $sformatf("PRBS%0d at rate %0d: trained in %0d words", pattern_order(pattern), rate,
+                                           waited));
+        line_check(rate, pattern, 1'b0, 256, unrepeated, wrong);
+        check(unrepeated == 0 && wrong == 0,
+              $sformatf("PRBS%0d at rate %0d: %0d unrepeated, %0d data bits off x^%0d + x^%0d + 1",
+                        pattern_order(pattern), rate, unrepeated, wrong, pattern_order(pattern), pattern_tap(pattern)));
+        count_injected(rate, $sformatf("PRBS%0d at rate %0d", pattern_order(pattern), rate));
+
+        // a slip of one data bit drops lock, and the lock step finds it again
+        reg_write(CONTROL, 32'h2);
+        repeat (1 << rate) receiver.slip();
+        words = 0;
+        while (locked && words < 40) begin
+            @(posedge clk_word);
+            words = words + 1;
+        end
+        check(!locked && words <= 14, $sformatf("PRBS%0d at rate %0d: lock dropped %0d words after a slip",
+                                               pattern_order(pattern), rate, words));
+        wait_words(400);
+        reg_read(STATUS, status);
+        reg_read(ERRORS, count);
+        check(trained && locked && dut.state == STATE_READY && status[STATUS_LOCK_LOST] && count > 0,
+              $sformatf("PRBS%0d at rate %0d: READY and locked again, lock_lost set, %0d errors",
+                        pattern_order(pattern), rate, count));
+        $display("PRBS%0d at rate %0d: trained after %0d words, lock dropped %0d words after a slip, %0d errors",
+                 pattern_order(pattern), rate, waited, words, count);
+    endtask
+
+    task automatic case_polarity;
+        integer waited;
+        integer unrepeated;
+        integer wrong;
+        integer words;
+        integer other;
+        logic [31:0] status;
+        cases_run = cases_run + 1;
+
+        // both sides inverted: the 1010 of the duty step stays as it is
+        detector.configure(3.0, 2.0, -1);
+        receiver.configure_eye(-32, 31, 10);
+        retrain(INVERT_LINE | INVERT_CHECK);
+        wait (dut.state == STATE_DUTY);
+        wait_words(2);
+        words = 0;
+        other = 0;
+        repeat (50) begin
+            @(negedge clk_gear);
+            words = words + 1;
+            if (ser_data != 32'h5555_5555) other = other + 1;
+        end
+        check(other == 0, $sformatf("inverted line: 1010 in the duty step, %0d of %0d words differ", other, words));
+        wait_outcome(4000, waited);
+        check(trained && locked, $sformatf("line and checker inverted: trained in %0d words", waited));
+        line_check(0, 0, 1'b1, 64, unrepeated, wrong);
+        check(wrong == 0, $sformatf("inverted line: %0d bits off inverted PRBS7", wrong));
+        line_check(0, 0, 1'b0, 64, unrepeated, wrong);
+        check(wrong > 100, $sformatf("inverted line: %0d bits off PRBS7 as sent", wrong));
+
+        // one side alone never locks
+        train_mode(INVERT_LINE, waited);
+        reg_read(STATUS, status);
+        check(cal_fail && !trained && status[15:12] == STATE_LOCK, "line inverted alone: cal_fail in the lock step");
+        train_mode(INVERT_CHECK, waited);
+        reg_read(STATUS, status);
+        check(cal_fail && !trained && status[15:12] == STATE_LOCK, "checker inverted alone: cal_fail in the lock step");
+        reg_write(MODE, 32'h0);
+    endtask
+
+    task automatic case_swing;
+        logic [31:0] value;
+        logic [31:0] status;
+        cases_run = cases_run + 1;
+        reg_read(SWING, value);
+        check(value == 32'd2 && swing_code == 2'd2, $sformatf("swing %0d stored and %0d at the output after reset",
+                                                               value, swing_code));
+        for (int code = 0; code < 4; code++) begin
+            reg_write(SWING, 32'(code));
+            @(negedge clk_word);
+            check(swing_code == 2'(code), $sformatf("swing %0d at the output one word after the write, read %0d",
+                                                     code, swing_code));
+            reg_read(SWING, value);
+            reg_read(STATUS, status);
+            check(value == 32'(code) && !status[STATUS_BAD_CODE], $sformatf("swing %0d stored, read %0d", code, value));
+        end
+        for (int code = 4; code < 8; code++) begin
+            reg_write(SWING, 32'(code));
+            reg_read(SWING, value);
+            reg_read(STATUS, status);
+            check(value == 32'd3 && swing_code == 2'd3 && status[STATUS_BAD_CODE],
+                  $sformatf("swing %0d ignored and flagged: stored %0d, output %0d", code, value, swing_code));
+        end
+        reg_write(CONTROL, 32'h2);
+        reg_write(SWING, 32'd2);
+        reg_read(STATUS, status);
+        check(!status[STATUS_BAD_CODE] && swing_code == 2'd2, "clear drops the flag, swing back at 2");
+    endtask
+
+    task automatic case_bad_mode;
+        logic [31:0] kept;
+        logic [31:0] value;
+        logic [31:0] status;
+        integer waited;
+        cases_run = cases_run + 1;
+        reg_write(CONTROL, 32'h2);
+        reg_read(MODE, kept);
+        reg_write(MODE, mode_word(3, 0) | 32'h8);
+        reg_read(MODE, value);
+        reg_read(STATUS, status);
+        check(value == kept && status[STATUS_BAD_CODE] && !status[5] && !pd,
+              $sformatf("rate 3 ignored and flagged: MODE %h, was %h", value, kept));
+        reg_write(CONTROL, 32'h2);
+        reg_write(MODE, mode_word(1, 3));
+        reg_read(MODE, value);
+        reg_read(STATUS, status);
+        check(value == kept && status[STATUS_BAD_CODE], $sformatf("pattern 3 ignored and flagged: MODE %h", value));
+        reg_write(CONTROL, 32'h2);
+
+        // a new rate in the duty step and a new pattern in the lock step each restart training
+        detector.configure(3.0, 2.0, -1);
+        receiver.configure_eye(-32, 31, 10);
+        retrain(32'h0);
+        wait (dut.state == STATE_DUTY);
+        wait_words(50);
+        reg_write(MODE, mode_word(1, 0));
+        @(negedge clk_word);
+        check(dut.state == STATE_RESET, $sformatf("new rate in the duty step: back to reset, step %0d", dut.state));
+        wait (dut.state == STATE_LOCK);
+        wait_words(20);
+        reg_write(MODE, mode_word(1, 2));
+        @(negedge clk_word);
+        check(dut.state == STATE_RESET, $sformatf("new pattern in the lock step: back to reset, step %0d", dut.state));
+        wait_outcome(4000, waited);
+        check(trained && locked && !cal_fail, $sformatf("PRBS31 at rate 1 after the restarts: trained in %0d words",
+                                                        waited));
+
+        // once trained a new pattern goes back to the lock step
+        reg_write(MODE, mode_word(0, 1));
+        @(negedge clk_word);
+        check(dut.state == STATE_LOCK, $sformatf("new pattern when trained: lock step, step %0d", dut.state));
+        wait_outcome(400, waited);
+        check(trained && locked, $sformatf("PRBS15 when trained: READY again in %0d words", waited));
+        reg_write(MODE, 32'h0);
+        @(negedge clk_word);
+        check(dut.state == STATE_LOCK && !trained, "PRBS7 back at full rate: lock step");
+        wait_outcome(400, waited);
+        check(trained && locked, $sformatf("PRBS7 back at full rate: READY again in %0d words", waited));
+    endtask
+
     real wake_us;
 
     initial begin
@@ -682,6 +939,7 @@ module lane_ctrl_tb;
         rst_n = 1'b1;
 
         case_prbs_order();
+        case_swing();
         case_clamp();
         case_tap_units();
         case_unknown_address();
@@ -701,6 +959,14 @@ module lane_ctrl_tb;
         case_scan_wake();
         case_scan_outside();
         case_slip();
+        case_rate(1);
+        case_rate(2);
+        case_pattern(1, 0);
+        case_pattern(2, 0);
+        case_pattern(2, 2);
+        case_pattern(1, 1);
+        case_polarity();
+        case_bad_mode();
 
         $display("early_strobes = %0d", detector.early_strobes);
         $display("wake_us = %0.3f", wake_us);

@@ -15,12 +15,19 @@ GEAR_HALF_NS = 1.6
 RESET_NS = 20.0
 
 # registers
-TAPS, DUTY, MODE, CONTROL, STATUS, ERRORS, FLIP, SCAN_RANGE, SCAN_RESULT = range(9)
+TAPS, DUTY, MODE, CONTROL, STATUS, ERRORS, FLIP, SCAN_RANGE, SCAN_RESULT, SWING = range(10)
 MODE_SCAN, MODE_DUTY_MANUAL, MODE_IDLE = 0x1, 0x2, 0x8
+MODE_RATE_SHIFT, MODE_PATTERN_SHIFT = 4, 8
+MODE_INVERT_LINE, MODE_INVERT_CHECK = 0x1000, 0x2000
 RETRAIN, CLEAR = 0x1, 0x2
-STATUS_CLAMPED, STATUS_LOCK_LOST = 4, 7
+STATUS_CLAMPED, STATUS_BAD_ADDRESS, STATUS_LOCK_LOST, STATUS_BAD_CODE = 4, 5, 7, 16
+SWING_RESET = 2
+
+# the patterns' order and second tap, x^order + x^tap + 1
+PATTERNS = {0: (7, 6), 1: (15, 14), 2: (31, 28)}
 
 # sequencer states
+STATE_RESET = 0
 STATE_DUTY, STATE_SCAN, STATE_LOCK, STATE_READY, STATE_WAKE_DUTY = 2, 4, 5, 6, 9
 
 # the word that the logic sends while the duty loop calibrates, bit 0 first
@@ -275,6 +282,32 @@ class Lane:
 
     def codes(self):
         return (*self.taps(), signed(self.dut.duty_code.value, 6))
+
+
+def line_data(line, rate, inverted=False):
+    """Data bits of line bits sent 2**rate times each, from the first of each repeat, and the line bits that
+    differ from the first of their repeat."""
+    line = np.asarray(line, dtype=np.uint8)
+    repeats = 1 << rate
+    if line.ndim != 1 or line.size == 0 or line.size % repeats:
+        raise ValueError(f"{line.size} line bits do not fill repeats of {repeats}")
+    groups = line.reshape(-1, repeats)
+    unrepeated = int(np.count_nonzero(groups != groups[:, :1]))
+    return groups[:, 0] ^ np.uint8(bool(inverted)), unrepeated
+
+
+def recurrence_misses(data, pattern):
+    """Data bits that break the pattern's recurrence, bit n = bit n - order xor bit n - tap."""
+    order, tap = PATTERNS[pattern]
+    data = np.asarray(data, dtype=np.uint8)
+    if data.size <= order:
+        raise ValueError(f"{data.size} data bits are too few for PRBS{order}")
+    return int(np.count_nonzero(data[order:] != (data[:-order] ^ data[order - tap:data.size - tap])))
+
+
+def mode_word(rate=0, pattern=0, invert_line=False, invert_check=False):
+    return (rate << MODE_RATE_SHIFT | pattern << MODE_PATTERN_SHIFT | (MODE_INVERT_LINE if invert_line else 0)
+            | (MODE_INVERT_CHECK if invert_check else 0))
 
 
 def settings():
@@ -758,4 +791,202 @@ async def injected_errors(dut):
     record.check(count == len(chosen), f"{len(chosen)} flipped bits counted as {count}")
     record.check(int(dut.locked.value), "checker still locked")
     record.figures = dict(injected=len(chosen), counted=count)
+    record.save(options)
+
+
+# modes
+
+async def mode_lane(dut, record, rate=0, pattern=0, invert_line=False, invert_check=False):
+    """Training from reset in one mode, then the line's repeats and data and the checker's count, or for a
+    checker that disagrees with the line, cal_fail in the lock step."""
+    lane = Lane(dut, loaded(settings()))
+    await lane.start()
+    mode = mode_word(rate, pattern, invert_line, invert_check)
+    await lane.retrain(mode)
+    started = lane.time_ns
+    waited = await lane.outcome()
+    training_us = (lane.time_ns - started) / 1e3
+    status = await lane.read(STATUS)
+    read_mode = await lane.read(MODE)
+    name = f"PRBS{PATTERNS[pattern][0]} at {10 / (1 << rate):g} Gb/s"
+    figures = dict(training_us=training_us, trained=int(dut.trained.value), cal_fail=int(dut.cal_fail.value),
+                   fail_step=status >> 12 & 0xF)
+    record.check(read_mode == mode, f"{name}: MODE reads {read_mode:#x}, written {mode:#x}")
+    if invert_line != invert_check:
+        record.check(int(dut.cal_fail.value) and not int(dut.trained.value) and status >> 12 & 0xF == STATE_LOCK,
+                     f"{name}, line inverted {int(invert_line)}, checker {int(invert_check)}: cal_fail in the "
+                     f"lock step after {waited} words, step {status >> 12 & 0xF}")
+        return lane, figures
+
+    record.check(int(dut.trained.value) and int(dut.locked.value) and not int(dut.cal_fail.value),
+                 f"{name}: trained and locked in {waited} words")
+    await lane.write(CONTROL, CLEAR)
+    await lane.words(200)
+    data, unrepeated = line_data(lane.line[-128 * 32:], rate, invert_line)
+    misses = recurrence_misses(data, pattern)
+    record.check(unrepeated == 0 and misses == 0, f"{name}: {128 * 32} line bits, {unrepeated} not repeated "
+                 f"{1 << rate} times, {misses} of {data.size} data bits off the pattern")
+    clean = await lane.read(ERRORS)
+    record.check(clean == 0, f"{name}: no errors in 200 words after lock, read {clean}")
+
+    # flips at the far end: one on a checked bit of a repeat and one beside it, in each of four words
+    repeats = 1 << rate
+    start = (len(lane.received) // 64 + 8) * 64
+    checked = {start + 64 * word + repeats * (3 + 5 * word) for word in range(4)}
+    beside = {bit + 1 for bit in checked} if repeats > 1 else set()
+    lane.receiver.flips = checked | beside
+    await lane.words(40)
+    count = await lane.read(ERRORS)
+    record.check(count == len(checked) and int(dut.locked.value),
+                 f"{name}: {len(checked)} flips on checked bits and {len(beside)} beside them counted as {count}")
+    figures.update(line_bits=128 * 32, unrepeated=unrepeated, pattern_misses=misses, injected=len(checked),
+                   counted=count)
+    return lane, figures
+
+
+async def mode_case(dut, name, **mode):
+    options = settings()
+    record = Record(name)
+    _, record.figures = await mode_lane(dut, record, **mode)
+    record.save(options)
+
+
+@cocotb.test()
+async def rate_half(dut):
+    await mode_case(dut, "rate_half", rate=1)
+
+
+@cocotb.test()
+async def rate_quarter(dut):
+    await mode_case(dut, "rate_quarter", rate=2)
+
+
+async def pattern_case(dut, name, pattern, rate):
+    """A pattern's training, count and loss of lock: a slip of one data bit drops lock, which comes back."""
+    options = settings()
+    record = Record(name)
+    lane, figures = await mode_lane(dut, record, rate=rate, pattern=pattern)
+    await lane.write(CONTROL, CLEAR)
+    for _ in range(1 << rate):
+        lane.slip()
+    dropped = 0
+    while int(dut.locked.value) and dropped < 40:
+        await RisingEdge(dut.clk_word)
+        dropped += 1
+    relocked = 0
+    while relocked < 1000 and not (int(dut.trained.value) and int(dut.locked.value)):
+        await RisingEdge(dut.clk_word)
+        relocked += 1
+    status = await lane.read(STATUS)
+    record.check(dropped <= 14 and int(dut.trained.value) and int(dut.state.value) == STATE_READY
+                 and status >> STATUS_LOCK_LOST & 1, f"PRBS{PATTERNS[pattern][0]}: lock dropped {dropped} words "
+                 f"after a slip, READY again {relocked} words later, lock_lost {status >> STATUS_LOCK_LOST & 1}")
+    record.figures = dict(figures, drop_words=dropped, relock_words=relocked)
+    record.save(options)
+
+
+@cocotb.test()
+async def pattern_prbs15(dut):
+    await pattern_case(dut, "pattern_prbs15", 1, 0)
+
+
+@cocotb.test()
+async def pattern_prbs31(dut):
+    await pattern_case(dut, "pattern_prbs31", 2, 2)
+
+
+@cocotb.test()
+async def polarity_both(dut):
+    """Line and checker inverted train as a plain lane, and the duty step's 1010 is sent as it is."""
+    options = settings()
+    record = Record("polarity_both")
+    lane, record.figures = await mode_lane(dut, record, invert_line=True, invert_check=True)
+    words = np.array(lane.line[:len(lane.line) // 32 * 32], dtype=np.uint8).reshape(-1, 32)
+    clock = np.flatnonzero(words @ (1 << np.arange(32, dtype=np.int64)) == CLOCK_WORD)
+    record.check(clock.size > 100 and clock[-1] - clock[0] + 1 == clock.size,
+                 f"{clock.size} words of 1010 in one block for the duty step on the inverted line")
+    record.figures["clock_words"] = int(clock.size)
+    record.save(options)
+
+
+@cocotb.test()
+async def polarity_line(dut):
+    await mode_case(dut, "polarity_line", invert_line=True)
+
+
+@cocotb.test()
+async def polarity_check(dut):
+    await mode_case(dut, "polarity_check", invert_check=True)
+
+
+@cocotb.test()
+async def swing_codes(dut):
+    """Each swing code through the register to swing_code, and the codes past 3 refused."""
+    options = settings()
+    record = Record("swing_codes")
+    lane = Lane(dut, loaded(options))
+    await lane.start()
+    stored = await lane.read(SWING)
+    record.check(stored == SWING_RESET and int(dut.swing_code.value) == SWING_RESET,
+                 f"swing {stored} stored and {int(dut.swing_code.value)} at the output after reset")
+    seen = []
+    for code in range(4):
+        await lane.write(SWING, code)
+        await FallingEdge(dut.clk_word)
+        seen.append(int(dut.swing_code.value))
+        stored = await lane.read(SWING)
+        status = await lane.read(STATUS)
+        record.check(seen[-1] == code and stored == code and not status >> STATUS_BAD_CODE & 1,
+                     f"swing {code}: {seen[-1]} at the output a word after the write, {stored} stored")
+    for code in range(4, 8):
+        await lane.write(SWING, code)
+        stored = await lane.read(SWING)
+        status = await lane.read(STATUS)
+        record.check(stored == 3 and int(dut.swing_code.value) == 3 and status >> STATUS_BAD_CODE & 1
+                     and not status >> STATUS_BAD_ADDRESS & 1,
+                     f"swing {code} refused and flagged: {stored} stored, {int(dut.swing_code.value)} at the output")
+    await lane.write(CONTROL, CLEAR)
+    status = await lane.read(STATUS)
+    record.check(not status >> STATUS_BAD_CODE & 1, "clear drops the flag")
+    record.figures = dict(outputs=seen)
+    record.save(options)
+
+
+@cocotb.test()
+async def bad_mode(dut):
+    """Undefined rate and pattern codes are refused, and a new rate or pattern during training restarts it."""
+    options = settings()
+    record = Record("bad_mode")
+    lane = Lane(dut, loaded(options))
+    await lane.start()
+    kept = await lane.read(MODE)
+    for rate, pattern in ((3, 0), (1, 3)):
+        await lane.write(CONTROL, CLEAR)
+        await lane.write(MODE, mode_word(rate, pattern) | MODE_IDLE)
+        value = await lane.read(MODE)
+        status = await lane.read(STATUS)
+        record.check(value == kept and status >> STATUS_BAD_CODE & 1 and not status >> STATUS_BAD_ADDRESS & 1,
+                     f"rate {rate} pattern {pattern} refused and flagged: MODE {value:#x}, was {kept:#x}")
+    await lane.write(CONTROL, CLEAR)
+
+    steps = []
+    await lane.retrain(0)
+    for step, mode in ((STATE_DUTY, mode_word(1, 0)), (STATE_LOCK, mode_word(1, 2))):
+        reached = await lane.state(step)
+        await lane.words(20)
+        await lane.write(MODE, mode)
+        await FallingEdge(dut.clk_word)
+        steps.append(int(dut.state.value))
+        record.check(reached and steps[-1] == STATE_RESET,
+                     f"MODE {mode:#x} written in step {step}: step {steps[-1]} next, reset expected")
+    waited = await lane.outcome()
+    record.check(int(dut.trained.value) and int(dut.locked.value),
+                 f"PRBS31 at 5 Gb/s after two restarts: trained in {waited} words")
+    await lane.write(MODE, mode_word(0, 1))
+    await FallingEdge(dut.clk_word)
+    step = int(dut.state.value)
+    relocked = await lane.outcome()
+    record.check(step == STATE_LOCK and int(dut.trained.value) and int(dut.locked.value),
+                 f"PRBS15 once trained: step {step}, then READY in {relocked} words")
+    record.figures = dict(restart_steps=steps, trained_words=waited, relock_words=relocked)
     record.save(options)

@@ -20,6 +20,7 @@ module reset_tb;
     logic [3:0]  ffe_post;
     logic [6:0]  ffe_pre_units;
     logic [14:0] ffe_post_units;
+    logic [1:0]  swing_code;
     logic [5:0]  duty_code;
     logic        dcc_strobe;
     logic        dcc_chop;
@@ -50,6 +51,7 @@ module reset_tb;
         .ffe_post(ffe_post),
         .ffe_pre_units(ffe_pre_units),
         .ffe_post_units(ffe_post_units),
+        .swing_code(swing_code),
         .duty_code(duty_code),
         .dcc_strobe(dcc_strobe),
         .dcc_chop(dcc_chop),
@@ -67,11 +69,11 @@ module reset_tb;
     );
 
     // every output of lane_ctrl, one bit each
-    logic [107:0] outputs;
-    assign outputs = {ser_data, ffe_pre, ffe_post, ffe_pre_units, ffe_post_units, duty_code, dcc_strobe,
+    logic [109:0] outputs;
+    assign outputs = {ser_data, ffe_pre, ffe_post, ffe_pre_units, ffe_post_units, swing_code, duty_code, dcc_strobe,
                       dcc_chop, pd, rx_phase, reg_rdata, trained, cal_fail, locked, scan_clipped};
 
-    logic [107:0] unknown = '0;
+    logic [109:0] unknown = '0;
     integer      samples = 0;
 
     task automatic sample;
