@@ -635,7 +635,8 @@ standard cells (``make flow``, or the ``flow`` bench), with one OpenROAD thread.
 It times the routed block from its extracted parasitics at the kit's slow
 (1.08 V, 125 °C) and fast (1.32 V, −40 °C) libraries with a 5% derate, both
 clocks from one divider, and ``ser_data`` constrained against the TSPC tree's
-capture edge. The run below took 17 minutes.
+capture edge. The run below, the ``flow`` bench in the clean-clone CI run of
+b1d49b3 with the logic's modes, took about 27 minutes.
 
 .. list-table::
    :header-rows: 1
@@ -645,11 +646,9 @@ capture edge. The run below took 17 minutes.
    * - Detailed-route violations
      - 0
    * - Worst setup slack, slow library
-     - +0.2147 ns (``rst_n`` recovery at the ``clk_gear`` reset synchroniser),
-       +0.90 ns across the gearbox (``word_toggle`` to ``upper_half[18]``)
+     - +0.1736 ns
    * - Worst hold slack, fast library
-     - +0.0315 ns (``locked`` output), +0.18 ns across the gearbox
-       (``word_toggle`` to ``toggle_seen``)
+     - +0.065 ns
    * - Derate
      - 5%
    * - Fastest clock

@@ -629,3 +629,17 @@ simulate the extracted ``mux_pdrv``.
      - ``make duty-loop`` at typical (schematic): flips 14 and 14, code 14,
        predriver 100.25 ps and clock 100.23 ps high, 0.0020 UI at the pads,
        42 CPU minutes a polarity (``doc/duty_loop.rst``)
+   * - P1
+     - CI took 51 to 57 minutes against the 30 it aims at, set by the fast
+       lane at 3.8 CPU seconds a UI and 13 minutes of faults that reran 18
+       duty samples and rebuilt the layout each time.
+     - moderate
+     - Earlier runs brought the lane within 2.5 CPU seconds a UI
+       (doc/notes/lane-cpu.md). The chopper fault now names the model's
+       training, which its slip fails at every corner, and each fault's
+       build remakes the netlists alone, so the faults took 178 s. CI prints
+       its own minutes and each lane's CPU a UI. The logic's modes then
+       lengthened the flow to about 27 minutes on one OpenROAD thread, and
+       CI's time stands in ``signoff/pending``.
+     - clean-clone ``.ci/run`` of b1d49b3 with nothing else on the machine:
+       33.9 minutes, lane 2.27, 1.87 and 2.37 CPU seconds a UI

@@ -24,7 +24,7 @@ The lane is simulated as transistors from its xschem schematics, except the last
 CML mux and predriver with their spirals (`mux_pdrv`), which are drawn in Magic
 and simulated from their extraction in every bench that holds them. Each figure
 below comes from `signoff run signoff/lane.toml` (and `signoff/mux_pdrv.toml` for
-the drawn block) in `.ci/run` on a clean clone of commit f4b9d7b, 2026-12-22, at
+the drawn block) in `.ci/run` on a clean clone of commit b1d49b3, 2026-12-22, at
 the corner named, with the bench named in the table. The model's figures are
 estimates from the statistical eye built from that corner's block simulations,
 with 0.5 ps rms random jitter and 1 mV rms noise at the far end assumed. The
@@ -35,12 +35,12 @@ misses stands in `signoff/pending` with its reason.
 | --- | --- | --- | --- | --- | --- |
 | PRBS7 bit errors, far end | `lane` | 0 | 0 | 0 | 0 |
 | PRBS7 bits compared | `lane` | ≥ 127 | 127 | 127 | 127 |
-| Far-end eye height | `lane` | ≥ 50 mV | 183.3 | 169.8 | 191.1 |
+| Far-end eye height | `lane` | ≥ 50 mV | 183.1 | 169.5 | 190.9 |
 | Far-end eye width | `lane` | ≥ 0.40 UI (0.50 stretch) | 0.840 | 0.825 | 0.845 |
-| Energy, both supplies | `lane` | ≤ 25 pJ/bit at typical | 20.73 | | |
+| Energy, both supplies | `lane` | ≤ 25 pJ/bit at typical | 20.74 | | |
 | Device stress (design's own target 0.95) | `lane` | ≤ 1.0 | 0.943 | 0.890 | 0.978 |
 | Crossing split at the near-end pads | `lane` | ≤ 4 ps (own row) | 1.78 ps | 1.31 ps | 1.01 ps |
-| Model against transistors, far-end eye height over the same 127 bits | `lane` | ≤ 20% | 4.53 | 5.99 | 2.67 |
+| Model against transistors, far-end eye height over the same 127 bits | `lane` | ≤ 20% | 4.67 | 6.15 | 2.80 |
 | Swing, FFE off | `driver` | ≥ 600 mVppd | 833 | 783 | 865 |
 | De-emphasis, largest (post 14) | `driver` | ≥ 9 dB (12 stretch) | 15.1 | 19.6 | 13.6 |
 | De-emphasis, FFE off | `driver` | −0.5 to 0.5 dB | 0.11 | 0.26 | 0.02 |
@@ -57,13 +57,13 @@ misses stands in `signoff/pending` with its reason.
 | Eye height at a 1e-12 estimate, model | `blocks` | ≥ 50 mV (stretch) | 177.3 | 166.6 | 182.3 |
 | Eye width at a 1e-12 estimate, model | `blocks` | ≥ 0.40 UI (stretch) | 0.790 | 0.785 | 0.790 |
 | Failed checks of the logic bench | `logic` | 0 | 0 | | |
-| Cases of the logic bench | `logic` | ≥ 8 | 15 | | |
+| Cases of the logic bench | `logic` | ≥ 8 | 24 | | |
 | Wake from idle to checker lock, model | `logic` | ≤ 20 µs | 4.95 | | |
 | Logic output bits unknown after reset | `reset` | 0 | 0 | | |
-| Logic output bits examined | `reset` | ≥ 80 | 108 | | |
+| Logic output bits examined | `reset` | ≥ 80 | 110 | | |
 | Detailed-route violations | `flow` | 0 | 0 | | |
-| Setup slack, worst of slow and fast | `flow` | ≥ 0 ns | +0.079 | | |
-| Hold slack, worst of slow and fast | `flow` | ≥ 0 ns | +0.042 | | |
+| Setup slack, worst of slow and fast | `flow` | ≥ 0 ns | +0.174 | | |
+| Hold slack, worst of slow and fast | `flow` | ≥ 0 ns | +0.065 | | |
 | Derate | `flow` | ≥ 5% | 5 | | |
 | Fastest logic clock | `flow` | ≥ 312.5 MHz | 312.5 | | |
 | Swing at 1010, extracted `mux_pdrv` | `final` (`signoff/mux_pdrv.toml`) | ≥ 600 mVppd | 840 | 785 | 869 |
@@ -129,13 +129,13 @@ commit 7ef6c4e, before the driver's cascodes, and was not run again.
 `signoff/lane.toml` then ended in SIGNOFF PASS and `signoff/mux_pdrv.toml` in
 SIGNOFF FAIL, since a release allows nothing open and its LVS items stand in
 `signoff/pending` with `tool:` reasons. The lane is therefore not released. The
-project's own open items (the closed duty loop and the drawn driver) are in
-`signoff/pending` too.
+project's own open items (the drawn driver, the analog side of the lane's
+modes, and CI's time) are in `signoff/pending` too.
 
 ## CPU time
 
 Each bench runs one corner on one core. In the clean-clone run above a lane run
-cost 1.70 (typical), 1.58 (slow) and 2.07 (fast) CPU seconds a UI of its
+cost 2.27 (typical), 1.87 (slow) and 2.37 (fast) CPU seconds a UI of its
 transient, within the 2.5 aimed at, against 4.2, 3.8 and 5.1 in the run of commit
 291ca1d, when every core was busy for most of CI. The figure follows the load on
 the machine as much as the deck. Before its transient the lane bench builds the
@@ -147,12 +147,12 @@ bring the cost down are in `doc/notes/lane-cpu.md`.
 | Bench | Corners | CPU minutes a corner | In CI |
 | --- | --- | --- | --- |
 | `lane` (model, training, transistor lane, comparison) | typical, slow, fast | 14 to 17 | yes |
-| `driver` (three patterns, idle and wake, impedance) | typical, slow, fast | 6 to 7.5 | yes |
+| `driver` (a short clock-path run, three patterns, idle and wake, impedance) | typical, slow, fast | 6 to 8 | yes |
 | `duty` | typical, slow, fast, 6 mismatch samples each | 1.5 a sample, up to 3 where the start is retried | yes, and again under its fault |
 | `blocks` (model and training) | typical, slow, fast | about 2.5 | yes, and again under the model fault |
 | `logic` | none (typical blocks) | about 3 | yes, and again under the logic fault |
 | `reset` | none | under 0.1 | yes |
-| `flow` (ORFS, one OpenROAD thread) | none | 17 to 22 | yes |
+| `flow` (ORFS, one OpenROAD thread) | none | about 27 | yes |
 | `final` (`signoff/mux_pdrv.toml`, with DRC, LVS and extraction) | typical, slow, fast | about 1 | yes |
 | `make test` (netlists, layout and pytest) | none | about 2 | yes |
 | `make logic` (lint, synthesis, directed bench, reset test) | none | under 1 | no |
@@ -164,11 +164,16 @@ bring the cost down are in `doc/notes/lane-cpu.md`.
 | `make duty-loop` (the closed duty loop: each polarity's search as its own 1.03 µs transient, side by side, then the midpoint) | typical | about 42 a polarity | no |
 
 CI runs the bench and corner pairs side by side, so the specification rows of
-`signoff run signoff/lane.toml` take about as long as the slowest lane run, and
-the faults rerun their rows after them. A whole `.ci/run` in a clean clone of
-8b7296e took 25 minutes on this machine (8 cores, 96 CPU minutes), within the 30
-it aims at: 18 minutes for the specification rows, 7 for the three faults, and
-under 1 each for the tests and the drawn block's configuration.
+`signoff run signoff/lane.toml` take about as long as the slowest run, and the
+faults rerun their rows after them. `.ci/run` prints its own wall time, the CPU
+time of its children and each lane run's CPU seconds a UI. In the clean clone of
+b1d49b3, with nothing else on the machine, it took 33.9 minutes (8 cores, 133 CPU
+minutes), over the 30 it aims at: 27.6 minutes for the specification rows, set by
+the flow bench, which routes the logic with its new modes on one OpenROAD thread,
+3 for the three faults, and about 1 each for the tests and the drawn block's
+configuration. The lane cost 2.27, 1.87 and 2.37 CPU seconds a UI at typical,
+slow and fast, within the 2.5 aimed at. The attempts are in
+`doc/notes/lane-cpu.md`, and the CI time stands in `signoff/pending`.
 
 ## Set-up
 

@@ -65,3 +65,17 @@ devices (a leaner TSPC cell) and fewer equations, which the kit's models set at 
 nodes a MOS device. The CPU target stays in `signoff/pending` with its measured value.
 
 In the clean-clone CI run of 8b7296e the lane's transient cost 1.70, 1.58 and 2.07 CPU seconds a UI at typical, slow and fast, within the 2.5 aimed at, with the whole `.ci/run` at 96 CPU minutes against 224 in the run of 291ca1d. The deck changed little between the two (cascodes in the driver, a resistor under the final muxes' followers), so most of the difference is the load on the machine while the lanes ran.
+
+## Attempt 4: faults and their builds
+
+CI had grown again with the clock input's bench, the driver bench's clock run and the duty probe's driver. Of its faults, the chopper slip reran the duty bench's 18 mismatch samples, and each of the three rebuilt the drawn block's layout and extraction, although none of their patches touches a drawn cell. The chopper fault now names the model's training (`model_trained`, the `blocks` bench at three corners), which its slip fails at every corner, and each fault's build remakes the netlists alone. The faults took 191 s in the clean-clone run of 2148531, against 549 and 597 s in the runs of d97caf1 and f4b9d7b.
+
+| Clean-clone run | Other load on the machine | CI, minutes | Lane, CPU s a UI (typical, slow, fast) |
+| --- | --- | --- | --- |
+| d97caf1 | four other jobs for part of the run | 30 | not read |
+| f4b9d7b | four other jobs for most of the run | 45 | 2.28, 2.10, 2.78 |
+| 8a38d0d | one other job | 28.0 | 2.15, 1.91, 2.33 |
+| 2148531 | an ORFS run for most of the run | 25.7 | 2.49, 2.23, 2.71 |
+| b1d49b3 | none | 33.9 | 2.27, 1.87, 2.37 |
+
+In the last run the flow bench set CI's length: the logic with its rates, patterns and polarity took about 27 minutes through ORFS on one OpenROAD thread, against 17 to 22 before, and the specification rows ended with it at 27.6 minutes. The lane is within its 2.5 CPU seconds a UI at every corner. CI's 30 minutes stand in `signoff/pending` as `ci_time`; the levers left are the flow's own run time (more OpenROAD threads for routing, or a lighter flow configuration) and the lane's 100 settling UIs, which the 14 dB channel's 15 UIs of memory would let shorten.
