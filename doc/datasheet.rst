@@ -631,12 +631,12 @@ Implementation
 ~~~~~~~~~~~~~~
 
 ``flow/run.sh`` takes ``rtl/`` through the kit's stock ORFS flow on its
-standard cells (``make flow``, or the ``flow`` bench), with one OpenROAD thread.
+standard cells (``make flow``, or the ``flow`` bench), with four OpenROAD threads.
 It times the routed block from its extracted parasitics at the kit's slow
 (1.08 V, 125 °C) and fast (1.32 V, −40 °C) libraries with a 5% derate, both
 clocks from one divider, and ``ser_data`` constrained against the TSPC tree's
 capture edge. The run below, the ``flow`` bench in the clean-clone CI run of
-b1d49b3 with the logic's modes, took about 27 minutes.
+6baec7a with the logic's modes on four OpenROAD threads, took 7.2 minutes.
 
 .. list-table::
    :header-rows: 1

@@ -639,7 +639,7 @@ simulate the extracted ``mux_pdrv``.
        training, which its slip fails at every corner, and each fault's
        build remakes the netlists alone, so the faults took 178 s. CI prints
        its own minutes and each lane's CPU a UI. The logic's modes then
-       lengthened the flow to about 27 minutes on one OpenROAD thread, and
-       CI's time stands in ``signoff/pending``.
-     - clean-clone ``.ci/run`` of b1d49b3 with nothing else on the machine:
-       33.9 minutes, lane 2.27, 1.87 and 2.37 CPU seconds a UI
+       lengthened the flow to 27 minutes on one OpenROAD thread (CI 33.9
+       minutes), so the flow now routes on four.
+     - clean-clone ``.ci/run`` of 6baec7a with nothing else on the machine:
+       23.8 minutes, lane 2.17, 1.81 and 2.45 CPU seconds a UI

@@ -129,8 +129,8 @@ commit 7ef6c4e, before the driver's cascodes, and was not run again.
 `signoff/lane.toml` then ended in SIGNOFF PASS and `signoff/mux_pdrv.toml` in
 SIGNOFF FAIL, since a release allows nothing open and its LVS items stand in
 `signoff/pending` with `tool:` reasons. The lane is therefore not released. The
-project's own open items (the drawn driver, the analog side of the lane's
-modes, and CI's time) are in `signoff/pending` too.
+project's own open items (the drawn driver and the analog side of the lane's
+modes) are in `signoff/pending` too.
 
 ## CPU time
 
@@ -152,7 +152,7 @@ bring the cost down are in `doc/notes/lane-cpu.md`.
 | `blocks` (model and training) | typical, slow, fast | about 2.5 | yes, and again under the model fault |
 | `logic` | none (typical blocks) | about 3 | yes, and again under the logic fault |
 | `reset` | none | under 0.1 | yes |
-| `flow` (ORFS, one OpenROAD thread) | none | about 27 | yes |
+| `flow` (ORFS, four OpenROAD threads) | none | about 20 (7 wall) | yes |
 | `final` (`signoff/mux_pdrv.toml`, with DRC, LVS and extraction) | typical, slow, fast | about 1 | yes |
 | `make test` (netlists, layout and pytest) | none | about 2 | yes |
 | `make logic` (lint, synthesis, directed bench, reset test) | none | under 1 | no |
@@ -167,13 +167,13 @@ CI runs the bench and corner pairs side by side, so the specification rows of
 `signoff run signoff/lane.toml` take about as long as the slowest run, and the
 faults rerun their rows after them. `.ci/run` prints its own wall time, the CPU
 time of its children and each lane run's CPU seconds a UI. In the clean clone of
-b1d49b3, with nothing else on the machine, it took 33.9 minutes (8 cores, 133 CPU
-minutes), over the 30 it aims at: 27.6 minutes for the specification rows, set by
-the flow bench, which routes the logic with its new modes on one OpenROAD thread,
-3 for the three faults, and about 1 each for the tests and the drawn block's
-configuration. The lane cost 2.27, 1.87 and 2.37 CPU seconds a UI at typical,
-slow and fast, within the 2.5 aimed at. The attempts are in
-`doc/notes/lane-cpu.md`, and the CI time stands in `signoff/pending`.
+6baec7a, with nothing else on the machine, it took 23.8 minutes (8 cores, 137 CPU
+minutes), within the 30 it aims at: 17.4 minutes for the specification rows, 3
+for the three faults, and about 1 each for the tests and the drawn block's
+configuration. The flow now routes on four OpenROAD threads, since on one it
+took 27 minutes and CI 33.9 (run of b1d49b3). The lane cost 2.17, 1.81 and 2.45
+CPU seconds a UI at typical, slow and fast, within the 2.5 aimed at. The
+attempts are in `doc/notes/lane-cpu.md`.
 
 ## Set-up
 

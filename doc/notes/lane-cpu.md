@@ -78,4 +78,4 @@ CI had grown again with the clock input's bench, the driver bench's clock run an
 | 2148531 | an ORFS run for most of the run | 25.7 | 2.49, 2.23, 2.71 |
 | b1d49b3 | none | 33.9 | 2.27, 1.87, 2.37 |
 
-In the last run the flow bench set CI's length: the logic with its rates, patterns and polarity took about 27 minutes through ORFS on one OpenROAD thread, against 17 to 22 before, and the specification rows ended with it at 27.6 minutes. The lane is within its 2.5 CPU seconds a UI at every corner. CI's 30 minutes stand in `signoff/pending` as `ci_time`; the levers left are the flow's own run time (more OpenROAD threads for routing, or a lighter flow configuration) and the lane's 100 settling UIs, which the 14 dB channel's 15 UIs of memory would let shorten.
+In the last run the flow bench set CI's length: the logic with its rates, patterns and polarity took about 27 minutes through ORFS on one OpenROAD thread, against 17 to 22 before, and the specification rows ended with it at 27.6 minutes. The lane is within its 2.5 CPU seconds a UI at every corner. The flow now runs on four OpenROAD threads. In the clean clone of 6baec7a it took 7.2 minutes of wall time (20 CPU minutes) with the same slacks (+0.1736 and +0.065 ns), and CI took 23.8 minutes with the lane at 2.17, 1.81 and 2.45 CPU seconds a UI. The lane's 100 settling UIs, which the 14 dB channel's 15 UIs of memory would let shorten, are the next lever.
