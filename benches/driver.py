@@ -102,9 +102,9 @@ def run_bits(idle):
     return IDLE_BITS if idle else PATTERN
 
 
-def deck(header, cells, codes, analysis, clock=None, static=False, idle=False):
-    """One bench deck with `codes` (pre units, post units) and the given analysis lines. The final muxes take
-    the corner's clock (measure.Clock) unless the deck is static."""
+def deck(header, cells, codes, analysis, clock=None, static=False, idle=False, swing=bench.SWING_RESET):
+    """One bench deck with `codes` (pre units, post units), the swing code and the given analysis lines. The final
+    muxes take the corner's clock (measure.Clock) unless the deck is static."""
     bits = run_bits(idle)
     stop = START + len(bits) * UI
     lines = [
@@ -134,6 +134,7 @@ def deck(header, cells, codes, analysis, clock=None, static=False, idle=False):
     pre_units, post_units = codes
     codes = ["vdd" if unit < pre_units else "0" for unit in range(7)]
     codes += ["vdd" if unit < post_units else "0" for unit in range(15)]
+    codes += [net.replace("vss", "0") for net in bench.swing_nets(swing)]
     lines += [
         "",
         "xdrv pre_p pre_n main_p main_n post_p post_n txp txn",
@@ -250,10 +251,11 @@ def window_stress(wave, devices, start, stop=np.inf):
     return measure.stress(part["time"], part, devices)
 
 
-def transient_run(folder, header, cells, clock, name, codes, devices, idle=False):
+def transient_run(folder, header, cells, clock, name, codes, devices, idle=False, swing=bench.SWING_RESET):
     """Figures' waveforms of one transient on the 1 ps grid, the stress of every watched device,
     and for a run through idle the stress from the rise of pd on."""
-    text = deck(header, cells, codes, transient(name, netlist.stress_nodes(devices), idle), clock, idle=idle)
+    text = deck(header, cells, codes, transient(name, netlist.stress_nodes(devices), idle), clock, idle=idle,
+                swing=swing)
     # a deck whose transient stops on a too small step is run once more under Gear's method
     try:
         raw, linear = run(folder, name, text, [f"{name}.raw", f"{name}_linear.raw"])
@@ -272,6 +274,14 @@ def transient_run(folder, header, cells, clock, name, codes, devices, idle=False
     return rawfile.read(linear), found, idle_found
 
 
+def swing_figures(wave):
+    """Peak-to-peak swing (mVppd) over the 1100 and 1010 sections, and the driver's mean current (mA)."""
+    time, diff = wave["time"], wave["v(txp)"] - wave["v(txn)"]
+    start, stop = (START + bit * UI for bit in SWING_BITS)
+    return (1000 * measure.peak_to_peak(time, diff, start + 2 * UI, stop),
+            1000 * measure.time_average(time, wave["i(vvcc_drv)"], start, stop))
+
+
 def bench_figures(folder, header, cells, clock):
     figures = {}
     ranges = {}
@@ -280,9 +290,7 @@ def bench_figures(folder, header, cells, clock):
 
     wave, overstress["ffe_off"], _ = transient_run(folder, header, cells, clock, "ffe_off", (0, 0), devices)
     time, diff = wave["time"], wave["v(txp)"] - wave["v(txn)"]
-    start, stop = (START + bit * UI for bit in SWING_BITS)
-    figures["swing_mvppd"] = 1000 * measure.peak_to_peak(time, diff, start + 2 * UI, stop)
-    figures["driver_current_ma"] = 1000 * measure.time_average(time, wave["i(vvcc_drv)"], start, stop)
+    figures["swing_mvppd"], figures["driver_current_ma"] = swing_figures(wave)
     runs = measure.long_runs(time, diff, UI, LONG_RUN)
     figures["swing_settled_mvppd"] = 1000 * (np.mean([last for _, last in runs if last > 0])
                                              - np.mean([last for _, last in runs if last < 0]))
@@ -292,6 +300,23 @@ def bench_figures(folder, header, cells, clock):
     wave, overstress["post14"], _ = transient_run(folder, header, cells, clock, "post14", (0, 14), devices)
     figures["deemph_max_db"] = measure.deemphasis_db(wave["time"], wave["v(txp)"] - wave["v(txn)"], UI, LONG_RUN)
     ranges["post14"] = vce_extremes(wave)
+
+    # every swing code at FFE off, and the largest with the largest de-emphasis for its stress
+    vcc = bench.corner_volts(header)["vcc"]
+    for code in range(4):
+        if code == bench.SWING_RESET:
+            swing, current = figures["swing_mvppd"], figures["driver_current_ma"]
+        else:
+            name = f"ffe_off_swing{code}"
+            wave, overstress[name], _ = transient_run(folder, header, cells, clock, name, (0, 0), devices, swing=code)
+            ranges[name] = vce_extremes(wave)
+            swing, current = swing_figures(wave)
+        figures[f"swing{code}_mvppd"] = swing
+        figures[f"swing{code}_driver_current_ma"] = current
+        figures[f"swing{code}_driver_pj_bit"] = current * 1e-3 * vcc * UI * 1e12
+    name = "post14_swing3"
+    wave, overstress[name], _ = transient_run(folder, header, cells, clock, name, (0, 14), devices, swing=3)
+    ranges[name] = vce_extremes(wave)
 
     # every pre unit steered, for the pre pair's stress figures, then idle and the wake
     wave, overstress[IDLE_RUN], idle_stress = transient_run(folder, header, cells, clock, IDLE_RUN, (7, 7),
@@ -308,7 +333,7 @@ def bench_figures(folder, header, cells, clock):
     figures["return_loss_db"] = measure.return_loss_db(sweep["frequency"], sweep["v(txp)"] - sweep["v(txn)"], 10e6, 5e9)
 
     # a pair with no unit steered to it has a floating emitter, so its minimum Vce says nothing
-    active = {"main": ranges, "pre": ["pre7_post7"], "post": ["post14", "pre7_post7"]}
+    active = {"main": ranges, "pre": ["pre7_post7"], "post": ["post14", "post14_swing3", "pre7_post7"]}
     for pair in PAIRS:
         figures[f"vce_min_{pair}"] = min(ranges[run_name][pair][0] for run_name in active[pair])
         figures[f"vce_max_{pair}"] = max(ranges[run_name][pair][1] for run_name in ranges)

@@ -44,7 +44,7 @@ vpre_p prep 0 {vcc-0.5}
 vpre_n pren 0 {vcc-0.9}
 xdrv prep pren outp outn prep pren txp txn
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
-+ nb vcc vdd 0 ffe_drv
++ vdd 0 nb vcc vdd 0 ffe_drv
 xpadp txp vcc 0 pad_esd
 xpadn txn vcc 0 pad_esd
 rline txp txn 100

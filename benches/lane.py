@@ -14,8 +14,8 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from minpex import blocks, channel, measure, model, netlist, png, prbs, rawfile  # noqa: E402
-from minpex.bench import (DATA_EDGE, SUPPLIES, UI, BenchError, bench_lines, code_nets, corner_volts,  # noqa: E402
-                          environment, run_ngspice, spiceinit)
+from minpex.bench import (DATA_EDGE, SUPPLIES, SWING_RESET, UI, BenchError, bench_lines, code_nets,  # noqa: E402
+                          corner_volts, environment, run_ngspice, spiceinit, swing_nets)
 
 WORD_PERIOD = 32 * UI
 COMPARED = 127
@@ -84,8 +84,9 @@ def word_sources(bits, vdd):
 
 def lane_instance(registers):
     pre, post, dc = code_nets(registers)
+    swing = swing_nets(registers.get("swing", SWING_RESET))
     ser = " ".join(f"ser{bit}" for bit in range(32))
-    return (f"xlane ckp ckn rstb iref pd {ser} {' '.join(pre)} {' '.join(post)} {' '.join(dc)} vss vss dec gear word txp txn "
+    return (f"xlane ckp ckn rstb iref pd {ser} {' '.join(pre + post + swing + dc)} vss vss dec gear word txp txn "
             "vcc_clk vcc_ser vcc_rt vcc_mux vcc_drv vdd_clk vdd_ser vss lane")
 
 

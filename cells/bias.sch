@@ -161,7 +161,7 @@ C {lab_pin.sym} 20 1430 2 0 {name=l98 sig_type=std_logic lab=idrv}
 C {lab_pin.sym} -20 1400 0 0 {name=l99 sig_type=std_logic lab=pdat}
 C {lab_pin.sym} 20 1370 2 0 {name=l100 sig_type=std_logic lab=vcc}
 C {lab_pin.sym} 20 1400 2 0 {name=l101 sig_type=std_logic lab=vcc}
-T {8 p units, 400 uA, 1:40 of the group's 320 unit gates} 45 1380 0 0 0.2 0.2 {}
+T {8 p units, 400 uA, 1:40 of the group's 320 unit gates at swing code 1} 45 1380 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 1400 0 0 {name=Mdrva l=0.5u w=4u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 1370 2 0 {name=l102 sig_type=std_logic lab=idrv}
 C {lab_pin.sym} 980 1400 0 0 {name=l103 sig_type=std_logic lab=nb_drv}

@@ -14,17 +14,18 @@ C {opin.sym} -600 -780 0 0 {name=p7 lab=txp}
 C {opin.sym} -600 -760 0 0 {name=p8 lab=txn}
 C {ipin.sym} -600 -740 0 0 {name=p9 lab=pre[0..6]}
 C {ipin.sym} -600 -720 0 0 {name=p10 lab=post[0..14]}
+C {ipin.sym} -600 -710 0 0 {name=p15 lab=swing[0..1]}
 C {ipin.sym} -600 -700 0 0 {name=p11 lab=nb}
 C {iopin.sym} -600 -680 0 0 {name=p12 lab=vcc}
 C {iopin.sym} -600 -660 0 0 {name=p13 lab=vdd}
 C {iopin.sym} -600 -640 0 0 {name=p14 lab=vss}
-C {sg13g2_pr/rppd.sym} 0 -800 0 0 {name=R1 w=12e-6 l=2.0395e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 -800 0 0 {name=R1 w=16e-6 l=2.809e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 -830 0 0 {name=l35 lab=vcc}
 C {lab_pin.sym} 0 -770 0 0 {name=l36 lab=txp}
-C {sg13g2_pr/rppd.sym} 200 -800 0 0 {name=R2 w=12e-6 l=2.0395e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 200 -800 0 0 {name=R2 w=16e-6 l=2.809e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 200 -830 0 0 {name=l37 lab=vcc}
 C {lab_pin.sym} 200 -770 0 0 {name=l38 lab=txn}
-T {50 ohm with both heads, 12 um for 12.2 mA peak} 260 -840 0 0 0.2 0.2 {}
+T {50 ohm with both heads, 16 um for the 18 mA peak of swing code 3 at the fast corner} 260 -840 0 0 0.2 0.2 {}
 C {capa.sym} 400 -700 0 0 {name=Cw1 m=1 value=10f}
 C {lab_pin.sym} 400 -730 0 0 {name=l39 lab=txp}
 C {lab_pin.sym} 400 -670 0 0 {name=l40 lab=vss}
@@ -102,19 +103,31 @@ C {lab_pin.sym} 220 140 3 0 {name=l89 lab=15*eo,7*ep}
 C {lab_pin.sym} 140 200 0 0 {name=l90 lab=nb}
 C {lab_pin.sym} 140 220 0 0 {name=l91 lab=vg}
 C {lab_pin.sym} 200 260 1 0 {name=l92 lab=vss}
+C {lab_pin.sym} 180 260 1 0 {name=l160 lab=nb_swing0}
+C {lab_pin.sym} 220 260 1 0 {name=l161 lab=nb_swing1}
 T {units 0 to 21: unit k < 7 steered to pre by pre<k>, unit 7 + k to post by post<k>} 0 300 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 600 200 0 0 {name=MS1 l=0.45u w=20u ng=4 m=10 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 170 2 0 {name=l93 lab=em}
 C {lab_pin.sym} 580 200 0 0 {name=l94 lab=vg}
 C {lab_pin.sym} 620 230 2 0 {name=l95 lab=uf}
 C {lab_pin.sym} 620 200 2 0 {name=l96 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 350 0 0 {name=MU1 l=0.5u w=4u ng=1 m=100 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 350 0 0 {name=MU1 l=0.5u w=4u ng=1 m=80 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 320 2 0 {name=l97 lab=uf}
 C {lab_pin.sym} 580 350 0 0 {name=l98 lab=nb}
 C {lab_pin.sym} 620 380 2 0 {name=l99 lab=vss}
 C {lab_pin.sym} 620 350 2 0 {name=l100 lab=vss}
 T {units 22 to 31, always main: ten unit switches with the gate on vg} 660 190 0 0 0.2 0.2 {}
-T {their ten unit sources, 100 bias units for 5 mA} 660 340 0 0 0.2 0.2 {}
+T {their ten unit sources, 80 bias units, and 20 and 40 more on the swing bits} 660 340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 450 0 0 {name=MU2 l=0.5u w=4u ng=1 m=20 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 420 2 0 {name=l162 lab=uf}
+C {lab_pin.sym} 580 450 0 0 {name=l163 lab=nb_swing0}
+C {lab_pin.sym} 620 480 2 0 {name=l164 lab=vss}
+C {lab_pin.sym} 620 450 2 0 {name=l165 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 550 0 0 {name=MU3 l=0.5u w=4u ng=1 m=40 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 520 2 0 {name=l166 lab=uf}
+C {lab_pin.sym} 580 550 0 0 {name=l167 lab=nb_swing1}
+C {lab_pin.sym} 620 580 2 0 {name=l168 lab=vss}
+C {lab_pin.sym} 620 550 2 0 {name=l169 lab=vss}
 C {sg13g2_pr/npn13G2.sym} 0 -1100 0 0 {name=Q9 model=npn13G2 spiceprefix=X Nx=8 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0 dtemp=4.5"}
 C {lab_pin.sym} 20 -1130 2 0 {name=l101 lab=txp}
 C {lab_pin.sym} -20 -1100 0 0 {name=l102 lab=vcb}
@@ -193,3 +206,59 @@ C {lab_pin.sym} 2300 -1130 0 0 {name=l153 lab=vcc}
 C {lab_pin.sym} 2300 -1070 0 0 {name=l154 lab=postn}
 T {55 fF on each pre and post input: the rest of the main pair's diffusion capacitance, which unbiased emitters can't give} 1960 -1180 0 0 0.2 0.2 {}
 T {dtemp written by tools/dtemp.py from a typical lane run (LANE_POWER=1): Rth(Nx) of the kit's model times each npn13G2's mean power, rounded to 0.5 K, with self-heating off} 0 -1440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 800 0 0 {name=MI0P l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 830 2 0 {name=l170 lab=swing_n0}
+C {lab_pin.sym} -20 800 0 0 {name=l171 lab=swing0}
+C {lab_pin.sym} 20 770 2 0 {name=l172 lab=vdd}
+C {lab_pin.sym} 20 800 2 0 {name=l173 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 900 0 0 {name=MI0N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 870 2 0 {name=l174 lab=swing_n0}
+C {lab_pin.sym} -20 900 0 0 {name=l175 lab=swing0}
+C {lab_pin.sym} 20 930 2 0 {name=l176 lab=vss}
+C {lab_pin.sym} 20 900 2 0 {name=l177 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1000 0 0 {name=MT0N l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 970 2 0 {name=l178 lab=nb}
+C {lab_pin.sym} -20 1000 0 0 {name=l179 lab=swing0}
+C {lab_pin.sym} 20 1030 2 0 {name=l180 lab=nb_swing0}
+C {lab_pin.sym} 20 1000 2 0 {name=l181 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1100 0 0 {name=MT0P l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 1130 2 0 {name=l182 lab=nb}
+C {lab_pin.sym} -20 1100 0 0 {name=l183 lab=swing_n0}
+C {lab_pin.sym} 20 1070 2 0 {name=l184 lab=nb_swing0}
+C {lab_pin.sym} 20 1100 2 0 {name=l185 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1200 0 0 {name=MD0 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 1170 2 0 {name=l186 lab=nb_swing0}
+C {lab_pin.sym} -20 1200 0 0 {name=l187 lab=swing_n0}
+C {lab_pin.sym} 20 1230 2 0 {name=l188 lab=vss}
+C {lab_pin.sym} 20 1200 2 0 {name=l189 lab=vss}
+T {swing bit 0 inverter, minimum: it drives two switch gates} 120 790 0 0 0.2 0.2 {}
+T {pass gate, both halves, since nb sits near 0.55 V; about 300 ohm against 64 unit gates, so the bit's units settle within a few ns} 120 990 0 0 0.2 0.2 {}
+T {holds the bit's units off when the bit is low} 120 1190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 800 0 0 {name=MI1P l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1020 830 2 0 {name=l190 lab=swing_n1}
+C {lab_pin.sym} 980 800 0 0 {name=l191 lab=swing1}
+C {lab_pin.sym} 1020 770 2 0 {name=l192 lab=vdd}
+C {lab_pin.sym} 1020 800 2 0 {name=l193 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 900 0 0 {name=MI1N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1020 870 2 0 {name=l194 lab=swing_n1}
+C {lab_pin.sym} 980 900 0 0 {name=l195 lab=swing1}
+C {lab_pin.sym} 1020 930 2 0 {name=l196 lab=vss}
+C {lab_pin.sym} 1020 900 2 0 {name=l197 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 1000 0 0 {name=MT1N l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1020 970 2 0 {name=l198 lab=nb}
+C {lab_pin.sym} 980 1000 0 0 {name=l199 lab=swing1}
+C {lab_pin.sym} 1020 1030 2 0 {name=l200 lab=nb_swing1}
+C {lab_pin.sym} 1020 1000 2 0 {name=l201 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 1100 0 0 {name=MT1P l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1020 1130 2 0 {name=l202 lab=nb}
+C {lab_pin.sym} 980 1100 0 0 {name=l203 lab=swing_n1}
+C {lab_pin.sym} 1020 1070 2 0 {name=l204 lab=nb_swing1}
+C {lab_pin.sym} 1020 1100 2 0 {name=l205 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 1200 0 0 {name=MD1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1020 1170 2 0 {name=l206 lab=nb_swing1}
+C {lab_pin.sym} 980 1200 0 0 {name=l207 lab=swing_n1}
+C {lab_pin.sym} 1020 1230 2 0 {name=l208 lab=vss}
+C {lab_pin.sym} 1020 1200 2 0 {name=l209 lab=vss}
+T {swing bit 1 inverter, minimum: it drives two switch gates} 1120 790 0 0 0.2 0.2 {}
+T {pass gate, both halves, since nb sits near 0.55 V; about 300 ohm against 128 unit gates, so the bit's units settle within a few ns} 1120 990 0 0 0.2 0.2 {}
+T {holds the bit's units off when the bit is low} 1120 1190 0 0 0.2 0.2 {}

@@ -351,7 +351,8 @@ A write to any other address is ignored and sets STATUS.bad_address.
      - 2
      - out
      - ``clk_word``
-     - SWING, registered like the tap codes; 2 after reset
+     - SWING, registered like the tap codes, to the driver's ``swing0`` and
+       ``swing1`` pins; 1 after reset
    * - ``duty_code``
      - 6
      - out
@@ -430,8 +431,14 @@ restarts nothing. After reset the lane sends PRBS7 at 10 Gb/s without
 inversion, word for word as before the modes were added.
 
 SWING holds the driver's swing code, which reaches ``swing_code`` on the same
-edge as the tap codes reach theirs. The driver cell takes no swing code yet, and
-code 2, the reset value, stands for its present swing.
+edge as the tap codes reach theirs. Each of the driver's 32 units has eight bias
+units of 50 µA on ``nb`` and six more in two switched groups, two on
+``swing0`` and four on ``swing1``, so the codes give 8, 10, 12 and 14 bias
+units a unit (12.8, 16, 19.2 and 22.4 mA in all). Every unit scales alike, so
+the taps' weights are kept. A pass gate in ``ffe_drv`` joins a group's gates to
+``nb`` while its bit is high and a pull-down holds them at ground while it is
+low. Code 1, the reset value, gives the 16 mA that the lane was designed
+around.
 
 Training
 ~~~~~~~~
@@ -496,7 +503,7 @@ cases, no failure). They are model figures.
    * - Line or checker inverted alone
      - ``cal_fail`` in the lock step in both
    * - SWING written 0 to 3, then 4 to 7
-     - 2 after reset; each of 0 to 3 at ``swing_code`` one word after its
+     - 1 after reset; each of 0 to 3 at ``swing_code`` one word after its
        write; 4 to 7 refused, 3 kept, bad_code set and cleared by
        CONTROL.clear
    * - MODE with rate 3 or pattern 3; new rate in the duty step and new

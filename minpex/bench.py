@@ -17,6 +17,9 @@ CLOCK_DUTY = 0.45
 RESET_RELEASE = 1.0e-9
 KIT = "ihp-sg13g2"
 
+# the driver's swing code out of reset: 16 mA, 800 mVppd into a double-terminated line
+SWING_RESET = 1
+
 # The duty code of each corner that centres the final muxes' clock in the clock-path sweep of `make clocks`.
 # The model bench probes the detector around it, and the duty bench starts its probe there. The lane itself
 # runs on the codes that the logic finds around the model.
@@ -59,6 +62,13 @@ def centring_code(corner):
     if corner not in DUTY_CODES:
         raise BenchError(f"no duty code for corner {corner}")
     return DUTY_CODES[corner]
+
+
+def swing_nets(code):
+    """Levels of ffe_drv's swing0 and swing1 for a swing code of 0 to 3."""
+    if code not in range(4):
+        raise BenchError(f"swing code {code!r} is not one of 0 to 3")
+    return ["vdd" if code >> bit & 1 else "vss" for bit in range(2)]
 
 
 def code_nets(registers):

@@ -78,8 +78,8 @@ def data_sources(name, bits):
     return lines
 
 
-def driver_deck(header, cells, codes, body, analysis):
-    """Three final muxes, ffe_drv at the codes (pre units, post units) and the near-end pads."""
+def driver_deck(header, cells, codes, body, analysis, swing=bench.SWING_RESET):
+    """Three final muxes, ffe_drv at the codes (pre units, post units) and swing code, and the near-end pads."""
     pre, post, _ = bench.code_nets(dict(pre=codes[0], post=codes[1], duty=0))
     lines = [
         "model bench: three taps, ffe_drv, pads",
@@ -95,7 +95,7 @@ def driver_deck(header, cells, codes, body, analysis):
         "* wires of about 50 um from each predriver to the driver, as in the lane",
         *(f"cw{tap}{side} {tap}_{side} vss 5f" for tap in TAP_ORDER for side in "pn"),
         "xdrv pre_p pre_n main_p main_n post_p post_n txp txn",
-        "+ " + " ".join(pre + post),
+        "+ " + " ".join(pre + post + bench.swing_nets(swing)),
         "+ nb vcc vdd vss ffe_drv",
         "xpadp txp vcc vss pad_esd",
         "xpadn txn vcc vss pad_esd",

@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from minpex import measure, rawfile
-from minpex.bench import CLOCK_PERIOD, BenchError, bench_lines, code_nets, run_ngspice
+from minpex.bench import CLOCK_PERIOD, SWING_RESET, BenchError, bench_lines, code_nets, run_ngspice, swing_nets
 
 ROOT = Path(__file__).resolve().parents[1]
 PERIOD = CLOCK_PERIOD
@@ -158,8 +158,9 @@ def driver_lines(code):
     # still moving by 120 mV over the 1.5 ns after the 1010 began, which split the crossings by 8.8 ps
     # against 1.2 ps later on (typical corner, one mismatch sample).
     pre, post, _ = code_nets(dict(RESET_TAPS, duty=code))
+    codes = " ".join(pre + post + swing_nets(SWING_RESET))
     return ["* driver at the lane's taps, near-end pads and the line's impedance",
-            f"xdrv prep pren mainp mainn postp postn txp txn {' '.join(pre)} {' '.join(post)} nb_drv vcc vdd vss ffe_drv",
+            f"xdrv prep pren mainp mainn postp postn txp txn {codes} nb_drv vcc vdd vss ffe_drv",
             "xpadp txp vcc vss pad_esd", "xpadn txn vcc vss pad_esd", "rline txp txn 100", ""]
 
 

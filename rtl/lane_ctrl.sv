@@ -294,7 +294,7 @@ module lane_ctrl #(
             dcc_strobe <= 1'b0;
             dcc_chop <= 1'b0;
             rx_phase <= '0;
-            swing_code <= 2'd2;
+            swing_code <= 2'd1;
         end else begin
             ffe_pre <= tap_pre;
             ffe_post <= (post_selected > post_room) ? post_room : post_selected;

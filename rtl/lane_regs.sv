@@ -63,7 +63,7 @@ module lane_regs (
     // rate 3, pattern 3 and swing 4 to 7 are not defined
     localparam logic [1:0] RATE_LAST    = 2'd2;
     localparam logic [1:0] PATTERN_LAST = 2'd2;
-    localparam logic [1:0] SWING_RESET  = 2'd2;
+    localparam logic [1:0] SWING_RESET  = 2'd1;
 
     // tap clamp: post is kept up to 14 and pre takes what is left of 14
     logic [2:0] pre_written;

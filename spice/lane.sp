@@ -4,7 +4,7 @@
 + ser0 ser1 ser2 ser3 ser4 ser5 ser6 ser7 ser8 ser9 ser10 ser11 ser12 ser13 ser14 ser15
 + ser16 ser17 ser18 ser19 ser20 ser21 ser22 ser23 ser24 ser25 ser26 ser27 ser28 ser29 ser30 ser31
 + pre0 pre1 pre2 pre3 pre4 pre5 pre6
-+ post0 post1 post2 post3 post4 post5 post6 post7 post8 post9 post10 post11 post12 post13 post14
++ post0 post1 post2 post3 post4 post5 post6 post7 post8 post9 post10 post11 post12 post13 post14 swing0 swing1
 + dc0 dc1 dc2 dc3 dc4 dc5 dcc_chop dcc_strobe dcc_dec clk_gear clk_word txp txn
 + vcc_clk vcc_ser vcc_rt vcc_mux vcc_drv vdd_clk vdd_ser vss
 
@@ -26,7 +26,7 @@ xrt ep en op on cklp ckln ckmp ckmn prep pren mainp mainn postp postn nb_rt nb_m
 
 xdrv prep pren mainp mainn postp postn txp txn
 + pre0 pre1 pre2 pre3 pre4 pre5 pre6
-+ post0 post1 post2 post3 post4 post5 post6 post7 post8 post9 post10 post11 post12 post13 post14
++ post0 post1 post2 post3 post4 post5 post6 post7 post8 post9 post10 post11 post12 post13 post14 swing0 swing1
 + nb_drv vcc_drv vdd_clk vss ffe_drv
 
 xpadp txp vcc_drv vss pad_esd

@@ -184,3 +184,17 @@ def test_under_gear_sets_the_method_ahead_of_the_control_section():
 def test_under_gear_of_a_deck_without_control_fails():
     with pytest.raises(bench.BenchError):
         bench.under_gear("deck\nr1 a 0 1\n.end\n")
+
+
+# the driver's swing code
+
+@pytest.mark.parametrize("code, nets", [(0, ["vss", "vss"]), (1, ["vdd", "vss"]), (2, ["vss", "vdd"]),
+                                        (3, ["vdd", "vdd"])])
+def test_swing_nets_put_bit_0_first(code, nets):
+    assert bench.swing_nets(code) == nets
+
+
+@pytest.mark.parametrize("code", [-1, 4, 1.5, None])
+def test_swing_code_out_of_range_fails(code):
+    with pytest.raises(bench.BenchError):
+        bench.swing_nets(code)

@@ -150,3 +150,21 @@ def test_bench_stops_without_its_inputs(tmp_path):
                       "SIGNOFF_DIR": str(tmp_path / "run")}, tmp_path)
     assert done.returncode != 0 and "none.spice" in done.stderr
     assert done.stdout == ""
+
+
+def driver_codes(text):
+    """The code nets of the deck's ffe_drv instance, pre units first."""
+    lines = text.splitlines()
+    first = next(index for index, line in enumerate(lines) if line.startswith("xdrv "))
+    return lines[first + 1].split()[1:]
+
+
+def test_deck_sets_the_swing_code_after_the_taps(tmp_path):
+    header, cells = tmp_path / "header.spice", tmp_path / "cells.spice"
+    reset = driver_codes(driver.deck(header, cells, (0, 3), [], CLOCK))
+    assert len(reset) == 24 and reset[7:10] == ["vdd"] * 3 and reset[-2:] == ["vdd", "0"]
+    largest = driver_codes(driver.deck(header, cells, (2, 0), [], CLOCK, swing=3))
+    assert largest[:2] == ["vdd", "vdd"] and largest[-2:] == ["vdd", "vdd"]
+    assert driver_codes(driver.deck(header, cells, (0, 0), [], CLOCK, swing=2))[-2:] == ["0", "vdd"]
+    with pytest.raises(driver.BenchError):
+        driver.deck(header, cells, (0, 0), [], CLOCK, swing=4)

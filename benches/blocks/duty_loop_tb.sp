@@ -96,7 +96,7 @@ xpost dp dn dn dp ckmp ckmn postp postn nbl vcc 0 mux_pdrv
 
 * driver at the reset taps (pre 0, post 10), near-end pads and the line's 100 ohm
 xdrv prep pren mainp mainn postp postn txp txn 0 0 0 0 0 0 0
-+ vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd 0 0 0 0 0 nb_drv vcc vdd 0 ffe_drv
++ vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd 0 0 0 0 0 vdd 0 nb_drv vcc vdd 0 ffe_drv
 xpadp txp vcc 0 pad_esd
 xpadn txn vcc 0 pad_esd
 rline txp txn 100

@@ -64,7 +64,7 @@ vpost14 post14 0 0
 xdut prep pren mainp mainn postp postn txp txn
 + pre0 pre1 pre2 pre3 pre4 pre5 pre6
 + post0 post1 post2 post3 post4 post5 post6 post7 post8 post9 post10 post11 post12 post13 post14
-+ nb vcc_dut vdd 0 ffe_drv
++ vdd 0 nb vcc_dut vdd 0 ffe_drv
 xpadp txp vcc 0 pad_esd
 xpadn txn vcc 0 pad_esd
 rline txp txn 100

@@ -46,7 +46,7 @@ cwpostn postn 0 5f
 * next stage: the driver with every unit on main, pads and a 100 ohm line termination
 xdrv prep pren outp outn postp postn txp txn
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
-+ nb vcc vdd 0 ffe_drv
++ vdd 0 nb vcc vdd 0 ffe_drv
 xpadp txp vcc 0 pad_esd
 xpadn txn vcc 0 pad_esd
 rline txp txn 100

@@ -855,7 +855,7 @@ module lane_ctrl_tb;
         logic [31:0] status;
         cases_run = cases_run + 1;
         reg_read(SWING, value);
-        check(value == 32'd2 && swing_code == 2'd2, $sformatf("swing %0d stored and %0d at the output after reset",
+        check(value == 32'd1 && swing_code == 2'd1, $sformatf("swing %0d stored and %0d at the output after reset",
                                                                value, swing_code));
         for (int code = 0; code < 4; code++) begin
             reg_write(SWING, 32'(code));
@@ -874,9 +874,9 @@ module lane_ctrl_tb;
                   $sformatf("swing %0d ignored and flagged: stored %0d, output %0d", code, value, swing_code));
         end
         reg_write(CONTROL, 32'h2);
-        reg_write(SWING, 32'd2);
+        reg_write(SWING, 32'd1);
         reg_read(STATUS, status);
-        check(!status[STATUS_BAD_CODE] && swing_code == 2'd2, "clear drops the flag, swing back at 2");
+        check(!status[STATUS_BAD_CODE] && swing_code == 2'd1, "clear drops the flag, swing back at 1");
     endtask
 
     task automatic case_bad_mode;
