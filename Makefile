@@ -6,7 +6,7 @@ NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(CELLS)))
 CORNER ?= typical
 JOBS ?= 2
 
-.PHONY: all netlists deps lane lane-idle driver clocks blocks crossed duty-loop spiral channel logic flow layout test clean
+.PHONY: all netlists deps lane lane-idle lane-modes driver clocks blocks crossed duty-loop spiral channel logic flow layout test clean
 
 all: netlists layout
 
@@ -32,6 +32,20 @@ lane-idle: deps netlists layout
 	    >build/lane-idle-$$corner.log 2>&1 & done; wait
 	@for corner in typical slow fast; do echo "== $$corner"; grep -E "^lane |row device_stress" build/lane-idle-$$corner.log \
 	  || { tail -5 build/lane-idle-$$corner.log; exit 1; }; done
+
+# the lane at typical at 5 and 2.5 Gb/s side by side, each trained at its rate around the model, about 15 and
+# 25 CPU minutes
+LANE_MODES := 1:5g 2:2g5
+lane-modes: deps netlists layout
+	@for mode in $(LANE_MODES); do rate=$${mode%%:*}; name=$${mode#*:}; \
+	  LANE_RATE=$$rate signoff sim signoff/lane.toml lane --corner typical --out build/lane-modes-$$name \
+	    >build/lane-modes-$$name.log 2>&1 & done; wait
+	@for mode in $(LANE_MODES); do name=$${mode#*:}; log=build/lane-modes-$$name.log; \
+	  figures=build/lane-modes-$$name/spec/lane/typical/command.log; echo "== $$name"; \
+	  grep -E "^(rate_gbps|bit_errors|bits_checked|eye_height_mv|eye_width_ui|energy_pj_bit|stress_ratio|model_error_pct|pre_code|post_code|duty_code) = " $$figures \
+	    || { tail -5 $$log; exit 1; }; \
+	  grep -qx "bit_errors = 0" $$figures || { echo "lane at $$name: bit errors"; exit 1; }; \
+	done
 
 driver: deps netlists layout
 	signoff sim signoff/lane.toml driver --corner $(CORNER)

@@ -23,12 +23,14 @@ def main():
     args = parser.parse_args()
 
     _, _, folder = environment()
-    trained = blocks.trained_lane(args.plot or str(folder / "bathtub.png"))
+    # the same corner's model is trained at 5 Gb/s too, for the half_rate figures
+    trained = blocks.trained_lane(args.plot or str(folder / "bathtub.png"), rates=(1,))
     _, result = blocks.compare(args.transistor_height_mv, trained=trained)
 
     for name, value in result.items():
         print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
     print(bench.clock_comment(trained.clock, bench.centring_code(os.environ.get("SIGNOFF_CORNER", "unknown"))))
+    print("# half_rate: the logic trained at 5 Gb/s around the same model, eyes on the data bit of 200 ps")
     print(f"# noise assumed: {model.RANDOM_JITTER * 1e12:g} ps rms random jitter, "
           f"{model.VOLTAGE_NOISE * 1e3:g} mV rms at the far end, error rate {model.BER_TARGET:g}")
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)

@@ -48,17 +48,50 @@ FIRST_CAPTURE_EDGE = 3.68e-9
 LEVELS = ["spice/clock_tree.sp", "spice/serializer.sp", "spice/lane.sp"]
 
 
-def run_stop(channel_delay):
-    """End of the PRBS run for a channel of channel_delay (s), rounded up to a whole UI."""
+def lane_rate(environment=os.environ):
+    """MODE's rate code from LANE_RATE: 0 (or unset) for 10 Gb/s, 1 for 5 Gb/s and 2 for 2.5 Gb/s, at which every
+    data bit is sent two or four times."""
+    text = environment.get("LANE_RATE", "").strip()
+    if text in ("", "0"):
+        return 0
+    if text not in ("1", "2"):
+        raise BenchError(f"LANE_RATE={text!r} is none of 0, 1 and 2 (10, 5 and 2.5 Gb/s)")
+    return int(text)
+
+
+def run_stop(channel_delay, repeats=1):
+    """End of the PRBS run for a channel of channel_delay (s), rounded up to a whole UI. At a lower rate the
+    COMPARED bits are data bits of `repeats` UIs each, and the receiver's phase may lie a data bit later."""
     if not (math.isfinite(channel_delay) and channel_delay > 0):
         raise BenchError(f"the channel's far-end delay of {channel_delay!r} s is not a positive time")
-    needed = PIPELINE + channel_delay + (SETTLE_UI + COMPARED + RUN_MARGIN_UI) * UI
+    if repeats not in (1, 2, 4):
+        raise BenchError(f"a data bit is sent 1, 2 or 4 times, not {repeats!r}")
+    needed = PIPELINE + channel_delay + (SETTLE_UI + COMPARED * repeats + RUN_MARGIN_UI + repeats - 1) * UI
     return math.ceil(round(needed / UI, 6)) * UI
 
 
 def run_words(stop_time):
     """ser_data words whose change comes before stop_time, and one more."""
     return int((stop_time - FIRST_CAPTURE_EDGE + WORD_PERIOD / 2) / WORD_PERIOD) + 2
+
+
+def rate_line(words, repeats, count):
+    """Line bits of `count` ser_data words at a lower rate: the logic's words, then its data bits continued by
+    the PRBS7 recurrence (bit n = bit n - 7 xor bit n - 6), each sent `repeats` times.
+
+    The logic reports twelve words after lock, 96 data bits at 2.5 Gb/s, fewer than the compare takes. The first
+    line bit of each repeat is taken as the data bit, so a repeat that the logic breaks still reaches the line.
+    """
+    line = prbs.unpack(np.array(words, dtype=np.int64), "lsb")
+    if line.size < 32 or line.size % repeats:
+        raise BenchError(f"{len(words)} ser_data words do not hold whole repeats of {repeats} bits")
+    own = line[:32 * count]
+    data = list(line[::repeats][:32 * count // repeats])
+    if len(data) < 7:
+        raise BenchError("too few data bits in the logic's words to continue PRBS7")
+    while len(data) < 32 * count // repeats:
+        data.append(data[-7] ^ data[-6])
+    return np.concatenate((own, np.repeat(np.array(data[own.size // repeats:], dtype=np.uint8), repeats)))
 
 
 def word_sources(bits, vdd):
@@ -114,33 +147,40 @@ def write_deck(path, body, saves, analysis, raw, optran_step=OPTRAN_STEPS[0]):
     path.write_text("\n".join(lines) + "\n")
 
 
-def receive(time_axis, far, sent):
-    """Bench receiver: sampler at the eye centre over the last COMPARED UIs before the end of the run."""
+def receive(time_axis, far, sent, repeats=1):
+    """Bench receiver: sampler at the eye centre over the last COMPARED UIs before the end of the run.
+
+    At a lower rate sent holds data bits, each on the line for `repeats` UIs, and the receiver samples each
+    data bit once at the centre of its own eye.
+    """
+    if repeats not in (1, 2, 4):
+        raise BenchError(f"a data bit is sent 1, 2 or 4 times, not {repeats!r}")
+    ui = repeats * UI
     crossings, _ = measure.edges(time_axis, far, 0.0)
     if len(crossings) < 20:
         raise BenchError("the far end shows no data")
-    stop = time_axis[-1] - UI
-    window_start = stop - COMPARED * UI
+    stop = time_axis[-1] - ui
+    window_start = stop - COMPARED * ui
     late = crossings[crossings >= window_start]
-    phases = np.angle(np.mean(np.exp(2j * np.pi * (late % UI) / UI)))
-    centre = (phases / (2 * np.pi) % 1) * UI + UI / 2
-    first_sample = window_start + ((centre - window_start) % UI)
-    samples = measure.sample(time_axis, far, first_sample, UI, COMPARED)
+    phases = np.angle(np.mean(np.exp(2j * np.pi * (late % ui) / ui)))
+    centre = (phases / (2 * np.pi) % 1) * ui + ui / 2
+    first_sample = window_start + ((centre - window_start) % ui)
+    samples = measure.sample(time_axis, far, first_sample, ui, COMPARED)
     received = (samples > 0).astype(int)
     shift, errors, runner_up = measure.align(sent, received)
     bits = np.asarray(sent[shift:shift + COMPARED])
-    eye = measure.eye(time_axis, far, bits, first_sample - UI / 2, UI)
+    eye = measure.eye(time_axis, far, bits, first_sample - ui / 2, ui)
 
     # walk back from the window while the far end still carries the sent sequence, which repeats every 127 bits
-    earlier = int((first_sample - time_axis[0]) / UI) - 1
-    back = measure.sample(time_axis, far, first_sample - earlier * UI, UI, earlier)[::-1] > 0
+    earlier = int((first_sample - time_axis[0]) / ui) - 1
+    back = measure.sample(time_axis, far, first_sample - earlier * ui, ui, earlier)[::-1] > 0
     expected = [sent[(shift - 1 - k) % PRBS7_PERIOD] for k in range(earlier)]
     matching = next((k for k, (got, want) in enumerate(zip(back, expected)) if got != want), earlier)
-    first_data = first_sample - UI / 2 - matching * UI
-    if errors == 0 and matching < SETTLE_UI:
+    first_data = first_sample - ui / 2 - matching * ui
+    if errors == 0 and matching * repeats < SETTLE_UI:
         raise BenchError(f"fewer bits than asked: the sent sequence reaches the far end at {first_data * 1e9:.2f} ns, "
                          f"so {COMPARED} bits after {SETTLE_UI} settling UIs don't fit before {stop * 1e9:.2f} ns")
-    return dict(errors=errors, runner_up=runner_up, start=first_sample - UI / 2, bits=bits, eye=eye,
+    return dict(errors=errors, runner_up=runner_up, start=first_sample - ui / 2, bits=bits, eye=eye,
                 first_data=first_data, compared=len(received), shift=shift)
 
 
@@ -158,12 +198,12 @@ def capture_check(time_axis, capture, vdd):
     return rising
 
 
-def eye_plot(path, time_axis, far, start, title):
+def eye_plot(path, time_axis, far, start, title, repeats=1):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
     keep = time_axis >= start
-    phase = ((time_axis[keep] - start) % (2 * UI)) / UI
+    phase = ((time_axis[keep] - start) % (2 * repeats * UI)) / (repeats * UI)
     values = far[keep] * 1e3
     figure, axis = plt.subplots(figsize=(6, 4), dpi=100)
     breaks = np.flatnonzero(np.diff(phase) < 0) + 1
@@ -222,6 +262,13 @@ def main():
     parser.add_argument("--plot", help="also write the eye PNG here")
     args = parser.parse_args()
 
+    rate = lane_rate()
+    repeats = 1 << rate
+    idle = os.environ.get("LANE_IDLE") == "1"
+    power = os.environ.get("LANE_POWER") == "1"
+    if rate and (idle or power):
+        raise BenchError("LANE_RATE is for the PRBS run, not the idle or power runs")
+
     header, cells, folder = environment()
     volts = corner_volts(header)
     corner = os.environ.get("SIGNOFF_CORNER", "unknown")
@@ -232,9 +279,11 @@ def main():
                 f'.include "{CHANNEL}"']
     # the logic trained around this corner's model gives the codes and the data words
     try:
-        trained = blocks.trained_lane()
+        trained = blocks.trained_lane(rates=(rate,) if rate else ())
     except (BenchError, model.ModelError) as error:
         raise BenchError(f"model: {error}") from error
+    if rate:
+        trained = trained.rates[rate]
     if not trained.trained:
         raise BenchError(f"the logic did not train around the model (codes pre {trained.pre}, post {trained.post}, "
                          f"duty {trained.duty})")
@@ -243,18 +292,21 @@ def main():
 
     # ser_data of lane_ctrl in Icarus drives the serialiser, and the far end is compared with PRBS7 itself,
     # so a slip in the logic's bit order shows as errors
-    idle = os.environ.get("LANE_IDLE") == "1"
-    prbs_stop = run_stop(channel.header_delay(CHANNEL))
+    prbs_stop = run_stop(channel.header_delay(CHANNEL), repeats)
     stop_time = IDLE_RUN if idle else prbs_stop
-    power = os.environ.get("LANE_POWER") == "1"
     if power:
         stop_time = POWER_START + POWER_UI * UI
     words = run_words(stop_time)
-    if len(trained.words) < min(words, run_words(prbs_stop)):
-        raise BenchError(f"the logic gave {len(trained.words)} ser_data words, fewer than the {words} the run needs")
-    # the idle run checks stress only, so its data may repeat
-    logic_bits = prbs.unpack(np.resize(np.array(trained.words, dtype=np.int64), words), "lsb")
-    sent = prbs.prbs7(32 * words)
+    if rate:
+        logic_bits = rate_line(trained.words, repeats, words)
+        sent = prbs.prbs7(3 * PRBS7_PERIOD)
+    else:
+        if len(trained.words) < min(words, run_words(prbs_stop)):
+            raise BenchError(f"the logic gave {len(trained.words)} ser_data words, fewer than the {words} the run "
+                             "needs")
+        # the idle run checks stress only, so its data may repeat
+        logic_bits = prbs.unpack(np.resize(np.array(trained.words, dtype=np.int64), words), "lsb")
+        sent = prbs.prbs7(32 * words)
     devices = devices_to_watch(cells.read_text(), level_text, top_line)
     nodes = sorted(netlist.stress_nodes(devices) - {"0"})
     probes = ["v(fp)", "v(fn)", "v(xlane.ck312)", "v(word)", "v(txp)", "v(txn)",
@@ -292,9 +344,9 @@ def main():
         return
     far = wave["v(fp)"] - wave["v(fn)"]
     rising = capture_check(time_axis, wave["v(xlane.ck312)"], volts["vdd"])
-    result = receive(time_axis, far, sent)
+    result = receive(time_axis, far, sent, repeats)
 
-    start, stop = result["start"], result["start"] + COMPARED * UI
+    start, stop = result["start"], result["start"] + COMPARED * repeats * UI
     # a source that delivers power shows a negative current
     supplies = [(-wave["i(vvcc)"], volts["vcc"]), (-wave["i(vvdd)"], volts["vdd"])]
     energy = measure.energy_per_bit(time_axis, supplies, start, stop, COMPARED).total
@@ -303,10 +355,13 @@ def main():
 
     stress = measure.stress(time_axis, wave, devices)
     near = wave["v(txp)"] - wave["v(txn)"]
-    split = measure.crossing_split(time_axis, near, UI, start, stop)
+    # at a lower rate the line changes on even UI boundaries only, so alternate UIs can't be told apart
+    split = measure.crossing_split(time_axis, near, UI, start, stop) if not rate else None
 
     eye = result["eye"]
-    bits_sent = 32 * len(rising)
+    bits_sent = 32 * len(rising) // repeats
+    if rate:
+        print(f"rate_gbps = {10 / repeats:g}")
     print(f"bits_sent = {bits_sent}")
     print(f"window_start_ns = {start * 1e9:.3f}")
     print(f"first_data_ns = {result['first_data'] * 1e9:.3f}")
@@ -320,7 +375,8 @@ def main():
     print(f"pre_code = {registers['pre']}")
     print(f"post_code = {registers['post']}")
     print(f"logic_words = {words}")
-    print(f"crossing_split_ps = {split * 1e12:.2f}")
+    if split is not None:
+        print(f"crossing_split_ps = {split * 1e12:.2f}")
     print(f"energy_pj_bit = {energy:.3f}")
     for net, current in groups.items():
         print(f"current_{net}_ma = {current * 1e3:.3f}")
@@ -329,23 +385,32 @@ def main():
     print(f"cpu_s_per_bit = {cpu / (stop_time / UI):.3f}")
     print(f"# run of {stop_time * 1e9:.1f} ns for the channel's far-end delay of "
           f"{channel.header_delay(CHANNEL) * 1e9:.4f} ns")
+    if rate:
+        print(f"# {10 / repeats:g} Gb/s: each data bit sent {repeats} times; bits, eye and energy are on the "
+              f"{repeats * UI * 1e12:.0f} ps data bit, cpu_s_per_bit on the 100 ps UI of transient; the "
+              f"logic's {min(len(trained.words), words)} words are followed by {max(words - len(trained.words), 0)} "
+              "that continue its PRBS7; crossing split left out, every line edge falls on an even UI boundary")
     print(f"# worst stress: {stress.device} {stress.pair} {stress.volts:.3f} V at {stress.time * 1e9:.3f} ns")
     print(measure.stress_target_line(stress.ratio))
 
     # the model at the same codes, against the transistor lane's far-end eye
     try:
-        window = (prbs.prbs7_phase(result["bits"]), result["shift"] % 2)
+        window = (prbs.prbs7_phase(result["bits"]), result["shift"] * repeats % 2)
         error_pct, predicted = blocks.compare(eye.height * 1e3, trained=trained, window=window)
     except (BenchError, model.ModelError) as error:
         raise BenchError(f"model: {error}") from error
     print(f"model_error_pct = {error_pct:.2f}")
+    over = "both parities" if not rate else "a whole period"
     print(f"# model over the same {COMPARED} bits (PRBS7 index {window[0]}, UI parity {window[1]}): eye height "
-          f"{predicted['model_window_eye_height_mv']:.2f} mV; over both parities {predicted['model_eye_height_mv']:.2f} mV, "
+          f"{predicted['model_window_eye_height_mv']:.2f} mV; over {over} {predicted['model_eye_height_mv']:.2f} mV, "
           f"width {predicted['model_eye_width_ui']:.3f} UI")
 
     title = f"far-end eye, {corner} corner, {COMPARED} bits\nschematic lane, final muxes and predrivers extracted"
+    if rate:
+        title = (f"far-end eye at {10 / repeats:g} Gb/s, {corner} corner, {COMPARED} data bits\n"
+                 "schematic lane, final muxes and predrivers extracted")
     for path in [folder / "eye.png"] + ([Path(args.plot)] if args.plot else []):
-        eye_plot(path, time_axis, far, start, title)
+        eye_plot(path, time_axis, far, start, title, repeats)
     for raw in folder.glob("*.raw"):
         raw.unlink()
 

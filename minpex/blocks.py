@@ -247,9 +247,10 @@ def build(folder, header, cells, volts, centre):
                            cpu=dict(pulses=cpu_pulses, impedance=cpu_impedance))
 
 
-def train(lane_link, folder):
+def train(lane_link, folder, rate=0):
+    logic = folder / ("logic" if not rate else f"logic_rate{rate}")
     try:
-        return training.train(lane_link, folder / "logic")
+        return training.train(lane_link, logic, rate=rate)
     except training.TrainingError as error:
         raise BenchError(f"logic: {error}") from error
 
@@ -266,10 +267,40 @@ class Trained:
     figures: dict
     lane_model: model.Lane = None
     clock: measure.Clock = None
+    repeats: int = 1
+    rates: dict = dataclasses.field(default_factory=dict)
 
 
+# figure names of the lower rates in the blocks bench
+RATE_PREFIXES = {1: "half_rate", 2: "quarter_rate"}
 
-def figures(folder, header, cells, corner, plot=None):
+
+def at_rate(lane_link, folder, rate):
+    """The logic trained around the model at MODE's rate code `rate`, and the model's eyes on the data bit at
+    the codes it found."""
+    result = train(lane_link, folder, rate)
+    pre, post, code = result.codes
+    repeats = 1 << rate
+    lane_model = lane_link.lane(pre, post, code)
+    clean, noisy, _ = lane_model.eyes(repeats=repeats)
+    found = dict(
+        trained=int(result.trained and not result.cal_fail),
+        pre_code=pre,
+        post_code=post,
+        duty_code=code,
+        eye_height_mv=clean.height * 1e3,
+        eye_width_ui=clean.width,
+        ber_eye_height_mv=noisy.height * 1e3,
+        ber_eye_width_ui=noisy.width,
+        training_us=result.training_us,
+    )
+    # the lane bench's comparison reads the model's figures by their 10 Gb/s names
+    figures_found = dict(found, model_eye_height_mv=found["eye_height_mv"], model_eye_width_ui=found["eye_width_ui"])
+    return Trained(pre, post, code, result.trained and not result.cal_fail, list(result.words), figures_found,
+                   lane_model, None, repeats), found
+
+
+def figures(folder, header, cells, corner, plot=None, rates=()):
     volts = corner_volts(header)
     centre = bench.centring_code(corner)
     started = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -318,12 +349,19 @@ def figures(folder, header, cells, corner, plot=None):
     logic = resource.getrusage(resource.RUSAGE_CHILDREN)
     figures_found["cpu_s_logic"] = (logic.ru_utime + logic.ru_stime) - (simulated.ru_utime + simulated.ru_stime)
 
+    lower = {}
+    for rate in rates:
+        lower[rate], found_at_rate = at_rate(lane_link, folder, rate)
+        lower[rate].clock = found["clock"]
+        figures_found.update({f"{RATE_PREFIXES[rate]}_{name}": value for name, value in found_at_rate.items()})
+
     if plot:
         centre = np.abs(phases - (noisy.phase if noisy.height > 0 else clean.phase)) < 0.5 + 1e-9
         title = (f"far-end bathtub, model from the blocks (mux_pdrv extracted), {corner} corner, trained codes\n"
                  f"{model.RANDOM_JITTER * 1e12:g} ps rms jitter, {model.VOLTAGE_NOISE * 1e3:g} mV rms noise assumed")
         model.bathtub_plot(plot, phases[centre], bathtub[centre], model.BER_TARGET, title)
-    return Trained(pre, post, code, result.trained, list(result.words), figures_found, lane_model, found["clock"])
+    return Trained(pre, post, code, result.trained, list(result.words), figures_found, lane_model, found["clock"],
+                   rates=lower)
 
 
 def run_folder():
@@ -333,11 +371,12 @@ def run_folder():
     return header, cells, folder
 
 
-def trained_lane(plot=None):
+def trained_lane(plot=None, rates=()):
     """The model at the signoff run's corner with the codes its logic found, and about twelve ser_data
-    words of PRBS after checker lock, bit 0 first on the line, for the transistor lane."""
+    words of PRBS after checker lock, bit 0 first on the line, for the transistor lane. rates are MODE's rate
+    codes at which the logic is trained once more, each giving its Trained in the result's rates."""
     header, cells, folder = run_folder()
-    return figures(folder, header, cells, os.environ.get("SIGNOFF_CORNER", "unknown"), plot)
+    return figures(folder, header, cells, os.environ.get("SIGNOFF_CORNER", "unknown"), plot, rates)
 
 
 def compare(transistor_height_mv, plot=None, trained=None, window=None):
@@ -353,7 +392,7 @@ def compare(transistor_height_mv, plot=None, trained=None, window=None):
     if window is not None:
         if found.lane_model is None:
             raise BenchError("the trained model carries no lane for an eye over the lane's window")
-        eye = found.lane_model.window_eye(*window)
+        eye = found.lane_model.window_eye(*window, repeats=found.repeats)
         result["model_window_eye_height_mv"] = eye.height * 1e3
     if transistor_height_mv is not None:
         height = result["model_window_eye_height_mv" if window is not None else "model_eye_height_mv"]

@@ -7,6 +7,10 @@ voltage of model.waveform is linear in the bits,
     y_j = c + sum over m of k_(j mod 2)[m] b[j - m],
 
 with one set of coefficients for each parity of j because the UI widths alternate.
+
+At 5 and 2.5 Gb/s each data bit is sent two or four times, the line bits of one data bit starting on an even
+UI. The receiver then samples each data bit once, at its own eye centre, and gives that decision to every line
+bit of the repeat.
 """
 
 import dataclasses
@@ -233,19 +237,23 @@ def isi(steps, high_time, instant, ui=UI):
     return Sampler(int(lags[0]), taps, constant, instant)
 
 
-def crossing_phase(steps, high_time, offset=0.0, ui=UI):
-    """Mean zero-crossing phase, in [0, ui), of the PRBS7 waveform over two periods, by a circular mean.
+def crossing_phase(steps, high_time, offset=0.0, ui=UI, repeats=1):
+    """Mean zero-crossing phase, in [0, repeats ui), of the PRBS7 waveform over two periods, by a circular mean.
 
     The waveform is taken on the model's grid over each pair of UIs from an even boundary, which is the
-    grid of model.waveform, with crossings found by linear interpolation as measure.edges does.
+    grid of model.waveform, with crossings found by linear interpolation as measure.edges does. At a lower
+    rate the pieces are a data bit long, from the even boundary where each data bit begins.
     """
     model.boundaries(2, high_time, ui)
-    phases = np.arange(int(round(2 * ui / GRID))) * GRID
-    lags = lag_range(steps, 0.0, 2 * ui, ui)
-    start = 2 * ((lags[-1] + 1) // 2 + 1)
-    ends = start + 2 * np.arange(PRBS7_PERIOD)
+    repeats = model.repeat_count(repeats)
+    stride = max(2, repeats)
+    phases = np.arange(int(round(stride * ui / GRID))) * GRID
+    lags = lag_range(steps, 0.0, stride * ui, ui)
+    start = stride * ((lags[-1] + 1) // stride + 1)
+    ends = start + stride * np.arange(PRBS7_PERIOD)
     count = ends[-1] - lags[0] + 1
-    bits = np.tile(prbs.prbs7(PRBS7_PERIOD), count // PRBS7_PERIOD + 1)[:count].astype(float)
+    data = np.tile(prbs.prbs7(PRBS7_PERIOD), count // (PRBS7_PERIOD * repeats) + 1)
+    bits = model.line_bits(data, repeats)[:count].astype(float)
     window = bits[ends[:, None] - lags[None, :]]
     rows = coefficients(steps, high_time, phases[:, None], lags[None, :], ui)
     constant = -sum(step.volts[-1] for step in steps.values()) / 2
@@ -254,8 +262,9 @@ def crossing_phase(steps, high_time, offset=0.0, ui=UI):
     crossings, _ = measure.edges(time, volts)
     if crossings.size < 20:
         raise LinkError("the PRBS7 waveform barely crosses zero, so the receiver finds no phase")
-    angle = np.angle(np.mean(np.exp(2j * np.pi * crossings / ui)))
-    return (angle / (2 * np.pi)) % 1.0 * ui
+    period = repeats * ui
+    angle = np.angle(np.mean(np.exp(2j * np.pi * crossings / period)))
+    return (angle / (2 * np.pi)) % 1.0 * period
 
 
 def centred(instant, cursor, ui=UI):
@@ -270,15 +279,17 @@ def centred(instant, cursor, ui=UI):
 class Link:
     """Far-end pulse of one unit of each tap, the far-end level midway between all ones and all zeros, and
     the duty path. inputs holds what model.Lane needs for eyes at a set of codes, when the link was built
-    from the blocks."""
+    from the blocks. repeats is the line bits a data bit that the receiver expects: 1, 2 or 4."""
 
     far: dict
     level: float
     duty: DutyPath
     inputs: dict = None
+    repeats: int = 1
     _samplers: dict = dataclasses.field(default_factory=dict, repr=False, compare=False)
 
     def __post_init__(self):
+        self.repeats = model.repeat_count(self.repeats)
         if set(self.far) != set(TAPS):
             raise LinkError(f"the link needs one pulse for each of {', '.join(TAPS)}, got {', '.join(self.far)}")
         self.far = {tap: model.checked(pulse) for tap, pulse in self.far.items()}
@@ -312,25 +323,38 @@ class Link:
 
     def centre(self, pre, post, duty_code):
         """The bench receiver's centre: its bang-bang CDR's mean crossing phase plus half a UI, as the instant
-        after a bit's launch at which it samples that bit."""
-        phase = crossing_phase(self.steps(pre, post), self.high_time(duty_code), self.level)
-        return centred(phase + UI / 2, self.cursor)
+        after a bit's launch at which it samples that bit. At a lower rate the UI is the data bit's, and the
+        instant is taken from the launch of the data bit's first line bit."""
+        data_ui = self.repeats * UI
+        phase = crossing_phase(self.steps(pre, post), self.high_time(duty_code), self.level, repeats=self.repeats)
+        return centred(phase + data_ui / 2, self.data_cursor(), data_ui)
+
+    def data_cursor(self):
+        """Peak of the main tap's far-end pulse of one data bit, from the launch of its first line bit."""
+        main = self.far["main"]
+        shift = int(round(UI / GRID))
+        volts = main.volts.copy()
+        for repeat in range(1, self.repeats):
+            volts[repeat * shift:] += main.volts[:-repeat * shift]
+        return float(main.time[np.argmax(volts)])
 
     def sampler(self, pre, post, duty_code, rx_phase=CENTRE):
-        key = (pre, post, duty_code, rx_phase, self.duty.shift)
+        key = (pre, post, duty_code, rx_phase, self.duty.shift, self.repeats)
         if key not in self._samplers:
             if rx_phase not in PHASE_OFFSETS:
                 raise LinkError(f"rx_phase {rx_phase} is none of centre, early and late")
             centre = self.sampler(pre, post, duty_code).instant if rx_phase != CENTRE else \
                 self.centre(pre, post, duty_code)
-            instant = round((centre + PHASE_OFFSETS[rx_phase] * UI) / GRID) * GRID
+            instant = round((centre + PHASE_OFFSETS[rx_phase] * self.repeats * UI) / GRID) * GRID
             found = isi(self.steps(pre, post), self.high_time(duty_code), instant)
             self._samplers[key] = dataclasses.replace(found, constant=found.constant + self.level)
         return self._samplers[key]
 
     def samples(self, bits, pre, post, duty_code, rx_phase=CENTRE):
-        """Far-end sample of each bit of a sequence sent from an idle line of zeros."""
-        return self.sampler(pre, post, duty_code, rx_phase).values(bits)
+        """Far-end sample of each line bit of a sequence sent from an idle line of zeros, at a lower rate
+        the sample of the data bit that the line bit repeats."""
+        values = self.sampler(pre, post, duty_code, rx_phase).values(bits)
+        return np.repeat(values[::self.repeats], self.repeats)[:values.size]
 
     def lane(self, pre, post, duty_code):
         """model.Lane at the codes, for its eyes."""
@@ -344,7 +368,11 @@ class Link:
 
     def moved(self, shift=None, offset=None):
         """The same link with its duty path drifted or its comparator offset changed."""
-        return Link(self.far, self.level, self.duty.moved(shift, offset), self.inputs)
+        return Link(self.far, self.level, self.duty.moved(shift, offset), self.inputs, self.repeats)
+
+    def at_rate(self, repeats):
+        """The same link with a receiver for data bits sent `repeats` times each."""
+        return Link(self.far, self.level, self.duty, self.inputs, repeats)
 
     def __getstate__(self):
         state = dict(self.__dict__)
@@ -383,14 +411,16 @@ class Receiver:
         wanted = np.arange(self.decided, last + 1)
         padded = np.concatenate((np.zeros(width), self.history))
         offset = width - self.base
+        # at a lower rate each line bit takes the sample of its data bit, which begins on an even UI
+        sampled = wanted - wanted % self.link.repeats
         values = np.empty(wanted.size)
         for parity in (0, 1):
-            chosen = wanted[wanted % 2 == parity]
+            chosen = sampled[sampled % 2 == parity]
             if chosen.size:
                 # bits b[j - m] for m from first up, newest first
                 newest = chosen - sampler.first + offset
                 windows = padded[newest[:, None] - np.arange(width)[None, :]]
-                values[wanted % 2 == parity] = windows @ sampler.taps[parity] + sampler.constant
+                values[sampled % 2 == parity] = windows @ sampler.taps[parity] + sampler.constant
         decided = (values > 0).astype(np.uint8)
         for index in [j for j in self.flips if self.decided <= j <= last]:
             decided[index - self.decided] ^= 1
@@ -405,12 +435,14 @@ class Receiver:
 
 
 def error_free(lane_link, pre, post, duty_code, rx_phase=CENTRE, periods=2):
-    """Whether the receiver decides every bit of PRBS7 right, over `periods` periods after the ISI memory."""
+    """Whether the receiver decides every bit of PRBS7 right, over `periods` periods after the ISI memory. At a
+    lower rate the bits are data bits, each sent as many times as the link's receiver expects."""
     sampler = lane_link.sampler(pre, post, duty_code, rx_phase)
-    memory = sampler.taps.shape[1] + abs(sampler.first)
+    repeats = lane_link.repeats
+    memory = -(-(sampler.taps.shape[1] + abs(sampler.first)) // repeats)
     count = (memory // PRBS7_PERIOD + periods + 2) * PRBS7_PERIOD
     bits = np.tile(prbs.prbs7(PRBS7_PERIOD), count // PRBS7_PERIOD)
-    values = sampler.values(bits)
+    values = sampler.values(model.line_bits(bits, repeats))[::repeats]
     start = (memory // PRBS7_PERIOD + 1) * PRBS7_PERIOD
     compared = slice(start, start + periods * PRBS7_PERIOD)
     return bool(np.all((values[compared] > 0) == (bits[compared] == 1)))

@@ -16,6 +16,9 @@ REFERENCE_OHMS = 100.0
 BAND_TOP = 100e9
 PRBS7_PERIOD = 127
 
+# line bits a data bit at 10, 5 and 2.5 Gb/s; the taps stay one 100 ps UI apart at every rate
+REPEATS = (1, 2, 4)
+
 # tap delays in UI: the pre tap sends bit k + 1 in UI k, the post tap bit k - 1
 TAP_DELAYS = {"pre": -1, "main": 0, "post": 1}
 
@@ -224,42 +227,91 @@ def waveform(steps, bits, high_time, offset=0.0, ui=UI, start=0):
     return time, np.round(volts, 12)
 
 
-def prbs_eye(steps, high_time, cursor, offset=0.0, periods=6, ui=UI):
+def repeat_count(repeats):
+    """The line bits sent for each data bit: 1 at 10 Gb/s, 2 at 5 Gb/s and 4 at 2.5 Gb/s."""
+    if isinstance(repeats, bool) or repeats not in REPEATS:
+        raise ModelError(f"repeat count {repeats!r} is none of {', '.join(map(str, REPEATS))}")
+    return int(repeats)
+
+
+def line_bits(data, repeats):
+    return np.repeat(np.asarray(data), repeat_count(repeats))
+
+
+def data_delay(cursor, ui=UI):
+    delay = int(cursor // ui)
+    if not 0 <= delay < PRBS7_PERIOD - 2:
+        raise ModelError(f"main cursor at {cursor * 1e9:.3f} ns is outside the model's reach")
+    return delay
+
+
+def memory_periods(repeats):
+    """PRBS7 periods of data ahead of the compared bits, enough for three periods of line bits."""
+    return -(-3 // repeats)
+
+
+def prbs_eye(steps, high_time, cursor, offset=0.0, periods=6, ui=UI, repeats=1):
     """PRBS7 eye without noise at the far end, by the lane bench's measure over two periods.
 
     cursor is the time from a bit's launch to the peak of the main tap's far-end pulse, which sets the
     whole UIs of delay between a bit and the far-end UI that carries it. Two periods are compared
     because the sequence is odd and the UI widths alternate. Three periods ahead of them carry the
     ISI memory, and the one after them covers the channel's delay.
+
+    At a lower rate each data bit is sent `repeats` times, and the eye is that of the data bits, with
+    phase and width in data UIs of repeats * ui. The repeated sequence has an even period, so every data
+    bit begins on an even UI and one period is compared.
     """
-    delay = int(cursor // ui)
-    if not 0 <= delay < PRBS7_PERIOD - 2:
-        raise ModelError(f"main cursor at {cursor * 1e9:.3f} ns is outside the model's reach")
-    bits = np.tile(prbs.prbs7(PRBS7_PERIOD), periods)
-    first = (periods - 3) * PRBS7_PERIOD
-    compared = bits[first:first + 2 * PRBS7_PERIOD]
-    time, volts = waveform(steps, bits, high_time, offset, ui, start=first - 2)
-    start = boundaries(bits.size, high_time, ui)[first] + delay * ui
-    found = measure.eye(time, volts, compared, start, ui)
+    delay = data_delay(cursor, ui)
+    repeats = repeat_count(repeats)
+    if repeats == 1:
+        bits = np.tile(prbs.prbs7(PRBS7_PERIOD), periods)
+        first = (periods - 3) * PRBS7_PERIOD
+        compared = bits[first:first + 2 * PRBS7_PERIOD]
+        time, volts = waveform(steps, bits, high_time, offset, ui, start=first - 2)
+        start = boundaries(bits.size, high_time, ui)[first] + delay * ui
+        found = measure.eye(time, volts, compared, start, ui)
+        return Eye(found.height, found.width, found.phase), (time, volts, compared, start)
+
+    ahead = memory_periods(repeats)
+    data = np.tile(prbs.prbs7(PRBS7_PERIOD), ahead + 2)
+    first = ahead * PRBS7_PERIOD
+    compared = data[first:first + PRBS7_PERIOD]
+    bits = line_bits(data, repeats)
+    time, volts = waveform(steps, bits, high_time, offset, ui, start=first * repeats - 2)
+    start = boundaries(bits.size, high_time, ui)[first * repeats] + delay * ui
+    found = measure.eye(time, volts, compared, start, repeats * ui)
     return Eye(found.height, found.width, found.phase), (time, volts, compared, start)
 
 
-def window_eye(steps, high_time, cursor, phase, parity, offset=0.0, ui=UI):
+def window_eye(steps, high_time, cursor, phase, parity, offset=0.0, ui=UI, repeats=1):
     """PRBS7 eye without noise over one period of 127 bits that begins at prbs7 index `phase` on a UI of the
-    given parity, as the transistor lane's bench compares one period at one parity."""
-    delay = int(cursor // ui)
-    if not 0 <= delay < PRBS7_PERIOD - 2:
-        raise ModelError(f"main cursor at {cursor * 1e9:.3f} ns is outside the model's reach")
+    given parity, as the transistor lane's bench compares one period at one parity. At a lower rate the bits
+    are data bits sent `repeats` times each, and parity is that of the UI on which the first one begins."""
+    delay = data_delay(cursor, ui)
+    repeats = repeat_count(repeats)
     if not 0 <= phase < PRBS7_PERIOD or parity not in (0, 1):
         raise ModelError(f"PRBS7 phase {phase} or UI parity {parity} is out of range")
-    bits = np.tile(prbs.prbs7(PRBS7_PERIOD), 7)
-    # three periods of ISI memory ahead; of phase and phase + 127, the one whose UI has the parity asked for
-    first = 3 * PRBS7_PERIOD + phase
-    first += PRBS7_PERIOD if first % 2 != parity else 0
-    compared = bits[first:first + PRBS7_PERIOD]
-    time, volts = waveform(steps, bits, high_time, offset, ui, start=first - 2)
-    start = boundaries(bits.size, high_time, ui)[first] + delay * ui
-    found = measure.eye(time, volts, compared, start, ui)
+    if repeats == 1:
+        bits = np.tile(prbs.prbs7(PRBS7_PERIOD), 7)
+        # three periods of ISI memory ahead; of phase and phase + 127, the one whose UI has the parity asked for
+        first = 3 * PRBS7_PERIOD + phase
+        first += PRBS7_PERIOD if first % 2 != parity else 0
+        compared = bits[first:first + PRBS7_PERIOD]
+        time, volts = waveform(steps, bits, high_time, offset, ui, start=first - 2)
+        start = boundaries(bits.size, high_time, ui)[first] + delay * ui
+        found = measure.eye(time, volts, compared, start, ui)
+        return Eye(found.height, found.width, found.phase)
+
+    # every data bit begins on an even line UI, so one line bit of zero ahead moves them to odd ones
+    data = np.tile(prbs.prbs7(PRBS7_PERIOD), memory_periods(repeats) + 3)
+    first = memory_periods(repeats) * PRBS7_PERIOD + phase
+    compared = data[first:first + PRBS7_PERIOD]
+    bits = np.concatenate((np.zeros(parity, dtype=int), line_bits(data, repeats)))
+    begin = first * repeats + parity
+    time, volts = waveform(steps, bits, high_time, offset, ui, start=begin - 2)
+    start = boundaries(bits.size, high_time, ui)[begin] + delay * ui
+    found = measure.eye(time, volts, compared, start, repeats * ui)
     return Eye(found.height, found.width, found.phase)
 
 
@@ -283,15 +335,17 @@ def error_rate(values, slopes, bits, threshold, voltage_noise=VOLTAGE_NOISE, jit
 
 
 def ber_eye(time, volts, bits, start, ui=UI, target=BER_TARGET, voltage_noise=VOLTAGE_NOISE,
-            jitter=RANDOM_JITTER, steps=200):
+            jitter=RANDOM_JITTER, steps=200, repeats=1):
     """Eye at an error-rate estimate, and the bathtub (phases, error rate at 0 V).
 
     height is the widest span of slicer levels, at the best phase, over which the error rate stays at
     or below target; width is the longest span of phases around the eye centre over which it does so
-    at 0 V, the bench receiver's level.
+    at 0 V, the bench receiver's level. bits are data bits sent `repeats` times each, and phases and
+    width are in their UIs of repeats * ui.
     """
     if not 0 < target < 0.5 or voltage_noise <= 0 or jitter < 0:
         raise ModelError("error-rate target, noise and jitter out of range")
+    ui = ui * repeat_count(repeats)
     bits = np.asarray(bits)
     phases, values, slopes = samples(time, volts, bits, start, ui, steps)
     bathtub = error_rate(values, slopes, bits, 0.0, voltage_noise, jitter)
@@ -395,14 +449,17 @@ class Lane:
         cursor = float(main.time[np.argmax(main.volts)])
         return {tap: step(response) for tap, response in pulses.items()}, cursor, self.offset * dc_gain
 
-    def eyes(self, voltage_noise=VOLTAGE_NOISE, jitter=RANDOM_JITTER, target=BER_TARGET):
-        """Eye without noise, eye at the error-rate target, and the bathtub."""
+    def eyes(self, voltage_noise=VOLTAGE_NOISE, jitter=RANDOM_JITTER, target=BER_TARGET, repeats=1):
+        """Eye without noise, eye at the error-rate target, and the bathtub, on data bits sent `repeats` times."""
+        repeat_count(repeats)
         steps, cursor, offset = self.far_steps()
-        clean, (time, volts, bits, start) = prbs_eye(steps, self.high_time, cursor, offset)
-        noisy, bathtub = ber_eye(time, volts, bits, start, target=target, voltage_noise=voltage_noise, jitter=jitter)
+        clean, (time, volts, bits, start) = prbs_eye(steps, self.high_time, cursor, offset, repeats=repeats)
+        noisy, bathtub = ber_eye(time, volts, bits, start, target=target, voltage_noise=voltage_noise, jitter=jitter,
+                                 repeats=repeats)
         return clean, noisy, bathtub
 
-    def window_eye(self, phase, parity):
+    def window_eye(self, phase, parity, repeats=1):
         """Eye without noise over the 127 bits from prbs7 index `phase` on a UI of the given parity."""
+        repeat_count(repeats)
         steps, cursor, offset = self.far_steps()
-        return window_eye(steps, self.high_time, cursor, phase, parity, offset)
+        return window_eye(steps, self.high_time, cursor, phase, parity, offset, repeats=repeats)

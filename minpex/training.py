@@ -28,6 +28,14 @@ class TrainingError(Exception):
 RESET_POST = 10
 SCAN_POSTS = (6, 14)
 
+# rate codes of MODE for 10, 5 and 2.5 Gb/s, and the posts the scan sweeps at each
+# Around the typical model the eye at 5 and 2.5 Gb/s is tallest at post 0 (274 and 458 mV without noise, against
+# 204 and 215 mV at post 10) because a post tap one 100 ps UI long only sharpens the edges of a data bit two or
+# four UIs long, and as the duty code moves no data edge at these rates, every open post would fill the sweep
+# and the scan would keep the highest post of a wider range.
+RATES = (0, 1, 2)
+RATE_POSTS = {0: SCAN_POSTS, 1: (0, 0), 2: (0, 0)}
+
 # the testbench's case for each way of training
 CASES = {"scan": "scan_training", "cold": "cold_training"}
 
@@ -53,6 +61,7 @@ class Training:
     words: list
     mode: str = "cold"
     region: tuple = (0, 0, 0)
+    rate: int = 0
 
 
 def sources():
@@ -113,8 +122,8 @@ def failed_cases(xml):
     return failed
 
 
-def training(result, mode="cold"):
-    """A Training from the result of the case that trained in `mode`."""
+def training(result, mode="cold", rate=0):
+    """A Training from the result of the case that trained in `mode`, at MODE's rate code `rate`."""
     if mode not in CASES:
         raise TrainingError(f"no training mode {mode}; the modes are {', '.join(CASES)}")
     try:
@@ -126,21 +135,33 @@ def training(result, mode="cold"):
                         cal_fail=bool(figures["cal_fail"]), locked=bool(figures["locked"]),
                         scan_clipped=bool(figures["scan_clipped"]), flips=tuple(figures["flips"]),
                         training_us=float(figures["training_us"]), trace=result["trace"],
-                        words=[int(word) for word in result["words"]], mode=mode, region=region)
+                        words=[int(word) for word in result["words"]], mode=mode, region=region, rate=rate)
     except (KeyError, TypeError, ValueError) as error:
         raise TrainingError(f"the {CASES[mode]} case reported no {error}") from error
 
 
-def train(lane_link, folder, mode="scan"):
-    """Training from reset in folder: the margin scan over SCAN_POSTS, or cold training with mode "cold"."""
+def train(lane_link, folder, mode="scan", rate=0):
+    """Training from reset in folder: the margin scan over the rate's posts, or cold training with mode "cold".
+
+    rate is MODE's rate code (0, 1 or 2 for 10, 5 and 2.5 Gb/s). At a lower rate the link's receiver samples
+    each data bit once, and only the margin scan takes the rate.
+    """
     if mode not in CASES:
         raise TrainingError(f"no training mode {mode}; the modes are {', '.join(CASES)}")
+    if isinstance(rate, bool) or rate not in RATES:
+        raise TrainingError(f"no rate code {rate!r}; the codes are {', '.join(map(str, RATES))}")
+    if rate and mode != "scan":
+        raise TrainingError(f"{mode} training runs at 10 Gb/s only; rate {rate} needs the margin scan")
     case = CASES[mode]
-    options = dict(scans={"scan_training": dict(posts=SCAN_POSTS)})
+    scan = dict(posts=RATE_POSTS[rate])
+    if rate:
+        scan["rate"] = rate
+        lane_link = lane_link.at_rate(1 << rate)
+    options = dict(scans={"scan_training": scan})
     results, failed = simulate(lane_link, folder, [case], options)
     if case in failed or case not in results:
         raise TrainingError(f"the {case} case did not finish; see {Path(folder) / 'sim.log'}")
-    return training(results[case], mode)
+    return training(results[case], mode, rate)
 
 
 def environment_settings():

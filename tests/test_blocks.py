@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from minpex import blocks, clock_path, link, measure, model
+from minpex import blocks, clock_path, link, measure, model, training
 
 UI = model.UI
 TIME = np.arange(-UI, 9 * UI + model.GRID / 2, model.GRID)
@@ -122,3 +122,57 @@ def test_comparison_needs_a_signoff_run(monkeypatch):
         monkeypatch.delenv(name, raising=False)
     with pytest.raises(blocks.BenchError, match="run through signoff"):
         blocks.compare(187.3)
+
+
+# training at a rate
+
+def scan_result(codes=(0, 0, 13), trained=True):
+    figures = dict(codes=list(codes), trained=int(trained), cal_fail=0, locked=1, scan_clipped=1, flips=[14, 13],
+                   training_us=18.2, region_start=5, region_width=17, region_post=codes[1])
+    return {"scan_training": dict(figures=figures, trace={}, words=[1, 2, 3])}
+
+
+@pytest.mark.parametrize("rate, mode", [(3, "scan"), (-1, "scan"), (True, "scan"), ("1", "scan"), (1, "cold"),
+                                        (2, "cold")])
+def test_bad_training_rate_fails_before_any_simulation(monkeypatch, tmp_path, rate, mode):
+    monkeypatch.setattr(training, "simulate", lambda *_: pytest.fail("the logic was simulated"))
+    with pytest.raises(training.TrainingError, match="rate"):
+        training.train(link.Link.__new__(link.Link), tmp_path, mode=mode, rate=rate)
+
+
+@pytest.mark.parametrize("rate, repeats", [(0, 1), (1, 2), (2, 4)])
+def test_training_at_a_rate_writes_it_beside_the_scan(monkeypatch, tmp_path, rate, repeats):
+    given = []
+    monkeypatch.setattr(training, "simulate", lambda *arguments: given.append(arguments) or (scan_result(), []))
+    simulated(monkeypatch, pulses())
+    lane_link, _ = blocks.build(tmp_path, None, None, None, 14)
+    result = training.train(lane_link, tmp_path, rate=rate)
+    sent_link, _, cases, options = given[0]
+    scan = options["scans"]["scan_training"]
+    assert cases == ["scan_training"]
+    assert sent_link.repeats == repeats and lane_link.repeats == 1
+    assert tuple(scan["posts"]) == training.RATE_POSTS[rate]
+    assert scan.get("rate", 0) == rate
+    assert result.rate == rate and result.codes == (0, 0, 13)
+    # the 10 Gb/s scan keeps its own posts and settings
+    if rate == 0:
+        assert options == dict(scans={"scan_training": dict(posts=training.SCAN_POSTS)})
+
+
+def test_blocks_figures_at_half_rate(monkeypatch, tmp_path):
+    given = []
+    monkeypatch.setattr(training, "simulate", lambda *arguments: given.append(arguments) or (scan_result(), []))
+    simulated(monkeypatch, pulses())
+    lane_link, _ = blocks.build(tmp_path, None, None, None, 14)
+    trained, found = blocks.at_rate(lane_link, tmp_path, 1)
+    clean, _, _ = lane_link.lane(0, 0, 13).eyes(repeats=2)
+    assert found["trained"] == 1 and (found["pre_code"], found["post_code"], found["duty_code"]) == (0, 0, 13)
+    assert found["eye_height_mv"] == pytest.approx(clean.height * 1e3)
+    assert trained.repeats == 2 and trained.words == [1, 2, 3]
+    assert given[0][1] == tmp_path / "logic_rate1"
+    # a training that ends in cal_fail is a figure, not a stop
+    failed = scan_result()
+    failed["scan_training"]["figures"]["cal_fail"] = 1
+    monkeypatch.setattr(training, "simulate", lambda *_: (failed, []))
+    _, found = blocks.at_rate(lane_link, tmp_path, 1)
+    assert found["trained"] == 0

@@ -44,3 +44,120 @@ def test_receiver_rejects_a_flat_far_end():
     time = np.arange(0, 30e-9, 1e-12)
     with pytest.raises(lane.BenchError):
         lane.receive(time, np.full(time.shape, 0.1), np.zeros(300, dtype=int))
+
+
+# lower rates
+
+def data_nrz(data, repeats, echo=0.0, delay=0.0, step=1e-12, edge=20e-12):
+    """Far end of data bits sent `repeats` UIs each, with an echo of `echo` volts a data bit later."""
+    ui = repeats * lane.UI
+    time, wave = nrz(data, ui, step, edge)
+    if echo:
+        _, late = nrz(np.concatenate(([0], data[:-1])), ui, step, edge)
+        wave = wave + echo / 0.1 * late
+    return time + delay, wave
+
+
+def test_bad_lane_rate_fails():
+    assert lane.lane_rate({}) == 0
+    assert lane.lane_rate({"LANE_RATE": "0"}) == 0
+    assert lane.lane_rate({"LANE_RATE": "2"}) == 2
+    for text in ("3", "4", "-1", "half", "1.0"):
+        with pytest.raises(lane.BenchError, match="LANE_RATE"):
+            lane.lane_rate({"LANE_RATE": text})
+
+
+def test_bad_lane_rate_stops_the_bench_before_any_run(monkeypatch):
+    monkeypatch.setenv("LANE_RATE", "3")
+    monkeypatch.setattr(sys, "argv", ["lane.py"])
+    monkeypatch.setattr(lane, "environment", lambda: pytest.fail("the bench went on to its run"))
+    with pytest.raises(lane.BenchError, match="LANE_RATE"):
+        lane.main()
+
+
+def test_run_stretches_for_the_data_bits():
+    delay = 2.06e-9
+    full = lane.run_stop(delay)
+    assert lane.run_stop(delay, 1) == full
+    assert lane.run_stop(delay, 2) - full == pytest.approx(128 * lane.UI, abs=1e-15)
+    assert lane.run_stop(delay, 4) - full == pytest.approx(384 * lane.UI, abs=1e-15)
+    for repeats in (1, 2, 4):
+        stop = lane.run_stop(delay, repeats)
+        assert stop >= lane.PIPELINE + delay + (lane.SETTLE_UI + lane.COMPARED * repeats) * lane.UI
+        assert stop / lane.UI == pytest.approx(round(stop / lane.UI), abs=1e-6)
+    with pytest.raises(lane.BenchError):
+        lane.run_stop(delay, 3)
+
+
+@pytest.mark.parametrize("repeats", [2, 4])
+def test_receiver_at_a_rate_samples_each_data_bit_once(repeats):
+    from minpex import prbs
+    data = np.array(prbs.prbs7(127 * 3), dtype=int)
+    time, far = data_nrz(data, repeats, echo=0.02)
+    result = lane.receive(time, far, data, repeats)
+    assert result["errors"] == 0
+    assert result["compared"] == lane.COMPARED
+    # levels of 0.1 V and an echo of 0.02 V a data bit later
+    assert result["eye"].height == pytest.approx(0.2 - 2 * 0.02, abs=1e-6)
+    assert result["eye"].width > 0.9
+    assert result["eye"].phase == pytest.approx(0.5, abs=0.1)
+    # at 10 Gb/s the same far end is taken for 100 ps bits and misread
+    assert lane.receive(time, far, np.array(prbs.prbs7(127 * 6 * repeats), dtype=int))["errors"] > 10
+
+
+def test_receiver_at_a_rate_follows_a_slip():
+    from minpex import prbs
+    data = np.array(prbs.prbs7(127 * 3), dtype=int)
+    time, far = data_nrz(data, 2)
+    early = lane.receive(time, far, data, 2)
+    # one data bit later on the line: the same bits, one place earlier in the sequence
+    time, far = data_nrz(np.concatenate(([0], data[:-1])), 2)
+    late = lane.receive(time, far, data, 2)
+    assert late["errors"] == 0
+    assert (early["shift"] - late["shift"]) % 127 == 1
+    # half a data bit later the receiver finds its phase again
+    time, far = data_nrz(data, 2, delay=lane.UI)
+    assert lane.receive(time, far, data, 2)["errors"] == 0
+
+
+def test_receiver_at_a_rate_counts_a_dropped_bit():
+    from minpex import measure, prbs
+    data = np.array(prbs.prbs7(127 * 3), dtype=int)
+    slipped = np.delete(data, data.size - 40)
+    time, far = data_nrz(slipped, 2)
+    result = lane.receive(time, far, data, 2)
+    window = slipped[-lane.COMPARED - 1:-1]
+    expected = measure.align(data, window).errors
+    assert result["errors"] == expected > 0
+
+
+def test_receiver_rejects_a_bad_repeat_count():
+    from minpex import prbs
+    data = np.array(prbs.prbs7(127 * 3), dtype=int)
+    time, far = data_nrz(data, 2)
+    with pytest.raises(lane.BenchError):
+        lane.receive(time, far, data, 3)
+
+
+@pytest.mark.parametrize("repeats", [2, 4])
+def test_rate_line_continues_the_logic_prbs(repeats):
+    from minpex import prbs
+    data = prbs.prbs7(32 * 30 // repeats)
+    line = np.repeat(data, repeats)
+    words = [int(sum(int(bit) << index for index, bit in enumerate(line[32 * word:32 * word + 32])))
+             for word in range(12)]
+    found = lane.rate_line(words, repeats, 24)
+    assert np.array_equal(found, line[:32 * 24])
+    assert np.array_equal(lane.rate_line(words, repeats, 10), line[:320])
+
+
+def test_rate_line_keeps_what_the_logic_sent():
+    from minpex import prbs
+    line = np.repeat(prbs.prbs7(16 * 12), 2)
+    line[5] ^= 1
+    words = [int(sum(int(bit) << index for index, bit in enumerate(line[32 * word:32 * word + 32])))
+             for word in range(12)]
+    found = lane.rate_line(words, 2, 16)
+    assert np.array_equal(found[:32 * 12], line)
+    with pytest.raises(lane.BenchError):
+        lane.rate_line([], 2, 16)

@@ -190,3 +190,71 @@ def test_garbled_duty_path():
         link.DutyPath({0: UI, 10: np.nan}, duty_path().levels, 0.0)
     with pytest.raises(link.LinkError, match="not a number"):
         link.DutyPath({0: UI, 10: UI}, duty_path().levels, np.nan)
+
+
+# lower rates
+
+def test_receiver_centre_at_a_rate_is_the_data_bit_centre():
+    # repeated bits change on even boundaries only, so the 130 ps even UIs move no crossing
+    lane_link = flat_link(main=rectangle(AMPLITUDE, edge=20e-12), high=130e-12).at_rate(2)
+    phase = link.crossing_phase(lane_link.steps(0, 0), 130e-12, repeats=2)
+    assert phase == pytest.approx(0.0, abs=0.3e-12) or phase == pytest.approx(2 * UI, abs=0.3e-12)
+    centre = lane_link.centre(0, 0, 0)
+    assert centre % (2 * UI) == pytest.approx(UI, abs=GRID)
+    early = lane_link.sampler(0, 0, 0, link.EARLY).instant
+    late = lane_link.sampler(0, 0, 0, link.LATE).instant
+    assert (early, late) == pytest.approx((centre - 40e-12, centre + 40e-12))
+
+
+@pytest.mark.parametrize("repeats", [2, 4])
+def test_samples_at_a_rate_are_the_data_bit_centres(repeats):
+    main = model.Pulse(TIME, rectangle(0.01, edge=20e-12).volts + rectangle(0.003, delay=UI, edge=20e-12).volts)
+    lane_link = link.Link({"main": main, "post": rectangle(-0.01, edge=20e-12), "pre": ZERO}, 0.001,
+                          link.DutyPath({0: 97e-12, 10: 104e-12}, duty_path().levels, 0.0), repeats=repeats)
+    data = BITS[:60]
+    line = np.repeat(data, repeats)
+    found = lane_link.samples(line, 0, 4, 3)
+    instant = lane_link.sampler(0, 4, 3).instant
+    time, volts = model.waveform(lane_link.steps(0, 4), line, lane_link.high_time(3), lane_link.level)
+    starts = np.arange(data.size - 6) * repeats
+    index = np.round((starts * UI + instant) / GRID).astype(int)
+    assert found[starts] == pytest.approx(volts[index], abs=1e-9)
+    assert np.array_equal(found.reshape(-1, repeats), np.repeat(found[::repeats, None], repeats, axis=1))
+
+
+def test_receiver_at_a_rate_gives_each_repeat_its_data_decision():
+    lane_link = flat_link(main=with_tail(AMPLITUDE, 0.6 * AMPLITUDE, 0.6 * AMPLITUDE)).at_rate(2)
+    receiver = link.Receiver(lane_link)
+    receiver.codes = (0, 0, 0)
+    receiver.flips = {6, 7, 41}
+    line = np.repeat(BITS[:96], 2)
+    decided = np.concatenate([receiver.send(line[index:index + 32]) for index in range(0, line.size, 32)])
+    expected = (lane_link.samples(line, 0, 0, 0) > 0).astype(int)[:decided.size]
+    expected[[6, 7, 41]] ^= 1
+    assert decided.size >= 180
+    assert np.array_equal(decided, expected)
+    decided[[6, 7, 41]] ^= 1
+    assert np.array_equal(decided[:40], np.repeat(BITS[:20], 2))
+
+
+def test_error_free_at_a_rate():
+    # two tails of 0.6 times the cursor shut the 10 Gb/s eye at post 0, and at 5 Gb/s the data bit's
+    # second UI carries 1.6 times the cursor against 0.6 of the bit before
+    shut = flat_link(main=with_tail(AMPLITUDE, 0.6 * AMPLITUDE, 0.6 * AMPLITUDE))
+    assert not link.error_free(shut, 0, 0, 0)
+    assert link.error_free(shut.at_rate(2), 0, 0, 0)
+    # an echo of -1.2 times the cursor a data bit later shuts it at 5 Gb/s too
+    echo = flat_link(main=with_tail(AMPLITUDE, 0.0, -1.2 * AMPLITUDE)).at_rate(2)
+    assert not link.error_free(echo, 0, 0, 0)
+
+
+def test_moved_link_keeps_its_rate():
+    lane_link = flat_link().at_rate(4)
+    assert lane_link.moved(shift=2.0).repeats == 4
+    assert flat_link().repeats == 1
+
+
+@pytest.mark.parametrize("repeats", [0, 3, True])
+def test_link_at_a_rate_outside_the_modes(repeats):
+    with pytest.raises(model.ModelError, match="repeat count"):
+        flat_link().at_rate(repeats)

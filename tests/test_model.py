@@ -240,3 +240,87 @@ def test_each_parity_is_no_worse_than_both():
 def test_window_out_of_range_fails(phase, parity):
     with pytest.raises(model.ModelError):
         window_of({"main": trapezoid(0.4)}, phase, parity)
+
+
+# lower rates
+
+def first_order(amplitude, tau):
+    """Pulse of a first-order low-pass of time constant tau driven by one ideal UI."""
+    rise = lambda time: np.where(time > 0, 1 - np.exp(-np.clip(time, 0, None) / tau), 0.0)
+    return model.Pulse(TIME, amplitude * (rise(TIME) - rise(TIME - UI)))
+
+
+def test_settled_step_gives_one_eye_at_every_rate():
+    steps = {"main": model.step(trapezoid(0.4))}
+    for repeats in model.REPEATS:
+        eye, (time, volts, bits, start) = model.prbs_eye(steps, UI, UI / 2, repeats=repeats)
+        noisy, _ = model.ber_eye(time, volts, bits, start, repeats=repeats)
+        assert eye.height == pytest.approx(0.4, abs=1e-9)
+        # 10 ps edges take 5 ps of each data UI
+        assert eye.width == pytest.approx(1.0, abs=0.01)
+        assert noisy.height == pytest.approx(0.3861, abs=1e-3)
+        assert bits.size == (254 if repeats == 1 else 127)
+
+
+@pytest.mark.parametrize("repeats", [1, 2, 4])
+def test_first_order_eye_height_at_a_rate(repeats):
+    # the lowest one is a lone one after a run of zeros, A (1 - 2 exp(-t / tau)) at its last phase
+    tau, amplitude = UI, 0.4
+    eye, _ = model.prbs_eye({"main": model.step(first_order(amplitude, tau))}, UI, UI / 2, repeats=repeats)
+    expected = amplitude * (1 - 2 * np.exp(-eye.phase * repeats * UI / tau))
+    assert eye.height == pytest.approx(expected, abs=1e-3)
+
+
+def test_first_order_eye_opens_at_half_rate():
+    steps = {"main": model.step(first_order(0.4, UI))}
+    full, _ = model.prbs_eye(steps, UI, UI / 2)
+    half, _ = model.prbs_eye(steps, UI, UI / 2, repeats=2)
+    assert half.height > full.height + 0.15
+    assert half.width > full.width + 0.15
+
+
+def test_uneven_ui_widths_leave_the_data_eye():
+    # repeated bits change on even UI boundaries only, and the odd ones move with the clock high time
+    steps = {"main": model.step(trapezoid(0.4, edge=20e-12))}
+    even, _ = model.prbs_eye(steps, UI, UI / 2, repeats=2)
+    uneven, _ = model.prbs_eye(steps, UI + 6e-12, UI / 2, repeats=2)
+    assert uneven.width == pytest.approx(even.width, abs=1e-9)
+    assert uneven.height == pytest.approx(even.height, abs=1e-9)
+
+
+def test_post_tap_of_one_ui_at_half_rate():
+    # a one-UI echo of 0.1 V reaches only the first half of the next data bit, so the eye keeps its height
+    pulse = with_tail(0.4, 0.1)
+    alone, _ = eye_of({"main": pulse})
+    steps = {"main": model.step(pulse)}
+    half, _ = model.prbs_eye(steps, UI, UI / 2, repeats=2)
+    assert alone.height == pytest.approx(0.3, abs=1e-9)
+    assert half.height == pytest.approx(0.5, abs=1e-9)
+
+
+@pytest.mark.parametrize("parity", [0, 1])
+def test_window_eye_at_a_rate(parity):
+    steps = {"main": model.step(first_order(0.4, UI))}
+    whole, _ = model.prbs_eye(steps, UI, UI / 2, repeats=2)
+    window = model.window_eye(steps, UI, UI / 2, 17, parity, repeats=2)
+    assert window.height == pytest.approx(whole.height, abs=1e-6)
+    # the window starts on the data bit's own boundary, which a 106 ps clock high time moves on odd UIs only
+    high = model.window_eye(steps, UI + 6e-12, UI / 2, 17, parity, repeats=2)
+    assert (high.height, high.phase) == pytest.approx((window.height, window.phase), abs=1e-9)
+
+
+@pytest.mark.parametrize("repeats", [0, 3, 8, True, "2", 2.5])
+def test_repeat_count_outside_the_rates_fails(repeats):
+    steps = {"main": model.step(trapezoid(0.4))}
+    with pytest.raises(model.ModelError, match="repeat count"):
+        model.prbs_eye(steps, UI, UI / 2, repeats=repeats)
+    with pytest.raises(model.ModelError, match="repeat count"):
+        model.window_eye(steps, UI, UI / 2, 0, 0, repeats=repeats)
+    _, (time, volts, bits, start) = model.prbs_eye(steps, UI, UI / 2)
+    with pytest.raises(model.ModelError, match="repeat count"):
+        model.ber_eye(time, volts, bits, start, repeats=repeats)
+    lane = model.Lane({}, (SWEEP, np.full(SWEEP.size, 100.0 + 0j)), (SWEEP, np.zeros(SWEEP.size, complex)), UI)
+    with pytest.raises(model.ModelError, match="repeat count"):
+        lane.eyes(repeats=repeats)
+    with pytest.raises(model.ModelError, match="repeat count"):
+        lane.window_eye(0, 0, repeats=repeats)

@@ -380,7 +380,7 @@ async def scan_training(dut):
     await lane.start()
     first, last = expected["posts"]
     await lane.write(SCAN_RANGE, first | last << 8)
-    await lane.write(MODE, MODE_SCAN)
+    await lane.write(MODE, MODE_SCAN | mode_word(rate=int(expected.get("rate", 0))))
     record.check(int(dut.state.value) < STATE_DUTY, f"range and mode written before calibration, in step "
                  f"{int(dut.state.value)}")
 
