@@ -6,7 +6,7 @@ NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(CELLS)))
 CORNER ?= typical
 JOBS ?= 2
 
-.PHONY: all netlists deps lane lane-idle lane-modes driver clocks blocks crossed duty-loop spiral channel logic flow layout test clean
+.PHONY: all netlists deps lane lane-idle lane-modes modes driver clocks blocks crossed duty-loop spiral channel logic flow layout test clean
 
 all: netlists layout
 
@@ -45,6 +45,16 @@ lane-modes: deps netlists layout
 	  grep -E "^(rate_gbps|bit_errors|bits_checked|eye_height_mv|eye_width_ui|energy_pj_bit|stress_ratio|model_error_pct|pre_code|post_code|duty_code) = " $$figures \
 	    || { tail -5 $$log; exit 1; }; \
 	  grep -qx "bit_errors = 0" $$figures || { echo "lane at $$name: bit errors"; exit 1; }; \
+	done
+
+# the model at every swing code, trained at 10, 5 and 2.5 Gb/s, at the three corners side by side
+modes: deps netlists layout
+	@for corner in typical slow fast; do \
+	  MODES_TABLE=1 signoff sim signoff/lane.toml blocks --corner $$corner --out build/modes-$$corner \
+	    >build/modes-$$corner.log 2>&1 & done; wait
+	@for corner in typical slow fast; do figures=build/modes-$$corner/spec/blocks/$$corner/command.log; \
+	  echo "== $$corner"; grep -E "^swing[0-3]_rate[0-2]_" $$figures || { tail -5 build/modes-$$corner.log; exit 1; }; \
+	  test $$(grep -c "^swing[0-3]_rate[0-2]_trained = 1$$" $$figures) -eq 12 || { echo "modes at $$corner: not every mode trained"; exit 1; }; \
 	done
 
 driver: deps netlists layout

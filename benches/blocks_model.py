@@ -33,6 +33,16 @@ def main():
     print("# half_rate: the logic trained at 5 Gb/s around the same model, eyes on the data bit of 200 ps")
     print(f"# noise assumed: {model.RANDOM_JITTER * 1e12:g} ps rms random jitter, "
           f"{model.VOLTAGE_NOISE * 1e3:g} mV rms at the far end, error rate {model.BER_TARGET:g}")
+
+    # make modes: every swing code trained at every rate
+    if os.environ.get("MODES_TABLE") == "1":
+        header, cells, _ = environment()
+        table = blocks.modes_table(folder / "modes", header, cells, os.environ.get("SIGNOFF_CORNER", "unknown"))
+        for (swing, rate), found in table.items():
+            for name, value in found.items():
+                print(f"swing{swing}_rate{rate}_{name} = {value:.4g}" if isinstance(value, float)
+                      else f"swing{swing}_rate{rate}_{name} = {value}")
+        print("# swingS_rateR: the model with the driver at swing code S, trained at MODE rate R (10, 5, 2.5 Gb/s)")
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"# cpu: {usage.ru_utime + usage.ru_stime:.0f} s in ngspice and Icarus")
 

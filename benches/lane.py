@@ -75,23 +75,11 @@ def run_words(stop_time):
     return int((stop_time - FIRST_CAPTURE_EDGE + WORD_PERIOD / 2) / WORD_PERIOD) + 2
 
 
-def rate_line(words, repeats, count):
-    """Line bits of `count` ser_data words at a lower rate: the logic's words, then its data bits continued by
-    the PRBS7 recurrence (bit n = bit n - 7 xor bit n - 6), each sent `repeats` times.
-
-    The logic reports twelve words after lock, 96 data bits at 2.5 Gb/s, fewer than the compare takes. The first
-    line bit of each repeat is taken as the data bit, so a repeat that the logic breaks still reaches the line.
-    """
-    line = prbs.unpack(np.array(words, dtype=np.int64), "lsb")
-    if line.size < 32 or line.size % repeats:
-        raise BenchError(f"{len(words)} ser_data words do not hold whole repeats of {repeats} bits")
-    own = line[:32 * count]
-    data = list(line[::repeats][:32 * count // repeats])
-    if len(data) < 7:
-        raise BenchError("too few data bits in the logic's words to continue PRBS7")
-    while len(data) < 32 * count // repeats:
-        data.append(data[-7] ^ data[-6])
-    return np.concatenate((own, np.repeat(np.array(data[own.size // repeats:], dtype=np.uint8), repeats)))
+def logic_line(words, count):
+    """Line bits of the logic's first `count` ser_data words, bit 0 first."""
+    if len(words) < count:
+        raise BenchError(f"the logic gave {len(words)} ser_data words, fewer than the {count} the run needs")
+    return prbs.unpack(np.array(words[:count], dtype=np.int64), "lsb")
 
 
 def word_sources(bits, vdd):
@@ -298,7 +286,7 @@ def main():
         stop_time = POWER_START + POWER_UI * UI
     words = run_words(stop_time)
     if rate:
-        logic_bits = rate_line(trained.words, repeats, words)
+        logic_bits = logic_line(trained.words, words)
         sent = prbs.prbs7(3 * PRBS7_PERIOD)
     else:
         if len(trained.words) < min(words, run_words(prbs_stop)):
@@ -387,9 +375,8 @@ def main():
           f"{channel.header_delay(CHANNEL) * 1e9:.4f} ns")
     if rate:
         print(f"# {10 / repeats:g} Gb/s: each data bit sent {repeats} times; bits, eye and energy are on the "
-              f"{repeats * UI * 1e12:.0f} ps data bit, cpu_s_per_bit on the 100 ps UI of transient; the "
-              f"logic's {min(len(trained.words), words)} words are followed by {max(words - len(trained.words), 0)} "
-              "that continue its PRBS7; crossing split left out, every line edge falls on an even UI boundary")
+              f"{repeats * UI * 1e12:.0f} ps data bit, cpu_s_per_bit on the 100 ps UI of transient; "
+              "crossing split left out, every line edge falls on an even UI boundary")
     print(f"# worst stress: {stress.device} {stress.pair} {stress.volts:.3f} V at {stress.time * 1e9:.3f} ns")
     print(measure.stress_target_line(stress.ratio))
 

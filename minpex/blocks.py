@@ -105,7 +105,7 @@ def driver_deck(header, cells, codes, body, analysis, swing=bench.SWING_RESET):
     return "\n".join(lines) + "\n"
 
 
-def pulse_deck(header, cells, codes, clock):
+def pulse_deck(header, cells, codes, clock, swing=bench.SWING_RESET):
     """The taps' pulses with the final muxes' clock at the levels and edges of the corner's clock path."""
     count = TAP_WINDOW * len(active_taps(codes))
     stop = launch(count)
@@ -115,7 +115,7 @@ def pulse_deck(header, cells, codes, clock):
         body += data_sources(tap, bits[tap])
     analysis = ["rline txp txn 100", ".control", "set num_threads=1", "save v(txp) v(txn)",
                 f"tran {PULSE_STEP} {stop * 1e9:.3f}n", "write pulses.raw", "quit", ".endc"]
-    return driver_deck(header, cells, codes, body, analysis), bits
+    return driver_deck(header, cells, codes, body, analysis, swing), bits
 
 
 def far_pad_lines():
@@ -134,11 +134,11 @@ def static_lines():
     return body + far_pad_lines()
 
 
-def impedance_deck(header, cells, codes, nodeset):
+def impedance_deck(header, cells, codes, nodeset, swing=bench.SWING_RESET):
     body = [line.replace("vctl ctl 0 0", "vctl ctl 0 1") for line in static_lines()]
     analysis = ["iac txn txp dc 0 ac 1", "ipad 0 fp dc 0 ac 1", *nodeset, ".control", "set num_threads=1",
                 "ac dec 40 10meg 100g", "write impedance.raw v(txp) v(txn) v(fp)", "quit", ".endc"]
-    return driver_deck(header, cells, codes, body, analysis)
+    return driver_deck(header, cells, codes, body, analysis, swing)
 
 
 # running
@@ -163,8 +163,8 @@ def run(folder, name, text, raw):
     return folder / raw, usage.ru_utime + usage.ru_stime
 
 
-def near_end_pulses(folder, header, cells, codes, clock):
-    text, bits = pulse_deck(header, cells, codes, clock)
+def near_end_pulses(folder, header, cells, codes, clock, swing=bench.SWING_RESET):
+    text, bits = pulse_deck(header, cells, codes, clock, swing)
     # a deck whose transient stops on a too small step is run once more under Gear's method
     try:
         raw, cpu = run(folder, "pulses", text, "pulses.raw")
@@ -197,15 +197,15 @@ def near_end_pulses(folder, header, cells, codes, clock):
     return pulses, linearity, offset, cpu
 
 
-def impedances(folder, header, cells, codes):
+def impedances(folder, header, cells, codes, swing=bench.SWING_RESET):
     # a direct operating point of the static driver fails in the HBT self-heating, so a DC sweep carries
     # it there from balanced inputs and its last point seeds the AC run, as in the driver bench
     analysis = [".control", "set num_threads=1", "dc vctl 0 1 0.05", "write settle.raw", "quit", ".endc"]
-    settle_text = driver_deck(header, cells, codes, static_lines(), analysis)
+    settle_text = driver_deck(header, cells, codes, static_lines(), analysis, swing)
     raw, cpu = run(folder, "settle", settle_text, "settle.raw")
     nodeset = bench.nodeset_lines(bench.settled_nodes(raw))
     raw.unlink()
-    raw, more = run(folder, "impedance", impedance_deck(header, cells, codes, nodeset), "impedance.raw")
+    raw, more = run(folder, "impedance", impedance_deck(header, cells, codes, nodeset, swing), "impedance.raw")
     sweep = rawfile.read(raw)
     raw.unlink()
     frequency = np.real(sweep["frequency"])
@@ -364,6 +364,32 @@ def figures(folder, header, cells, corner, plot=None, rates=()):
                    rates=lower)
 
 
+def modes_table(folder, header, cells, corner, swings=range(4), rates=(0, 1, 2)):
+    """The model at every swing code, each trained at every rate: {(swing, rate): figures}. The duty path and
+    the final muxes' clock are simulated once, at the reset swing, and the pulses and impedances at each code."""
+    folder.mkdir(parents=True, exist_ok=True)
+    bench.spiceinit(folder)
+    volts = corner_volts(header)
+    centre = bench.centring_code(corner)
+    clock, _ = clock_path.final_mux_clock(folder, header, cells, volts, centre)
+    path, _ = duty_path(folder, header, cells, volts, centre)
+    table = {}
+    for swing in swings:
+        place = folder / f"swing{swing}"
+        place.mkdir(parents=True, exist_ok=True)
+        bench.spiceinit(place)
+        with ThreadPoolExecutor(2) as pool:
+            pulses_job = pool.submit(near_end_pulses, place, header, cells, PULSE_CODES, clock, swing)
+            impedance_job = pool.submit(impedances, place, header, cells, PULSE_CODES, swing)
+            pulses, _, offset, _ = pulses_job.result()
+            source, pad, _ = impedance_job.result()
+        lane_link = link.Link.from_blocks(pulses, link.tap_units(*PULSE_CODES), source, pad, offset, path)
+        for rate in rates:
+            _, found = at_rate(lane_link, place, rate)
+            table[swing, rate] = found
+    return table
+
+
 def run_folder():
     header, cells, folder = environment()
     folder.mkdir(parents=True, exist_ok=True)
@@ -372,7 +398,7 @@ def run_folder():
 
 
 def trained_lane(plot=None, rates=()):
-    """The model at the signoff run's corner with the codes its logic found, and about twelve ser_data
+    """The model at the signoff run's corner with the codes its logic found, and 24 ser_data
     words of PRBS after checker lock, bit 0 first on the line, for the transistor lane. rates are MODE's rate
     codes at which the logic is trained once more, each giving its Trained in the result's rates."""
     header, cells, folder = run_folder()

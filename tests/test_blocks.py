@@ -176,3 +176,36 @@ def test_blocks_figures_at_half_rate(monkeypatch, tmp_path):
     monkeypatch.setattr(training, "simulate", lambda *_: (failed, []))
     _, found = blocks.at_rate(lane_link, tmp_path, 1)
     assert found["trained"] == 0
+
+
+def test_modes_table_builds_each_swing_code_and_trains_each_rate(monkeypatch, tmp_path):
+    calls = []
+
+    def scaled_pulses(folder, header, cells, codes, clock, swing):
+        calls.append(("pulses", swing))
+        return {tap: model.Pulse(pulse.time, pulse.volts * (4 + swing) / 5) for tap, pulse in pulses().items()}, {}, 0.0, 0.0
+
+    def impedance(folder, header, cells, codes, swing):
+        calls.append(("impedance", swing))
+        return (SWEEP, np.full(SWEEP.size, 100.0 + 0j)), (SWEEP, np.zeros(SWEEP.size, complex)), 0.0
+
+    simulated(monkeypatch, pulses())
+    monkeypatch.setattr(blocks, "near_end_pulses", scaled_pulses)
+    monkeypatch.setattr(blocks, "impedances", impedance)
+    monkeypatch.setattr(blocks, "corner_volts", lambda header: {})
+    monkeypatch.setattr(blocks.bench, "spiceinit", lambda folder: None)
+    trained = lambda lane_link, folder, rate: (None, dict(
+        rate=rate, main_peak=float(lane_link.inputs["near"]["main"].volts.max())))
+    monkeypatch.setattr(blocks, "at_rate", trained)
+    table = blocks.modes_table(tmp_path, None, None, "typical", swings=(2, 0), rates=(0, 2))
+    assert sorted(table) == [(0, 0), (0, 2), (2, 0), (2, 2)]
+    assert all(table[key]["rate"] == key[1] for key in table)
+    assert table[2, 0]["main_peak"] == pytest.approx(0.027 * 6 / 5)
+    assert table[0, 2]["main_peak"] == pytest.approx(0.027 * 4 / 5)
+    assert sorted(calls) == [("impedance", 0), ("impedance", 2), ("pulses", 0), ("pulses", 2)]
+
+
+@pytest.mark.parametrize("swing", [-1, 4])
+def test_driver_deck_refuses_an_unknown_swing_code(swing):
+    with pytest.raises(blocks.BenchError):
+        blocks.driver_deck("header.spice", "cells.spice", (0, 10), [], [], swing)

@@ -219,7 +219,7 @@ def test_board_delay_follows_length(board_run):
     assert 5 <= memory <= 40
 
 
-# the logic bench hands the lane twelve ser_data words after lock
+# the 10 Gb/s lane run fits in twelve of the logic's ser_data words after lock
 LOGIC_WORDS = 12
 
 

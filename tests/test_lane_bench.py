@@ -139,25 +139,15 @@ def test_receiver_rejects_a_bad_repeat_count():
         lane.receive(time, far, data, 3)
 
 
-@pytest.mark.parametrize("repeats", [2, 4])
-def test_rate_line_continues_the_logic_prbs(repeats):
+def test_logic_line_keeps_what_the_logic_sent():
     from minpex import prbs
-    data = prbs.prbs7(32 * 30 // repeats)
-    line = np.repeat(data, repeats)
-    words = [int(sum(int(bit) << index for index, bit in enumerate(line[32 * word:32 * word + 32])))
-             for word in range(12)]
-    found = lane.rate_line(words, repeats, 24)
-    assert np.array_equal(found, line[:32 * 24])
-    assert np.array_equal(lane.rate_line(words, repeats, 10), line[:320])
-
-
-def test_rate_line_keeps_what_the_logic_sent():
-    from minpex import prbs
-    line = np.repeat(prbs.prbs7(16 * 12), 2)
+    line = np.repeat(prbs.prbs7(16 * 24), 2)
     line[5] ^= 1
     words = [int(sum(int(bit) << index for index, bit in enumerate(line[32 * word:32 * word + 32])))
-             for word in range(12)]
-    found = lane.rate_line(words, 2, 16)
-    assert np.array_equal(found[:32 * 12], line)
+             for word in range(24)]
+    assert np.array_equal(lane.logic_line(words, 24), line)
+    assert np.array_equal(lane.logic_line(words, 3), line[:96])
     with pytest.raises(lane.BenchError):
-        lane.rate_line([], 2, 16)
+        lane.logic_line(words, 25)
+    with pytest.raises(lane.BenchError):
+        lane.logic_line([], 1)
