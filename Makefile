@@ -91,7 +91,8 @@ spiral:
 	$(PYTHON) -m minpex.spiral
 
 # mux_pdrv and its spirals drawn in Magic, and the block's own netlist: signoff extracts the wiring with
-# every spiral cut to its ends, and layout/extracted.py puts the spirals back where their ends landed
+# every spiral cut to its ends, and layout/extracted.py puts the spirals back where their ends landed.
+# ffe_drv and its unit cell are drawn beside it into build/layout/ffe/
 MAGIC := magic -dnull -noconsole -rcfile $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc
 layout: netlists
 	@mkdir -p build/layout/device build/layout/cut
@@ -111,6 +112,13 @@ layout: netlists
 	signoff extract signoff/mux_pdrv.toml -D view=cut -D block_netlist= -D spiral_netlist= mux_pdrv --to build/layout/cut
 	$(PYTHON) layout/extracted.py --gds build/layout/cut/mux_pdrv.gds --wiring build/layout/cut/mux_pdrv.spice \
 	  --device build/layout/spiral_device.spice --schematic build/xschem/mux_pdrv.spice --output build/layout/mux_pdrv.spice
+	@mkdir -p build/layout/ffe
+	rm -f build/layout/ffe/ffe_unit.gds build/layout/ffe/ffe_drv.gds
+	LAYOUT_DIR=build/layout/ffe $(MAGIC) layout/ffe_drv.tcl </dev/null >build/layout/ffe/ffe_drv.log 2>&1
+	@for cell in ffe_unit ffe_drv; do \
+	  grep -q "^wrote build/layout/ffe/$$cell.gds" build/layout/ffe/ffe_drv.log && test -s build/layout/ffe/$$cell.gds || \
+	    { grep -i "error" build/layout/ffe/ffe_drv.log; echo "layout: Magic wrote no ffe/$$cell.gds, see build/layout/ffe/ffe_drv.log"; exit 1; }; \
+	done
 
 # the drawn spiral's metal extracted with each layer as its own net, against the figures in minpex/spiral.py
 .PHONY: spiral-layers

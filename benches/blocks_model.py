@@ -37,7 +37,7 @@ def main():
     # make modes: every swing code trained at every rate
     if os.environ.get("MODES_TABLE") == "1":
         header, cells, _ = environment()
-        table = blocks.modes_table(folder / "modes", header, cells, os.environ.get("SIGNOFF_CORNER", "unknown"))
+        table = blocks.modes_table(folder / "modes", header, cells, trained)
         for (swing, rate), found in table.items():
             for name, value in found.items():
                 print(f"swing{swing}_rate{rate}_{name} = {value:.4g}" if isinstance(value, float)

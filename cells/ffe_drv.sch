@@ -26,13 +26,6 @@ C {sg13g2_pr/rppd.sym} 200 -800 0 0 {name=R2 w=16e-6 l=2.809e-6 model=rppd body=
 C {lab_pin.sym} 200 -830 0 0 {name=l37 lab=vcc}
 C {lab_pin.sym} 200 -770 0 0 {name=l38 lab=txn}
 T {50 ohm with both heads, 16 um for the 18 mA peak of swing code 3 at the fast corner} 260 -840 0 0 0.2 0.2 {}
-C {capa.sym} 400 -700 0 0 {name=Cw1 m=1 value=10f}
-C {lab_pin.sym} 400 -730 0 0 {name=l39 lab=txp}
-C {lab_pin.sym} 400 -670 0 0 {name=l40 lab=vss}
-C {capa.sym} 500 -700 0 0 {name=Cw2 m=1 value=10f}
-C {lab_pin.sym} 500 -730 0 0 {name=l41 lab=txn}
-C {lab_pin.sym} 500 -670 0 0 {name=l42 lab=vss}
-T {100 um to the pads} 460 -760 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 0 -600 0 0 {name=Q1 model=npn13G2 spiceprefix=X Nx=8 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0 dtemp=2"}
 C {lab_pin.sym} 20 -630 2 0 {name=l43 lab=ctn}
 C {lab_pin.sym} -20 -600 0 0 {name=l44 lab=mainp}
@@ -76,16 +69,6 @@ C {lab_pin.sym} 1230 -600 0 0 {name=l72 lab=postn}
 C {lab_pin.sym} 1270 -570 2 0 {name=l73 lab=eo}
 C {lab_pin.sym} 1270 -600 2 0 {name=l74 lab=vss}
 T {post, 8 emitters for 7.5 mA} 1060 -680 0 0 0.2 0.2 {}
-C {capa.sym} 1500 -500 0 0 {name=Cw3 m=1 value=20f}
-C {lab_pin.sym} 1500 -530 0 0 {name=l75 lab=em}
-C {lab_pin.sym} 1500 -470 0 0 {name=l76 lab=vss}
-C {capa.sym} 1600 -500 0 0 {name=Cw4 m=1 value=10f}
-C {lab_pin.sym} 1600 -530 0 0 {name=l77 lab=ep}
-C {lab_pin.sym} 1600 -470 0 0 {name=l78 lab=vss}
-C {capa.sym} 1700 -500 0 0 {name=Cw5 m=1 value=15f}
-C {lab_pin.sym} 1700 -530 0 0 {name=l79 lab=eo}
-C {lab_pin.sym} 1700 -470 0 0 {name=l80 lab=vss}
-T {tail wires along the unit row: 200, 100 and 150 um} 1460 -560 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1900 -600 0 0 {name=R3 w=0.5e-6 l=32.812e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1900 -630 0 0 {name=l81 lab=vcc}
 C {lab_pin.sym} 1900 -570 0 0 {name=l82 lab=vg}

@@ -66,4 +66,4 @@ C {lab_pin.sym} -20 650 0 0 {name=l34 lab=nb_swing1}
 C {lab_pin.sym} 20 680 2 0 {name=l35 lab=vss}
 C {lab_pin.sym} 20 650 2 0 {name=l36 lab=vss}
 T {4 units on swing bit 1, two steps} 120 640 0 0 0.2 0.2 {}
-T {no wire loads here: the unit's share of the tail wires is drawn on em, ep and eo in ffe_drv} -300 760 0 0 0.2 0.2 {}
+T {no wire loads here: the tail wires come with the drawn ffe_drv's extraction} -300 760 0 0 0.2 0.2 {}

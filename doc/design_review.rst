@@ -643,3 +643,42 @@ simulate the extracted ``mux_pdrv``.
        minutes), so the flow now routes on four.
      - clean-clone ``.ci/run`` of 6baec7a with nothing else on the machine:
        23.8 minutes, lane 2.17, 1.81 and 2.45 CPU seconds a UI
+   * - M1
+     - The driver's current was fixed at 16 mA, so the lane had one swing.
+       Swing code 3 (22.4 mA) leaves the output stack less than the model's
+       0.4 V of Vce (cascode 0.28 V at fast, main pair 0.26 V at slow with
+       post 14), and the low side's termination carries 18 mA, more than a
+       12 µm rppd is rated for.
+     - minor
+     - Each unit has eight bias units on ``nb`` and two and four more on
+       ``swing0`` and ``swing1`` through pass gates, so every unit scales
+       alike and the taps' weights hold (post 14 moves by 0.2 to 0.4 dB
+       from code 1 to code 3). The terminations are 16 µm wide. Code 1 is
+       the reset value and the lane's swing, and the headroom at code 3 is
+       recorded in doc/notes/ffe_drv-swing-headroom.md.
+     - ``driver`` rows ``swing_smallest_code`` and ``swing_largest_code``
+       and ``driver_stress`` at every corner, every code in the stress
+   * - M2
+     - 5 and 2.5 Gb/s had no model or transistor run, and the margin scan at
+       those rates kept post 10, where the model's eye on the data bit is
+       204 mV against 274 mV at post 0 (5 Gb/s, typical).
+     - moderate
+     - The model's eyes and the link's receiver work on the data bit at 2
+       and 4 repeats, and the scan takes post 0 at the lower rates, where
+       the duty code moves no data edge (doc/notes/lane_scan-rate-posts.md).
+       The lane bench runs at a rate from ``LANE_RATE`` on 24 of the
+       logic's words.
+     - ``blocks`` rows ``model_half_rate_trained``,
+       ``model_half_rate_eye_height`` and ``model_half_rate_eye_width`` at
+       every corner, ``make lane-modes``, ``make modes``
+   * - L1
+     - The driver's wiring was five estimated loads of 10 to 20 fF. Drawn,
+       its tail nets carry 244 to 319 fF and its lines 26 fF a side.
+     - minor
+     - The driver is drawn by ``layout/ffe_drv.tcl`` and the lane simulates
+       its extraction. The estimated loads are out of the schematic, which
+       LVS needs. Extracted, return loss is 13.4, 12.5 and 13.8 dB and the
+       FFE-off de-emphasis 0.39, 0.34 and 0.20 dB (doc/notes/ffe_drv-layout.md).
+     - ``signoff run signoff/ffe_drv.toml`` (drc, lvs, ``drive_return_loss``
+       at every corner, fault ``ffe_termination_via_left_out``), the lane's
+       rows on the extracted driver

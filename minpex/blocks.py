@@ -269,6 +269,7 @@ class Trained:
     clock: measure.Clock = None
     repeats: int = 1
     rates: dict = dataclasses.field(default_factory=dict)
+    lane_link: object = None
 
 
 # figure names of the lower rates in the blocks bench
@@ -361,29 +362,27 @@ def figures(folder, header, cells, corner, plot=None, rates=()):
                  f"{model.RANDOM_JITTER * 1e12:g} ps rms jitter, {model.VOLTAGE_NOISE * 1e3:g} mV rms noise assumed")
         model.bathtub_plot(plot, phases[centre], bathtub[centre], model.BER_TARGET, title)
     return Trained(pre, post, code, result.trained, list(result.words), figures_found, lane_model, found["clock"],
-                   rates=lower)
+                   rates=lower, lane_link=lane_link)
 
 
-def modes_table(folder, header, cells, corner, swings=range(4), rates=(0, 1, 2)):
-    """The model at every swing code, each trained at every rate: {(swing, rate): figures}. The duty path and
-    the final muxes' clock are simulated once, at the reset swing, and the pulses and impedances at each code."""
-    folder.mkdir(parents=True, exist_ok=True)
-    bench.spiceinit(folder)
-    volts = corner_volts(header)
-    centre = bench.centring_code(corner)
-    clock, _ = clock_path.final_mux_clock(folder, header, cells, volts, centre)
-    path, _ = duty_path(folder, header, cells, volts, centre)
+def modes_table(folder, header, cells, base, swings=range(4), rates=(0, 1, 2)):
+    """The model at every swing code, each trained at every rate: {(swing, rate): figures}. base is the Trained
+    of the reset swing code, whose link, duty path and final muxes' clock are kept; the other codes simulate
+    their own pulses and impedances."""
     table = {}
     for swing in swings:
         place = folder / f"swing{swing}"
         place.mkdir(parents=True, exist_ok=True)
-        bench.spiceinit(place)
-        with ThreadPoolExecutor(2) as pool:
-            pulses_job = pool.submit(near_end_pulses, place, header, cells, PULSE_CODES, clock, swing)
-            impedance_job = pool.submit(impedances, place, header, cells, PULSE_CODES, swing)
-            pulses, _, offset, _ = pulses_job.result()
-            source, pad, _ = impedance_job.result()
-        lane_link = link.Link.from_blocks(pulses, link.tap_units(*PULSE_CODES), source, pad, offset, path)
+        lane_link = base.lane_link
+        if swing != bench.SWING_RESET:
+            bench.spiceinit(place)
+            with ThreadPoolExecutor(2) as pool:
+                pulses_job = pool.submit(near_end_pulses, place, header, cells, PULSE_CODES, base.clock, swing)
+                impedance_job = pool.submit(impedances, place, header, cells, PULSE_CODES, swing)
+                pulses, _, offset, _ = pulses_job.result()
+                source, pad, _ = impedance_job.result()
+            lane_link = link.Link.from_blocks(pulses, link.tap_units(*PULSE_CODES), source, pad, offset,
+                                              base.lane_link.duty)
         for rate in rates:
             _, found = at_rate(lane_link, place, rate)
             table[swing, rate] = found

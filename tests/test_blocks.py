@@ -182,27 +182,30 @@ def test_modes_table_builds_each_swing_code_and_trains_each_rate(monkeypatch, tm
     calls = []
 
     def scaled_pulses(folder, header, cells, codes, clock, swing):
-        calls.append(("pulses", swing))
+        calls.append(("pulses", swing, clock))
         return {tap: model.Pulse(pulse.time, pulse.volts * (4 + swing) / 5) for tap, pulse in pulses().items()}, {}, 0.0, 0.0
 
     def impedance(folder, header, cells, codes, swing):
-        calls.append(("impedance", swing))
+        calls.append(("impedance", swing, None))
         return (SWEEP, np.full(SWEEP.size, 100.0 + 0j)), (SWEEP, np.zeros(SWEEP.size, complex)), 0.0
 
     simulated(monkeypatch, pulses())
+    base_link, found = blocks.build(tmp_path, None, None, None, 14)
+    base = blocks.Trained(0, 10, 14, True, [], {}, None, found["clock"], lane_link=base_link)
     monkeypatch.setattr(blocks, "near_end_pulses", scaled_pulses)
     monkeypatch.setattr(blocks, "impedances", impedance)
-    monkeypatch.setattr(blocks, "corner_volts", lambda header: {})
     monkeypatch.setattr(blocks.bench, "spiceinit", lambda folder: None)
     trained = lambda lane_link, folder, rate: (None, dict(
-        rate=rate, main_peak=float(lane_link.inputs["near"]["main"].volts.max())))
+        rate=rate, main_peak=float(lane_link.inputs["near"]["main"].volts.max()), duty=lane_link.duty))
     monkeypatch.setattr(blocks, "at_rate", trained)
-    table = blocks.modes_table(tmp_path, None, None, "typical", swings=(2, 0), rates=(0, 2))
-    assert sorted(table) == [(0, 0), (0, 2), (2, 0), (2, 2)]
-    assert all(table[key]["rate"] == key[1] for key in table)
+    table = blocks.modes_table(tmp_path, None, None, base, swings=(2, 1, 0), rates=(0, 2))
+    assert sorted(table) == [(0, 0), (0, 2), (1, 0), (1, 2), (2, 0), (2, 2)]
+    assert all(table[key]["rate"] == key[1] and table[key]["duty"] is PATH for key in table)
     assert table[2, 0]["main_peak"] == pytest.approx(0.027 * 6 / 5)
+    assert table[1, 2]["main_peak"] == pytest.approx(0.027)
     assert table[0, 2]["main_peak"] == pytest.approx(0.027 * 4 / 5)
-    assert sorted(calls) == [("impedance", 0), ("impedance", 2), ("pulses", 0), ("pulses", 2)]
+    assert sorted(call[:2] for call in calls) == [("impedance", 0), ("impedance", 2), ("pulses", 0), ("pulses", 2)]
+    assert all(call[2] is CLOCK for call in calls if call[0] == "pulses")
 
 
 @pytest.mark.parametrize("swing", [-1, 4])

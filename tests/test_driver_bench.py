@@ -19,10 +19,12 @@ CLOCK = measure.Clock((1.50, 1.49), (1.20, 1.19), 20e-12, 22e-12)
 
 def bench_cells():
     """Netlists of the project's own cells that the sign-off configuration simulates for the driver bench: a drawn
-    cell's extraction, otherwise its schematic. The kit's standard cells come from the kit."""
+    cell's own extraction, otherwise its schematic, which stands in too for a cell that signoff extracts itself.
+    The kit's standard cells come from the kit."""
     config = tomllib.loads((ROOT / "signoff/lane.toml").read_text())
     bench = next(bench for bench in config["bench"] if bench["name"] == "driver")
     own = {cell["name"]: cell.get("extracted", cell.get("schematic")) for cell in config.get("cell", [])}
+    own = {name: path for name, path in own.items() if path}
     library = set(config["library"]["cells"]) | set(own)
     return [ROOT / own.get(name, config["library"]["schematic"].format(cell=name))
             for name in bench["cell"] if name in library]
