@@ -47,12 +47,14 @@ lane-modes: deps netlists layout
 	  grep -qx "bit_errors = 0" $$figures || { echo "lane at $$name: bit errors"; exit 1; }; \
 	done
 
-# the model at every swing code, trained at 10, 5 and 2.5 Gb/s, at the three corners side by side
+# the model at every swing code, trained at 10, 5 and 2.5 Gb/s, one corner after another; each run simulates
+# the other codes' pulses side by side
+MODES_CORNERS ?= typical slow fast
 modes: deps netlists layout
-	@for corner in typical slow fast; do \
+	@for corner in $(MODES_CORNERS); do \
 	  MODES_TABLE=1 signoff sim signoff/lane.toml blocks --corner $$corner --out build/modes-$$corner \
-	    >build/modes-$$corner.log 2>&1 & done; wait
-	@for corner in typical slow fast; do figures=build/modes-$$corner/spec/blocks/$$corner/command.log; \
+	    >build/modes-$$corner.log 2>&1; \
+	  figures=build/modes-$$corner/spec/blocks/$$corner/command.log; \
 	  echo "== $$corner"; grep -E "^swing[0-3]_rate[0-2]_" $$figures || { tail -5 build/modes-$$corner.log; exit 1; }; \
 	  test $$(grep -c "^swing[0-3]_rate[0-2]_trained = 1$$" $$figures) -eq 12 || { echo "modes at $$corner: not every mode trained"; exit 1; }; \
 	done

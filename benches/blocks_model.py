@@ -37,11 +37,10 @@ def main():
     # make modes: every swing code trained at every rate
     if os.environ.get("MODES_TABLE") == "1":
         header, cells, _ = environment()
-        table = blocks.modes_table(folder / "modes", header, cells, trained)
-        for (swing, rate), found in table.items():
+        for (swing, rate), found in blocks.modes_table(folder / "modes", header, cells, trained):
             for name, value in found.items():
                 print(f"swing{swing}_rate{rate}_{name} = {value:.4g}" if isinstance(value, float)
-                      else f"swing{swing}_rate{rate}_{name} = {value}")
+                      else f"swing{swing}_rate{rate}_{name} = {value}", flush=True)
         print("# swingS_rateR: the model with the driver at swing code S, trained at MODE rate R (10, 5, 2.5 Gb/s)")
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"# cpu: {usage.ru_utime + usage.ru_stime:.0f} s in ngspice and Icarus")

@@ -366,27 +366,29 @@ def figures(folder, header, cells, corner, plot=None, rates=()):
 
 
 def modes_table(folder, header, cells, base, swings=range(4), rates=(0, 1, 2)):
-    """The model at every swing code, each trained at every rate: {(swing, rate): figures}. base is the Trained
-    of the reset swing code, whose link, duty path and final muxes' clock are kept; the other codes simulate
-    their own pulses and impedances."""
-    table = {}
+    """The model at every swing code, each trained at every rate, as ((swing, rate), figures) in turn. base is the
+    Trained of the reset swing code, whose link, duty path and final muxes' clock are kept; the other codes
+    simulate their own pulses and impedances, all side by side."""
+    links = {}
+    others = [swing for swing in swings if swing != bench.SWING_RESET]
     for swing in swings:
-        place = folder / f"swing{swing}"
-        place.mkdir(parents=True, exist_ok=True)
-        lane_link = base.lane_link
-        if swing != bench.SWING_RESET:
+        (folder / f"swing{swing}").mkdir(parents=True, exist_ok=True)
+    with ThreadPoolExecutor(max(1, 2 * len(others))) as pool:
+        jobs = {}
+        for swing in others:
+            place = folder / f"swing{swing}"
             bench.spiceinit(place)
-            with ThreadPoolExecutor(2) as pool:
-                pulses_job = pool.submit(near_end_pulses, place, header, cells, PULSE_CODES, base.clock, swing)
-                impedance_job = pool.submit(impedances, place, header, cells, PULSE_CODES, swing)
-                pulses, _, offset, _ = pulses_job.result()
-                source, pad, _ = impedance_job.result()
-            lane_link = link.Link.from_blocks(pulses, link.tap_units(*PULSE_CODES), source, pad, offset,
-                                              base.lane_link.duty)
+            jobs[swing] = (pool.submit(near_end_pulses, place, header, cells, PULSE_CODES, base.clock, swing),
+                           pool.submit(impedances, place, header, cells, PULSE_CODES, swing))
+        for swing, (pulses_job, impedance_job) in jobs.items():
+            pulses, _, offset, _ = pulses_job.result()
+            source, pad, _ = impedance_job.result()
+            links[swing] = link.Link.from_blocks(pulses, link.tap_units(*PULSE_CODES), source, pad, offset,
+                                                 base.lane_link.duty)
+    for swing in swings:
         for rate in rates:
-            _, found = at_rate(lane_link, place, rate)
-            table[swing, rate] = found
-    return table
+            _, found = at_rate(links.get(swing, base.lane_link), folder / f"swing{swing}", rate)
+            yield (swing, rate), found
 
 
 def run_folder():

@@ -198,7 +198,7 @@ def test_modes_table_builds_each_swing_code_and_trains_each_rate(monkeypatch, tm
     trained = lambda lane_link, folder, rate: (None, dict(
         rate=rate, main_peak=float(lane_link.inputs["near"]["main"].volts.max()), duty=lane_link.duty))
     monkeypatch.setattr(blocks, "at_rate", trained)
-    table = blocks.modes_table(tmp_path, None, None, base, swings=(2, 1, 0), rates=(0, 2))
+    table = dict(blocks.modes_table(tmp_path, None, None, base, swings=(2, 1, 0), rates=(0, 2)))
     assert sorted(table) == [(0, 0), (0, 2), (1, 0), (1, 2), (2, 0), (2, 2)]
     assert all(table[key]["rate"] == key[1] and table[key]["duty"] is PATH for key in table)
     assert table[2, 0]["main_peak"] == pytest.approx(0.027 * 6 / 5)

@@ -20,11 +20,12 @@ Metal5) sits in series with each load resistor.
 
 ## Results
 
-The lane is simulated as transistors from its xschem schematics, except the last
-CML mux and predriver with their spirals (`mux_pdrv`), which are drawn in Magic
-and simulated from their extraction in every bench that holds them. Each figure
-below comes from `signoff run signoff/lane.toml` (and `signoff/mux_pdrv.toml` for
-the drawn block) in `.ci/run` on a clean clone of commit b1d49b3, 2026-12-22, at
+The lane is simulated as transistors from its xschem schematics, except two
+drawn blocks: the last CML mux and predriver with their spirals (`mux_pdrv`), and
+the FFE driver with its terminations (`ffe_drv` and its `ffe_unit` array). Both
+are drawn in Magic and simulated from their extraction in every bench that holds
+them. Each figure below comes from `signoff run signoff/lane.toml` (and
+`signoff/mux_pdrv.toml` and `signoff/ffe_drv.toml` for the drawn blocks) in `.ci/run` on a clean clone of commit b1d49b3, 2026-12-22, at
 the corner named, with the bench named in the table. The model's figures are
 estimates from the statistical eye built from that corner's block simulations,
 with 0.5 ps rms random jitter and 1 mV rms noise at the far end assumed. The
@@ -121,6 +122,22 @@ scan are in the datasheet (`doc/datasheet.rst`).
 `signoff run signoff/mux_pdrv.toml` judges the drawn block alone: no DRC error,
 and the swing row met at every corner. Its LVS can't judge the spirals, and that
 item stands in `signoff/pending` with the checks that stand in for it.
+`signoff run signoff/ffe_drv.toml` judges the drawn driver (`layout/ffe_drv.tcl`,
+`doc/ffe_drv_layout.png`): DRC, LVS, and the return loss on its extraction with
+the pads (bench `drive`), with a termination left unconnected as its planted
+fault. The driver's extracted tail nets carry 244 to 319 fF, where the schematic
+had estimated 10 to 20 fF (`doc/notes/ffe_drv-layout.md`).
+
+### Modes
+
+The lane runs at 10, 5 and 2.5 Gb/s by bit repetition from the same 5 GHz clock,
+sends and checks PRBS7, PRBS15 and PRBS31, inverts the line or the checker, and
+sets the driver's current by a swing code of 0 to 3 (12.8, 16, 19.2 and 22.4 mA).
+The datasheet's modes table gives each rate and swing code with its trained
+codes, eye and energy. The `blocks` bench trains the model at 5 Gb/s too, and
+its rows hold that mode at every corner. `make lane-modes` runs the transistor
+lane at typical at 5 and 2.5 Gb/s (outside CI), and `make modes` builds the model
+at each swing code and trains it at each rate.
 
 ### Release
 
