@@ -89,6 +89,10 @@ Pins
      - in
      - VDD
      - thermometer code of the units assigned to the post tap
+   * - ``swing0``, ``swing1``
+     - in
+     - VDD
+     - driver swing code, bit 0 first (1 is the reset value, 16 mA)
    * - ``dc0`` … ``dc5``
      - in
      - VDD
@@ -129,9 +133,9 @@ Results
 
 The lane and driver figures, with the run that made each, are in the table of
 ``README.md``. The lane's current by block group over its compared window is
-below, from the same runs of the lane bench (schematic lane with the final muxes
-and predrivers extracted, the clean-clone CI run of 8b7296e), with the driver's
-supply current in the driver bench beside it.
+below, from the same runs of the lane bench (schematic lane with the final muxes,
+the predrivers and the driver extracted, the clean-clone CI run of 76d3c35), with
+the driver's supply current in the driver bench beside it.
 
 .. list-table::
    :header-rows: 1
@@ -143,15 +147,15 @@ supply current in the driver bench beside it.
    * - VCC, clock path, duty detector and bias
      - 19.8 mA
      - 19.0 mA
-     - 20.9 mA
+     - 21.0 mA
    * - VCC, CML serialiser and level converters
-     - 18.1 mA
-     - 17.4 mA
-     - 19.3 mA
+     - 18.2 mA
+     - 17.5 mA
+     - 19.4 mA
    * - VCC, 5 GHz retiming latches
-     - 11.1 mA
+     - 11.2 mA
      - 10.7 mA
-     - 11.8 mA
+     - 11.9 mA
    * - VCC, final muxes and predrivers
      - 16.8 mA
      - 15.7 mA
@@ -171,11 +175,11 @@ supply current in the driver bench beside it.
    * - Driver and pads, driver bench
      - 16.2 mA
      - 14.9 mA
-     - 17.6 mA
+     - 17.5 mA
    * - Energy, both supplies
      - 20.7 pJ/bit
      - 18.6 pJ/bit
-     - 23.3 pJ/bit
+     - 23.4 pJ/bit
 
 Each group has its own bias diode, so the driver carries the same current in the
 lane as in the driver bench, within 0.7%. The driver's current follows the corner
@@ -192,7 +196,8 @@ The predriver's shift comes from its 2.4 mA and R6's 0.97 mA in R3 (222 Ω), and
 leaves a floor of about 0.2 V while the bias comes back after idle. The pre and
 post inputs carry unbiased dummy emitters and 55 fF of cap_cmim, so that their
 predrivers see about the main pair's load. The figures below are from the driver
-bench of the clean-clone CI run (extracted predrivers, schematic driver).
+bench of the clean-clone CI run of 76d3c35 (predrivers and driver extracted), over
+every swing code and the post 14 case at code 3.
 
 .. list-table::
    :header-rows: 1
@@ -202,20 +207,195 @@ bench of the clean-clone CI run (extracted predrivers, schematic driver).
      - Slow
      - Fast
    * - Main pair Vce, lowest and highest
-     - 0.41 to 0.77 V
-     - 0.33 to 0.70 V
-     - 0.42 to 0.78 V
+     - 0.38 to 0.74 V
+     - 0.26 to 0.71 V
+     - 0.42 to 0.74 V
    * - Largest stress, idle and both ``pd`` edges included
      - 0.873
-     - 0.862
+     - 0.821
      - 0.899
    * - Driver current in idle
      - 0.13 mA
-     - 0.25 mA
+     - 0.26 mA
      - 0.14 mA
+   * - Return loss, 10 MHz to 5 GHz
+     - 13.4 dB
+     - 12.5 dB
+     - 13.8 dB
 
-The main pair's lowest Vce, 0.33 V at the slow corner, is reached at each
-crossing, where its common emitter dips while the cascode's emitter sits low.
+The main pair's lowest Vce, 0.26 V at the slow corner, is reached at swing code 3
+with 14 post units, at each crossing, where its common emitter dips while the
+cascode's emitter sits low. At code 1 it is 0.33 V there.
+
+Swing codes
+~~~~~~~~~~~
+
+Each of the driver's 32 units draws its current from bias units of 50 µA, and
+the swing code sets how many (see the SWING register). The table is from the
+driver bench of the clean-clone CI run of 76d3c35, with the driver and the
+predrivers extracted, at FFE off. The driver's energy is its own supply current
+at 2.5 V over a 100 ps bit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Code
+     - Bias units a unit
+     - Driver current, typical
+     - Swing, typical (mVppd)
+     - Slow
+     - Fast
+     - Driver energy, typical (pJ/bit)
+   * - 0
+     - 8
+     - 13.1 mA
+     - 711
+     - 666
+     - 736
+     - 3.29
+   * - 1
+     - 10
+     - 16.2 mA
+     - 860
+     - 801
+     - 894
+     - 4.05
+   * - 2
+     - 12
+     - 19.2 mA
+     - 1002
+     - 930
+     - 1047
+     - 4.79
+   * - 3
+     - 14
+     - 22.1 mA
+     - 1139
+     - 1058
+     - 1193
+     - 5.51
+
+The smallest code still meets the 600 mVppd of the swing row at every corner,
+and the largest passes 1000 mVppd at every corner. At code 3 the output stack
+has less than 0.4 V of Vce at the corners' edges, which
+doc/notes/ffe_drv-swing-headroom.md records. The lane runs at code 1.
+
+Modes of the lane
+~~~~~~~~~~~~~~~~~
+
+The table gives each rate and swing code at the typical corner. The codes (pre,
+post, duty) are those that the logic found by its margin scan around the model
+built from the blocks at that swing code, and the model's eye is on the data
+bit (widths in data UI), from ``make modes`` at commit 76d3c35. The transistor
+eye is the lane bench's at swing code 1: at 10 Gb/s from the clean-clone CI run
+of 76d3c35, at 5 and 2.5 Gb/s from ``make lane-modes`` on the same design
+(0 errors over 127 data bits each, PRBS7). Energy is per data bit, both
+supplies: the transistor lane's at swing code 1 at that rate, and at the other
+codes that figure plus the driver bench's change of driver current at 2.5 V.
+The lower rates draw the same power for fewer bits, so they miss the 25 pJ/bit
+of the energy row, which is set for 10 Gb/s.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Rate
+     - Swing code
+     - Codes (pre, post, duty)
+     - Model eye, height and width
+     - Model eye height at 1e-12
+     - Transistor eye, height and width
+     - Energy (pJ per data bit)
+   * - 10 Gb/s
+     - 0
+     - 0, 10, 14
+     - 153.9 mV, 0.86
+     - 140.7 mV
+     - not run
+     - 20.0
+   * - 10 Gb/s
+     - 1
+     - 0, 10, 14
+     - 189.8 mV, 0.865
+     - 176.2 mV
+     - 181.3 mV, 0.83
+     - 20.7
+   * - 10 Gb/s
+     - 2
+     - 0, 10, 14
+     - 224.9 mV, 0.865
+     - 210.9 mV
+     - not run
+     - 21.5
+   * - 10 Gb/s
+     - 3
+     - 0, 10, 14
+     - 258.9 mV, 0.865
+     - 244.5 mV
+     - not run
+     - 22.2
+   * - 5 Gb/s
+     - 0
+     - 0, 0, 14
+     - 223.8 mV, 0.745
+     - 210.9 mV
+     - not run
+     - 40.0
+   * - 5 Gb/s
+     - 1
+     - 0, 0, 14
+     - 276.2 mV, 0.745
+     - 262.9 mV
+     - 266.9 mV, 0.74
+     - 41.5
+   * - 5 Gb/s
+     - 2
+     - 0, 0, 14
+     - 326.9 mV, 0.745
+     - 313.8 mV
+     - not run
+     - 43.0
+   * - 5 Gb/s
+     - 3
+     - 0, 0, 14
+     - 376.3 mV, 0.74
+     - 362.6 mV
+     - not run
+     - 44.4
+   * - 2.5 Gb/s
+     - 0
+     - 0, 0, 14
+     - 368.1 mV, 0.695
+     - 355.3 mV
+     - not run
+     - 79.9
+   * - 2.5 Gb/s
+     - 1
+     - 0, 0, 14
+     - 455.6 mV, 0.69
+     - 442.5 mV
+     - 447.1 mV, 0.715
+     - 83.0
+   * - 2.5 Gb/s
+     - 2
+     - 0, 0, 14
+     - 540.8 mV, 0.69
+     - 527.8 mV
+     - not run
+     - 85.9
+   * - 2.5 Gb/s
+     - 3
+     - 0, 0, 14
+     - 623.9 mV, 0.69
+     - 610.6 mV
+     - not run
+     - 88.8
+
+At 5 and 2.5 Gb/s the scan runs at post 0 only, because the duty code moves no
+edge of a repeated bit and every post would fill the scan's range
+(doc/notes/lane_scan-rate-posts.md). The ``blocks`` bench trains the model at
+5 Gb/s at every corner, and its rows hold that mode's eye there: 276.2, 262.4
+and 282.8 mV high and 0.745, 0.75 and 0.74 data UI wide at typical, slow and
+fast (CI run of 76d3c35).
 
 Logic
 -----
@@ -642,8 +822,9 @@ standard cells (``make flow``, or the ``flow`` bench), with four OpenROAD thread
 It times the routed block from its extracted parasitics at the kit's slow
 (1.08 V, 125 °C) and fast (1.32 V, −40 °C) libraries with a 5% derate, both
 clocks from one divider, and ``ser_data`` constrained against the TSPC tree's
-capture edge. The run below, the ``flow`` bench in the clean-clone CI run of
-6baec7a with the logic's modes on four OpenROAD threads, took 7.2 minutes.
+capture edge. The run below is the ``flow`` bench in the clean-clone CI run of
+76d3c35, on four OpenROAD threads. The same logic with the swing code's reset
+value at 2 gave +0.1736 and +0.065 ns (run of 6baec7a, 7.2 minutes).
 
 .. list-table::
    :header-rows: 1
@@ -653,9 +834,9 @@ capture edge. The run below, the ``flow`` bench in the clean-clone CI run of
    * - Detailed-route violations
      - 0
    * - Worst setup slack, slow library
-     - +0.1736 ns
+     - +0.119 ns
    * - Worst hold slack, fast library
-     - +0.065 ns
+     - +0.017 ns
    * - Derate
      - 5%
    * - Fastest clock

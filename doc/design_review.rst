@@ -670,7 +670,8 @@ simulate the extracted ``mux_pdrv``.
        logic's words.
      - ``blocks`` rows ``model_half_rate_trained``,
        ``model_half_rate_eye_height`` and ``model_half_rate_eye_width`` at
-       every corner, ``make lane-modes``, ``make modes``
+       every corner (CI run of 76d3c35), ``make lane-modes`` (0 errors over
+       127 data bits, 266.9 and 447.1 mV at 5 and 2.5 Gb/s), ``make modes``
    * - L1
      - The driver's wiring was five estimated loads of 10 to 20 fF. Drawn,
        its tail nets carry 244 to 319 fF and its lines 26 fF a side.
@@ -682,3 +683,15 @@ simulate the extracted ``mux_pdrv``.
      - ``signoff run signoff/ffe_drv.toml`` (drc, lvs, ``drive_return_loss``
        at every corner, fault ``ffe_termination_via_left_out``), the lane's
        rows on the extracted driver
+   * - P2
+     - With the driver extracted, CI took 62.3 minutes against the 30 it aims
+       at. The fast lane ran at 6.22 CPU seconds a UI (2.45 before), and the
+       driver bench at the slow corner did not finish in its 30 minutes at
+       ngspice's default largest step of 1 ps.
+     - moderate
+     - The driver decks take steps of up to 5 ps, which changed the slow
+       corner's swing by 1.4 mV and gave 2.4 times the speed
+       (doc/notes/driver-bench-step.md). The fast lane's cost is not yet
+       understood and stays open.
+     - clean-clone ``.ci/run`` of 76d3c35: 62.3 minutes, 309 CPU minutes,
+       lane 2.95, 2.57 and 6.22 CPU seconds a UI

@@ -25,8 +25,8 @@ drawn blocks: the last CML mux and predriver with their spirals (`mux_pdrv`), an
 the FFE driver with its terminations (`ffe_drv` and its `ffe_unit` array). Both
 are drawn in Magic and simulated from their extraction in every bench that holds
 them. Each figure below comes from `signoff run signoff/lane.toml` (and
-`signoff/mux_pdrv.toml` and `signoff/ffe_drv.toml` for the drawn blocks) in `.ci/run` on a clean clone of commit b1d49b3, 2026-12-22, at
-the corner named, with the bench named in the table. The model's figures are
+`signoff/mux_pdrv.toml` and `signoff/ffe_drv.toml` for the drawn blocks) in
+`.ci/run` on a clean clone of commit 76d3c35, 2026-12-22, at the corner named, with the bench named in the table. The model's figures are
 estimates from the statistical eye built from that corner's block simulations,
 with 0.5 ps rms random jitter and 1 mV rms noise at the far end assumed. The
 logic bench, the reset test and the flow run at no process corner. A row that
@@ -36,38 +36,44 @@ misses stands in `signoff/pending` with its reason.
 | --- | --- | --- | --- | --- | --- |
 | PRBS7 bit errors, far end | `lane` | 0 | 0 | 0 | 0 |
 | PRBS7 bits compared | `lane` | ≥ 127 | 127 | 127 | 127 |
-| Far-end eye height | `lane` | ≥ 50 mV | 183.1 | 169.5 | 190.9 |
-| Far-end eye width | `lane` | ≥ 0.40 UI (0.50 stretch) | 0.840 | 0.825 | 0.845 |
-| Energy, both supplies | `lane` | ≤ 25 pJ/bit at typical | 20.74 | | |
+| Far-end eye height | `lane` | ≥ 50 mV | 181.3 | 168.5 | 190.0 |
+| Far-end eye width | `lane` | ≥ 0.40 UI (0.50 stretch) | 0.830 | 0.820 | 0.845 |
+| Energy, both supplies | `lane` | ≤ 25 pJ/bit at typical | 20.75 | | |
 | Device stress (design's own target 0.95) | `lane` | ≤ 1.0 | 0.943 | 0.890 | 0.978 |
-| Crossing split at the near-end pads | `lane` | ≤ 4 ps (own row) | 1.78 ps | 1.31 ps | 1.01 ps |
-| Model against transistors, far-end eye height over the same 127 bits | `lane` | ≤ 20% | 4.67 | 6.15 | 2.80 |
-| Swing, FFE off | `driver` | ≥ 600 mVppd | 833 | 783 | 865 |
-| De-emphasis, largest (post 14) | `driver` | ≥ 9 dB (12 stretch) | 15.1 | 19.6 | 13.6 |
-| De-emphasis, FFE off | `driver` | −0.5 to 0.5 dB | 0.11 | 0.26 | 0.02 |
-| Return loss, 10 MHz to 5 GHz | `driver` | ≥ 8 dB | 14.1 | 13.2 | 14.4 |
-| Device stress through idle and both `pd` edges (design's own target 0.95) | `driver` | ≤ 1.0 (own row) | 0.873 | 0.823 | 0.899 |
-| Duty error at the pads, worst of 6 mismatch samples | `duty` | ≤ 0.04 UI | 0.0173 | 0.0198 | 0.0219 |
+| Crossing split at the near-end pads | `lane` | ≤ 4 ps (own row) | 1.10 ps | 1.51 ps | 1.23 ps |
+| Model against transistors, far-end eye height over the same 127 bits | `lane` | ≤ 20% | 4.69 | 6.76 | 3.21 |
+| Swing, FFE off, swing code 1 | `driver` | ≥ 600 mVppd | 860 | 801 | 894 |
+| Swing, FFE off, swing code 0 | `driver` | ≥ 600 mVppd (own row) | 711 | 666 | 736 |
+| Swing, FFE off, swing code 3 | `driver` | ≥ 1000 mVppd (own row) | 1139 | 1058 | 1193 |
+| De-emphasis, largest (post 14) | `driver` | ≥ 9 dB (12 stretch) | 16.1 | 17.4 | 14.4 |
+| De-emphasis, FFE off | `driver` | −0.5 to 0.5 dB | 0.21 | 0.39 | 0.02 |
+| Return loss, 10 MHz to 5 GHz | `driver` | ≥ 8 dB | 13.4 | 12.5 | 13.8 |
+| Device stress over every swing code, through idle and both `pd` edges (design's own target 0.95) | `driver` | ≤ 1.0 (own row) | 0.873 | 0.821 | 0.899 |
+| Duty error at the pads, worst of 6 mismatch samples | `duty` | ≤ 0.04 UI | 0.0188 | 0.0242 | 0.0154 |
 | Duty flip code at a range end, any of 6 samples | `duty` | 0 (own row) | 0 | 0 | 0 |
 | Comparator flips within its span, every one of 6 samples | `duty` | 1 (own row) | 1 | 1 | 1 |
 | Clock input points failing, 1.1 to 1.5 V and AC-coupled | `clock_input` | 0 (own row) | 0 | 0 | 0 |
 | Clock input's smallest swing a side | `clock_input` | ≥ 250 mV (own row) | 328 | 332 | 322 |
 | Logic trained around the model, no `cal_fail` | `blocks` | 1 (own row) | 1 | 1 | 1 |
-| Far-end eye height, model | `blocks` | ≥ 50 mV | 190.8 | 180.0 | 195.7 |
-| Far-end eye width, model | `blocks` | ≥ 0.40 UI | 0.865 | 0.855 | 0.865 |
-| Eye height at a 1e-12 estimate, model | `blocks` | ≥ 50 mV (stretch) | 177.3 | 166.6 | 182.3 |
-| Eye width at a 1e-12 estimate, model | `blocks` | ≥ 0.40 UI (stretch) | 0.790 | 0.785 | 0.790 |
+| Far-end eye height, model | `blocks` | ≥ 50 mV | 189.8 | 180.0 | 196.1 |
+| Far-end eye width, model | `blocks` | ≥ 0.40 UI | 0.865 | 0.850 | 0.870 |
+| Eye height at a 1e-12 estimate, model | `blocks` | ≥ 50 mV (stretch) | 176.2 | 166.4 | 182.5 |
+| Eye width at a 1e-12 estimate, model | `blocks` | ≥ 0.40 UI (stretch) | 0.785 | 0.775 | 0.795 |
+| Logic trained at 5 Gb/s around the model, no `cal_fail` | `blocks` | 1 (own row) | 1 | 1 | 1 |
+| Far-end eye height at 5 Gb/s on the 200 ps data bit, model | `blocks` | ≥ 50 mV (own row) | 276.2 | 262.4 | 282.8 |
+| Far-end eye width at 5 Gb/s, data UI, model | `blocks` | ≥ 0.40 (own row) | 0.745 | 0.750 | 0.740 |
 | Failed checks of the logic bench | `logic` | 0 | 0 | | |
 | Cases of the logic bench | `logic` | ≥ 8 | 24 | | |
 | Wake from idle to checker lock, model | `logic` | ≤ 20 µs | 4.95 | | |
 | Logic output bits unknown after reset | `reset` | 0 | 0 | | |
 | Logic output bits examined | `reset` | ≥ 80 | 110 | | |
 | Detailed-route violations | `flow` | 0 | 0 | | |
-| Setup slack, worst of slow and fast | `flow` | ≥ 0 ns | +0.174 | | |
-| Hold slack, worst of slow and fast | `flow` | ≥ 0 ns | +0.065 | | |
+| Setup slack, worst of slow and fast | `flow` | ≥ 0 ns | +0.119 | | |
+| Hold slack, worst of slow and fast | `flow` | ≥ 0 ns | +0.017 | | |
 | Derate | `flow` | ≥ 5% | 5 | | |
 | Fastest logic clock | `flow` | ≥ 312.5 MHz | 312.5 | | |
-| Swing at 1010, extracted `mux_pdrv` | `final` (`signoff/mux_pdrv.toml`) | ≥ 600 mVppd | 840 | 785 | 869 |
+| Return loss of the drawn driver, extracted, with pads | `drive` (`signoff/ffe_drv.toml`) | ≥ 8 dB | 13.4 | 12.5 | 13.8 |
+| Swing at 1010, extracted `mux_pdrv` | `final` (`signoff/mux_pdrv.toml`) | ≥ 600 mVppd | 837 | 788 | 865 |
 
 The lane bench first builds the model from the corner's block simulations and
 runs `lane_ctrl` in Icarus, closed around it, from reset through the duty
@@ -145,9 +151,9 @@ at each swing code and trains it at each rate.
 commit 7ef6c4e, before the driver's cascodes, and was not run again.
 `signoff/lane.toml` then ended in SIGNOFF PASS and `signoff/mux_pdrv.toml` in
 SIGNOFF FAIL, since a release allows nothing open and its LVS items stand in
-`signoff/pending` with `tool:` reasons. The lane is therefore not released. The
-project's own open items (the drawn driver and the analog side of the lane's
-modes) are in `signoff/pending` too.
+`signoff/pending` with `tool:` reasons. The lane is therefore not released.
+`signoff/ffe_drv.toml` has not been run with `--release`. The mux_pdrv LVS items
+are the only rows left in `signoff/pending`.
 
 ## CPU time
 
@@ -164,16 +170,19 @@ bring the cost down are in `doc/notes/lane-cpu.md`.
 | Bench | Corners | CPU minutes a corner | In CI |
 | --- | --- | --- | --- |
 | `lane` (model, training, transistor lane, comparison) | typical, slow, fast | 14 to 17 | yes |
-| `driver` (a short clock-path run, three patterns, idle and wake, impedance) | typical, slow, fast | 6 to 8 | yes |
+| `driver` (a short clock-path run, the tap patterns, every swing code, idle and wake, impedance; extracted driver) | typical, slow, fast | about 15 | yes |
 | `duty` | typical, slow, fast, 6 mismatch samples each | 1.5 a sample, up to 3 where the start is retried | yes, and again under its fault |
 | `blocks` (model and training) | typical, slow, fast | about 2.5 | yes, and again under the model fault |
 | `logic` | none (typical blocks) | about 3 | yes, and again under the logic fault |
 | `reset` | none | under 0.1 | yes |
 | `flow` (ORFS, four OpenROAD threads) | none | about 20 (7 wall) | yes |
 | `final` (`signoff/mux_pdrv.toml`, with DRC, LVS and extraction) | typical, slow, fast | about 1 | yes |
+| `drive` (`signoff/ffe_drv.toml`, with DRC, LVS and extraction) | typical, slow, fast | about 1 | yes |
 | `make test` (netlists, layout and pytest) | none | about 2 | yes |
 | `make logic` (lint, synthesis, directed bench, reset test) | none | under 1 | no |
 | `make lane-idle` (the lane through idle) | typical, slow, fast | about 30 | no |
+| `make lane-modes` (the lane at 5 and 2.5 Gb/s, side by side) | typical | about 20 and 31 | no |
+| `make modes` (the model at every swing code, trained at every rate, corners in turn) | three | about 15 | no |
 | `make clocks` (duty sweep, 15 runs, and the reset-release bench) | three, and typical | about 45 | no |
 | `make blocks` (every block bench) | three | about 80 | no |
 | `make crossed` (every block bench at the four crossed corners) | four | about 170 | no |
@@ -184,13 +193,14 @@ CI runs the bench and corner pairs side by side, so the specification rows of
 `signoff run signoff/lane.toml` take about as long as the slowest run, and the
 faults rerun their rows after them. `.ci/run` prints its own wall time, the CPU
 time of its children and each lane run's CPU seconds a UI. In the clean clone of
-6baec7a, with nothing else on the machine, it took 23.8 minutes (8 cores, 137 CPU
-minutes), within the 30 it aims at: 17.4 minutes for the specification rows, 3
-for the three faults, and about 1 each for the tests and the drawn block's
-configuration. The flow now routes on four OpenROAD threads, since on one it
-took 27 minutes and CI 33.9 (run of b1d49b3). The lane cost 2.17, 1.81 and 2.45
-CPU seconds a UI at typical, slow and fast, within the 2.5 aimed at. The
-attempts are in `doc/notes/lane-cpu.md`.
+76d3c35, with nothing else on the machine, it took 62.3 minutes (8 cores, 309 CPU
+minutes), twice the 30 it aims at: 45 minutes for the specification rows, 10.6
+for the three faults, 3 for the drawn driver's configuration and 2 for the
+tests. The extracted driver set it. The fast lane took 45 minutes at 6.22 CPU
+seconds a UI, against 2.45 with the schematic driver (run of 6baec7a, 23.8
+minutes in all), while the typical and slow lanes cost 2.95 and 2.57. The post
+tap's fault now remakes the layout and the model at every corner. The attempts
+on the lane's CPU are in `doc/notes/lane-cpu.md`.
 
 ## Set-up
 

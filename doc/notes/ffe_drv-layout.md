@@ -43,7 +43,7 @@ The bench's other figures, extracted layout, at swing code 1 unless named:
 | main pair Vce (V) | 0.43 to 0.83 | 0.29 to 0.74 | 0.48 to 0.84 |
 | stress ratio, with swing code 3 and 14 post units | 0.805 | 0.764 | 0.846 |
 
-The run took 14 minutes on two cores.
+The run took 14 minutes on two cores. The clean-clone CI run of 76d3c35, whose driver decks take steps of up to 5 ps (doc/notes/driver-bench-step.md), gave the same return loss, 871.3, 805.9 and 914.0 mVppd at FFE off, 0.39, 0.34 and 0.19 dB of de-emphasis at FFE off, 19.76, 17.69 and 16.12 dB with 14 post units, and stress ratios of 0.805, 0.764 and 0.846 (typical, slow, fast). The largest de-emphasis is the ratio of the first bit to a long-run level of about an eighth of it, so 6 mV of the long-run level moves it by about 1 dB.
 
 ## Wire loads against the schematic
 
