@@ -82,20 +82,7 @@ def deck(header, cells, codes, analysis, static=False, swing=bench.SWING_RESET):
     for name, offset in driver_deck.TAPS.items():
         lines += static_sources(name) if static else tap_sources(name, offset, bits)
         lines += [f"cw{name}{side} {name}_{side} 0 {PD_WIRE}" for side in "pn"]
-    pre_units, post_units = codes
-    nets = ["vdd" if unit < pre_units else "0" for unit in range(7)]
-    nets += ["vdd" if unit < post_units else "0" for unit in range(15)]
-    nets += [net.replace("vss", "0") for net in bench.swing_nets(swing)]
-    lines += [
-        "",
-        "xdrv pre_p pre_n main_p main_n post_p post_n txp txn",
-        "+ " + " ".join(nets),
-        "+ nb vcc_drv vdd 0 ffe_drv",
-        "xpadp txp vcc_drv 0 pad_esd",
-        "xpadn txn vcc_drv 0 pad_esd",
-        *analysis,
-        ".end",
-    ]
+    lines += [*driver_deck.driver_lines(codes, swing), *analysis, ".end"]
     return "\n".join(lines) + "\n"
 
 

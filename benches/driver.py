@@ -13,8 +13,8 @@ sys.path.insert(0, str(ROOT))
 from minpex import bench, clock_path, measure, netlist, rawfile  # noqa: E402
 from minpex.bench import BenchError, nodeset_lines, settled_nodes  # noqa: E402
 from minpex.driver_deck import (IDLE_RUN, IDLE_SETTLE, IDLE_START, IDLE_STOP, LONG_RUN, PAIRS, PATTERN,  # noqa: E402
-                                PD_EDGE, START, TAPS, UI, impedance, levels_pwl, run, run_bits, settle, spiceinit,
-                                swing_figures, transient, vce_extremes, window, window_stress)
+                                PD_EDGE, START, TAPS, UI, driver_lines, impedance, levels_pwl, run, run_bits, settle,
+                                spiceinit, swing_figures, transient, vce_extremes, window, window_stress)
 
 # decks
 
@@ -85,20 +85,7 @@ def deck(header, cells, codes, analysis, clock=None, static=False, idle=False, s
         lines.append(f"x{name} {name}_ap {name}_an {name}_bp {name}_bn ckp ckn {name}_p {name}_n nb_mux vcc 0 mux_pdrv")
         # wires of about 50 um from the predriver to the driver, as in the lane
         lines += [f"cw{name}{side} {name}_{side} 0 5f" for side in "pn"]
-    pre_units, post_units = codes
-    codes = ["vdd" if unit < pre_units else "0" for unit in range(7)]
-    codes += ["vdd" if unit < post_units else "0" for unit in range(15)]
-    codes += [net.replace("vss", "0") for net in bench.swing_nets(swing)]
-    lines += [
-        "",
-        "xdrv pre_p pre_n main_p main_n post_p post_n txp txn",
-        "+ " + " ".join(codes),
-        "+ nb vcc_drv vdd 0 ffe_drv",
-        "xpadp txp vcc_drv 0 pad_esd",
-        "xpadn txn vcc_drv 0 pad_esd",
-        *analysis,
-        ".end",
-    ]
+    lines += [*driver_lines(codes, swing), *analysis, ".end"]
     return "\n".join(lines) + "\n"
 
 

@@ -392,10 +392,10 @@ def main():
           f"{predicted['model_window_eye_height_mv']:.2f} mV; over {over} {predicted['model_eye_height_mv']:.2f} mV, "
           f"width {predicted['model_eye_width_ui']:.3f} UI")
 
-    title = f"far-end eye, {corner} corner, {COMPARED} bits\nschematic lane, final muxes and predrivers extracted"
+    title = f"far-end eye, {corner} corner, {COMPARED} bits\nschematic lane, final muxes, predrivers and driver extracted"
     if rate:
         title = (f"far-end eye at {10 / repeats:g} Gb/s, {corner} corner, {COMPARED} data bits\n"
-                 "schematic lane, final muxes and predrivers extracted")
+                 "schematic lane, final muxes, predrivers and driver extracted")
     for path in [folder / "eye.png"] + ([Path(args.plot)] if args.plot else []):
         eye_plot(path, time_axis, far, start, title, repeats)
     for raw in folder.glob("*.raw"):

@@ -358,7 +358,7 @@ def figures(folder, header, cells, corner, plot=None, rates=()):
 
     if plot:
         centre = np.abs(phases - (noisy.phase if noisy.height > 0 else clean.phase)) < 0.5 + 1e-9
-        title = (f"far-end bathtub, model from the blocks (mux_pdrv extracted), {corner} corner, trained codes\n"
+        title = (f"far-end bathtub, model from the blocks (mux_pdrv and ffe_drv extracted), {corner} corner, trained codes\n"
                  f"{model.RANDOM_JITTER * 1e12:g} ps rms jitter, {model.VOLTAGE_NOISE * 1e3:g} mV rms noise assumed")
         model.bathtub_plot(plot, phases[centre], bathtub[centre], model.BER_TARGET, title)
     return Trained(pre, post, code, result.trained, list(result.words), figures_found, lane_model, found["clock"],

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from minpex import measure
+from minpex import bench, measure
 from minpex.bench import BenchError
 
 UI = 100e-12
@@ -108,6 +108,16 @@ def impedance(raw_file, nodeset):
         ".endc",
     ]
 
+
+
+def driver_lines(codes, swing):
+    """ffe_drv at the codes (pre units, post units) and swing code, on vcc_drv, with both pads."""
+    pre_units, post_units = codes
+    nets = ["vdd" if unit < pre_units else "0" for unit in range(7)]
+    nets += ["vdd" if unit < post_units else "0" for unit in range(15)]
+    nets += [net.replace("vss", "0") for net in bench.swing_nets(swing)]
+    return ["", "xdrv pre_p pre_n main_p main_n post_p post_n txp txn", "+ " + " ".join(nets),
+            "+ nb vcc_drv vdd 0 ffe_drv", "xpadp txp vcc_drv 0 pad_esd", "xpadn txn vcc_drv 0 pad_esd"]
 
 
 # running
