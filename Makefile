@@ -6,7 +6,7 @@ NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(CELLS)))
 CORNER ?= typical
 JOBS ?= 2
 
-.PHONY: all netlists deps lane lane-idle lane-modes modes driver clocks blocks crossed duty-loop spiral channel logic flow layout test clean
+.PHONY: all netlists deps lane lane-idle lane-modes modes driver clocks blocks crossed duty-loop spiral channel logic flow drawn layout compare-extraction test clean
 
 all: netlists layout
 
@@ -92,11 +92,9 @@ crossed: netlists
 spiral:
 	$(PYTHON) -m minpex.spiral
 
-# mux_pdrv and its spirals drawn in Magic, and the block's own netlist: signoff extracts the wiring with
-# every spiral cut to its ends, and layout/extracted.py puts the spirals back where their ends landed.
-# ffe_drv and its unit cell are drawn beside it into build/layout/ffe/
+# mux_pdrv and its spirals, and ffe_drv with its unit cell, drawn in Magic into build/layout/
 MAGIC := magic -dnull -noconsole -rcfile $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc
-layout: netlists
+drawn: netlists
 	@mkdir -p build/layout/device build/layout/cut
 	$(PYTHON) -m minpex.spiral --layout build/layout/spiral_segments.tcl --device build/layout/spiral_device.spice
 	klayout -b -r layout/pcells.py >build/layout/pcells.log 2>&1 || { cat build/layout/pcells.log; exit 1; }
@@ -110,10 +108,6 @@ layout: netlists
 	      { grep -i "error" build/layout/$$view/$$cell.log; echo "layout: Magic wrote no $$view/$$cell.gds, see build/layout/$$view/$$cell.log"; exit 1; }; \
 	  done; \
 	done
-	rm -f build/layout/cut/mux_pdrv.spice
-	signoff extract signoff/mux_pdrv.toml -D view=cut -D block_netlist= -D spiral_netlist= mux_pdrv --to build/layout/cut
-	$(PYTHON) layout/extracted.py --gds build/layout/cut/mux_pdrv.gds --wiring build/layout/cut/mux_pdrv.spice \
-	  --device build/layout/spiral_device.spice --schematic build/xschem/mux_pdrv.spice --output build/layout/mux_pdrv.spice
 	@mkdir -p build/layout/ffe
 	rm -f build/layout/ffe/ffe_unit.gds build/layout/ffe/ffe_drv.gds
 	LAYOUT_DIR=build/layout/ffe $(MAGIC) layout/ffe_drv.tcl </dev/null >build/layout/ffe/ffe_drv.log 2>&1
@@ -121,6 +115,31 @@ layout: netlists
 	  grep -q "^wrote build/layout/ffe/$$cell.gds" build/layout/ffe/ffe_drv.log && test -s build/layout/ffe/$$cell.gds || \
 	    { grep -i "error" build/layout/ffe/ffe_drv.log; echo "layout: Magic wrote no ffe/$$cell.gds, see build/layout/ffe/ffe_drv.log"; exit 1; }; \
 	done
+
+# The blocks' own netlists, which the benches simulate. signoff extracts mux_pdrv's wiring with every spiral
+# cut to its ends, and layout/extracted.py merges its fingers and puts the spirals back where their ends
+# landed. signoff's flat extraction of ffe_drv, one device a finger and an emitter cell, is kept in
+# build/layout/ffe/flat/, and layout/merge.py merges it.
+layout: drawn
+	rm -f build/layout/cut/mux_pdrv.spice build/layout/ffe/flat/ffe_drv.spice build/layout/ffe_drv.spice
+	signoff extract signoff/mux_pdrv.toml -D view=cut -D block_netlist= -D spiral_netlist= mux_pdrv --to build/layout/cut
+	$(PYTHON) layout/extracted.py --gds build/layout/cut/mux_pdrv.gds --wiring build/layout/cut/mux_pdrv.spice \
+	  --device build/layout/spiral_device.spice --schematic build/xschem/mux_pdrv.spice --output build/layout/mux_pdrv.spice
+	signoff extract signoff/ffe_drv.toml -D driver_netlist= ffe_drv --to build/layout/ffe/flat --out build/layout/ffe/extract
+	$(PYTHON) layout/merge.py build/layout/ffe/flat/ffe_drv.spice build/layout/ffe_drv.spice --schematic build/xschem/ffe_drv.spice
+
+# the driver bench and the lane at typical on signoff's flat extraction of ffe_drv, on its merged fingers alone,
+# and on the merged netlist with the schematic's self-heating settings that every bench simulates, side by side
+COMPARE := flat: fingers:build/compare/ffe_drv_fingers.spice merged:build/layout/ffe_drv.spice
+compare-extraction: deps layout
+	@mkdir -p build/compare
+	$(PYTHON) layout/merge.py build/layout/ffe/flat/ffe_drv.spice build/compare/ffe_drv_fingers.spice
+	@for item in $(COMPARE); do name=$${item%%:*}; netlist=$${item#*:}; \
+	  for bench in driver lane; do \
+	    signoff sim signoff/lane.toml $$bench --corner typical -D driver_netlist=$$netlist --out build/compare/$$name-$$bench \
+	      >build/compare/$$name-$$bench.log 2>&1 & \
+	  done; done; wait
+	$(PYTHON) tools/compare_extraction.py build/compare $(foreach item,$(COMPARE),$(firstword $(subst :, ,$(item))))
 
 # the drawn spiral's metal extracted with each layer as its own net, against the figures in minpex/spiral.py
 .PHONY: spiral-layers

@@ -2,6 +2,7 @@
 """Driver bench for sign-off: three mux_pdrv taps into ffe_drv, both pads, at one corner."""
 
 import os
+import resource
 import sys
 from pathlib import Path
 
@@ -112,6 +113,7 @@ def transient_run(folder, header, cells, clock, name, codes, devices, idle=False
         print(f"# {name}.sp: the transient stopped, run again under the gear method")
         raw, linear = run(folder, name, bench.under_gear(text), [f"{name}.raw", f"{name}_linear.raw"])
     wave = rawfile.read(raw)
+    statistics[name] = bench.ngspice_statistics((folder / f"{name}.log").read_text())
 
     # Stress counts from START. Before it every input leaves its balanced start at the same instant,
     # which the lane never does, and that step alone lifts the predriver's Vce past its rating.
@@ -121,11 +123,18 @@ def transient_run(folder, header, cells, clock, name, codes, devices, idle=False
     return rawfile.read(linear), found, idle_found
 
 
+# ngspice's counts of each transient, by deck
+statistics = {}
+
+
 def bench_figures(folder, header, cells, clock):
     figures = {}
     ranges = {}
     overstress = {}
-    devices = watched_devices(cells, deck(header, cells, (0, 0), [], clock))
+    text = deck(header, cells, (0, 0), [], clock)
+    devices = watched_devices(cells, text)
+    counted = netlist.element_counts(cells.read_text(), [line for line in text.splitlines()[1:] if line.strip()])
+    figures.update({f"deck_{name}": value for name, value in counted.items()})
 
     wave, overstress["ffe_off"], _ = transient_run(folder, header, cells, clock, "ffe_off", (0, 0), devices)
     time, diff = wave["time"], wave["v(txp)"] - wave["v(txn)"]
@@ -184,6 +193,9 @@ def bench_figures(folder, header, cells, clock):
     figures["idle_stress_ratio"] = idle_stress.ratio
     figures["idle_driver_current_ma"] = 1000 * idle_current
     figures.update(bench.clock_figures(clock))
+    figures["equations"] = max(counts["equations"] for counts in statistics.values())
+    for name, counts in statistics.items():
+        figures.update({f"{name}_{key}": value for key, value in counts.items() if key != "equations"})
     return figures, (worst, overstress[worst]), idle_stress
 
 
@@ -208,12 +220,13 @@ def main():
     except (BenchError, ValueError, FileNotFoundError) as error:
         sys.exit(f"driver bench at {os.environ.get('SIGNOFF_CORNER', 'unknown corner')}: {error}")
     for name, value in figures.items():
-        print(f"{name} = {value:.4g}")
+        print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.4g}")
     idle_window = f"pd high from {IDLE_START * 1e9:.2f} to {IDLE_STOP * 1e9:.2f} ns"
     where = f"{run_name}, {idle_window}" if run_name == IDLE_RUN else run_name
     print(f"# worst stress: {worst.device} {worst.pair} {worst.volts:.3f} V at {worst.time * 1e9:.3f} ns in {where}")
     print(f"# worst stress from the rise of pd: {idle_worst.device} {idle_worst.pair} {idle_worst.volts:.3f} V "
           f"at {idle_worst.time * 1e9:.3f} ns in {IDLE_RUN}, {idle_window}")
+    print(f"cpu_s = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime:.1f}")
     print(measure.stress_target_line(worst.ratio))
     print(bench.clock_comment(clock, code))
 

@@ -15,20 +15,26 @@ sys.path.insert(0, str(ROOT))
 
 from minpex import blocks, channel, measure, model, netlist, png, prbs, rawfile  # noqa: E402
 from minpex.bench import (DATA_EDGE, SUPPLIES, SWING_RESET, UI, BenchError, bench_lines, code_nets,  # noqa: E402
-                          corner_volts, environment, run_ngspice, spiceinit, swing_nets)
+                          corner_volts, environment, ngspice_statistics, run_ngspice, spiceinit, statistics_lines,
+                          swing_nets)
 
 WORD_PERIOD = 32 * UI
 COMPARED = 127
 PRBS7_PERIOD = 127
-SETTLE_UI = 100
 STEP = 5e-12
 CHANNEL = ROOT / "models/channel.spice"
 
-# The PRBS run ends when the sent sequence has crossed the channel and SETTLE_UI and COMPARED UIs more have
-# passed. PIPELINE is the typical schematic lane's first_data_ns (11.374 ns) less its 14 dB channel's far-end
-# delay, and RUN_MARGIN_UI covers the slow corner's start, 0.8 ns later, and the receiver's sampling phase.
-PIPELINE = 9.31e-9
-RUN_MARGIN_UI = 9
+# The line is static until the first data reaches it, and the far end carries the board's long skin-effect
+# tail for a while after. Summed linearly from the trace's pulse with post-tap ratios of 0.1 to 0.4, the compared
+# window's eye lies within 3% of its steady-state worst from twice the board's memory on, at 6 to 24 dB, and 6 to
+# 26% below it at once the memory at 14 dB (doc/notes/lane-settling.md).
+SETTLE_MEMORIES = 2
+
+# PIPELINE is the slow corner's first_data_ns (12.195 ns, clean-clone run of 76d3c35, extracted driver) less its
+# 14 dB board's far-end delay (2.0605 ns), the latest start of the three corners; typical started 0.82 ns earlier.
+# RUN_MARGIN_UI keeps a start that one more drawn block delays, and the receiver's sampling phase, inside the run.
+PIPELINE = 10.14e-9
+RUN_MARGIN_UI = 20
 
 # Idle run (make lane-idle, LANE_IDLE=1): pd high from IDLE_START to IDLE_STOP in a run of IDLE_RUN, for the
 # stress through both pd edges and the supply currents in idle. The PRBS compare is left out.
@@ -59,14 +65,24 @@ def lane_rate(environment=os.environ):
     return int(text)
 
 
-def run_stop(channel_delay, repeats=1):
-    """End of the PRBS run for a channel of channel_delay (s), rounded up to a whole UI. At a lower rate the
-    COMPARED bits are data bits of `repeats` UIs each, and the receiver's phase may lie a data bit later."""
+def settle_ui(memory):
+    """UIs that the far end settles for after the first data, from the board's memory in UI."""
+    if not (isinstance(memory, int) and memory > 0):
+        raise BenchError(f"the board's memory of {memory!r} UI is not a positive whole number")
+    return SETTLE_MEMORIES * memory
+
+
+def run_stop(channel_delay, settle, repeats=1):
+    """End of the PRBS run for a channel of channel_delay (s), rounded up to a whole UI, with `settle` UIs
+    between the first data and the compared bits. At a lower rate the COMPARED bits are data bits of `repeats`
+    UIs each, and the receiver's phase may lie a data bit later."""
     if not (math.isfinite(channel_delay) and channel_delay > 0):
         raise BenchError(f"the channel's far-end delay of {channel_delay!r} s is not a positive time")
+    if not (isinstance(settle, int) and settle > 0):
+        raise BenchError(f"{settle!r} settling UIs is not a positive whole number")
     if repeats not in (1, 2, 4):
         raise BenchError(f"a data bit is sent 1, 2 or 4 times, not {repeats!r}")
-    needed = PIPELINE + channel_delay + (SETTLE_UI + COMPARED * repeats + RUN_MARGIN_UI + repeats - 1) * UI
+    needed = PIPELINE + channel_delay + (settle + COMPARED * repeats + RUN_MARGIN_UI + repeats - 1) * UI
     return math.ceil(round(needed / UI, 6)) * UI
 
 
@@ -131,15 +147,16 @@ def write_deck(path, body, saves, analysis, raw, optran_step=OPTRAN_STEPS[0]):
     lines = [f"* {path.stem}", *body, ".options method=trap reltol=2e-3", ".control",
              f"optran 1 0 0 {optran_step} 60n 10n"]
     lines += ["save " + " ".join(saves[index:index + 50]) for index in range(0, len(saves), 50)]
-    lines += [analysis, f"write {raw.name}", "quit", ".endc", ".end"]
+    lines += [analysis, "rusage everything", f"write {raw.name}", "quit", ".endc", ".end"]
     path.write_text("\n".join(lines) + "\n")
 
 
-def receive(time_axis, far, sent, repeats=1):
+def receive(time_axis, far, sent, repeats, settle):
     """Bench receiver: sampler at the eye centre over the last COMPARED UIs before the end of the run.
 
     At a lower rate sent holds data bits, each on the line for `repeats` UIs, and the receiver samples each
-    data bit once at the centre of its own eye.
+    data bit once at the centre of its own eye. Fewer than `settle` UIs of the sent sequence ahead of the
+    compared window fail the run.
     """
     if repeats not in (1, 2, 4):
         raise BenchError(f"a data bit is sent 1, 2 or 4 times, not {repeats!r}")
@@ -165,9 +182,9 @@ def receive(time_axis, far, sent, repeats=1):
     expected = [sent[(shift - 1 - k) % PRBS7_PERIOD] for k in range(earlier)]
     matching = next((k for k, (got, want) in enumerate(zip(back, expected)) if got != want), earlier)
     first_data = first_sample - ui / 2 - matching * ui
-    if errors == 0 and matching * repeats < SETTLE_UI:
+    if errors == 0 and matching * repeats < settle:
         raise BenchError(f"fewer bits than asked: the sent sequence reaches the far end at {first_data * 1e9:.2f} ns, "
-                         f"so {COMPARED} bits after {SETTLE_UI} settling UIs don't fit before {stop * 1e9:.2f} ns")
+                         f"so {COMPARED} bits after {settle} settling UIs don't fit before {stop * 1e9:.2f} ns")
     return dict(errors=errors, runner_up=runner_up, start=first_sample - ui / 2, bits=bits, eye=eye,
                 first_data=first_data, compared=len(received), shift=shift)
 
@@ -280,7 +297,8 @@ def main():
 
     # ser_data of lane_ctrl in Icarus drives the serialiser, and the far end is compared with PRBS7 itself,
     # so a slip in the logic's bit order shows as errors
-    prbs_stop = run_stop(channel.header_delay(CHANNEL), repeats)
+    settle = settle_ui(channel.header_memory(CHANNEL))
+    prbs_stop = run_stop(channel.header_delay(CHANNEL), settle, repeats)
     stop_time = IDLE_RUN if idle else prbs_stop
     if power:
         stop_time = POWER_START + POWER_UI * UI
@@ -322,6 +340,16 @@ def main():
                 raise
             print(f"# lane_prbs.sp: operating point failed with optran steps of {optran_step}, tried again")
 
+    # devices and ngspice's own counts, which hold from machine to machine where CPU seconds don't
+    try:
+        counted = netlist.element_counts("\n".join([cells.read_text(), level_text, CHANNEL.read_text()]), body)
+    except ValueError as error:
+        raise BenchError(f"the deck's devices can't be counted: {error}") from error
+    for name, value in counted.items():
+        print(f"deck_{name} = {value}")
+    for line in statistics_lines("", ngspice_statistics((folder / "lane_prbs.log").read_text())):
+        print(line)
+
     wave = rawfile.read(folder / "lane_prbs.raw")
     time_axis = wave["time"]
     if idle:
@@ -332,7 +360,7 @@ def main():
         return
     far = wave["v(fp)"] - wave["v(fn)"]
     rising = capture_check(time_axis, wave["v(xlane.ck312)"], volts["vdd"])
-    result = receive(time_axis, far, sent, repeats)
+    result = receive(time_axis, far, sent, repeats, settle)
 
     start, stop = result["start"], result["start"] + COMPARED * repeats * UI
     # a source that delivers power shows a negative current
@@ -353,6 +381,8 @@ def main():
     print(f"bits_sent = {bits_sent}")
     print(f"window_start_ns = {start * 1e9:.3f}")
     print(f"first_data_ns = {result['first_data'] * 1e9:.3f}")
+    print(f"settle_ui = {settle}")
+    print(f"settle_spare_ui = {(start - result['first_data']) / UI - settle:.1f}")
     print(f"bits_checked = {result['compared']}")
     print(f"bit_errors = {result['errors']}")
     print(f"next_alignment_errors = {result['runner_up']}")

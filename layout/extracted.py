@@ -6,6 +6,8 @@ import re
 import sys
 from pathlib import Path
 
+from merge import MergeError, check, merge as merge_fingers
+
 # metals and the vias between them, from Metal1 up, as GDS layer numbers
 METALS = [8, 10, 30, 50, 67]
 VIAS = [19, 29, 49, 66]
@@ -74,42 +76,6 @@ def spiral_ends(gds, top="mux_pdrv", spiral="spiral"):
     return found
 
 
-def parallel(text):
-    """MOS devices of one model and size between the same nets, written once with m.
-
-    Magic writes each unit of an m = 20 current source as a device of its own, which costs the lane's
-    transient a PSP evaluation each. The merged device takes the mean diffusion area and perimeter of its
-    units, so their totals hold.
-    """
-    groups, order, others = {}, [], []
-    for line in text.splitlines():
-        fields = line.split()
-        if len(fields) > 5 and fields[0][0] in "Xx" and fields[5].startswith("sg13_") and "=" not in fields[5]:
-            drain, gate, source, bulk, model = fields[1:6]
-            values = dict(field.split("=", 1) for field in fields[6:])
-            key = (tuple(sorted((drain, source))), gate, bulk, model, values.get("w"), values.get("l"))
-            if "m" in values or not {"ad", "as", "pd", "ps", "w", "l"} <= set(values):
-                raise LayoutError(f"unexpected MOS line in the extraction: {line}")
-            if key not in groups:
-                groups[key] = (fields[0], drain, source, [])
-                order.append(("group", key))
-            groups[key][3].append(values)
-        else:
-            order.append(("line", line))
-    lines = []
-    for kind, item in order:
-        if kind == "line":
-            lines.append(item)
-            continue
-        name, drain, source, units = groups[item]
-        _, gate, bulk, model, width, length = item
-        mean = {field: sum(float(unit[field].rstrip("pu")) for unit in units) / len(units)
-                for field in ("ad", "as", "pd", "ps")}
-        lines.append(f"{name} {drain} {gate} {source} {bulk} {model} ad={mean['ad']:.4g}p pd={mean['pd']:.4g}u "
-                     f"as={mean['as']:.4g}p ps={mean['ps']:.4g}u w={width} l={length} pre_layout=0 m={len(units)}")
-    return "\n".join(lines) + "\n"
-
-
 def thermal(text, schematic):
     """Each extracted npn13G2 with the schematic's own self-heating settings (selft, dtemp).
 
@@ -136,14 +102,20 @@ def thermal(text, schematic):
 
 def merged(wiring, ends, device, top="mux_pdrv", schematic=""):
     """The wiring's .subckt with the spirals added, and an include of the spiral's device netlist."""
-    text = thermal(parallel(wiring.read_text()), schematic)
+    extraction = wiring.read_text()
+    try:
+        text = thermal(merge_fingers(extraction), schematic)
+        check(extraction, text)
+    except MergeError as error:
+        raise LayoutError(f"{wiring}: {error}") from error
     if not re.search(rf"(?m)^\.subckt {top} ", text) or not re.search(rf"(?m)^\.ends {top}\b", text):
         raise LayoutError(f"{wiring} holds no .subckt {top}")
     lines = [f"Xspiral{index} {nets['a']} {nets['b']} spiral" for index, (_, nets) in enumerate(ends)]
     body = re.sub(rf"(?m)^\.ends {top}\b", "\n".join(lines + [f".ends {top}"]), text)
     body = re.sub(r"(?m)^\* .*extracted by Magic.*\n", "", body, count=1)
     head = [f"* {top}: Magic's extraction of the block with its spirals cut out, written by layout/extracted.py,",
-            "* with each spiral placed between the nets that its drawn ends land on",
+            "* with its parallel fingers and capacitors merged and each spiral placed between the nets that its",
+            "* drawn ends land on",
             f'.include "{device.name}"']
     return "\n".join(head) + "\n" + body
 

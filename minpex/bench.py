@@ -199,6 +199,31 @@ def run_ngspice(folder, deck, raw):
     return spent
 
 
+# what `rusage everything` prints after a transient, by the figure names that the benches give them
+STATISTICS = {"equations": "Circuit Equations", "time_points": "Transient timepoints",
+              "rejected_points": "Rejected timepoints", "iterations": "Transient iterations"}
+
+
+def ngspice_statistics(log_text):
+    """The circuit's equations and its transient's time points, rejected points and Newton iterations, from
+    the log of a deck whose control section runs `rusage everything` after its transient."""
+    found = {}
+    for key, label in STATISTICS.items():
+        values = re.findall(rf"(?m)^{label} = (\S+)\s*$", log_text)
+        if not values:
+            raise BenchError(f"the ngspice log gives no '{label}', so the deck ran no rusage after its transient")
+        if not values[-1].isdigit():
+            raise BenchError(f"the ngspice log gives '{label} = {values[-1]}', not a count")
+        found[key] = int(values[-1])
+    if not found["equations"] or not found["time_points"] or not found["iterations"]:
+        raise BenchError(f"the ngspice log counts no transient: {found}")
+    return found
+
+
+def statistics_lines(prefix, counts):
+    return [f"{prefix}{key} = {value}" for key, value in counts.items()]
+
+
 def spiceinit(folder):
     kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / KIT / "libs.tech/ngspice/osdi"
     lines = ["set num_threads=1", "set ng_nomodcheck", *(f"osdi '{path}'" for path in sorted(kit.glob("*.osdi")))]

@@ -504,6 +504,15 @@ def header_delay(path=SPICE_PATH):
     return float(found[0]) * 1e-9
 
 
+def header_memory(path=SPICE_PATH):
+    """UIs after its peak from which the pulse of a generated subcircuit stays within 1% of the peak, from its header."""
+    path = pathlib.Path(path)
+    found = re.findall(r"(?m)^\* far-end delay .*, within 1% of the peak (\d+) UI after it$", path.read_text())
+    if len(found) != 1 or int(found[0]) < 1:
+        raise ChannelError(f"{path} gives no memory in its header; regenerate it with {COMMAND}")
+    return int(found[0])
+
+
 def spice_lines(trace=TRACE, command=COMMAND):
     """Lines of the channel subcircuit, its element count and the mode fits."""
     fits = fit_modes(trace)

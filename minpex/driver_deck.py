@@ -74,6 +74,7 @@ def transient(name, watched, idle=False):
         *("save " + " ".join(saves[index:index + 50]) for index in range(0, len(saves), 50)),
         # steps of at most 5 ps: the extracted driver took 2.4 times longer at ngspice's default of 1 ps
         f"tran 1p {stop * 1e9:.2f}n 0 5p",
+        "rusage everything",
         f"write {name}.raw",
         "linearize i(vvcc_drv) " + " ".join(f"v({node})" for node in nodes),
         f"write {name}_linear.raw",

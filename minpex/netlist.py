@@ -1,5 +1,5 @@
 import re
-from collections import namedtuple
+from collections import Counter, namedtuple
 
 Device = namedtuple("Device", "name kind nodes")
 
@@ -45,6 +45,56 @@ def flatten(text, top):
         nodes = [_ground(node) for node in nodes]
         _expand(name, nodes, cell, subckts, global_nodes, devices, ())
     return devices
+
+
+CAPACITORS = {"cap_cmim", "cap_rfcmim"}
+
+
+def element_counts(text, top):
+    """MOS devices, npn13G2 devices and capacitors below the top-level lines `top`, plain elements included.
+
+    A line counts once whatever its m, since the simulator evaluates it once. Capacitors are C elements and
+    the kit's MIM capacitors, in the subcircuits and on the top-level lines alike.
+    """
+    subckts, _ = _definitions(text)
+    plain = Counter()
+    cell = None
+    for line in _statements(text):
+        if line.startswith(".subckt"):
+            cell = _tokens(line)[1]
+        elif line.startswith(".ends"):
+            cell = None
+        elif line[0] == "c" and cell:
+            plain[cell] += 1
+    memo = {}
+
+    def count(cell, stack):
+        found = Counter()
+        if cell in KINDS:
+            found["mos" if KINDS[cell][0].startswith("sg13") else "npn13g2"] += 1
+        elif cell in CAPACITORS:
+            found["capacitors"] += 1
+        elif cell in KIT_OTHER:
+            pass
+        elif cell not in subckts:
+            raise ValueError(f"no definition of subcircuit {cell}")
+        elif cell in stack:
+            raise ValueError(f"subcircuit {cell} instantiates itself")
+        elif cell in memo:
+            found = memo[cell]
+        else:
+            found["capacitors"] += plain[cell]
+            for _, _, inner in subckts[cell].instances:
+                found.update(count(inner, stack + (cell,)))
+            memo[cell] = found
+        return found
+
+    statements = _statements(top)
+    total = Counter(capacitors=sum(1 for line in statements if line[0] == "c"))
+    for line in statements:
+        if line.startswith("x"):
+            total.update(count(_instance(line)[2], ()))
+    return {key: total[key] for key in ("mos", "npn13g2", "capacitors")}
 
 
 def stress_nodes(devices):

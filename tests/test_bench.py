@@ -198,3 +198,37 @@ def test_swing_nets_put_bit_0_first(code, nets):
 def test_swing_code_out_of_range_fails(code):
     with pytest.raises(bench.BenchError):
         bench.swing_nets(code)
+
+
+# ngspice's own counts
+
+RUSAGE = """Total iterations = 12010
+Transient iterations = 10775
+Circuit Equations = 13461
+Transient timepoints = 2463
+Accepted timepoints = 2430
+Rejected timepoints = 33
+Total analysis time (seconds) = 248.353
+"""
+
+
+def test_statistics_of_a_transient():
+    counts = bench.ngspice_statistics("ngspice 45\n" + RUSAGE)
+    assert counts == {"equations": 13461, "time_points": 2463, "rejected_points": 33, "iterations": 10775}
+
+
+def test_statistics_take_the_last_analysis():
+    counts = bench.ngspice_statistics(RUSAGE + RUSAGE.replace("= 2463", "= 2708").replace("= 33\n", "= 187\n"))
+    assert counts["time_points"] == 2708 and counts["rejected_points"] == 187
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    RUSAGE.replace("Rejected timepoints = 33\n", ""),
+    RUSAGE.replace("Circuit Equations = 13461", "Circuit Equations = nan"),
+    RUSAGE.replace("Transient timepoints = 2463", "Transient timepoints = 0"),
+    RUSAGE.replace("Transient iterations = 10775", "Transient iterations = -4"),
+])
+def test_statistics_of_a_missing_or_garbled_log_fail(text):
+    with pytest.raises(bench.BenchError):
+        bench.ngspice_statistics(text)

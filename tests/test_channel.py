@@ -226,22 +226,26 @@ LOGIC_WORDS = 12
 def test_board_fits_the_lane_run(board_run):
     _, _, _, folder = board_run
     delay = channel.header_delay(folder / "board.spice")
-    stop = lane.run_stop(delay)
-    assert stop - (lane.PIPELINE + delay) >= (lane.SETTLE_UI + lane.COMPARED + 2) * lane.UI
-    assert stop - (lane.PIPELINE + delay) < (lane.SETTLE_UI + lane.COMPARED + lane.RUN_MARGIN_UI + 1) * lane.UI
+    settle = lane.settle_ui(channel.header_memory(folder / "board.spice"))
+    stop = lane.run_stop(delay, settle)
+    assert stop - (lane.PIPELINE + delay) >= (settle + lane.COMPARED + 20) * lane.UI
+    assert stop - (lane.PIPELINE + delay) < (settle + lane.COMPARED + lane.RUN_MARGIN_UI + 1) * lane.UI
     assert lane.run_words(stop) <= LOGIC_WORDS
 
 
 def test_lane_run_of_the_model_board():
-    assert lane.run_stop(channel.header_delay(MODEL)) == pytest.approx(35e-9, abs=1e-15)
-    assert lane.run_words(35e-9) == 12
-    assert lane.run_stop(channel.header_delay(MODEL) + 0.85e-9) == pytest.approx(35.9e-9, abs=1e-15)
+    assert channel.header_memory(MODEL) == 15
+    settle = lane.settle_ui(channel.header_memory(MODEL))
+    # 10.14 + 2.0605 ns, then 30 + 127 + 20 UI
+    assert lane.run_stop(channel.header_delay(MODEL), settle) == pytest.approx(30e-9, abs=1e-15)
+    assert lane.run_words(30e-9) == 10
+    assert lane.run_stop(channel.header_delay(MODEL) + 0.85e-9, settle) == pytest.approx(30.8e-9, abs=1e-15)
 
 
 @pytest.mark.parametrize("delay", [0.0, -1e-9, float("nan")])
 def test_lane_run_of_a_garbled_delay(delay):
     with pytest.raises(lane.BenchError):
-        lane.run_stop(delay)
+        lane.run_stop(delay, 30)
 
 
 def test_board_ends_of_range():
@@ -300,6 +304,17 @@ def test_header_delay_missing(tmp_path):
         channel.header_delay(garbled)
     with pytest.raises(FileNotFoundError):
         channel.header_delay(tmp_path / "missing.spice")
+
+
+def test_header_memory_missing_or_garbled(tmp_path):
+    garbled = tmp_path / "garbled.spice"
+    text = MODEL.read_text()
+    for wrong in ("within 1% of the peak UI after it", "within 1% of the peak 0 UI after it", "within 1% of the peak x UI"):
+        garbled.write_text(text.replace("within 1% of the peak 15 UI after it", wrong))
+        with pytest.raises(channel.ChannelError):
+            channel.header_memory(garbled)
+    garbled.write_text(text.replace("within 1% of the peak 15 UI after it", "within 1% of the peak 33 UI after it"))
+    assert channel.header_memory(garbled) == 33
 
 
 # channel memory

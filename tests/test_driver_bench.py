@@ -24,6 +24,8 @@ def bench_cells():
     config = tomllib.loads((ROOT / "signoff/lane.toml").read_text())
     bench = next(bench for bench in config["bench"] if bench["name"] == "driver")
     own = {cell["name"]: cell.get("extracted", cell.get("schematic")) for cell in config.get("cell", [])}
+    for name, value in config.get("vars", {}).items():
+        own = {cell: path.replace(f"${name}", value) if path else path for cell, path in own.items()}
     own = {name: path for name, path in own.items() if path}
     library = set(config["library"]["cells"]) | set(own)
     return [ROOT / own.get(name, config["library"]["schematic"].format(cell=name))

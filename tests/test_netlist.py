@@ -2,7 +2,7 @@ import subprocess
 
 import pytest
 
-from minpex import rawfile
+from minpex import netlist, rawfile
 from minpex.measure import stress
 from minpex.netlist import Device, flatten, stress_nodes
 
@@ -130,3 +130,36 @@ def test_npn_with_thermal_node():
 def test_bad_netlists(text, top, message):
     with pytest.raises(ValueError, match=message):
         flatten(text, top)
+
+
+COUNTED = """
+.subckt unit a b vss
+xm1 a b vss vss sg13_lv_nmos w=1u l=0.13u m=4
+xq1 a b vss vss npn13g2 nx=1 m=16
+c1 a vss 1f
+c2 a b 2f
+.ends unit
+.subckt top a b vss
+xu1 a b vss unit
+xu2 b a vss unit
+xc1 a b cap_cmim w=5u l=5u
+xr1 a b vss rppd w=1u l=2u
+cw a vss 3f
+.ends top
+"""
+
+
+def test_element_counts_walk_the_hierarchy_once_a_line():
+    counted = netlist.element_counts(COUNTED, ["xtop a b 0 top", "cload a 0 10f", "rload a 0 50"])
+    assert counted == {"mos": 2, "npn13g2": 2, "capacitors": 2 * 2 + 1 + 1 + 1}
+    assert netlist.element_counts(COUNTED, ["xu a b 0 unit"]) == {"mos": 1, "npn13g2": 1, "capacitors": 2}
+
+
+def test_element_counts_fail_on_a_missing_or_recursive_subcircuit():
+    with pytest.raises(ValueError, match="no definition"):
+        netlist.element_counts(COUNTED, ["xm a b 0 missing"])
+    looped = ".subckt loop a\nxl a loop\n.ends loop\n"
+    with pytest.raises(ValueError, match="itself"):
+        netlist.element_counts(looped, ["x1 a loop"])
+    with pytest.raises(ValueError):
+        netlist.element_counts(COUNTED.replace(".ends top", ""), ["xtop a b 0 top"])

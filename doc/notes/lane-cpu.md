@@ -79,3 +79,40 @@ CI had grown again with the clock input's bench, the driver bench's clock run an
 | b1d49b3 | none | 33.9 | 2.27, 1.87, 2.37 |
 
 In the last run the flow bench set CI's length: the logic with its rates, patterns and polarity took about 27 minutes through ORFS on one OpenROAD thread, against 17 to 22 before, and the specification rows ended with it at 27.6 minutes. The lane is within its 2.5 CPU seconds a UI at every corner. The flow now runs on four OpenROAD threads. In the clean clone of 6baec7a it took 7.2 minutes of wall time (20 CPU minutes) with the same slacks (+0.1736 and +0.065 ns), and CI took 23.8 minutes with the lane at 2.17, 1.81 and 2.45 CPU seconds a UI. The lane's 100 settling UIs, which the 14 dB channel's 15 UIs of memory would let shorten, are the next lever.
+
+## Attempt 5: the driver's extraction merged
+
+With the driver drawn, every bench simulated signoff's flat extraction of `ffe_drv`: 762 MOS devices, one a
+finger, 102 npn13G2, one a kit emitter cell, and 1036 capacitors, where the schematic has 66 instances. The
+clean-clone CI run of 76d3c35 took 6.22 CPU seconds a UI in the fast lane, and a clean-clone run of af4cb8e on
+another machine of the same kind timed out in the fast lane and in the driver bench.
+
+`layout/merge.py` now merges signoff's extraction: devices whose four terminals, model and size agree become
+one device with m (a MOS device's drain and source may be exchanged), and capacitors between the same two nets
+become one. It checks that every unit and every attofarad between each pair of nets is still there. Each
+merged npn13G2 takes the self-heating settings (selft=0 and dtemp) of the schematic's npn13G2 on the same
+four nets, as every other block of the lane does, where the flat extraction left self-heating on. The merged
+driver holds 212 MOS devices, 12 npn13G2 and 1036 capacitors, and the lane deck 13 461 circuit equations
+instead of 16 605. signoff's pex check takes it as the driver's own extraction.
+
+Six copies of the lane deck, cut to a 12 ns transient after its operating point, ran side by side on the 8
+cores, at typical and fast, on the flat extraction, on the merged one with self-heating left on, and on the
+merged one with the schematic's settings. The counts are ngspice's own (`rusage everything`), the seconds CPU
+seconds of the transient alone.
+
+| Corner, driver netlist | Time points | Rejected | Iterations | Factor s | Solve s | Transient s |
+| --- | --- | --- | --- | --- | --- | --- |
+| typical, flat | 2465 | 36 | 10 827 | 77 | 24 | 268 |
+| typical, merged, self-heating on | 2465 | 37 | 10 843 | 65 | 19 | 209 |
+| typical, merged | 2463 | 33 | 10 775 | 56 | 17 | 198 |
+| fast, flat | 2742 | 215 | 13 755 | 372 | 52 | 650 |
+| fast, merged, self-heating on | 2743 | 213 | 13 762 | 65 | 21 | 242 |
+| fast, merged | 2708 | 187 | 13 568 | 71 | 22 | 248 |
+
+The fast corner takes 10 to 11% more time points than typical and 26% more iterations on every netlist, so the
+steps alone don't explain the fast lane's cost. The flat extraction's LU factoring does: at fast it took 4.8
+times typical's factor time for 1.27 times the iterations, and 2.2 times the solve time, the mark of fill-in
+from the pivot order that the sparse solver chose at the fast corner's first factoring. The merged netlist's
+factoring follows its iterations at both corners. The short steps that remain at fast come at the clock's
+start (0 to 3 ns) and, three times as many as at typical, in the first data at the driver (10 to 12 ns):
+faster edges at the fast corner's process, supply and 0 °C, which no tolerance of a row's figures may buy back.
