@@ -10,8 +10,9 @@ back-terminations to VCC. The 5 GHz retiming latches, the final muxes and the
 predrivers carry a stacked spiral in series with each load resistor.
 
 Every figure below is from the schematic lane with the last CML mux and
-predriver (``mux_pdrv``) simulated from their Magic extraction, run by
-``signoff`` through the bench named in the table.
+predriver (``mux_pdrv``) and the FFE driver (``ffe_drv``) simulated from their
+merged Magic extractions, run by ``signoff`` through the bench named in the
+table.
 
 Operating conditions
 --------------------
@@ -134,7 +135,7 @@ Results
 The lane and driver figures, with the run that made each, are in the table of
 ``README.md``. The lane's current by block group over its compared window is
 below, from the same runs of the lane bench (schematic lane with the final muxes,
-the predrivers and the driver extracted, the clean-clone CI run of 76d3c35), with
+the predrivers and the driver extracted, the clean-clone CI run of 1b004d9), with
 the driver's supply current in the driver bench beside it.
 
 .. list-table::
@@ -149,13 +150,13 @@ the driver's supply current in the driver bench beside it.
      - 19.0 mA
      - 21.0 mA
    * - VCC, CML serialiser and level converters
-     - 18.2 mA
-     - 17.5 mA
-     - 19.4 mA
+     - 18.1 mA
+     - 17.4 mA
+     - 19.3 mA
    * - VCC, 5 GHz retiming latches
-     - 11.2 mA
+     - 11.1 mA
      - 10.7 mA
-     - 11.9 mA
+     - 11.8 mA
    * - VCC, final muxes and predrivers
      - 16.8 mA
      - 15.7 mA
@@ -179,7 +180,7 @@ the driver's supply current in the driver bench beside it.
    * - Energy, both supplies
      - 20.7 pJ/bit
      - 18.6 pJ/bit
-     - 23.4 pJ/bit
+     - 23.3 pJ/bit
 
 Each group has its own bias diode, so the driver carries the same current in the
 lane as in the driver bench, within 0.7%. The driver's current follows the corner
@@ -196,7 +197,7 @@ The predriver's shift comes from its 2.4 mA and R6's 0.97 mA in R3 (222 Ω), and
 leaves a floor of about 0.2 V while the bias comes back after idle. The pre and
 post inputs carry unbiased dummy emitters and 55 fF of cap_cmim, so that their
 predrivers see about the main pair's load. The figures below are from the driver
-bench of the clean-clone CI run of 76d3c35 (predrivers and driver extracted), over
+bench of the clean-clone CI run of 1b004d9 (predrivers and driver extracted), over
 every swing code and the post 14 case at code 3.
 
 .. list-table::
@@ -232,7 +233,7 @@ Swing codes
 
 Each of the driver's 32 units draws its current from bias units of 50 µA, and
 the swing code sets how many (see the SWING register). The table is from the
-driver bench of the clean-clone CI run of 76d3c35, with the driver and the
+driver bench of the clean-clone CI run of 1b004d9, with the driver and the
 predrivers extracted, at FFE off. The driver's energy is its own supply current
 at 2.5 V over a 100 ps bit.
 
@@ -258,19 +259,19 @@ at 2.5 V over a 100 ps bit.
      - 16.2 mA
      - 860
      - 801
-     - 894
+     - 895
      - 4.05
    * - 2
      - 12
      - 19.2 mA
-     - 1002
+     - 1003
      - 930
-     - 1047
+     - 1049
      - 4.79
    * - 3
      - 14
      - 22.1 mA
-     - 1139
+     - 1140
      - 1058
      - 1193
      - 5.51
@@ -393,9 +394,9 @@ of the energy row, which is set for 10 Gb/s.
 At 5 and 2.5 Gb/s the scan runs at post 0 only, because the duty code moves no
 edge of a repeated bit and every post would fill the scan's range
 (doc/notes/lane_scan-rate-posts.md). The ``blocks`` bench trains the model at
-5 Gb/s at every corner, and its rows hold that mode's eye there: 276.2, 262.4
-and 282.8 mV high and 0.745, 0.75 and 0.74 data UI wide at typical, slow and
-fast (CI run of 76d3c35).
+5 Gb/s at every corner, and its rows hold that mode's eye there: 276.1, 262.3
+and 282.7 mV high and 0.745, 0.75 and 0.735 data UI wide at typical, slow and
+fast (CI run of 1b004d9).
 
 Logic
 -----

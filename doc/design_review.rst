@@ -695,3 +695,54 @@ simulate the extracted ``mux_pdrv``.
        understood and stays open.
      - clean-clone ``.ci/run`` of 76d3c35: 62.3 minutes, 309 CPU minutes,
        lane 2.95, 2.57 and 6.22 CPU seconds a UI
+
+Review of the drawn driver
+--------------------------
+
+The drawn driver was reviewed against a clean-clone CI run of af4cb8e on
+another machine of the same kind, which took 129 minutes and timed out in the
+fast lane and in the driver bench. Figures below are from the schematic lane
+with ``mux_pdrv`` and ``ffe_drv`` extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - Every lane and driver bench simulated signoff's flat extraction of the
+       driver: 762 MOS devices, one a finger, 102 npn13G2, one a kit emitter
+       cell, and 1036 capacitors, against the schematic's 66 instances. The
+       fast lane cost 6.22 CPU seconds a UI in the run of 76d3c35 and did not
+       finish within its 90 minutes in the run of af4cb8e.
+     - serious
+     - ``layout/merge.py`` merges signoff's extraction (fingers and emitter
+       cells on the same four nets and of the same size into one device with
+       m, capacitors between the same two nets into one) and gives each
+       npn13G2 the schematic's self-heating settings. signoff simulates it as
+       the driver's own extraction. On a 12 ns lane deck the fast corner took
+       as many time points and iterations on the flat netlist as on the merged
+       one, but 4.8 times typical's LU factoring time, which the merged
+       netlist doesn't (doc/notes/lane-cpu.md).
+     - ``tests/test_merge.py``, ``make compare-extraction``
+       (doc/notes/ffe_drv-merged-extraction.md), the lane's rows at three
+       corners and the CPU and counts that ``.ci/run`` prints: in the
+       clean-clone run of 1b004d9 the fast lane took 7083 time points against
+       typical's 6256 and 2.33 CPU seconds a UI, and CI 25.3 minutes
+   * - K2
+     - The lane run ended at the typical lane's arrival plus 9 UI, so the slow
+       corner's compared window started exactly 100 settling UIs after its
+       first data, with no UI to spare.
+     - serious
+     - The run ends at the slow corner's measured start plus the board's
+       delay, twice the board's memory to settle, the compared bits and
+       20 UI of margin. The settling window is twice the memory that the
+       channel's header gives (30 UI at 14 dB, doc/notes/lane-settling.md).
+       The bench still fails when the sent sequence arrives too late.
+     - ``lane_settle_spare`` (at least 10 UI, every corner: 28, 20 and 28
+       at typical, slow and fast in the clean-clone run of 1b004d9),
+       ``tests/test_lane_bench.py``, ``tests/test_channel.py``

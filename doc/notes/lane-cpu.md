@@ -116,3 +116,15 @@ from the pivot order that the sparse solver chose at the fast corner's first fac
 factoring follows its iterations at both corners. The short steps that remain at fast come at the clock's
 start (0 to 3 ns) and, three times as many as at typical, in the first data at the driver (10 to 12 ns):
 faster edges at the fast corner's process, supply and 0 °C, which no tolerance of a row's figures may buy back.
+
+In the clean-clone CI run of 1b004d9 the lanes on the merged driver took these counts and CPU seconds a UI
+of transient, over a run now 300 UI long (`doc/notes/lane-settling.md`). `.ci/run` took 25.3 minutes.
+
+| Corner | Equations | Time points | Rejected | Iterations | CPU s a UI |
+| --- | --- | --- | --- | --- | --- |
+| typical | 13 461 | 6256 | 146 | 27 846 | 1.93 |
+| slow | 13 461 | 6071 | 15 | 25 564 | 1.78 |
+| fast | 13 461 | 7083 | 692 | 35 250 | 2.33 |
+
+The fast lane's time points are 13% above the typical lane's, and its CPU a UI is under the 2.45 of the
+lane with the schematic driver (clean-clone run of 6baec7a).
