@@ -732,7 +732,10 @@ with ``mux_pdrv`` and ``ffe_drv`` extracted.
        (doc/notes/ffe_drv-merged-extraction.md), the lane's rows at three
        corners and the CPU and counts that ``.ci/run`` prints: in the
        clean-clone run of 1b004d9 the fast lane took 7083 time points against
-       typical's 6256 and 2.33 CPU seconds a UI, and CI 25.3 minutes
+       typical's 6256 and 2.33 CPU seconds a UI, and CI 25.3 minutes. A
+       second run, of 259a617, took the same counts and 2.78 CPU seconds a UI
+       at fast, against the 2.45 aimed at, so ``lane_cpu`` stands in
+       ``signoff/pending``
    * - K2
      - The lane run ended at the typical lane's arrival plus 9 UI, so the slow
        corner's compared window started exactly 100 settling UIs after its

@@ -171,10 +171,12 @@ LVS items, `signoff/pending` holds one part not yet built, `swing_code_floor`.
 
 Each bench runs one corner on one core. In the clean-clone run above a lane run
 cost 1.93 (typical), 1.78 (slow) and 2.33 (fast) CPU seconds a UI of its
-transient, within the 2.45 of the lane with the schematic driver (run of
-6baec7a). CPU seconds follow the load on the machine as much as the deck, so the
-benches also print the deck's devices and ngspice's own counts, which hold from
-machine to machine. Before its transient the lane bench builds the model from the
+transient, and in a second clean-clone run, of 259a617, 2.25, 2.04 and 2.78 on
+the same counts. The lane with the schematic driver took 2.45 at fast (run of
+6baec7a), and the fast lane's figure stands in `signoff/pending` as `lane_cpu`.
+CPU seconds follow the load on the machine as much as the deck, so the benches
+also print the deck's devices and ngspice's own counts, which hold from machine
+to machine. Before its transient the lane bench builds the model from the
 corner's blocks and trains the logic in Icarus (about 2.3 minutes), and its operating point, a 60 ns
 `optran` transient, takes about 1 CPU minute more. The attempts to bring the cost
 down are in `doc/notes/lane-cpu.md`.
@@ -227,8 +229,10 @@ seconds a UI beside ngspice's counts. In the clean clone of 1b004d9, with
 nothing else on the machine but a typical lane of `make compare-extraction` for
 its first five minutes, it took 25.3 minutes (8 cores, 137 CPU minutes): 17 for
 the specification rows, which the fast lane set, 4.3 for the faults, and the
-rest for the tests, the drawn blocks' configurations and the build. The run of
-76d3c35, with the flat driver, took 62.3 minutes.
+rest for the tests, the drawn blocks' configurations and the build. The
+clean-clone run of 259a617, the same code, took 27.2 minutes (151 CPU minutes)
+with nothing else on the machine. The run of 76d3c35, with the flat driver, took
+62.3 minutes.
 
 ## Set-up
 

@@ -128,3 +128,9 @@ of transient, over a run now 300 UI long (`doc/notes/lane-settling.md`). `.ci/ru
 
 The fast lane's time points are 13% above the typical lane's, and its CPU a UI is under the 2.45 of the
 lane with the schematic driver (clean-clone run of 6baec7a).
+
+A second clean-clone CI run, of 259a617 (the same deck, 27.2 minutes, 151 CPU minutes, nothing else on the
+machine), took the same counts at every corner and 2.25, 2.04 and 2.78 CPU seconds a UI at typical, slow and
+fast. The fast lane's CPU a UI thus lies on both sides of 2.45 from one run to the next, with every count
+unchanged, and it stands in `signoff/pending` as `lane_cpu`. The lever left is the fast corner's 692
+rejected points against typical's 146, which come at the first data edges in the driver.
