@@ -113,7 +113,6 @@ def transient_run(folder, header, cells, clock, name, codes, devices, idle=False
         print(f"# {name}.sp: the transient stopped, run again under the gear method")
         raw, linear = run(folder, name, bench.under_gear(text), [f"{name}.raw", f"{name}_linear.raw"])
     wave = rawfile.read(raw)
-    statistics[name] = bench.ngspice_statistics((folder / f"{name}.log").read_text())
 
     # Stress counts from START. Before it every input leaves its balanced start at the same instant,
     # which the lane never does, and that step alone lifts the predriver's Vce past its rating.
@@ -121,10 +120,6 @@ def transient_run(folder, header, cells, clock, name, codes, devices, idle=False
     idle_found = window_stress(wave, devices, IDLE_START) if idle else None
     raw.unlink()
     return rawfile.read(linear), found, idle_found
-
-
-# ngspice's counts of each transient, by deck
-statistics = {}
 
 
 def bench_figures(folder, header, cells, clock):
@@ -193,6 +188,8 @@ def bench_figures(folder, header, cells, clock):
     figures["idle_stress_ratio"] = idle_stress.ratio
     figures["idle_driver_current_ma"] = 1000 * idle_current
     figures.update(bench.clock_figures(clock))
+    # ngspice's own counts of each transient, from its log
+    statistics = {name: bench.ngspice_statistics((folder / f"{name}.log").read_text()) for name in overstress}
     figures["equations"] = max(counts["equations"] for counts in statistics.values())
     for name, counts in statistics.items():
         figures.update({f"{name}_{key}": value for key, value in counts.items() if key != "equations"})

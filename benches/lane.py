@@ -15,8 +15,7 @@ sys.path.insert(0, str(ROOT))
 
 from minpex import blocks, channel, measure, model, netlist, png, prbs, rawfile  # noqa: E402
 from minpex.bench import (DATA_EDGE, SUPPLIES, SWING_RESET, UI, BenchError, bench_lines, code_nets,  # noqa: E402
-                          corner_volts, environment, ngspice_statistics, run_ngspice, spiceinit, statistics_lines,
-                          swing_nets)
+                          corner_volts, environment, ngspice_statistics, run_ngspice, spiceinit, swing_nets)
 
 WORD_PERIOD = 32 * UI
 COMPARED = 127
@@ -347,8 +346,8 @@ def main():
         raise BenchError(f"the deck's devices can't be counted: {error}") from error
     for name, value in counted.items():
         print(f"deck_{name} = {value}")
-    for line in statistics_lines("", ngspice_statistics((folder / "lane_prbs.log").read_text())):
-        print(line)
+    for name, value in ngspice_statistics((folder / "lane_prbs.log").read_text()).items():
+        print(f"{name} = {value}")
 
     wave = rawfile.read(folder / "lane_prbs.raw")
     time_axis = wave["time"]

@@ -6,7 +6,7 @@ import re
 import sys
 from pathlib import Path
 
-from merge import MergeError, check, merge as merge_fingers
+from merge import MergeError, check, merge as merge_fingers, thermal
 
 # metals and the vias between them, from Metal1 up, as GDS layer numbers
 METALS = [8, 10, 30, 50, 67]
@@ -74,30 +74,6 @@ def spiral_ends(gds, top="mux_pdrv", spiral="spiral"):
     if not found:
         raise LayoutError(f"{top} places no {spiral}")
     return found
-
-
-def thermal(text, schematic):
-    """Each extracted npn13G2 with the schematic's own self-heating settings (selft, dtemp).
-
-    Magic writes an npn13G2 with its emitter count alone, which turns self-heating back on, while the
-    schematic turns it off and gives each device the rise of its own DC dissipation (doc/notes/lane-self-heating.md).
-    The devices keep their schematic names, so the settings go back by name.
-    """
-    settings = {}
-    for line in schematic.splitlines():
-        fields = line.split()
-        if len(fields) > 5 and fields[5].lower() == "npn13g2":
-            settings[fields[0].lower()] = [field for field in fields[6:]
-                                           if field.split("=")[0].lower() in ("selft", "dtemp")]
-    lines = []
-    for line in text.splitlines():
-        fields = line.split()
-        if len(fields) > 5 and fields[0][0] in "Xx" and fields[5].lower() == "npn13g2":
-            if fields[0].lower() not in settings:
-                raise LayoutError(f"the extracted npn13G2 {fields[0]} has no device of that name in the schematic")
-            line = " ".join([line.rstrip()] + settings[fields[0].lower()])
-        lines.append(line)
-    return "\n".join(lines) + "\n"
 
 
 def merged(wiring, ends, device, top="mux_pdrv", schematic=""):

@@ -85,7 +85,7 @@ def device(number, line):
         if missing:
             raise MergeError(f"line {number}: {fields[0]} has no {', '.join(missing)}")
     return dict(name=fields[0], kind=kind, model=fields[len(nodes) + 1], nodes=nodes,
-                parameters=[(name.lower(), setting) for name, setting in parameters], number=number)
+                parameters=[(name.lower(), setting) for name, setting in parameters], line=line)
 
 
 def parse(text):
@@ -111,7 +111,7 @@ def parse(text):
                 raise MergeError(f"line {number}: .ends outside a subcircuit")
             circuits[-1][2] = line
             current = None
-        elif lower in (".end",) or lower.startswith(".include"):
+        elif lower == ".end" or lower.startswith(".include"):
             (current if current is not None else head).append(("line", line))
         elif current is None:
             raise MergeError(f"line {number}: '{line}' outside a subcircuit")
@@ -151,34 +151,25 @@ def _group_key(item, ignored=("m",)):
     return ("npn", item["model"].lower(), tuple(node.lower() for node in item["nodes"]), tuple(sorted(settings)))
 
 
-def _merged_mos(members):
-    """One MOS line for members that may differ in drain and source order: each unit's diffusion is taken in
-    the first member's orientation, and the merged device takes the mean a unit, so totals hold."""
-    first = members[0]
-    drain = first["nodes"][0].lower()
-    totals = dict.fromkeys(DIFFUSION, 0.0)
-    count = 0
-    for item in members:
-        units = _units(item)
-        settings = dict(item["parameters"])
-        swapped = item["nodes"][0].lower() != drain
-        for name in DIFFUSION:
-            own = {"ad": "as", "as": "ad", "pd": "ps", "ps": "pd"}[name] if swapped else name
-            totals[name] += units * value(settings[own])
-        count += units
-    mean = {name: totals[name] / count for name in DIFFUSION}
-    scaled = {"ad": f"{mean['ad'] * 1e12:.6g}p", "as": f"{mean['as'] * 1e12:.6g}p",
-              "pd": f"{mean['pd'] * 1e6:.6g}u", "ps": f"{mean['ps'] * 1e6:.6g}u"}
-    parameters = [(name, scaled.get(name, setting)) for name, setting in first["parameters"] if name != "m"]
-    fields = [first["name"], *first["nodes"], first["model"], *(f"{name}={setting}" for name, setting in parameters)]
-    return " ".join(fields + ([f"m={count}"] if count > 1 else []))
-
-
-def _merged_npn(members):
+def _merged(members):
+    """One line with m for members of a group. A MOS device's diffusion is taken unit by unit in the first
+    member's drain and source order, and the merged device takes the mean a unit, so totals hold."""
     first = members[0]
     count = sum(_units(item) for item in members)
-    fields = [first["name"], *first["nodes"], first["model"],
-              *(f"{name}={setting}" for name, setting in first["parameters"] if name != "m")]
+    parameters = [(name, setting) for name, setting in first["parameters"] if name != "m"]
+    if first["kind"] == "mos":
+        drain = first["nodes"][0].lower()
+        totals = dict.fromkeys(DIFFUSION, 0.0)
+        for item in members:
+            settings = dict(item["parameters"])
+            swapped = item["nodes"][0].lower() != drain
+            for name in DIFFUSION:
+                own = {"ad": "as", "as": "ad", "pd": "ps", "ps": "pd"}[name] if swapped else name
+                totals[name] += _units(item) * value(settings[own])
+        scaled = {name: f"{totals[name] / count * 1e12:.6g}p" if name in ("ad", "as")
+                  else f"{totals[name] / count * 1e6:.6g}u" for name in DIFFUSION}
+        parameters = [(name, scaled.get(name, setting)) for name, setting in parameters]
+    fields = [first["name"], *first["nodes"], first["model"], *(f"{name}={setting}" for name, setting in parameters)]
     return " ".join(fields + ([f"m={count}"] if count > 1 else []))
 
 
@@ -197,8 +188,7 @@ def merge(text):
                     order.append(("group", key))
                 groups[key].append(item[1])
             elif item[0] == "device":
-                settings = " ".join(f"{name}={setting}" for name, setting in item[1]["parameters"])
-                order.append(("line", " ".join([item[1]["name"], *item[1]["nodes"], item[1]["model"], settings])))
+                order.append(("line", item[1]["line"]))
             elif item[0] == "cap":
                 _, name, first, second, farads = item
                 key = tuple(sorted((first, second)))
@@ -211,8 +201,7 @@ def merge(text):
         out.append(subckt)
         for kind, key in order:
             if kind == "group":
-                members = groups[key]
-                out.append(_merged_mos(members) if key[0] == "mos" else _merged_npn(members))
+                out.append(_merged(groups[key]))
             elif kind == "cap":
                 name, first, second, farads = caps[key]
                 out.append(f"{name} {first} {second} {farads:.9g}")
@@ -273,16 +262,16 @@ def thermal(text, schematic):
     """Each npn13G2 with the self-heating settings (selft, dtemp) of the schematic's npn13G2 on the same four nets.
 
     The extraction writes an npn13G2 with its emitter count alone, which turns self-heating back on, while the
-    schematic turns it off and gives each device the rise of its own mean dissipation.
+    schematic turns it off and gives each device the rise of its own mean dissipation (doc/notes/lane-self-heating.md).
     """
     settings = {}
     for line in schematic.splitlines():
         fields = line.split()
         if len(fields) > 5 and fields[0][0] in "Xx" and fields[5].lower() == "npn13g2":
             nets = tuple(field.lower() for field in fields[1:5])
-            own = tuple(sorted(field.lower() for field in fields[6:]
-                               if field.split("=")[0].lower() in ("selft", "dtemp")))
-            if settings.setdefault(nets, own) != own:
+            own = [field for field in fields[6:] if field.split("=")[0].lower() in ("selft", "dtemp")]
+            kept = settings.setdefault(nets, own)
+            if sorted(field.lower() for field in kept) != sorted(field.lower() for field in own):
                 raise MergeError(f"the schematic's npn13G2 on {' '.join(nets)} differ in selft or dtemp")
     out = []
     for line in text.splitlines():

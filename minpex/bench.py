@@ -220,10 +220,6 @@ def ngspice_statistics(log_text):
     return found
 
 
-def statistics_lines(prefix, counts):
-    return [f"{prefix}{key} = {value}" for key, value in counts.items()]
-
-
 def spiceinit(folder):
     kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / KIT / "libs.tech/ngspice/osdi"
     lines = ["set num_threads=1", "set ng_nomodcheck", *(f"osdi '{path}'" for path in sorted(kit.glob("*.osdi")))]

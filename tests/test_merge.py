@@ -126,8 +126,8 @@ XQ9 txp vcb ctp vss npn13G2 Nx=8 selft=0 dtemp=4.5
 def test_merged_npn_take_the_schematics_thermal_settings_by_nets():
     text = netlist(*(f"X{k} ctn mainp em vss npn13g2 nx=1" for k in range(16)), "X20 txp vcb ctp vss npn13g2 nx=1")
     merged = merge.thermal(merge.merge(text), SCHEMATIC)
-    assert body(merged) == ["X0 ctn mainp em vss npn13g2 nx=1 m=16 dtemp=2 selft=0",
-                            "X20 txp vcb ctp vss npn13g2 nx=1 dtemp=4.5 selft=0"]
+    assert body(merged) == ["X0 ctn mainp em vss npn13g2 nx=1 m=16 selft=0 dtemp=2",
+                            "X20 txp vcb ctp vss npn13g2 nx=1 selft=0 dtemp=4.5"]
     merge.check(text, merged)
 
 

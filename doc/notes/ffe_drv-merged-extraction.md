@@ -13,7 +13,7 @@ become one device with m, and capacitors between the same two nets become one. A
 may be exchanged, and its diffusion areas and perimeters are carried over side by side, so their totals hold.
 The script fails unless every unit of every device and the capacitance between every pair of nets, to the
 attofarad, come out as they went in. Each merged npn13G2 then takes the selft and dtemp of the schematic's
-npn13G2 on the same four nets, as `mux_pdrv`'s extraction does by name, because Magic writes an npn13G2 with
+npn13G2 on the same four nets, as `mux_pdrv`'s extraction now does too, because Magic writes an npn13G2 with
 its emitter count alone and so turns self-heating back on. The merged driver holds 212 MOS devices, 12 npn13G2
 and the same 1036 capacitors. `signoff/lane.toml` and `signoff/ffe_drv.toml` give it as the driver's
 `extracted` netlist, and signoff's pex check accepts it against the schematic.
