@@ -172,7 +172,8 @@ LVS items, `signoff/pending` holds one part not yet built, `swing_code_floor`.
 Each bench runs one corner on one core. In the clean-clone run above a lane run
 cost 1.93 (typical), 1.78 (slow) and 2.33 (fast) CPU seconds a UI of its
 transient, and in a second clean-clone run, of 259a617, 2.25, 2.04 and 2.78 on
-the same counts. The lane with the schematic driver took 2.45 at fast (run of
+the same counts. Two later runs, of 8c66829 and 003ff2a, put the fast lane at
+2.51 and 1.93. The lane with the schematic driver took 2.45 at fast (run of
 6baec7a), and the fast lane's figure stands in `signoff/pending` as `lane_cpu`.
 CPU seconds follow the load on the machine as much as the deck, so the benches
 also print the deck's devices and ngspice's own counts, which hold from machine

@@ -134,3 +134,6 @@ machine), took the same counts at every corner and 2.25, 2.04 and 2.78 CPU secon
 fast. The fast lane's CPU a UI thus lies on both sides of 2.45 from one run to the next, with every count
 unchanged, and it stands in `signoff/pending` as `lane_cpu`. The lever left is the fast corner's 692
 rejected points against typical's 146, which come at the first data edges in the driver.
+
+Two more clean-clone runs of the same deck, of 8c66829 and 003ff2a (25.5 and 22.1 minutes), gave 2.51 and 1.93
+CPU seconds a UI at fast on the same counts, so four runs span 1.93 to 2.78.
