@@ -37,11 +37,13 @@ block group: ``nb_clk`` for the clock path, which stays on in idle, and ``nb_drv
 serialiser, which ``pd`` pulls to ground.
 
 No sg13_lv device may see more than 1.5 V across any pair of its terminals, in
-operation or in idle (``pd`` high, data-path tails off). No npn13G2 may see Vce
-above 1.4 V or a reverse Vbe above 1.0 V. A device of the VCC domain that would
-see more is sg13_hv, or is given a series resistor that takes up the rest. An
-emitter follower's sink at the clock level is one such case, since its drain sits
-near VCC − Vbe.
+operation or in idle (``pd`` high, data-path tails off). This holds at the typical,
+slow and fast corners. With fast transistors, VCC at 2.625 V and 100 °C, the duty
+detector's tail sink (XM1 of ``dcd_avg``) exceeds 1.5 V from drain to source while
+``pd`` is high. No npn13G2 may see Vce above 1.4 V or a reverse Vbe above 1.0 V. A
+device of the VCC domain that would see more is sg13_hv, or is given a series
+resistor that takes up the rest. An emitter follower's sink at the clock level is
+one such case, since its drain sits near VCC − Vbe.
 
 Schematics carry junction areas (the kit computes them where ``as`` is left at 0)
 and estimated wire loads of 0.1 fF/µm on Metal2 and above, drawn as capacitors
@@ -97,8 +99,9 @@ Cells
      - ckinp ckinn ckp ckn dc0 dc1 dc2 dc3 dc4 dc5 nb vcc vdd vss
      - first clock buffer with 100 Ω differential termination; signed duty
        offset from the two's-complement code dc5…dc0, about 0.7 ps of high time a
-       step, ±20 ps in all; input centre tap biased on chip through 5 kΩ at about
-       VCC − 1.0 V; clock-level output
+       step near code 0, with larger steps toward the ends of the range, which
+       reach 45 to 54 ps below and 36 to 46 ps above code 0; input centre tap
+       biased on chip through 5 kΩ at about VCC − 1.0 V; clock-level output
    * - ``ck_buf``
      - inp inn outp outn nb vcc vss
      - 5 GHz clock buffer, clock level in and out; 1.3 mA tail, 0.7 mA followers

@@ -478,7 +478,7 @@ generator and checker (PRBS7, PRBS15 or PRBS31) serve training and test.
    * - 0x09
      - SWING
      - [2:0]
-     - 2
+     - 1
      - driver swing code 0 to 3, to ``swing_code``; a write of 4 to 7 is
        ignored and sets STATUS.bad_code
 
